@@ -1,0 +1,15 @@
+# Pair sweep
+set sweep {
+    {name pair_n_min   type n w 0.42 l 0.15 fingers 1 style interdigitated dummies 1}
+    {name pair_n_id2   type n w 1    l 0.15 fingers 2 style interdigitated dummies 1}
+    {name pair_n_id3   type n w 2    l 0.5  fingers 3 style interdigitated dummies 0}
+    {name pair_n_cc2   type n w 1    l 0.15 fingers 2 style centroid       dummies 1}
+    {name pair_n_cc4   type n w 4    l 1    fingers 4 style centroid       dummies 2}
+    {name pair_n_long  type n w 0.42 l 4    fingers 1 style interdigitated dummies 1}
+    {name pair_p_min   type p w 0.42 l 0.15 fingers 1 style interdigitated dummies 1}
+    {name pair_p_id2   type p w 2    l 0.5  fingers 2 style interdigitated dummies 0}
+    {name pair_p_id5   type p w 1    l 0.15 fingers 5 style interdigitated dummies 1}
+    {name pair_p_cc2   type p w 0.42 l 2    fingers 2 style centroid       dummies 1}
+    {name pair_p_cc6   type p w 5    l 0.5  fingers 6 style centroid       dummies 2}
+    {name pair_p_wide  type p w 10   l 1    fingers 2 style centroid       dummies 1}
+}

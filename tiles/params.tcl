@@ -1,0 +1,87 @@
+# Parameter checks
+
+# Check a parameter dict against a schema of {key kind limit default}.
+# A default of "-" makes the key required. Kinds: um (with a minimum), count
+# (whole number, with a minimum), choice (a list), flag, name, box.
+proc tiles::params {generator given schema} {
+    if {[catch {dict size $given}]} {
+        fail "$generator: parameters must be a dict"
+    }
+    set known {}
+    set result {}
+    foreach {key kind limit default} $schema {
+        lappend known $key
+        if {[dict exists $given $key]} {
+            set value [dict get $given $key]
+        } elseif {$default eq "-"} {
+            fail "$generator: parameter $key is missing"
+        } else {
+            set value $default
+        }
+        if {$value eq ""} {
+            fail "$generator: parameter $key has no value"
+        }
+        switch -- $kind {
+            um {
+                if {![string is double -strict $value]} {
+                    fail "$generator: parameter $key must be a length in um, not '$value'"
+                }
+                if {$value < $limit - 1e-9} {
+                    fail "$generator: parameter $key = $value um is below the minimum of $limit um"
+                }
+                set value [nm $value]
+            }
+            count {
+                if {![string is integer -strict $value]} {
+                    fail "$generator: parameter $key must be a whole number, not '$value'"
+                }
+                if {$value < $limit} {
+                    fail "$generator: parameter $key = $value is below the minimum of $limit"
+                }
+            }
+            choice {
+                if {$value ni $limit} {
+                    fail "$generator: parameter $key = '$value' is not one of: [join $limit {, }]"
+                }
+            }
+            flag {
+                if {![string is boolean -strict $value]} {
+                    fail "$generator: parameter $key must be 0 or 1, not '$value'"
+                }
+                set value [expr {$value ? 1 : 0}]
+            }
+            name {
+                if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+                    fail "$generator: parameter $key = '$value' is not a cell name (lower case, digits, underscore)"
+                }
+            }
+            box {
+                if {[llength $value] != 4} {
+                    fail "$generator: parameter $key must be four coordinates in um"
+                }
+                set box {}
+                foreach coordinate $value {
+                    if {![string is double -strict $coordinate]} {
+                        fail "$generator: parameter $key has a coordinate '$coordinate' that is not a number"
+                    }
+                    lappend box [nm $coordinate]
+                }
+                lassign $box x1 y1 x2 y2
+                if {$x2 - $x1 < $limit || $y2 - $y1 < $limit} {
+                    fail "$generator: parameter $key is smaller than [um $limit] um on a side"
+                }
+                set value $box
+            }
+            default {
+                error "unknown parameter kind $kind"
+            }
+        }
+        dict set result $key $value
+    }
+    foreach key [dict keys $given] {
+        if {$key ni $known} {
+            fail "$generator: unknown parameter $key"
+        }
+    }
+    return $result
+}

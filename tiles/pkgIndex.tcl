@@ -1,0 +1,6 @@
+package ifneeded tiles 0.1 [list apply {{dir} {
+    foreach part {core params mos ring pair} {
+        source [file join $dir $part.tcl]
+    }
+    package provide tiles 0.1
+}} $dir]
