@@ -82,4 +82,19 @@ test rings-command-none {the command fails with no layout named} {
     command
 } 1
 
+# Every built sweep cell passes (make test builds them first)
+test rings-sweep-cells {every pair of the built sweeps is in a closed ring of its kind} -body {
+    set root [file join [file dirname [info script]] ..]
+    set layouts [glob -nocomplain [file join $root build tiles pair_*.mag]]
+    set failed {}
+    foreach path $layouts {
+        foreach result [rings::check $path] {
+            if {[lindex $result 0] ne "ok"} {
+                lappend failed [lindex $result 1]
+            }
+        }
+    }
+    list [expr {[llength $layouts] >= 12}] $failed
+} -result {1 {}}
+
 cleanupTests

@@ -4,6 +4,17 @@
 # A default of "-" makes the key required. Kinds: um (with a minimum), count
 # (whole number, with a minimum), choice (a list), flag, name, box.
 proc tiles::params {generator given schema} {
+    # Every generator checks its parameters first, so this is where the old
+    # files of the cell go: a run that fails at any later point leaves none.
+    if {![catch {dict get $given name} name] && [regexp {^[a-z][a-z0-9_]*$} $name]} {
+        foreach path [files $name] {
+            file delete -force $path
+        }
+    }
+    return [check_params $generator $given $schema]
+}
+
+proc tiles::check_params {generator given schema} {
     if {[catch {dict size $given}]} {
         fail "$generator: parameters must be a dict"
     }
@@ -21,6 +32,7 @@ proc tiles::params {generator given schema} {
         if {$value eq ""} {
             fail "$generator: parameter $key has no value"
         }
+        set raw $value
         switch -- $kind {
             um {
                 if {![string is double -strict $value]} {
@@ -29,7 +41,9 @@ proc tiles::params {generator given schema} {
                 if {$value < $limit - 1e-9} {
                     fail "$generator: parameter $key = $value um is below the minimum of $limit um"
                 }
-                set value [nm $value]
+                if {[catch {nm $value} value]} {
+                    fail "$generator: parameter $key = [dict get $given $key] um is off the 5 nm grid"
+                }
             }
             count {
                 if {![string is integer -strict $value]} {
@@ -64,7 +78,10 @@ proc tiles::params {generator given schema} {
                     if {![string is double -strict $coordinate]} {
                         fail "$generator: parameter $key has a coordinate '$coordinate' that is not a number"
                     }
-                    lappend box [nm $coordinate]
+                    if {[catch {nm $coordinate} coordinate_nm]} {
+                        fail "$generator: parameter $key has a coordinate $coordinate um off the 5 nm grid"
+                    }
+                    lappend box $coordinate_nm
                 }
                 lassign $box x1 y1 x2 y2
                 if {$x2 - $x1 < $limit || $y2 - $y1 < $limit} {

@@ -1,0 +1,83 @@
+# Ring net check, run in Magic. It stands in for LVS of the stand-alone ring
+# cells, which signoff's lvs refuses because their schematic holds no
+# device. Magic extracts the ring, and the check reads the .ext file: a ring
+# must hold no device and be one net, named by its one port b. A ring cut
+# through shows as a second node; a device drawn into it shows as a device.
+
+namespace eval ringnets {
+    variable scratch build/ring_nets
+}
+
+# Extract one layout into the scratch folder; return the .ext file's path
+proc ringnets::extract_ext {path} {
+    variable scratch
+    if {![file exists $path]} {
+        error "ring-nets: layout $path is missing"
+    }
+    set cell [file rootname [file tail $path]]
+    set folder [file normalize [file join $scratch $cell]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $path [file join $folder $cell.mag]
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        # Magic's commands run from the global namespace
+        uplevel #0 [list load $cell -silent]
+        uplevel #0 {select top cell; extract no all; extract do local; extract all}
+    } message]
+    cd $here
+    if {$failed} {
+        error "ring-nets: $cell: extraction failed: $message"
+    }
+    set ext [file join $folder $cell.ext]
+    if {![file exists $ext]} {
+        error "ring-nets: $cell: extraction wrote no .ext file"
+    }
+    return $ext
+}
+
+# Judge one .ext file: {ok|fail message}
+proc ringnets::judge {cell ext} {
+    set handle [open $ext]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set nodes {}
+    set devices 0
+    set ended 0
+    foreach line [split $text \n] {
+        switch -regexp -matchvar match -- $line {
+            {^\s*$} {}
+            {^(timestamp|version|tech|style|scale|resistclasses|parameters) } {}
+            {^port "([^"]*)" } { lappend ports [lindex $match 1] }
+            {^node "([^"]*)" } { lappend nodes [lindex $match 1] }
+            {^substrate "([^"]*)" } {
+                if {[lindex $match 1] ne "SUB"} {
+                    lappend nodes [lindex $match 1]
+                }
+            }
+            {^(device|fet) } { incr devices }
+            {^(cap|resist|merge|equiv|attr|use|killnode|subcap) } {}
+            default { error "ring-nets: $cell: unparsed line in $ext: $line" }
+        }
+    }
+    if {![string match "timestamp *" $text]} {
+        error "ring-nets: $cell: $ext is not an extraction"
+    }
+    if {$devices} {
+        return [list fail "$cell holds $devices devices; a ring holds none"]
+    }
+    if {$ports ne {b}} {
+        return [list fail "$cell has ports {$ports}; a ring has the one port b"]
+    }
+    if {$nodes ne {b}} {
+        return [list fail "$cell has [llength $nodes] nets {$nodes}; a ring is one net b"]
+    }
+    return [list ok "$cell is one net b with no device"]
+}
+
+proc ringnets::check {path} {
+    set cell [file rootname [file tail $path]]
+    return [judge $cell [extract_ext $path]]
+}

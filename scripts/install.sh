@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Installs what the project uses and is missing. The EDA tools (magic,
+# netgen, ngspice, klayout, signoff) and the SKY130 kit under PDK_ROOT come
+# with the machine; they are checked, not installed.
+set -euo pipefail
+
+missing=()
+for pair in tclsh:tcl make:make patch:patch git:git python3:python3 grep:grep; do
+    command -v "${pair%%:*}" >/dev/null 2>&1 || missing+=("${pair##*:}")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "install: apt-get install ${missing[*]}"
+    sudo=""
+    [ "$(id -u)" -eq 0 ] || sudo="sudo"
+    $sudo apt-get update -q
+    $sudo apt-get install -y -q "${missing[@]}"
+fi
+echo 'package require tcltest' | tclsh >/dev/null 2>&1 || {
+    echo "install: tclsh has no tcltest; apt-get install tcl"
+    exit 1
+}
+
+status=0
+for tool in magic netgen ngspice klayout signoff; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "install: $tool is missing; it is not in Debian's packages and comes with the machine"
+        status=1
+    fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+    echo "install: the SKY130 kit is missing (PDK_ROOT=${PDK_ROOT:-unset})"
+    status=1
+fi
+# xschem and netgen runs want a ~/.xschem folder where HOME is empty
+mkdir -p "$HOME/.xschem"
+exit $status

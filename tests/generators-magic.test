@@ -1,0 +1,149 @@
+# Generator tests, run inside Magic (tests/run.tcl starts Magic for *-magic.test)
+
+package require tcltest
+namespace import tcltest::*
+package require tiles
+
+set out [file join build tests generators]
+file delete -force $out
+file mkdir $out
+tiles::output $out
+
+# Files a generator left for a cell
+proc left {name} {
+    return [lsort [glob -nocomplain -directory $::out $name.*]]
+}
+
+# Run a generator that must fail; return its message and what it left
+proc refused {generator spec} {
+    set name [dict get $spec name]
+    set code [catch {tiles::$generator $spec} message]
+    return [list $code $message [left $name]]
+}
+
+set good {name bad type n w 0.42 l 0.15 fingers 2 style centroid}
+proc bad {args} {
+    return [refused pair [dict merge $::good $args]]
+}
+
+test pair-w-below {w just below 0.42 um} {
+    bad w 0.415
+} {1 {tiles::pair: parameter w = 0.415 um is below the minimum of 0.42 um} {}}
+test pair-l-below {l just below 0.15 um} {
+    bad l 0.145
+} {1 {tiles::pair: parameter l = 0.145 um is below the minimum of 0.15 um} {}}
+test pair-fingers-zero {zero fingers} {
+    bad fingers 0
+} {1 {tiles::pair: parameter fingers = 0 is below the minimum of 1} {}}
+test pair-centroid-odd {odd finger count in the centroid style} {
+    bad fingers 3
+} {1 {tiles::pair: parameter fingers = 3 must be even for the centroid style} {}}
+test pair-type-unknown {unknown type} {
+    bad type x
+} {1 {tiles::pair: parameter type = 'x' is not one of: n, p} {}}
+test pair-style-unknown {unknown style} {
+    bad style spiral
+} {1 {tiles::pair: parameter style = 'spiral' is not one of: interdigitated, centroid} {}}
+test pair-w-missing {missing value} {
+    refused pair {name bad type n l 0.15 fingers 2}
+} {1 {tiles::pair: parameter w is missing} {}}
+test pair-w-empty {empty value} {
+    bad w {}
+} {1 {tiles::pair: parameter w has no value} {}}
+test pair-w-garbled {garbled value} {
+    bad w 0.4x
+} {1 {tiles::pair: parameter w must be a length in um, not '0.4x'} {}}
+test pair-w-off-grid {value off the 5 nm grid} {
+    bad w 0.421
+} {1 {tiles::pair: parameter w = 0.421 um is off the 5 nm grid} {}}
+test pair-key-unknown {unknown key} {
+    bad width 1
+} {1 {tiles::pair: unknown parameter width} {}}
+test pair-dummies-negative {negative dummy count} {
+    bad dummies -1
+} {1 {tiles::pair: parameter dummies = -1 is below the minimum of 0} {}}
+test ring-tap-unknown {unknown tap} {
+    refused ring {name bad tap q box {0 0 2 2}}
+} {1 {tiles::ring: parameter tap = 'q' is not one of: n, p} {}}
+test ring-box-small {box just smaller than 0.84 um} {
+    refused ring {name bad tap p box {0 0 0.835 2}}
+} {1 {tiles::ring: parameter box is smaller than 0.84 um on a side} {}}
+test ring-width-below {width just below 0.34 um} {
+    refused ring {name bad tap p box {0 0 2 2} width 0.335}
+} {1 {tiles::ring: parameter width = 0.335 um is below the minimum of 0.34 um} {}}
+test ring-m2-narrow {an m2 strap needs 0.4 um} {
+    refused ring {name bad tap n box {0 0 2 2} strap m2 width 0.395}
+} {1 {tiles::ring: parameter width must be at least 0.4 um for an m2 strap} {}}
+test ring-box-missing {missing box} {
+    refused ring {name bad tap n}
+} {1 {tiles::ring: parameter box is missing} {}}
+
+# A failure after some files were written leaves none of them
+test pair-no-partial {an old cell of the same name is removed and nothing partial stays} -setup {
+    tiles::pair {name again type n w 0.42 l 0.15 fingers 1}
+} -body {
+    set before [llength [left again]]
+    set result [refused pair {name again type n w 0.42 l 0.15 fingers 1 style centroid}]
+    list $before [lindex $result 0] [lindex $result 2]
+} -result {3 1 {}}
+
+# Netlists written from the parameters
+proc netlist {name} {
+    set handle [open [file join $::out $name.spice]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+proc devices {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$} $line -> inst d g s b model w l]} {
+            lappend result [list $inst $d $g $s $b $model $w $l]
+        }
+    }
+    return $result
+}
+proc count {rows index value} {
+    set n 0
+    foreach row $rows {
+        if {[lindex $row $index] eq $value} {
+            incr n
+        }
+    }
+    return $n
+}
+
+test pair-netlist-ports {ports in the documented order da db ga gb s b} -body {
+    tiles::pair {name net_a type p w 1.5 l 0.35 fingers 3 style interdigitated dummies 2}
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist net_a] -> cell ports
+    list $cell $ports
+} -result {net_a {da db ga gb s b}}
+test pair-netlist-sizes {W, L, model and finger counts follow the parameters} -body {
+    set rows [devices [netlist net_a]]
+    list [llength $rows] [count $rows 2 ga] [count $rows 2 gb] \
+        [count $rows 5 sky130_fd_pr__pfet_01v8] [count $rows 6 1.5] [count $rows 7 0.35]
+} -result {10 3 3 10 10 10}
+test pair-netlist-drains {each device's fingers join its own drain port and s (either end, as drawn)} -body {
+    set rows [devices [netlist net_a]]
+    set wrong 0
+    foreach row $rows {
+        lassign $row inst d g s
+        set ends [lsort [list $d $s]]
+        if {$g eq "ga" && $ends ne {da s}} { incr wrong }
+        if {$g eq "gb" && $ends ne {db s}} { incr wrong }
+        if {[string match D* $inst] && !($d eq $g && $g eq $s)} { incr wrong }
+    }
+    set wrong
+} -result 0
+test pair-netlist-centroid {a centroid pair of 4 fingers a device, n type, no dummies} -body {
+    tiles::pair {name net_b type n w 0.42 l 0.15 fingers 4 style centroid dummies 0}
+    set rows [devices [netlist net_b]]
+    list [llength $rows] [count $rows 2 ga] [count $rows 2 gb] [count $rows 5 sky130_fd_pr__nfet_01v8]
+} -result {8 4 4 8}
+test ring-netlist {a ring's netlist is its one port and no device} -body {
+    tiles::ring {name net_r tap n box {0 0 3 2}}
+    set text [netlist net_r]
+    list [regexp -line {^\.subckt net_r b$} $text] [llength [devices $text]]
+} -result {1 0}
+
+cleanupTests

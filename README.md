@@ -1,0 +1,72 @@
+# wadota-tiles
+
+wadota-tiles is a Tcl library of Magic layout generators for SKY130: differential pairs, guard rings and, later, mirrors and device arrays. Its first block is dota_nv, a dual-output OTA with a Nedungadi-Visvanathan input and regulated-cascode outputs, for the gm-C shaper of a detector. The block must meet its table from 1.62 V to 1.98 V and from -40 C to 125 C after extraction.
+
+## Set-up
+
+You need a machine with Magic, Netgen, ngspice, KLayout, the SKY130 PDK under `PDK_ROOT` and the sign-off command `signoff`. The project cannot install these from Debian's packages, so `make install` checks for them and fails with a message when one is missing. It installs what Debian does have (Tcl, make, patch) when it is absent.
+
+| Command | What it does |
+|---|---|
+| `make` | installs what is missing, builds every layout and netlist, runs the project's layout rules and every `signoff run` |
+| `make test` | installs what is missing, builds the sweep cells and runs the tests, ending on `N passed, N failed` |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints.
+
+## Generators
+
+Load the package in Magic and give each generator a dict of parameters:
+
+```tcl
+package require tiles
+tiles::pair {name my_pair type n w 1 l 0.5 fingers 4 style centroid dummies 1}
+tiles::ring {name my_ring tap p box {0 0 4 3} width 0.34 strap m1}
+```
+
+Start Magic with `magic -dnull -noconsole -rcfile tiles/magicrc`. Each generator writes NAME.mag, NAME.gds and NAME.spice under build/tiles/. The netlist is written from the parameters, never extracted from the layout. Lengths are in um on the 5 nm grid. A bad parameter stops the generator with a message that names the parameter, and no file of that name is left behind.
+
+### tiles::pair
+
+| Parameter | Values | Default |
+|---|---|---|
+| type | n (nfet_01v8) or p (pfet_01v8) | required |
+| w, l | finger width and length, at least 0.42 um and 0.15 um | required |
+| fingers | fingers of each device, at least 1; even for the centroid style | required |
+| style | interdigitated or centroid | interdigitated |
+| dummies | dummy fingers at each end | 1 |
+| ring | 1 draws a guard ring (p-tap for n, n-tap in n-well for p) | 1 |
+| ring_width | width of that ring, at least 0.34 um | 0.34 |
+
+The ports are, in this order:
+
+| Port | Layer | Net |
+|---|---|---|
+| da, db | metal2 | drains of devices A and B |
+| ga, gb | metal1 | gates |
+| s | metal2 | common source |
+| b | metal1 | body, through the ring |
+
+The interdigitated style places fingers in drain-sharing pairs (AA BB AA ...). The centroid style uses A (BB AA ...) BB A, so both devices share one centroid. Dummies are tied to the net of the diffusion column they sit on, with gate, source and drain on that net.
+
+### tiles::ring
+
+| Parameter | Values | Default |
+|---|---|---|
+| tap | p (p-tap) or n (n-tap in n-well) | required |
+| box | the inner box, x1 y1 x2 y2 in um, at least 0.84 um on a side | required |
+| width | ring width, at least 0.34 um (0.4 um with an m2 strap) | 0.34 |
+| strap | m1, or m2 above the m1 ring | m1 |
+
+Its one port is b.
+
+## Sweeps and sign-off
+
+sweeps/pair.tcl and sweeps/ring.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction and the pair bench, which prints each pair's systematic input offset. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
+
+| Target | What it does |
+|---|---|
+| `make tiles` | builds the sweep cells |
+| `make benches` | writes the bench decks from the sweeps |
+| `make check-rings` | checks that every pair is inside a closed tap ring of its kind |
+| `make check-ring-nets` | checks that every ring cell extracts to the one net b with no device |
+| `make signoff` | runs `signoff run` on every configuration |
