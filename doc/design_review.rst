@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - Gm at tt, 27 C. Square-law sizing asked the NV devices for a gm/Id of 35 /V to 41 /V at I_T = 5.3 uA, above the weak-inversion ceiling of about 30 /V, so Gm stayed below the 135 uA/V floor.
+     - serious
+     - Size from ngspice gm/Id sweeps of the kit's devices, with Gm = A_f B 4n/(n+1)^2 I_T gm/Id. Isolated followers, n near 6, B near 5, I_T near 4 uA, budget re-closed at 67 uA.
+     - Sizing study tables of gm/Id and the Gm terms; gm bench on the schematic at tt.
+     - planned in the sizing step (issue 4) and the schematic step
+   * - R2
+     - Range at ss, sf and fs, -40 C, 1.62 V. With n = 13 from the square law, gm rises with the input in moderate inversion and the range is about 120 mVpp against 300 mVpp.
+     - serious
+     - Choose n from DC sweeps of the real cell at -40 C, 27 C and 125 C for n and n +- 1. The square-law y(x) is only reported.
+     - dc bench on the schematic at six corners for n and n +- 1, before layout.
+     - planned in the sizing step (issue 4)
+   * - R3
+     - NV ratio-1 fault. In moderate inversion the plain-pair variant can have more range than the clean cell, so the fault may pass.
+     - serious
+     - The fault is a patch to the sizes file. The sizing study reports its range at six corners. If it passes everywhere it is a listed miss, and the design is not weakened.
+     - ``signoff sim`` of the dc bench on the patched schematic; the [[fault]] entry.
+     - planned in the sizing step (issue 4)
+   * - R4
+     - RGC gate-opened fault. ngspice puts no gmin on a gate, so the cut gate voids the run. With the gate defined, the output is a plain cascode of 100 MOhm to 350 MOhm and may still pass.
+     - serious
+     - ``rshunt=1e12`` in the block's ngspice options. If the fault still meets 100 MOhm at every corner, its Rout part is a listed miss and LVS catches it.
+     - Fault run logs without a singular matrix; a schematic twin with the amplifier input tied low through 1 TOhm.
+     - option set in signoff/dota.toml; fault planned with the block's layout
+   * - R5
+     - CI on a 2-core machine. A run that is mostly parallel ngspice work takes about three times as long on 2 cores.
+     - serious
+     - A 50-minute budget with .ci/run pinned to two cores. Fault builds are narrow make targets. Each stage prints its time.
+     - .ci/run under ``taskset -c 0,1`` with an empty HOME; times in the closing note of each landing.
+     - run for the tile library, part 1
+   * - R6
+     - Supply current. The gm bench holds two copies of the block on one supply, so idd_ua would read twice the current.
+     - moderate
+     - idd_ua comes from the single-copy dc bench at 0 V.
+     - idd_ua at tt within 5% of the sizing study's current table.
+     - planned with the dc bench
+   * - R7
+     - RGC at ff and ss, 125 C. The amplifier's output ceiling is 20 mV to 80 mV below the cascode gate it must drive, so the copy error reaches 1% to 1.5% and Rout loses the loop gain.
+     - moderate
+     - Headroom table condition. The amplifier input uses L of 2 um or more, or the cascode is made wider.
+     - Operating points at ff and ss, 125 C; mirror bench of the rgc sweep cells.
+     - planned with the mirror generator (issue 3)
+   * - R8
+     - Centroid check on a 1 + n + n + 1 array. Odd device counts cannot share one centre, so the check needs half a pitch of tolerance and misses a moved wide unit.
+     - moderate
+     - Units of k/2, so every device has an even count and the array is point-symmetric. Centroids compared exactly on Magic's grid.
+     - tcltest cases of the centroid check (moved wide and narrow units, swapped units, garbled input).
+     - planned with the array generator (issue 3)
+   * - R9
+     - ``signoff run`` on the tile sweep. Magic's resistance extraction can fail on cells with no MOS, which fails pex.
+     - moderate
+     - Cells with transistors use parasitics = "rc", rings keep "c".
+     - The full tiles run: pex passes on all 16 sweep cells.
+     - run for the tile library, part 1
+   * - S1
+     - Range and THD under single-ended drive. The shaper drives one input while the other stays at vref, so that input moves 150 mV at 300 mVpp. At fs, -40 C, 1.62 V the follower's sink collapses and about 9% of the signal is lost, while the balanced range rows pass.
+     - serious
+     - The dc and thd benches also drive each input alone with the other at vref and report the worst. vref and the follower headroom are chosen for that case.
+     - dc and thd benches at six corners.
+     - not built yet; on the pending list under the range and thd rows
+   * - S2
+     - RGC amplifier at fs, 125 C. Fast PMOS and slow NMOS, hot, leave the amplifier some 60 mV short of the cascode gate, and Rout in parallel with the PMOS half can fall to about 67 MOhm.
+     - serious
+     - Size the amplifier for fs at 125 C. The crossings study runs the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, and requires 100 MOhm.
+     - rout bench in the crossings study.
+     - not built yet; on the pending list under the rout rows and crossings
+   * - S3
+     - tiles::array with one source port joins the two NV tails, so (M1+M4) against (M2+M3) becomes a plain balanced pair and the NV linearisation is lost. The followers' isolated p-wells need a deep n-well that no generator draws.
+     - serious
+     - tiles::array gets a source port for each letter, with diffusion shared only between units on one source net, and a deep n-well option with its own well port.
+     - The array sweep's LVS against its own netlist, which names each letter's source.
+     - not built yet; rule on the pending list with the array generator
+   * - S4
+     - Signed tile figures pass upper-only limits however negative. A mirror copy 5% low, or a pair offset of -2 mV, would pass.
+     - moderate
+     - Both tile benches print the magnitude, so the row judges the largest absolute value.
+     - tests/bench.test plants -60 uV, just past the 50 uV limit, and reads 60 uV.
+     - handled for the pair bench; the mirror bench is not built yet
