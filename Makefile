@@ -4,10 +4,10 @@
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
-SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl
+SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches check check-rings check-ring-nets test signoff clean
+.PHONY: all install tiles benches check check-rings check-ring-nets check-centroid test signoff clean
 
 all: install tiles benches check signoff
 
@@ -25,15 +25,20 @@ benches:
 	$(TCLSH) benches/pair_deck.tcl
 
 # The project's own layout rules
-check: check-rings check-ring-nets
+check: check-rings check-ring-nets check-centroid
 
 check-rings:
-	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag)
+	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag build/tiles/mirror_*.mag build/tiles/array_*.mag)
 
 check-ring-nets:
 	mkdir -p build
 	RING_LAYOUTS="$(wildcard build/tiles/ring_*.mag)" $(MAGIC) rules/check_ring_nets.tcl 2>&1 | grep "^ring-nets:" | tee build/ring-nets.log
 	@tail -1 build/ring-nets.log | grep -q ", 0 failed$$"
+
+check-centroid:
+	mkdir -p build
+	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
+	@tail -1 build/centroid.log | grep -q ", 0 failed$$"
 
 test: install tiles benches
 	$(TCLSH) tests/run.tcl

@@ -4,37 +4,10 @@
 # must hold no device and be one net, named by its one port b. A ring cut
 # through shows as a second node; a device drawn into it shows as a device.
 
+source [file join [file dirname [info script]] extract.tcl]
+
 namespace eval ringnets {
     variable scratch build/ring_nets
-}
-
-# Extract one layout into the scratch folder; return the .ext file's path
-proc ringnets::extract_ext {path} {
-    variable scratch
-    if {![file exists $path]} {
-        error "ring-nets: layout $path is missing"
-    }
-    set cell [file rootname [file tail $path]]
-    set folder [file normalize [file join $scratch $cell]]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $path [file join $folder $cell.mag]
-    set here [pwd]
-    cd $folder
-    set failed [catch {
-        # Magic's commands run from the global namespace
-        uplevel #0 [list load $cell -silent]
-        uplevel #0 {select top cell; extract no all; extract do local; extract all}
-    } message]
-    cd $here
-    if {$failed} {
-        error "ring-nets: $cell: extraction failed: $message"
-    }
-    set ext [file join $folder $cell.ext]
-    if {![file exists $ext]} {
-        error "ring-nets: $cell: extraction wrote no .ext file"
-    }
-    return $ext
 }
 
 # Judge one .ext file: {ok|fail message}
@@ -79,5 +52,5 @@ proc ringnets::judge {cell ext} {
 
 proc ringnets::check {path} {
     set cell [file rootname [file tail $path]]
-    return [judge $cell [extract_ext $path]]
+    return [judge $cell [layout::extract $path $ringnets::scratch ring-nets]]
 }

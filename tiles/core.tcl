@@ -4,6 +4,13 @@ namespace eval tiles {
     variable outdir build/tiles
     variable unit_nm 5
     variable ports {}
+    variable origin {0 0}
+}
+
+# Move the drawing origin (nm); paint and port add it to every coordinate
+proc tiles::origin {x y} {
+    variable origin
+    set origin [list $x $y]
 }
 
 # Set the folder that every generator writes into
@@ -39,9 +46,15 @@ proc tiles::um {nm} {
 # Paint one rectangle given in nm
 proc tiles::paint {layer x1 y1 x2 y2} {
     variable unit_nm
+    variable origin
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
+    lassign $origin dx dy
+    set x1 [expr {$x1 + $dx}]
+    set x2 [expr {$x2 + $dx}]
+    set y1 [expr {$y1 + $dy}]
+    set y2 [expr {$y2 + $dy}]
     box values [expr {$x1 / $unit_nm}] [expr {$y1 / $unit_nm}] \
         [expr {$x2 / $unit_nm}] [expr {$y2 / $unit_nm}]
     magic paint $layer
@@ -53,6 +66,12 @@ proc tiles::paint {layer x1 y1 x2 y2} {
 proc tiles::port {name layer x1 y1 x2 y2} {
     variable unit_nm
     variable ports
+    variable origin
+    lassign $origin dx dy
+    set x1 [expr {$x1 + $dx}]
+    set x2 [expr {$x2 + $dx}]
+    set y1 [expr {$y1 + $dy}]
+    set y2 [expr {$y2 + $dy}]
     set half 100
     set cx [expr {($x1 + $x2) / 2 / $unit_nm * $unit_nm}]
     set cy [expr {($y1 + $y2) / 2 / $unit_nm * $unit_nm}]
@@ -85,6 +104,7 @@ proc tiles::files {name} {
 proc tiles::begin {name portlist} {
     variable ports
     variable outdir
+    origin 0 0
     file mkdir $outdir
     foreach path [files $name] {
         file delete -force $path

@@ -76,6 +76,14 @@ proc tiles::mos::row {type w l x0 fingers columns rails rows} {
         set vy [expr {$ry + $rail_height / 2}]
         tiles::paint m1 [expr {$mid - $half - 30}] [expr {$vy - $half - 30}] [expr {$mid + $half + 30}] [expr {$vy + $half + 30}]
         tiles::paint via1 [expr {$mid - $half}] [expr {$vy - $half}] [expr {$mid + $half}] [expr {$vy + $half}]
+
+        # bridge the pads of neighbouring columns on one net, which short gates leave too close
+        if {$index > 0 && [info exists pad_net] && $pad_net eq $net && $pad_index == $index - 1} {
+            tiles::paint m1 $pad_mid [expr {$vy - $half - 30}] $mid [expr {$vy + $half + 30}]
+        }
+        set pad_net $net
+        set pad_mid $mid
+        set pad_index $index
     }
 
     # gates

@@ -64,6 +64,7 @@ proc tiles::check_params {generator given schema} {
                 }
                 set value [expr {$value ? 1 : 0}]
             }
+            text {}
             name {
                 if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
                     fail "$generator: parameter $key = '$value' is not a cell name (lower case, digits, underscore)"

@@ -1,0 +1,87 @@
+# Device arrays
+
+namespace eval tiles::array {
+    variable schema {
+        name       name   {}                  -
+        type       choice {n p}               -
+        w          um     0.42                -
+        l          um     0.15                -
+        fingers    count  1                   1
+        rows       count  1                   -
+        columns    count  1                   -
+        pattern    text   {}                  -
+        style      choice {plain centroid}    plain
+        ring       flag   {}                  1
+        ring_width um     0.34                0.34
+    }
+}
+
+# Split a pattern into rows of letters, bottom row first
+proc tiles::array::parse {pattern rows columns style} {
+    set letters [string map {" " ""} $pattern]
+    if {![regexp {^[A-Z]+$} $letters]} {
+        tiles::fail "tiles::array: parameter pattern = '$pattern' may hold only the letters A to Z and spaces"
+    }
+    if {[string length $letters] != $rows * $columns} {
+        tiles::fail "tiles::array: parameter pattern has [string length $letters] units, not rows x columns = [expr {$rows * $columns}]"
+    }
+    set counts {}
+    foreach letter [split $letters {}] {
+        dict incr counts $letter
+    }
+    set devices [lsort [lsearch -all -inline -not -exact [dict keys $counts] D]]
+    if {![llength $devices]} {
+        tiles::fail "tiles::array: parameter pattern holds no device, only dummies"
+    }
+    if {$style eq "centroid"} {
+        foreach letter $devices {
+            if {[dict get $counts $letter] % 2} {
+                tiles::fail "tiles::array: device $letter has [dict get $counts $letter] units; the centroid style needs an even count"
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [split [string range $letters [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] {}]
+    }
+    return [list $result $devices]
+}
+
+proc tiles::array {spec} {
+    set p [params tiles::array $spec $array::schema]
+    dict with p {}
+    lassign [array::parse $pattern $rows $columns $style] grid devices
+
+    set ports {}
+    foreach letter $devices {
+        set lower [string tolower $letter]
+        lappend ports d$lower g$lower s$lower
+    }
+    lappend ports b
+
+    # units, each letter on its own nets; dummies on the bulk
+    set rowlist {}
+    foreach letters $grid {
+        set units {}
+        foreach letter $letters {
+            set lower [string tolower $letter]
+            if {$letter eq "D"} {
+                lappend units [dict create name D gate b drain b source b fingers $fingers]
+            } else {
+                lappend units [dict create name $letter gate g$lower drain d$lower source s$lower fingers $fingers]
+            }
+        }
+        lappend rowlist [dict create w $w l $l units $units]
+    }
+    set groups [list [dict create type $type bulk b rows $rowlist]]
+
+    build $name array $ports {
+        set drawn [units::draw $groups $ports [expr {$ring ? $ring_width : 0}]]
+        property tile_style $style
+        property tile_pattern [join [lmap letters $grid {join $letters {}}] " "]
+        property tile_rows $rows
+        property tile_columns $columns
+        property tile_fingers $fingers
+    }
+    return [finish $name array [subckt $name $ports [units::netlist [dict get $drawn fingers]]]]
+}

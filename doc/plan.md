@@ -1,0 +1,188 @@
+# wadota-tiles architecture
+
+This is the project's copy of the plan, with the changes that the tile library's second part and a second review of the plan brought in (mirror ports and bench, array source ports and deep n-well, single-ended drive in the dc and thd benches, the RGC amplifier's corner at fs and 125 C).
+
+wadota-tiles is a Tcl library of Magic layout generators for SKY130 analog blocks, and the first block built with it: a dual-output OTA (DO-OTA) with a Nedungadi-Visvanathan (NV) input stage and regulated-cascode (RGC) outputs, for the gm-C shaper behind a charge-sensitive amplifier. Every layout and netlist is built from source, and the command `signoff` judges DRC, LVS, extraction and the specification table over corners and mismatch.
+
+Only sky130_fd_pr nfet_01v8, pfet_01v8 and cap_mim_m3_1 are used. The block must meet its table from 1.62 V to 1.98 V and from -40 C to 125 C.
+
+## The DO-OTA
+
+The block `dota_nv` produces two output currents of opposite sign from one differential input voltage.
+
+    I(outp) = +Gm (V(inp) - V(inn))        I(outn) = -Gm (V(inp) - V(inn))
+
+The signal path has four parts.
+
+1. Two NMOS source followers shift the inputs down by about one NMOS Vgs. They are needed because pfet_01v8 has a large threshold. A long PMOS at low current density needs Vsg of 1.15 V to 1.3 V at -40 C, so at 1.62 V a PMOS gate can sit no higher than about 0.3 V. Each follower sits in its own p-well inside a deep n-well, with its body tied to its source, so its gain is about 0.95 instead of about 0.8 and the body effect does not add to its Vgs.
+2. The PMOS NV cell has two unbalanced source-coupled pairs. Pair A has a narrow device M1 (k) on the shifted inp and a wide device M3 (n k) on the shifted inn. Pair B has M4 (n k) on inp and M2 (k) on inn. Each pair has its own tail current I_T. The drains of M1 and M4 form side 1, and the drains of M2 and M3 form side 2. Each side carries I_T at balance. The unit device is k/2, so the cell is an array of 2 + 2n + 2n + 2 equal units with every device count even, and it can be placed point-symmetric about one centre.
+3. Each side enters an NMOS low-voltage cascode mirror input. Its bottom device runs at a drain voltage X_in of about 0.2 V.
+4. Both outputs are symmetrical. The pull-down of outp is an NMOS regulated cascode that copies side 1 with ratio B. The pull-up of outp is a PMOS low-voltage cascode that copies side 2 with ratio B, through a 1:1 NMOS copy and a PMOS diode. outn is the mirror image. The RGC auxiliary amplifier is a PMOS-input differential stage that holds the output's bottom drain X_out at X_in, so the copy is accurate and the output resistance is multiplied by the amplifier's gain.
+
+The PMOS pull-ups are cascodes without regulation. The auxiliary amplifier of a PMOS RGC would need to drive the PMOS cascode gate down to about 0.27 V at 1.62 V and -40 C, which no simple stage can do inside the current budget. The RGC on the NMOS side of both outputs carries the output resistance. The output resistance of each output is the parallel combination of the two halves, so the PMOS cascode alone must stay above 200 MOhm at the hot corners.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | ground, p-substrate |
+| inp, inn | input | differential input, common mode at vref |
+| outp, outn | output | current outputs, held near vref by the circuit around the block |
+| ibias | input | reference current of 2 uA sunk into an NMOS diode |
+
+### Operating levels
+
+Inputs and outputs share one signal ground, vref = 0.8 V, because in a gm-C filter every OTA output drives another OTA's input. Every bench biases the inputs at vref and holds or returns the outputs to vref. The sizing study may move vref if the headroom table below shows a better value, and it is then one number for every corner.
+
+### Headroom at 1.62 V, -40 C, slowest PMOS (sf) and slowest NMOS (fs)
+
+Numbers are from single-device ngspice runs of the kit's models and must be replaced by the sizing study's.
+
+| Stack | Budget |
+|---|---|
+| Input | follower sink Vds >= 0.08 V (weak inversion), follower output 0.15 V to 0.25 V, NV Vsg <= 1.2 V, tail Vsd >= 0.1 V |
+| NMOS mirror input | X_in about 0.2 V, diode node about 0.85 V |
+| NMOS RGC output | X_out about 0.2 V plus cascode Vdsat 0.15 V, so outputs work down to 0.35 V |
+| RGC amplifier output | must reach X_out + Vgs of the cascode (0.75 V to 0.81 V) at ff, ss and fs, 125 C, where fs (fast PMOS, slow NMOS) is the worst case; its ceiling is X_in + Vsg of its input pair - 4 UT, so the input pair needs L >= 2 um or the cascode more width, sized at fs and 125 C |
+| PMOS cascode output | two Vsd of 0.2 V, so outputs work up to VDD - 0.4 V = 1.22 V |
+| Output swing needed | vref +- 0.24 V in the integrator bench, 0.56 V to 1.04 V |
+
+### Current budget
+
+The sizing works from gm/Id of the kit's devices, not from the square law. The NV cell at its operating point gives gm_NV = 4n/(n+1)^2 x I_T x gm/Id, so it pays for its linearity with gm efficiency (0.49 of a plain pair at n = 6). pfet_01v8 reaches only about 16 /V of gm/Id at the current densities the range needs (a subthreshold swing of about 146 mV per decade at 27 C), and never more than about 30 /V. The block's Gm is then
+
+    Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
+
+With A_f = 0.95, n = 6 and gm/Id = 16 /V, Gm = 150 uA/V needs B I_T = 20 uA, so the two output branches carry 40 uA.
+
+| Branch | Current (uA) |
+|---|---|
+| ibias reference | 2 |
+| bias branches (cascode gates, amplifier tails) | 3 |
+| input followers, 2 x 1.5 | 3 |
+| NV tails, 2 x I_T, B = 5 | 8 |
+| 1:1 NMOS copies feeding the PMOS diodes | 8 |
+| outputs, 2 x B I_T | 40 |
+| RGC amplifiers, 2 x 1.5 | 3 |
+| Total | 67 |
+
+The specification allows 80 uA, including the reference. The margin is 16%, and it is the tightest budget of the block. The sizing study fixes n, B, I_T and the follower current from ngspice sweeps of the kit's devices at the six corners, and the datasheet states the measured split.
+
+### Linear range and the NV ratio
+
+Under the square law, with the narrow device and the tails fixed, the 5% chord range of the NV cell rises steeply near n = 12, because the cell's gain error dips and recovers inside the range. That result does not carry over. In moderate inversion, a large n makes the cell's gm rise with |v|, and at n = 13 the range falls to about 120 mVpp. Models of moderate inversion put the best n near 6, with a range of about 300 mVpp at -40 C and more at 27 C and 125 C. The range row is therefore the tightest row of the block, and n is chosen from DC sweeps of the real cell at -40 C, 27 C and 125 C, for n and n +- 1. The square-law transfer of the paper's equations 12 to 14 is reported beside the ngspice sweep as a comparison only.
+
+The ratio-1 fault keeps the narrow devices, tails, followers and mirrors, and sets the wide devices M3 and M4 to the narrow width. The sizing study reports that variant's range at the six corners. If it still meets 300 mVpp at every corner, the fault is a listed miss. The design is never made weaker to catch it.
+
+## The tile library
+
+The library is the Tcl package `tiles`, loaded into Magic with `package require tiles`. Each generator draws its own cell from SKY130 layers in Magic, never from the kit's device generators or macros, and writes the cell's SPICE subcircuit beside the layout. Parameters are given as a Tcl dict.
+
+| Generator | Parameters | Ports |
+|---|---|---|
+| `tiles::pair` | type (n or p), w, l, fingers, style (interdigitated or centroid), dummies, ring | da db ga gb s b |
+| `tiles::mirror` | type, w, l, cascode w and l, ratio (1:1 to 1:8), style (cascode or rgc), amplifier w and l, ring | cascode: in out vc s b; rgc: in out vc vb va s b |
+| `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), b, and w with a deep n-well |
+| `tiles::ring` | tap (n or p), inner box, width, metal strap | b |
+| `tiles::route` | wires, via stacks and straps between named pins | none |
+
+Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist in build/tiles/NAME.spice. The DO-OTA layout script instantiates tiles and routes between them with `tiles::route`, and draws nothing else.
+
+Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". Rings and other cells without a MOS keep "c", because Magic's resistance extraction can fail on them.
+
+In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient.
+
+An array gives each letter its own source port, and diffusion is shared only between neighbouring units whose sources are on one net. The NV cell's M1 and M3 share one tail and M2 and M4 another, so a single source port would join the tails and turn the cell into one balanced pair. With the deep n-well option an NMOS array sits in its own p-well, with b as the p-well's tap ring and w as the n-well ring over the deep n-well; the input followers use this.
+
+The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two stacked diodes need about 1.4 V for NMOS and 2.4 V for PMOS at -40 C, which does not fit in 1.62 V.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| tiles/ | the generator package |
+| sweeps/ | sweep lists |
+| rules/ | own layout rules, in Tcl (tap-ring enclosure, common centroid) |
+| sizing/ | NV sizing from the paper's equations, and the sizes file that schematic and layout both read |
+| xschem/ | DO-OTA and reference schematics, symbol, testbenches |
+| benches/ | ngspice decks netlisted from the testbenches, and their post scripts |
+| layout/ | the DO-OTA layout script |
+| signoff/ | configurations, copies of the locked limits, pending |
+| cace/ | CACE datasheet |
+| model/ | Verilog-A model and the script that writes it from measured data |
+| lef/ | committed LEF of the block |
+| doc/ | datasheet, design review table, sizing and corner studies |
+| tests/ | tcltest suites, cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (patches) |
+
+## Flow
+
+| Command | Does |
+|---|---|
+| `make` | installs what is missing, builds tiles, netlists and layouts, and runs every `signoff run` |
+| `make test` | installs what is missing and runs the unit tests, printing `N passed, N failed` |
+| `make datasheet` | runs the CACE datasheet, or the ngspice scripts where CACE will not run, and says which ran |
+| `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
+
+.ci/run calls `make test`, then builds everything and runs `signoff run` on signoff/tiles.toml and signoff/dota.toml whole, and prints signoff/pending. Most of the work is parallel ngspice runs, so time scales with cores. The budget is 50 minutes with .ci/run pinned to two cores (`taskset -c 0,1`), which is what a 2-core CI machine gives; each stage prints its elapsed time. Each fault's build is a narrow make target (sizes, netlist, layout), never the target that runs sign-off.
+
+Schematics are netlisted by `xschem -n -s -q -x` with the kit's xschemrc, after creating $HOME/.xschem, so CI works with an empty HOME. ngspice runs use one thread each. Every sampled run has a fixed seed.
+
+## Benches and figures
+
+Every bench biases inputs at vref and feeds the block from {vdd}. The bias current is taken from the same supply source, so the supply current figure includes it.
+
+| Bench | Circuit | Figures (name = number) |
+|---|---|---|
+| gm | outputs held at vref by 0 V sources; a second copy, fed from its own supply and bias sources, with 0.5 pF on each output, returned to vref through 1 MH | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
+| rout | outputs held at vref, 10 Hz test source on one output at a time | rout_p_mohm, rout_n_mohm |
+| dc | one copy; DC sweeps of the input from -0.6 V to 0.6 V, outputs held at vref, in three drives: balanced, inp alone with inn at vref, inn alone with inp at vref | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, the worst of the three drives; idd_ua at 0 V |
+| thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, balanced and on one input alone | thd_p_db, thd_n_db (harmonics 2 to 9, after 0.5 ms of settling), the worse drive |
+| pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
+| mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)); the output resistance of each rgc cell is printed outside the table |
+| mismatch | one copy, outputs held at vref as in the short-circuit part of gm, one mismatch sample a run | offset_mv (input that nulls outp), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
+
+The range and THD numbers are computed in post scripts in Tcl from data that the deck writes, so they are tested like other project code.
+
+## Specification and corners
+
+The corners and every row of the specification are in shared/lock/signoff/dota.limits.toml, which the project copies unchanged. The six corners are tt at 1.8 V and 27 C, ss, sf and fs at 1.62 V and -40 C, ff at 1.62 V and 125 C, and ss at 1.98 V and 125 C. The kit's sf section gives the slowest PMOS and its fs section the slowest NMOS, so both are checked at the cold, low-supply end.
+
+The Gm row holds at tt and 27 C. Every other binding row holds at every corner. The stretch rows are Gm spread (97.5 uA/V to 202.5 uA/V at every corner, supply and temperature), offset sigma, Gm ratio sigma (30 mismatch samples at tt) and area.
+
+The tile library has its own locked limits, shared/lock/signoff/tiles.limits.toml. Each pair in the sweep must show a systematic input offset of at most 50 uV after RC extraction, and each mirror a copy error of at most 1%. Both figures come from wiring resistance, so the tile configuration extracts with parasitics = "rc".
+
+signoff/pending is the one list of unmet figures. Rows for the command's own items use the configuration's name (tiles or dota). Parts of the specification that the command does not see (CACE datasheet, model, symbol, crossings study, shaper bench) use the key `wadota:`. The locked copy of the list bounds what the project may leave open.
+
+## Faults
+
+| Fault | How it is planted | Must fail |
+|---|---|---|
+| NV ratio 1 | patch to the sizes file (wide devices set to the narrow width); the build remakes schematic netlist and layout | spec:range_p and spec:range_n |
+| RGC gate opened | patch to the layout script that cuts the net between X_out and the RGC amplifier's input gate | spec:rout_p, and lvs as a second entry |
+| guard ring removed | patch that drops one ring in the layout | own rule `make check-rings` |
+| centroid unit moved | patch that moves one unit of an array | own rule `make check-centroid` |
+
+ngspice puts no gmin on a MOS gate, so a floating gate makes the matrix singular and voids the run, which is no catch. The block's configuration therefore sets `rshunt=1e12` in its ngspice options, which ties the cut gate to ground and moves a 1 GOhm output by 0.1%. The cut amplifier then drives the cascode gate to its output ceiling, and the output is a plain cascode, about 100 MOhm to 350 MOhm depending on L and temperature. Whether that fails the 100 MOhm row depends on the clean design, which is sized for its own figures only. If the fault state still meets the row at every corner, the Rout part of the fault is a listed miss, and LVS must still catch it.
+
+The centroid check compares the centroids of the devices of an array exactly, on Magic's grid. It works because every device of a centroid array has an even unit count. It must fail when one unit of any device moves by one pitch, and when two units are swapped.
+
+## Hand-over views
+
+The symbol is drawn in xschem. The LEF is written by Magic from the layout, committed under lef/, and held equal to the rebuilt one by signoff's rebuilt check. The Verilog-A model in model/dota_nv.va is written by model/make_model.tcl from the signed-off figures (Gm, output resistance, output current at clipping), compiled with OpenVAF, and compared with the transistor-level block at one point per figure.
+
+## Next release
+
+A charge-sensitive amplifier and the paper's band-pass biquad (its equations 29 to 32, computed in code from gm = 150 uA/V, C1 = 30 pF, C2 = 15 pF, which gives a pole frequency of 1.125 MHz and Q of 0.707) are placed around the OTA as the shaper testbench at the top level, with MIM capacitors and passive corners.
+
+## Risks
+
+| Risk | Where it shows | First run that measures it |
+|---|---|---|
+| Gm and range against 80 uA | gm, range and supply current rows | sizing study from the kit's gm/Id, then the gm and dc benches on the schematic |
+| input headroom at sf, -40 C, 1.62 V | range and THD rows | sizing study, DC operating points at the six corners |
+| NV cell shape moves with corners | range row | dc bench at all corners on the schematic, for n and n +- 1 |
+| RGC amplifier ceiling at 125 C | rout rows, copy error | operating points at ff and ss, 125 C |
+| PMOS cascode Rout at 125 C | rout rows | rout bench on the schematic at ff and ss hot |
+| current budget | supply current row | gm bench |
+| RGC loop peaking | bandwidth row, step response | loop-gain bench of the RGC on the schematic |
