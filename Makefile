@@ -4,7 +4,7 @@
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
-SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl
+SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
 .PHONY: all install tiles benches check check-rings check-ring-nets check-centroid test signoff clean

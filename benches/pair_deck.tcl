@@ -25,7 +25,7 @@ foreach spec $sweep {
     incr index
     set name [dict get $spec name]
     set type [dict get $spec type]
-    set squares [expr {[dict get $spec fingers] * [dict get $spec w] / [dict get $spec l]}]
+    set squares [expr {[dict get $spec fingers] * double([dict get $spec w]) / [dict get $spec l]}]
     set tail [format %.4g [expr {[dict get $density $type] * $squares * 2}]]
     set bulk [expr {$type eq "n" ? "0" : "vdd"}]
     lappend deck "* $name, tail $tail A" \

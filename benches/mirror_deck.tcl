@@ -1,0 +1,94 @@
+# Mirror copy-error deck writer
+
+# Design current of one unit: 1 uA a square for NMOS, 0.4 uA a square for PMOS
+set density {n 1e-6 p 0.4e-6}
+set amp_tail 1e-6
+
+# SWEEP and DECK name another sweep and deck, for studies and tests
+set here [file dirname [info script]]
+set sweep_file [expr {[info exists env(SWEEP)] ? $env(SWEEP) : [file join $here .. sweeps mirror.tcl]}]
+set deck_file [expr {[info exists env(DECK)] ? $env(DECK) : [file join $here mirror.sp]}]
+source $sweep_file
+set deck [list "Mirror copy-error bench" \
+    "* Written by benches/mirror_deck.tcl from sweeps/mirror.tcl; do not edit." \
+    "* Each mirror copies its design current with its output held at 0.9 V" \
+    "* (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node" \
+    "* 0.2 V away, and the amplifier's tail is biased by a diode of its own" \
+    "* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)); rout_mohm comes" \
+    "* from the output current at 0.1 V either side." \
+    "" \
+    "Vdd vdd 0 {vdd}" \
+    "Vstep step 0 0" \
+    ""]
+
+# one copy of each mirror
+set index 0
+set cells {}
+foreach spec $sweep {
+    incr index
+    set name [dict get $spec name]
+    set type [dict get $spec type]
+    set style [dict get $spec style]
+    set ratio [expr {[dict exists $spec ratio] ? [dict get $spec ratio] : 1}]
+    set fingers [expr {[dict exists $spec fingers] ? [dict get $spec fingers] : 1}]
+    set squares [expr {$fingers * double([dict get $spec w]) / [dict get $spec l]}]
+    set input [format %.4g [expr {2 * $squares * [dict get $density $type]}]]
+    set aw [expr {[dict exists $spec aw] ? [dict get $spec aw] : 1}]
+    set al [expr {[dict exists $spec al] ? [dict get $spec al] : 2}]
+    lappend deck "* $name, input $input A, ratio $ratio"
+    if {$type eq "n"} {
+        set ports "in$index out$index vc$index"
+        lappend deck "Iin$index vdd in$index $input" \
+            "Evc$index vc$index x$index in$index 0 1" \
+            "Vvc$index x$index 0 0.2" \
+            "Vm$index out$index o$index 0" \
+            "Bo$index o$index 0 V = 0.9 + v(step)"
+        set rails "0 0"
+        set sense -1
+        if {$style eq "rgc"} {
+            append ports " vb$index vdd"
+            lappend deck "Xbias$index vb$index vb$index vdd vdd sky130_fd_pr__pfet_01v8 w=$aw l=$al" \
+                "Ib$index vb$index 0 [expr {$amp_tail / 2}]"
+        }
+    } else {
+        set ports "in$index out$index vc$index"
+        lappend deck "Iin$index in$index 0 $input" \
+            "Evc$index vc$index x$index in$index 0 1" \
+            "Vvc$index x$index 0 -0.2" \
+            "Vm$index out$index o$index 0" \
+            "Bo$index o$index 0 V = v(vdd) - 0.9 + v(step)"
+        set rails "vdd vdd"
+        set sense 1
+        if {$style eq "rgc"} {
+            append ports " vb$index 0"
+            lappend deck "Xbias$index vb$index vb$index 0 0 sky130_fd_pr__nfet_01v8 w=$aw l=$al" \
+                "Ib$index vdd vb$index [expr {$amp_tail / 2}]"
+        }
+    }
+    lappend deck "X$index $ports $rails $name" ""
+    lappend cells [list $index $ratio $input $sense $style]
+}
+
+# sweep of the output by 0.1 V either side, and measures
+lappend deck ".control" "set noaskquit" "dc Vstep -0.1 0.1 0.1"
+foreach cell $cells {
+    lassign $cell index ratio input sense style
+    lappend deck "let iout$index = $sense * i(Vm$index)" \
+        "meas dc held$index find iout$index at=0" \
+        "meas dc low$index find iout$index at=-0.1" \
+        "meas dc high$index find iout$index at=0.1" \
+        "let error$index = abs(100 * (held$index / ($ratio * $input) - 1))" \
+        "let current$index = held$index * 1e6" \
+        "echo \"error_pct = \$&error$index\"" \
+        "echo \"iout_ua = \$&current$index\""
+    if {$style eq "rgc"} {
+        lappend deck "let rout$index = abs(0.2 / (high$index - low$index)) / 1e6" \
+            "echo \"rout_mohm = \$&rout$index\""
+    }
+}
+lappend deck ".endc" ".end"
+
+set handle [open $deck_file w]
+puts $handle [join $deck \n]
+close $handle
+puts "mirror_deck: wrote [llength $cells] mirrors"
