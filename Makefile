@@ -23,6 +23,7 @@ tiles:
 # Bench decks written from the sweeps
 benches:
 	$(TCLSH) benches/pair_deck.tcl
+	$(TCLSH) benches/mirror_deck.tcl
 
 # The project's own layout rules
 check: check-rings check-ring-nets check-centroid

@@ -3,18 +3,17 @@ Mirror copy-error bench
 * Each mirror copies its design current with its output held at 0.9 V
 * (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node
 * 0.2 V away, and the amplifier's tail is biased by a diode of its own
-* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)); rout_mohm comes
-* from the output current at 0.1 V either side.
+* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)) at the operating
+* point; rout_mohm is the output's small-signal resistance at 10 Hz.
 
 Vdd vdd 0 {vdd}
-Vstep step 0 0
 
 * mirror_n_min, input 5.6e-06 A, ratio 1
 Iin1 vdd in1 5.6e-06
 Evc1 vc1 x1 in1 0 1
 Vvc1 x1 0 0.2
 Vm1 out1 o1 0
-Bo1 o1 0 V = 0.9 + v(step)
+Vo1 o1 0 dc 0.9 ac 0
 X1 in1 out1 vc1 0 0 mirror_n_min
 
 * mirror_n_cas, input 8e-06 A, ratio 1
@@ -22,7 +21,7 @@ Iin2 vdd in2 8e-06
 Evc2 vc2 x2 in2 0 1
 Vvc2 x2 0 0.2
 Vm2 out2 o2 0
-Bo2 o2 0 V = 0.9 + v(step)
+Vo2 o2 0 dc 0.9 ac 0
 X2 in2 out2 vc2 0 0 mirror_n_cas
 
 * mirror_p_cas8, input 4e-07 A, ratio 8
@@ -30,7 +29,7 @@ Iin3 in3 0 4e-07
 Evc3 vc3 x3 in3 0 1
 Vvc3 x3 0 -0.2
 Vm3 out3 o3 0
-Bo3 o3 0 V = v(vdd) - 0.9 + v(step)
+Vo3 o3 0 dc {vdd - 0.9} ac 0
 X3 in3 out3 vc3 vdd vdd mirror_p_cas8
 
 * mirror_p_wide, input 4e-06 A, ratio 2
@@ -38,7 +37,7 @@ Iin4 in4 0 4e-06
 Evc4 vc4 x4 in4 0 1
 Vvc4 x4 0 -0.2
 Vm4 out4 o4 0
-Bo4 o4 0 V = v(vdd) - 0.9 + v(step)
+Vo4 o4 0 dc {vdd - 0.9} ac 0
 X4 in4 out4 vc4 vdd vdd mirror_p_wide
 
 * mirror_n_rgc8, input 4e-06 A, ratio 8
@@ -46,7 +45,7 @@ Iin5 vdd in5 4e-06
 Evc5 vc5 x5 in5 0 1
 Vvc5 x5 0 0.2
 Vm5 out5 o5 0
-Bo5 o5 0 V = 0.9 + v(step)
+Vo5 o5 0 dc 0.9 ac 1
 Xbias5 vb5 vb5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
 Ib5 vb5 0 5e-7
 X5 in5 out5 vc5 vb5 vdd 0 0 mirror_n_rgc8
@@ -56,65 +55,48 @@ Iin6 in6 0 1.6e-06
 Evc6 vc6 x6 in6 0 1
 Vvc6 x6 0 -0.2
 Vm6 out6 o6 0
-Bo6 o6 0 V = v(vdd) - 0.9 + v(step)
-Xbias6 vb6 vb6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2
+Vo6 o6 0 dc {vdd - 0.9} ac 1
+Xbias6 vb6 vb6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16
 Ib6 vdd vb6 5e-7
 X6 in6 out6 vc6 vb6 0 vdd vdd mirror_p_rgc1
 
 .control
 set noaskquit
-dc Vstep -0.1 0.1 0.1
-let iout1 = -1 * i(Vm1)
-meas dc held1 find iout1 at=0
-meas dc low1 find iout1 at=-0.1
-meas dc high1 find iout1 at=0.1
+op
+let held1 = -1 * i(Vm1)
 let error1 = abs(100 * (held1 / (1 * 5.6e-06) - 1))
 let current1 = held1 * 1e6
 echo "error_pct = $&error1"
 echo "iout_ua = $&current1"
-let iout2 = -1 * i(Vm2)
-meas dc held2 find iout2 at=0
-meas dc low2 find iout2 at=-0.1
-meas dc high2 find iout2 at=0.1
+let held2 = -1 * i(Vm2)
 let error2 = abs(100 * (held2 / (1 * 8e-06) - 1))
 let current2 = held2 * 1e6
 echo "error_pct = $&error2"
 echo "iout_ua = $&current2"
-let iout3 = 1 * i(Vm3)
-meas dc held3 find iout3 at=0
-meas dc low3 find iout3 at=-0.1
-meas dc high3 find iout3 at=0.1
+let held3 = 1 * i(Vm3)
 let error3 = abs(100 * (held3 / (8 * 4e-07) - 1))
 let current3 = held3 * 1e6
 echo "error_pct = $&error3"
 echo "iout_ua = $&current3"
-let iout4 = 1 * i(Vm4)
-meas dc held4 find iout4 at=0
-meas dc low4 find iout4 at=-0.1
-meas dc high4 find iout4 at=0.1
+let held4 = 1 * i(Vm4)
 let error4 = abs(100 * (held4 / (2 * 4e-06) - 1))
 let current4 = held4 * 1e6
 echo "error_pct = $&error4"
 echo "iout_ua = $&current4"
-let iout5 = -1 * i(Vm5)
-meas dc held5 find iout5 at=0
-meas dc low5 find iout5 at=-0.1
-meas dc high5 find iout5 at=0.1
+let held5 = -1 * i(Vm5)
 let error5 = abs(100 * (held5 / (8 * 4e-06) - 1))
 let current5 = held5 * 1e6
 echo "error_pct = $&error5"
 echo "iout_ua = $&current5"
-let rout5 = 0.2 / (high5 - low5) / 1e6
-echo "rout_mohm = $&rout5"
-let iout6 = 1 * i(Vm6)
-meas dc held6 find iout6 at=0
-meas dc low6 find iout6 at=-0.1
-meas dc high6 find iout6 at=0.1
+let held6 = 1 * i(Vm6)
 let error6 = abs(100 * (held6 / (1 * 1.6e-06) - 1))
 let current6 = held6 * 1e6
 echo "error_pct = $&error6"
 echo "iout_ua = $&current6"
-let rout6 = 0.2 / (high6 - low6) / 1e6
+ac lin 1 10 10
+let rout5 = 1 / mag(i(Vm5)) / 1e6
+echo "rout_mohm = $&rout5"
+let rout6 = 1 / mag(i(Vm6)) / 1e6
 echo "rout_mohm = $&rout6"
 .endc
 .end

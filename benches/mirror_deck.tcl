@@ -14,11 +14,10 @@ set deck [list "Mirror copy-error bench" \
     "* Each mirror copies its design current with its output held at 0.9 V" \
     "* (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node" \
     "* 0.2 V away, and the amplifier's tail is biased by a diode of its own" \
-    "* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)); rout_mohm comes" \
-    "* from the output current at 0.1 V either side." \
+    "* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)) at the operating" \
+    "* point; rout_mohm is the output's small-signal resistance at 10 Hz." \
     "" \
     "Vdd vdd 0 {vdd}" \
-    "Vstep step 0 0" \
     ""]
 
 # one copy of each mirror
@@ -42,7 +41,7 @@ foreach spec $sweep {
             "Evc$index vc$index x$index in$index 0 1" \
             "Vvc$index x$index 0 0.2" \
             "Vm$index out$index o$index 0" \
-            "Bo$index o$index 0 V = 0.9 + v(step)"
+            "Vo$index o$index 0 dc 0.9 ac [expr {$style eq "rgc"}]"
         set rails "0 0"
         set sense -1
         if {$style eq "rgc"} {
@@ -56,7 +55,7 @@ foreach spec $sweep {
             "Evc$index vc$index x$index in$index 0 1" \
             "Vvc$index x$index 0 -0.2" \
             "Vm$index out$index o$index 0" \
-            "Bo$index o$index 0 V = v(vdd) - 0.9 + v(step)"
+            "Vo$index o$index 0 dc {vdd - 0.9} ac [expr {$style eq "rgc"}]"
         set rails "vdd vdd"
         set sense 1
         if {$style eq "rgc"} {
@@ -69,20 +68,21 @@ foreach spec $sweep {
     lappend cells [list $index $ratio $input $sense $style]
 }
 
-# sweep of the output by 0.1 V either side, and measures
-lappend deck ".control" "set noaskquit" "dc Vstep -0.1 0.1 0.1"
+# operating point, then the outputs' small-signal resistance
+lappend deck ".control" "set noaskquit" "op"
 foreach cell $cells {
     lassign $cell index ratio input sense style
-    lappend deck "let iout$index = $sense * i(Vm$index)" \
-        "meas dc held$index find iout$index at=0" \
-        "meas dc low$index find iout$index at=-0.1" \
-        "meas dc high$index find iout$index at=0.1" \
+    lappend deck "let held$index = $sense * i(Vm$index)" \
         "let error$index = abs(100 * (held$index / ($ratio * $input) - 1))" \
         "let current$index = held$index * 1e6" \
         "echo \"error_pct = \$&error$index\"" \
         "echo \"iout_ua = \$&current$index\""
+}
+lappend deck "ac lin 1 10 10"
+foreach cell $cells {
+    lassign $cell index ratio input sense style
     if {$style eq "rgc"} {
-        lappend deck "let rout$index = abs(0.2 / (high$index - low$index)) / 1e6" \
+        lappend deck "let rout$index = 1 / mag(i(Vm$index)) / 1e6" \
             "echo \"rout_mohm = \$&rout$index\""
     }
 }

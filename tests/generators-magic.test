@@ -146,4 +146,73 @@ test ring-netlist {a ring's netlist is its one port and no device} -body {
     list [regexp -line {^\.subckt net_r b$} $text] [llength [devices $text]]
 } -result {1 0}
 
+# Arrays and mirrors
+set array_good {name bad type n w 0.42 l 0.15 rows 2 columns 4 style centroid pattern "ABBA BAAB"}
+proc bad_array {args} {
+    return [refused array [dict merge $::array_good $args]]
+}
+set mirror_good {name bad type n style cascode w 1 l 1 cw 1 cl 0.5 ratio 2}
+proc bad_mirror {args} {
+    return [refused mirror [dict merge $::mirror_good $args]]
+}
+
+test array-pattern-length {a pattern one unit longer than rows x columns} {
+    bad_array pattern "ABBA BAABA"
+} {1 {tiles::array: parameter pattern has 9 units, not rows x columns = 8} {}}
+test array-pattern-letter {an unknown letter in the pattern} {
+    bad_array pattern "ABBA BAa?"
+} {1 {tiles::array: parameter pattern = 'ABBA BAa?' may hold only the letters A to Z and spaces} {}}
+test array-centroid-odd {a centroid pattern with an odd device count} {
+    bad_array pattern "ABBA BAAD"
+} {1 {tiles::array: device B has 3 units; the centroid style needs an even count} {}}
+test array-w-below {w just below the minimum} {
+    bad_array w 0.415
+} {1 {tiles::array: parameter w = 0.415 um is below the minimum of 0.42 um} {}}
+test array-l-below {l just below the minimum} {
+    bad_array l 0.145
+} {1 {tiles::array: parameter l = 0.145 um is below the minimum of 0.15 um} {}}
+test array-pattern-missing {a missing pattern} {
+    refused array {name bad type n w 0.42 l 0.15 rows 1 columns 2}
+} {1 {tiles::array: parameter pattern is missing} {}}
+test mirror-ratio-above {a ratio just above the largest, 1:8} {
+    bad_mirror ratio 9
+} {1 {tiles::mirror: parameter ratio = 9 is above the largest, 8} {}}
+test mirror-ratio-zero {a ratio of zero} {
+    bad_mirror ratio 0
+} {1 {tiles::mirror: parameter ratio = 0 is below the minimum of 1} {}}
+test mirror-cw-below {a cascode width just below the minimum} {
+    bad_mirror cw 0.415
+} {1 {tiles::mirror: parameter cw = 0.415 um is below the minimum of 0.42 um} {}}
+test mirror-cl-below {a cascode length just below the minimum} {
+    bad_mirror cl 0.145
+} {1 {tiles::mirror: parameter cl = 0.145 um is below the minimum of 0.15 um} {}}
+test mirror-al-below {an amplifier length just below the minimum} {
+    bad_mirror style rgc al 0.145
+} {1 {tiles::mirror: parameter al = 0.145 um is below the minimum of 0.15 um} {}}
+test mirror-style-unknown {an unknown style} {
+    bad_mirror style wilson
+} {1 {tiles::mirror: parameter style = 'wilson' is not one of: cascode, rgc} {}}
+
+test array-netlist-ports {each letter has its own drain, gate and source port} -body {
+    tiles::array {name net_arr type p w 1 l 0.5 fingers 2 rows 2 columns 4 style centroid pattern "DACD DCAD"}
+    set text [netlist net_arr]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    set sources {}
+    foreach row $rows {
+        lassign $row inst d g s
+        set ends [lsort [list $d $s]]
+        lappend sources [string index $inst 0]:$g:[join $ends ,]
+    }
+    list $ports [lsort -unique $sources] [llength $rows]
+} -result {{da ga sa dc gc sc b} {A:ga:da,sa C:gc:dc,sc D:b:b,b} 16}
+test mirror-netlist-rgc {an rgc mirror's ports, ratio and amplifier} -body {
+    tiles::mirror {name net_rgc type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 3 aw 1 al 2}
+    set text [netlist net_rgc]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    list $ports [count $rows 2 in] [count $rows 2 g] [count $rows 2 xout] [count $rows 2 vb] \
+        [count $rows 5 sky130_fd_pr__pfet_01v8]
+} -result {{in out vc vb va s b} 8 6 2 2 8}
+
 cleanupTests

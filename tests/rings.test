@@ -83,9 +83,12 @@ test rings-command-none {the command fails with no layout named} {
 } 1
 
 # Every built sweep cell passes (make test builds them first)
-test rings-sweep-cells {every pair of the built sweeps is in a closed ring of its kind} -body {
+test rings-sweep-cells {every pair, mirror and array of the built sweeps is in a closed ring of its kind} -body {
     set root [file join [file dirname [info script]] ..]
-    set layouts [glob -nocomplain [file join $root build tiles pair_*.mag]]
+    set layouts {}
+    foreach kind {pair mirror array} {
+        lappend layouts {*}[glob -nocomplain [file join $root build tiles ${kind}_*.mag]]
+    }
     set failed {}
     foreach path $layouts {
         foreach result [rings::check $path] {
@@ -94,7 +97,7 @@ test rings-sweep-cells {every pair of the built sweeps is in a closed ring of it
             }
         }
     }
-    list [expr {[llength $layouts] >= 12}] $failed
+    list [expr {[llength $layouts] >= 23}] $failed
 } -result {1 {}}
 
 cleanupTests
