@@ -53,14 +53,14 @@ The plan was reviewed before design work by reviewers who had only the request a
      - RGC at ff and ss, 125 C. The amplifier's output ceiling is 20 mV to 80 mV below the cascode gate it must drive, so the copy error reaches 1% to 1.5% and Rout loses the loop gain.
      - moderate
      - Headroom table condition. The amplifier input uses L of 2 um or more, or the cascode is made wider.
-     - Operating points at ff and ss, 125 C; mirror bench of the rgc sweep cells.
-     - planned with the mirror generator (issue 3)
+     - Mirror bench of the rgc sweep cells at ff, 125 C and ss, -40 C after extraction (copy error at most 0.12%); operating points of the block at ff, ss and fs, 125 C.
+     - mirror bench run (``signoff run signoff/tiles.toml``); the block's operating points are planned with the sizing step
    * - R8
      - Centroid check on a 1 + n + n + 1 array. Odd device counts cannot share one centre, so the check needs half a pitch of tolerance and misses a moved wide unit.
      - moderate
      - Units of k/2, so every device has an even count and the array is point-symmetric. Centroids compared exactly on Magic's grid.
-     - tcltest cases of the centroid check (moved wide and narrow units, swapped units, garbled input).
-     - planned with the array generator (issue 3)
+     - tests/centroid-magic.test (moved wide and narrow units, swapped units, fingers not in the pattern, garbled or missing pattern and layout fail; NV arrays with n = 6 and n = 1 pass); the centroid_moved fault in signoff/tiles.toml.
+     - run
    * - R9
      - ``signoff run`` on the tile sweep. Magic's resistance extraction can fail on cells with no MOS, which fails pex.
      - moderate
@@ -83,11 +83,11 @@ The plan was reviewed before design work by reviewers who had only the request a
      - tiles::array with one source port joins the two NV tails, so (M1+M4) against (M2+M3) becomes a plain balanced pair and the NV linearisation is lost. The followers' isolated p-wells need a deep n-well that no generator draws.
      - serious
      - tiles::array gets a source port for each letter, with diffusion shared only between units on one source net, and a deep n-well option with its own well port.
-     - The array sweep's LVS against its own netlist, which names each letter's source.
-     - not built yet; rule on the pending list with the array generator
+     - The array sweep's LVS against its own netlist, which names each letter's source; tests/generators-magic.test reads the ports.
+     - source ports run; the deep n-well option is not built yet
    * - S4
      - Signed tile figures pass upper-only limits however negative. A mirror copy 5% low, or a pair offset of -2 mV, would pass.
      - moderate
      - Both tile benches print the magnitude, so the row judges the largest absolute value.
-     - tests/bench.test plants -60 uV, just past the 50 uV limit, and reads 60 uV.
-     - handled for the pair bench; the mirror bench is not built yet
+     - tests/bench.test plants -60 uV, just past the 50 uV limit, and reads 60 uV; tests/mirror-bench.test plants a copy 1.2% low and 1.2% high and reads 1.2 for both.
+     - run

@@ -86,7 +86,99 @@ The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, af
 
 The worst, 26.0 uV, is pair_n_id2. With two fingers a device the interdigitated order is AA BB, so the two devices see different lengths of source rail, and the short, wide fingers carry 13 uA. Use the centroid style where a pair's offset matters. The bench was first run at 2 uA a square, where pair_n_id2 gave about 105 uV, so the design current above is part of the figure.
 
+Current mirrors
+---------------
+
+A mirror is drawn as rows of unit devices. The bottom row holds the mirror devices, with the input's two units in the middle and the output's 2 x ratio units split evenly on both sides, so the ratio holds under a linear gradient. The row above holds one cascode unit over each of them. Both branches are low-voltage cascodes: the bottom devices' gates sit on in, the input cascode's gate is vc, and the input branch's bottom drain (X_in) is set by vc. In the cascode style the output cascode's gate is vc as well.
+
+In the rgc style the output cascode's gate is driven by an auxiliary amplifier drawn in the same cell. Its input pair compares the output branch's bottom drain (X_out) with X_in and holds the two equal, so the copy stays accurate and the output resistance gains the amplifier's gain. For an NMOS mirror the amplifier has a PMOS input pair and tail, supplied from va (vdd), in an n-tap ring of its own, and an NMOS current-mirror load in the mirror's ring. A PMOS mirror is the mirror image, with va at ground. vb biases the amplifier's tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Cascode style
+     - Rgc style
+   * - in
+     - input current, into the diode node
+     - same
+   * - out
+     - output current
+     - same
+   * - vc
+     - gate of both cascodes
+     - gate of the input cascode
+   * - vb
+     - none
+     - gate of the amplifier's tail
+   * - va
+     - none
+     - the amplifier's supply and the body of its tail and input pair
+   * - s
+     - sources of the mirror devices and of the amplifier's load
+     - same
+   * - b
+     - body, through the ring
+     - same
+
+The PMOS rgc mirror only works when its amplifier's NMOS input pair has a gate-source voltage above the PMOS cascode's source-gate voltage by a saturation voltage, because the amplifier must pull the cascode gate below X_out by that cascode's Vsg. The input pair is therefore narrow and long (0.42 um by 16 um) and the cascode wide (20 um). With the first sizes tried (input pair 1 um by 2 um, cascode 4 um by 0.5 um) the copy was 9.3% low at tt and 20.7% low at ss, -40 C, on the schematic. A second try, with the input pair at 0.42 um by 8 um and the cascode at 10 um, gave 0.56% at ss, -40 C, and the third gave the sizes in the sweep (``signoff sim`` of the mirror bench on the schematic, build/study, 2026-12-24). The NMOS rgc mirror's PMOS input pair uses L = 2 um, for the ceiling that finding R7 of the design review describes.
+
+Mirror bench
+------------
+
+The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each sweep mirror its design current, 1 uA a square of one unit for NMOS and 0.4 uA a square for PMOS, into two input units. The output is held at 0.9 V (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node 0.2 V away (above it for NMOS, below for PMOS), and each amplifier's tail is biased by a diode of its own size carrying 0.5 uA, so the tail carries 1 uA. The bench prints ``error_pct``, the magnitude of 100 (Iout / (ratio Iin) - 1), and ``iout_ua``. For each rgc cell it also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz, which is not a row of the table.
+
+The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, after RC extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - error_pct at tt
+     - at ss, -40 C
+     - at ff, 125 C
+     - rout (MOhm) at tt, ss, ff
+   * - mirror_n_min
+     - 0.139
+     - 0.043
+     - 0.423
+     -
+   * - mirror_n_cas
+     - 0.086
+     - 0.048
+     - 0.162
+     -
+   * - mirror_p_cas8
+     - 0.016
+     - 0.021
+     - 0.008
+     -
+   * - mirror_p_wide
+     - 0.036
+     - 0.043
+     - 0.029
+     -
+   * - mirror_n_rgc8
+     - 0.075
+     - 0.057
+     - 0.116
+     - 912, 1054, 639 (at 32 uA)
+   * - mirror_p_rgc1
+     - 0.063
+     - 0.114
+     - 0.002
+     - 577, 304, 9533 (at 1.6 uA)
+
+A cascode at the minimum length of 0.15 um is not accurate enough for the 1% row. The first mirror_n_min had cl = 0.15 um and copied 1.96% high at ff, 125 C, on the schematic, because the cascode's output resistance (2.8 MOhm) cannot absorb the 0.35 V between the input node and the held output. The sweep's minimum cell keeps w, l and cw at the minimum and uses cl = 0.5 um, which gives 0.42%. The minimum cascode length is covered by mirror_p_rgc1, whose amplifier holds its X nodes equal.
+
+Device arrays
+-------------
+
+An array places units in rows and columns from a pattern of one letter a unit, bottom row first, with D for a dummy. Each letter becomes one device whose units are in parallel, with its own drain, gate and source ports (dX, gX and sX for letter X, in alphabetical order, then b). Every unit is its own diffusion island, so no diffusion is shared between letters, and the two tails of a Nedungadi-Visvanathan cell stay apart until the block joins them. Dummies have every terminal on b. Nets that appear in more than one row are joined by vertical metal3 trunks at the right of the array.
+
+The common-centroid check (``make check-centroid``) extracts each built array whose style is centroid, takes every finger's gate position from the extraction, and requires each device's centroid to equal the array's exactly, on Magic's grid. It also requires each device's finger count to match the pattern stored in the layout. The NV array of the sweep, array_nv6, has 2 + 12 + 12 + 2 units of k/2 with n = 6, placed point-symmetric in two rows of 16 with dummies at the ends.
+
 Guard rings
 -----------
 
-A ring is a closed annulus of tap with contacts, local interconnect and metal1, and optionally metal2 above it. An n-tap ring sits in n-well that extends 0.18 um beyond it. ``make check-rings`` reads each built pair's layout and checks that its transistors are inside a closed ring of the right kind. ``make check-ring-nets`` extracts each ring cell in Magic and checks that it is the one net b, with no device. That check stands in for LVS on the ring cells, which signoff's lvs refuses because their netlist holds no device (see signoff/pending).
+A ring is a closed annulus of tap with contacts, local interconnect and metal1, and optionally metal2 above it. An n-tap ring sits in n-well that extends 0.18 um beyond it. ``make check-rings`` reads each built pair's, mirror's and array's layout and checks that its transistors are inside a closed ring of the right kind. ``make check-ring-nets`` extracts each ring cell in Magic and checks that it is the one net b, with no device. That check stands in for LVS on the ring cells, which signoff's lvs refuses because their netlist holds no device (see signoff/pending).

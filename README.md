@@ -1,6 +1,6 @@
 # wadota-tiles
 
-wadota-tiles is a Tcl library of Magic layout generators for SKY130: differential pairs, guard rings and, later, mirrors and device arrays. Its first block is dota_nv, a dual-output OTA with a Nedungadi-Visvanathan input and regulated-cascode outputs, for the gm-C shaper of a detector. The block must meet its table from 1.62 V to 1.98 V and from -40 C to 125 C after extraction.
+wadota-tiles is a Tcl library of Magic layout generators for SKY130: differential pairs, current mirrors, device arrays and guard rings. Its first block is dota_nv, a dual-output OTA with a Nedungadi-Visvanathan input and regulated-cascode outputs, for the gm-C shaper of a detector. The block must meet its table from 1.62 V to 1.98 V and from -40 C to 125 C after extraction.
 
 ## Set-up
 
@@ -59,14 +59,44 @@ The interdigitated style places fingers in drain-sharing pairs (AA BB AA ...). T
 
 Its one port is b.
 
+### tiles::mirror
+
+| Parameter | Values | Default |
+|---|---|---|
+| type | n or p | required |
+| style | cascode (low-voltage cascode, cascode gate vc) or rgc (regulated cascode with its amplifier in the cell) | required |
+| w, l | unit size of the mirror devices | required |
+| cw, cl | unit size of the cascodes | required |
+| ratio | output units over input units, 1 to 8 | 1 |
+| fingers | fingers of each unit | 1 |
+| aw, al | unit size of the amplifier's devices (rgc) | 1, 2 |
+| dummies | dummy units at each end of a row | 1 |
+| ring, ring_width | as for the pair | 1, 0.34 |
+
+The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s and b. doc/tiles.rst describes them.
+
+### tiles::array
+
+| Parameter | Values | Default |
+|---|---|---|
+| type | n or p | required |
+| w, l, fingers | unit size and fingers of each unit | required, required, 1 |
+| rows, columns | the grid | required |
+| pattern | rows x columns letters, bottom row first, spaces ignored; D is a dummy | required |
+| style | plain, or centroid (every device count even, checked by `make check-centroid`) | plain |
+| ring, ring_width | as for the pair | 1, 0.34 |
+
+Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b.
+
 ## Sweeps and sign-off
 
-sweeps/pair.tcl and sweeps/ring.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction and the pair bench, which prints each pair's systematic input offset. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
+sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
 
 | Target | What it does |
 |---|---|
 | `make tiles` | builds the sweep cells |
 | `make benches` | writes the bench decks from the sweeps |
-| `make check-rings` | checks that every pair is inside a closed tap ring of its kind |
+| `make check-rings` | checks that every pair, mirror and array is inside a closed tap ring of its kind |
+| `make check-centroid` | checks that every device of a centroid array sits on the array's centroid |
 | `make check-ring-nets` | checks that every ring cell extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
