@@ -83,8 +83,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - tiles::array with one source port joins the two NV tails, so (M1+M4) against (M2+M3) becomes a plain balanced pair and the NV linearisation is lost. The followers' isolated p-wells need a deep n-well that no generator draws.
      - serious
      - tiles::array gets a source port for each letter, with diffusion shared only between units on one source net, and a deep n-well option with its own well port.
-     - The array sweep's LVS against its own netlist, which names each letter's source; tests/generators-magic.test reads the ports.
-     - source ports run; the deep n-well option is not built yet
+     - The array sweep's LVS against its own netlist, which names each letter's source and, for array_n_dnw, the ports b and w apart; tests/generators-magic.test reads the ports.
+     - run (array_n_dnw in the array sweep for the deep n-well)
    * - S4
      - Signed tile figures pass upper-only limits however negative. A mirror copy 5% low, or a pair offset of -2 mV, would pass.
      - moderate

@@ -176,6 +176,8 @@ Device arrays
 
 An array places units in rows and columns from a pattern of one letter a unit, bottom row first, with D for a dummy. Each letter becomes one device whose units are in parallel, with its own drain, gate and source ports (dX, gX and sX for letter X, in alphabetical order, then b). Every unit is its own diffusion island, so no diffusion is shared between letters, and the two tails of a Nedungadi-Visvanathan cell stay apart until the block joins them. Dummies have every terminal on b. Nets that appear in more than one row are joined by vertical metal3 trunks at the right of the array.
 
+With ``dnwell 1`` an NMOS array sits in an isolated p-well. Its p-tap ring becomes the p-well's tap (b), 0.5 um inside an n-well ring (w) that overlaps the deep n-well's edge by 0.4 um outwards and 1.03 um inwards. The input followers of the block use this, one array each, with b joined to the follower's source in the block.
+
 The common-centroid check (``make check-centroid``) extracts each built array whose style is centroid, takes every finger's gate position from the extraction, and requires each device's centroid to equal the array's exactly, on Magic's grid. It also requires each device's finger count to match the pattern stored in the layout. The NV array of the sweep, array_nv6, has 2 + 12 + 12 + 2 units of k/2 with n = 6, placed point-symmetric in two rows of 16 with dummies at the ends.
 
 Guard rings

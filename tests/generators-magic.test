@@ -174,6 +174,9 @@ test array-l-below {l just below the minimum} {
 test array-pattern-missing {a missing pattern} {
     refused array {name bad type n w 0.42 l 0.15 rows 1 columns 2}
 } {1 {tiles::array: parameter pattern is missing} {}}
+test array-dnwell-pmos {a deep n-well under a PMOS array} {
+    bad_array type p dnwell 1
+} {1 {tiles::array: parameter dnwell needs an NMOS array with its ring} {}}
 test mirror-ratio-above {a ratio just above the largest, 1:8} {
     bad_mirror ratio 9
 } {1 {tiles::mirror: parameter ratio = 9 is above the largest, 8} {}}
@@ -206,6 +209,11 @@ test array-netlist-ports {each letter has its own drain, gate and source port} -
     }
     list $ports [lsort -unique $sources] [llength $rows]
 } -result {{da ga sa dc gc sc b} {A:ga:da,sa C:gc:dc,sc D:b:b,b} 16}
+test array-netlist-dnwell {a deep n-well array adds the port w after b} -body {
+    tiles::array {name net_dnw type n w 1 l 1 rows 1 columns 3 pattern DAD dnwell 1}
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist net_dnw] -> cell ports
+    set ports
+} -result {da ga sa b w}
 test mirror-netlist-rgc {an rgc mirror's ports, ratio and amplifier} -body {
     tiles::mirror {name net_rgc type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 3 aw 1 al 2}
     set text [netlist net_rgc]

@@ -13,7 +13,34 @@ namespace eval tiles::array {
         style      choice {plain centroid}    plain
         ring       flag   {}                  1
         ring_width um     0.34                0.34
+        dnwell     flag   {}                  0
     }
+    # p-tap ring to n-well hole, and the deep n-well's overlaps (nm)
+    variable hole_gap 500
+    variable dnwell_hole 1030
+    variable nwell_over 400
+}
+
+# Deep n-well under an NMOS array: the array's p-tap ring becomes the tap
+# of an isolated p-well, inside an n-well ring over the deep n-well's edge
+proc tiles::array::isolate {outer width} {
+    variable hole_gap
+    variable dnwell_hole
+    variable nwell_over
+    lassign $outer x1 y1 x2 y2
+    set hole [expr {$hole_gap}]
+    set edge [expr {$hole + $dnwell_hole}]
+    set far [expr {$edge + $nwell_over}]
+    tiles::paint dnwell [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
+    tiles::paint nwell [expr {$x1 - $far}] [expr {$y1 - $far}] [expr {$x2 + $far}] [expr {$y1 - $hole}]
+    tiles::paint nwell [expr {$x1 - $far}] [expr {$y2 + $hole}] [expr {$x2 + $far}] [expr {$y2 + $far}]
+    tiles::paint nwell [expr {$x1 - $far}] [expr {$y1 - $hole}] [expr {$x1 - $hole}] [expr {$y2 + $hole}]
+    tiles::paint nwell [expr {$x2 + $hole}] [expr {$y1 - $hole}] [expr {$x2 + $far}] [expr {$y2 + $hole}]
+    set middle [expr {($hole + $far) / 2}]
+    set half [expr {$width / 2}]
+    set inner [expr {$middle - $half}]
+    tiles::ring::draw n [list [expr {$x1 - $inner}] [expr {$y1 - $inner}] [expr {$x2 + $inner}] [expr {$y2 + $inner}]] \
+        $width m1 w 0
 }
 
 # Split a pattern into rows of letters, bottom row first
@@ -51,6 +78,9 @@ proc tiles::array {spec} {
     set p [params tiles::array $spec $array::schema]
     dict with p {}
     lassign [array::parse $pattern $rows $columns $style] grid devices
+    if {$dnwell && ($type ne "n" || !$ring)} {
+        fail "tiles::array: parameter dnwell needs an NMOS array with its ring"
+    }
 
     set ports {}
     foreach letter $devices {
@@ -58,6 +88,9 @@ proc tiles::array {spec} {
         lappend ports d$lower g$lower s$lower
     }
     lappend ports b
+    if {$dnwell} {
+        lappend ports w
+    }
 
     # units, each letter on its own nets; dummies on the bulk
     set rowlist {}
@@ -76,7 +109,12 @@ proc tiles::array {spec} {
     set groups [list [dict create type $type bulk b rows $rowlist]]
 
     build $name array $ports {
-        set drawn [units::draw $groups $ports [expr {$ring ? $ring_width : 0}]]
+        set drawn [units::draw $groups [lsearch -all -inline -not -exact $ports w] [expr {$ring ? $ring_width : 0}]]
+        if {$dnwell} {
+            lassign [dict get [lindex [dict get $drawn rings] 0] inner] x1 y1 x2 y2
+            array::isolate [list [expr {$x1 - $ring_width}] [expr {$y1 - $ring_width}] \
+                [expr {$x2 + $ring_width}] [expr {$y2 + $ring_width}]] $ring_width
+        }
         property tile_style $style
         property tile_pattern [join [lmap letters $grid {join $letters {}}] " "]
         property tile_rows $rows

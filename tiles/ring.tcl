@@ -11,8 +11,9 @@ namespace eval tiles::ring {
 }
 
 # Draw a tap ring around an inner box (nm) into the open cell, and label
-# its strap as net. An n-tap ring gets its n-well over the whole ring.
-proc tiles::ring::draw {tap box width strap net} {
+# its strap as net. An n-tap ring gets its n-well over the whole ring and
+# its inside, unless well is 0 and the caller draws the well.
+proc tiles::ring::draw {tap box width strap net {well 1}} {
     lassign $box x1 y1 x2 y2
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
@@ -27,7 +28,7 @@ proc tiles::ring::draw {tap box width strap net} {
         [list $x2 $y1 $ox2 $y2]]
 
     # n-well under an n-tap ring
-    if {$tap eq "n"} {
+    if {$tap eq "n" && $well} {
         tiles::paint nwell [expr {$ox1 - 180}] [expr {$oy1 - 180}] [expr {$ox2 + 180}] [expr {$oy2 + 180}]
     }
 

@@ -85,8 +85,9 @@ The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s
 | pattern | rows x columns letters, bottom row first, spaces ignored; D is a dummy | required |
 | style | plain, or centroid (every device count even, checked by `make check-centroid`) | plain |
 | ring, ring_width | as for the pair | 1, 0.34 |
+| dnwell | 1 puts an NMOS array in its own p-well over a deep n-well | 0 |
 
-Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b.
+Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b, and by w (the n-well ring over the deep n-well) when dnwell is 1.
 
 ## Sweeps and sign-off
 
