@@ -1,11 +1,9 @@
 #!/usr/bin/env tclsh
-# Test runner: runs every tests/*.test (those named *-magic.test inside Magic,
-# the rest in tclsh), reads each file's tcltest summary, and ends on the line
-# "N passed, N failed". A file that crashes or prints no summary counts as one
-# failure. Failures named in tests/misses are listed misses: they are printed
-# and counted, but do not fail the run; a listed miss that passes fails it,
-# so the list stays true.
+# Test runner
 
+# A file that crashes or prints no tcltest summary counts as one failure.
+# Failures named in tests/misses are printed and counted but do not fail
+# the run, and a listed miss that passes does, so the list stays true.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root

@@ -101,3 +101,8 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid |
 | `make check-ring-nets` | checks that every ring cell extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
+
+## Tests
+
+`make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
+
