@@ -55,7 +55,13 @@ test pair-w-garbled {garbled value} {
 } {1 {tiles::pair: parameter w must be a length in um, not '0.4x'} {}}
 test pair-w-off-grid {value off the 5 nm grid} {
     bad w 0.421
-} {1 {tiles::pair: parameter w = 0.421 um is off the 5 nm grid} {}}
+} {1 {tiles::pair: parameter w = 0.421 um is off the 10 nm grid} {}}
+test pair-l-half-grid {value on the 5 nm grid but off the 10 nm grid} {
+    bad l 0.155
+} {1 {tiles::pair: parameter l = 0.155 um is off the 10 nm grid} {}}
+test ring-width-half-grid {ring width on the 5 nm grid but off the 10 nm grid} {
+    refused ring {name bad tap n box {0 0 2 2} width 0.345}
+} {1 {tiles::ring: parameter width = 0.345 um is off the 10 nm grid} {}}
 test pair-key-unknown {unknown key} {
     bad width 1
 } {1 {tiles::pair: unknown parameter width} {}}
@@ -72,7 +78,7 @@ test ring-width-below {width just below 0.34 um} {
     refused ring {name bad tap p box {0 0 2 2} width 0.335}
 } {1 {tiles::ring: parameter width = 0.335 um is below the minimum of 0.34 um} {}}
 test ring-m2-narrow {an m2 strap needs 0.4 um} {
-    refused ring {name bad tap n box {0 0 2 2} strap m2 width 0.395}
+    refused ring {name bad tap n box {0 0 2 2} strap m2 width 0.39}
 } {1 {tiles::ring: parameter width must be at least 0.4 um for an m2 strap} {}}
 test ring-box-missing {missing box} {
     refused ring {name bad tap n}

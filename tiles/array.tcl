@@ -28,7 +28,7 @@ proc tiles::array::isolate {outer width} {
     variable dnwell_hole
     variable nwell_over
     lassign $outer x1 y1 x2 y2
-    set hole [expr {$hole_gap}]
+    set hole $hole_gap
     set edge [expr {$hole + $dnwell_hole}]
     set far [expr {$edge + $nwell_over}]
     tiles::paint dnwell [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
@@ -38,7 +38,7 @@ proc tiles::array::isolate {outer width} {
     tiles::paint nwell [expr {$x2 + $hole}] [expr {$y1 - $hole}] [expr {$x2 + $far}] [expr {$y2 + $hole}]
     set middle [expr {($hole + $far) / 2}]
     set half [expr {$width / 2}]
-    set inner [expr {$middle - $half}]
+    set inner [expr {($middle - $half) / 5 * 5}]
     tiles::ring::draw n [list [expr {$x1 - $inner}] [expr {$y1 - $inner}] [expr {$x2 + $inner}] [expr {$y2 + $inner}]] \
         $width m1 w 0
 }

@@ -55,6 +55,11 @@ proc tiles::paint {layer x1 y1 x2 y2} {
     set x2 [expr {$x2 + $dx}]
     set y1 [expr {$y1 + $dy}]
     set y2 [expr {$y2 + $dy}]
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % $unit_nm} {
+            error "$layer rectangle $x1 $y1 $x2 $y2 is off the $unit_nm nm grid"
+        }
+    }
     box values [expr {$x1 / $unit_nm}] [expr {$y1 / $unit_nm}] \
         [expr {$x2 / $unit_nm}] [expr {$y2 / $unit_nm}]
     magic paint $layer

@@ -41,8 +41,9 @@ proc tiles::check_params {generator given schema} {
                 if {$value < $limit - 1e-9} {
                     fail "$generator: parameter $key = $value um is below the minimum of $limit um"
                 }
-                if {[catch {nm $value} value]} {
-                    fail "$generator: parameter $key = [dict get $given $key] um is off the 5 nm grid"
+                # halves of every length must stay on the 5 nm grid
+                if {[catch {nm $value} value] || $value % 10} {
+                    fail "$generator: parameter $key = $raw um is off the 10 nm grid"
                 }
             }
             count {

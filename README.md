@@ -23,7 +23,7 @@ tiles::pair {name my_pair type n w 1 l 0.5 fingers 4 style centroid dummies 1}
 tiles::ring {name my_ring tap p box {0 0 4 3} width 0.34 strap m1}
 ```
 
-Start Magic with `magic -dnull -noconsole -rcfile tiles/magicrc`. Each generator writes NAME.mag, NAME.gds and NAME.spice under build/tiles/. The netlist is written from the parameters, never extracted from the layout. Lengths are in um on the 5 nm grid. A bad parameter stops the generator with a message that names the parameter, and no file of that name is left behind.
+Start Magic with `magic -dnull -noconsole -rcfile tiles/magicrc`. Each generator writes NAME.mag, NAME.gds and NAME.spice under build/tiles/. The netlist is written from the parameters, never extracted from the layout. Lengths are in um on a 10 nm grid, so that their halves stay on the 5 nm manufacturing grid. A bad parameter stops the generator with a message that names the parameter, and no file of that name is left behind.
 
 ### tiles::pair
 
