@@ -64,39 +64,39 @@ X6 in6 out6 vc6 vb6 0 vdd vdd mirror_p_rgc1
 set noaskquit
 op
 let held1 = -1 * i(Vm1)
-let error1 = abs(100 * (held1 / (1 * 5.6e-06) - 1))
-let current1 = held1 * 1e6
+let held2 = -1 * i(Vm2)
+let held3 = 1 * i(Vm3)
+let held4 = 1 * i(Vm4)
+let held5 = -1 * i(Vm5)
+let held6 = 1 * i(Vm6)
+ac lin 1 10 10
+let error1 = abs(100 * (op1.held1 / (1 * 5.6e-06) - 1)) + 0
+let current1 = op1.held1 * 1e6
 echo "error_pct = $&error1"
 echo "iout_ua = $&current1"
-let held2 = -1 * i(Vm2)
-let error2 = abs(100 * (held2 / (1 * 8e-06) - 1))
-let current2 = held2 * 1e6
+let error2 = abs(100 * (op1.held2 / (1 * 8e-06) - 1)) + 0
+let current2 = op1.held2 * 1e6
 echo "error_pct = $&error2"
 echo "iout_ua = $&current2"
-let held3 = 1 * i(Vm3)
-let error3 = abs(100 * (held3 / (8 * 4e-07) - 1))
-let current3 = held3 * 1e6
+let error3 = abs(100 * (op1.held3 / (8 * 4e-07) - 1)) + 0
+let current3 = op1.held3 * 1e6
 echo "error_pct = $&error3"
 echo "iout_ua = $&current3"
-let held4 = 1 * i(Vm4)
-let error4 = abs(100 * (held4 / (2 * 4e-06) - 1))
-let current4 = held4 * 1e6
+let error4 = abs(100 * (op1.held4 / (2 * 4e-06) - 1)) + 0
+let current4 = op1.held4 * 1e6
 echo "error_pct = $&error4"
 echo "iout_ua = $&current4"
-let held5 = -1 * i(Vm5)
-let error5 = abs(100 * (held5 / (8 * 4e-06) - 1))
-let current5 = held5 * 1e6
+let rout5 = -1 / real(i(Vm5)) / 1e6
+let error5 = abs(100 * (op1.held5 / (8 * 4e-06) - 1)) + 100 * (rout5 le 0)
+let current5 = op1.held5 * 1e6
 echo "error_pct = $&error5"
 echo "iout_ua = $&current5"
-let held6 = 1 * i(Vm6)
-let error6 = abs(100 * (held6 / (1 * 1.6e-06) - 1))
-let current6 = held6 * 1e6
+echo "rout_mohm = $&rout5"
+let rout6 = -1 / real(i(Vm6)) / 1e6
+let error6 = abs(100 * (op1.held6 / (1 * 1.6e-06) - 1)) + 100 * (rout6 le 0)
+let current6 = op1.held6 * 1e6
 echo "error_pct = $&error6"
 echo "iout_ua = $&current6"
-ac lin 1 10 10
-let rout5 = 1 / mag(i(Vm5)) / 1e6
-echo "rout_mohm = $&rout5"
-let rout6 = 1 / mag(i(Vm6)) / 1e6
 echo "rout_mohm = $&rout6"
 .endc
 .end

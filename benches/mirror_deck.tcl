@@ -72,18 +72,26 @@ foreach spec $sweep {
 lappend deck ".control" "set noaskquit" "op"
 foreach cell $cells {
     lassign $cell index ratio input sense style
-    lappend deck "let held$index = $sense * i(Vm$index)" \
-        "let error$index = abs(100 * (held$index / ($ratio * $input) - 1))" \
-        "let current$index = held$index * 1e6" \
-        "echo \"error_pct = \$&error$index\"" \
-        "echo \"iout_ua = \$&current$index\""
+    lappend deck "let held$index = $sense * i(Vm$index)"
 }
 lappend deck "ac lin 1 10 10"
+
+# A regulated mirror whose output resistance is not positive has settled on
+# its loop's unstable balance point, where the copy can still look right, so
+# its copy error is printed 100 higher and fails the row.
 foreach cell $cells {
     lassign $cell index ratio input sense style
+    set unstable 0
     if {$style eq "rgc"} {
-        lappend deck "let rout$index = 1 / mag(i(Vm$index)) / 1e6" \
-            "echo \"rout_mohm = \$&rout$index\""
+        lappend deck "let rout$index = -1 / real(i(Vm$index)) / 1e6"
+        set unstable "100 * (rout$index le 0)"
+    }
+    lappend deck "let error$index = abs(100 * (op1.held$index / ($ratio * $input) - 1)) + $unstable" \
+        "let current$index = op1.held$index * 1e6" \
+        "echo \"error_pct = \$&error$index\"" \
+        "echo \"iout_ua = \$&current$index\""
+    if {$style eq "rgc"} {
+        lappend deck "echo \"rout_mohm = \$&rout$index\""
     }
 }
 lappend deck ".endc" ".end"

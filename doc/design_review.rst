@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,52 @@ The plan was reviewed before design work by reviewers who had only the request a
      - Both tile benches print the magnitude, so the row judges the largest absolute value.
      - tests/bench.test plants -60 uV, just past the 50 uV limit, and reads 60 uV; tests/mirror-bench.test plants a copy 1.2% low and 1.2% high and reads 1.2 for both.
      - run
+   * - C1
+     - One-input drive at 1.62 V, -40 C. A follower moves 143 mV instead of 71 mV. At fs its output must sit at 0.21 V or more to keep the chord gain within 5%, while at sf the NV tail's Vsd then falls below its 0.1 V floor, so no follower level met both corners with the sizes tried. THD from the follower alone was -34.3 dB at 200 mVpp.
+     - serious
+     - The input headroom table is to be redone with one-input swing as the sizing case (follower size and current, NV tail device, vref). The range and THD rows are not eased; if no window exists the rows stay unmet on the pending list with the best figure.
+     - dc and thd benches with one-input drive at six corners.
+     - open; planned in the sizing step
+   * - C2
+     - PMOS rgc mirror with an NMOS input pair of 2 um by 2 um and an 8 um cascode. The amplifier's output floor (0.67 V) sits above the cascode gate it must reach (0.45 V), and the copy is 42% low.
+     - serious
+     - The NMOS input pair's Vgs must exceed the PMOS cascode's Vsg by a saturation voltage, so the pair is narrow and long (0.42 um by 16 um) and the cascode wide (20 um). Three sizings are recorded in the tile library guide.
+     - mirror_p_rgc1 in the mirror bench (0.11% at ss, -40 C after extraction).
+     - run
+   * - C3
+     - PMOS cascode pull-up of the block at 20 uA, ff, 125 C, with 0.2 V on its bottom device: Rout of 17 MOhm to 20 MOhm, far below the 200 MOhm the plan asks of this half. With 0.4 V it reaches 51 MOhm to 218 MOhm but costs the top of the integrator swing.
+     - serious
+     - Re-budget the pull-up's bottom Vsd at about 0.4 V, and recheck the 1.04 V swing and finding C1 together.
+     - rout bench at six corners and the crossings study.
+     - open; planned in the sizing step
+   * - C4
+     - Minimum-length cascode mirrors: 0.82% at tt and 1.59% at ff, 125 C before any wiring, so the 1% row is not a wiring figure there.
+     - moderate
+     - The guide states that a 0.15 um cascode is not accurate enough for the row. The sweep's minimum cell keeps the minimum bottom device and uses a 0.5 um cascode; the minimum cascode length is in mirror_p_rgc1, whose amplifier holds the drains equal.
+     - mirror bench (mirror_n_min 0.42% at ff, 125 C).
+     - run
+   * - C5
+     - The RGC gate-cut fault. X_out and the amplifier's input gate lie inside the mirror tile, so a patch to the block's layout script finds no wire to cut.
+     - moderate
+     - The fault's patch is to cut that wire in the mirror generator's drawing only, keeping its netlist.
+     - The rgc_gate_open [[fault]] entry.
+     - planned with the block's layout
+   * - C6
+     - Each side of the block needs a ratio-B copy and a 1:1 copy. A second tile on the same input splits the side current, and a 1:1 array outside the interleave leaves about 1.3 mV of offset for a 1% copy error.
+     - moderate
+     - tiles::mirror is to get a second, interleaved output with its own ratio.
+     - mirror sweep and bench with two outputs.
+     - open; planned before the block's schematic
+   * - C7
+     - A rule that guards only pairs and mirrors would pass the NV array and the followers with their ring dropped.
+     - moderate
+     - The ring rule guards pairs, mirrors and arrays.
+     - ``make check-rings`` over every pair, mirror and array of the sweeps; tests/rings.test.
+     - already handled
+   * - C8
+     - An rgc amplifier wired with its inputs swapped can settle on the loop's unstable balance point, where error_pct reads 0.14% to 0.36% and Rout is negative.
+     - minor
+     - The bench keeps Rout's sign and adds 100 to error_pct when Rout is not positive.
+     - tests/mirror-bench.test: swapped inputs at tt and at fs, 125 C, and a planted negative output conductance.
+     - run
+

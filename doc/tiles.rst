@@ -121,12 +121,12 @@ In the rgc style the output cascode's gate is driven by an auxiliary amplifier d
      - body, through the ring
      - same
 
-The PMOS rgc mirror only works when its amplifier's NMOS input pair has a gate-source voltage above the PMOS cascode's source-gate voltage by a saturation voltage, because the amplifier must pull the cascode gate below X_out by that cascode's Vsg. The input pair is therefore narrow and long (0.42 um by 16 um) and the cascode wide (20 um). With the first sizes tried (input pair 1 um by 2 um, cascode 4 um by 0.5 um) the copy was 9.3% low at tt and 20.7% low at ss, -40 C, on the schematic. A second try, with the input pair at 0.42 um by 8 um and the cascode at 10 um, gave 0.56% at ss, -40 C, and the third gave the sizes in the sweep (``signoff sim`` of the mirror bench on the schematic, build/study, 2026-12-24). The NMOS rgc mirror's PMOS input pair uses L = 2 um, for the ceiling that finding R7 of the design review describes.
+The PMOS rgc mirror only works when its amplifier's NMOS input pair has a gate-source voltage above the PMOS cascode's source-gate voltage by a saturation voltage, because the amplifier must pull the cascode gate below X_out by that cascode's Vsg. The input pair is therefore narrow and long (0.42 um by 16 um) and the cascode wide (20 um). With the first sizes tried (input pair 1 um by 2 um, cascode 4 um by 0.5 um) the copy was 9.3% low at tt and 20.7% low at ss, -40 C, on the schematic. A second try, with the input pair at 0.42 um by 8 um and the cascode at 10 um, gave 0.56% at ss, -40 C, and the third gave the sizes in the sweep, 0.11% at ss, -40 C after extraction (``signoff sim`` of the mirror bench on the schematic, build/study, 2026-12-24). The NMOS rgc mirror's PMOS input pair uses L = 2 um, for the ceiling that finding R7 of the design review describes.
 
 Mirror bench
 ------------
 
-The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each sweep mirror its design current, 1 uA a square of one unit for NMOS and 0.4 uA a square for PMOS, into two input units. The output is held at 0.9 V (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node 0.2 V away (above it for NMOS, below for PMOS), and each amplifier's tail is biased by a diode of its own size carrying 0.5 uA, so the tail carries 1 uA. The bench prints ``error_pct``, the magnitude of 100 (Iout / (ratio Iin) - 1), and ``iout_ua``. For each rgc cell it also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz, which is not a row of the table.
+The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each sweep mirror its design current, 1 uA a square of one unit for NMOS and 0.4 uA a square for PMOS, into two input units. The output is held at 0.9 V (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node 0.2 V away (above it for NMOS, below for PMOS), and each amplifier's tail is biased by a diode of its own size carrying 0.5 uA, so the tail carries 1 uA. The bench prints ``error_pct``, the magnitude of 100 (Iout / (ratio Iin) - 1), and ``iout_ua``. For each rgc cell it also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz with its sign, which is not a row of the table. A regulated cell whose output resistance reads zero or negative has settled on its loop's unstable balance point, where the copy can still look accurate, so the bench adds 100 to its error_pct and the row fails (tests/mirror-bench.test plants a negative conductance on the output to show it).
 
 The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, after RC extraction:
 
@@ -168,6 +168,8 @@ The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, af
      - 0.114
      - 0.002
      - 577, 304, 9533 (at 1.6 uA)
+
+With ``signoff sim signoff/tiles.toml mirror --corner ss_cold --at temp=125`` (ss, 125 C, 1.62 V, extracted) the worst copy error of the sweep is 0.14%, and with ``--at vdd=1.98`` at ss, -40 C it is 0.07%. The tile corners hold no fs or sf corner, so the rgc cells at fs, 125 C are left to the block's crossings study.
 
 A cascode at the minimum length of 0.15 um is not accurate enough for the 1% row. The first mirror_n_min had cl = 0.15 um and copied 1.96% high at ff, 125 C, on the schematic, because the cascode's output resistance (2.8 MOhm) cannot absorb the 0.35 V between the input node and the held output. The sweep's minimum cell keeps w, l and cw at the minimum and uses cl = 0.5 um, which gives 0.42%. The minimum cascode length is covered by mirror_p_rgc1, whose amplifier holds its X nodes equal.
 

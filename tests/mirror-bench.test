@@ -12,16 +12,22 @@ source [file join $root sweeps mirror.tcl]
 
 # Write the bench deck for the sweep, with the kit's models, the netlists
 # and extra lines
-proc deck {name extra} {
+proc deck {name extra {corner {tt 1.8 27}} {swap {}}} {
     set path [file join $::run $name.sp]
     exec env DECK=$path [info nameofexecutable] [file join $::root benches mirror_deck.tcl]
     set handle [open $path]
     set text [read $handle]
     close $handle
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set head ".lib $lib tt\n.param vdd=1.8\n.temp 27\n"
+    lassign $corner process vdd temp
+    set head ".lib $lib $process\n.param vdd=$vdd\n.temp $temp\n"
     foreach spec $::sweep {
-        append head ".include [file join $::root build tiles [dict get $spec name].spice]\n"
+        set cell [dict get $spec name]
+        set netlist [file join $::root build tiles $cell.spice]
+        if {$cell eq $swap} {
+            set netlist [swapped $cell $netlist]
+        }
+        append head ".include $netlist\n"
     }
     append head [join $extra \n]\n
     set lines [split $text \n]
@@ -32,6 +38,25 @@ proc deck {name extra} {
     puts $handle [join $lines \n]
     close $handle
     return $path
+}
+
+# A copy of an rgc mirror's netlist with its amplifier's inputs swapped
+proc swapped {cell path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^X[AB]\d+ } $line]} {
+            set line [string map {" xin " " xout " " xout " " xin "} $line]
+        }
+        lappend lines $line
+    }
+    set copy [file join $::run ${cell}_swapped.spice]
+    set handle [open $copy w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $copy
 }
 
 # Run a deck; return the printed figures by name, in order
@@ -87,6 +112,20 @@ test mirror-high {an output 1.2% high prints about 1.2 as well} -body {
     set value [lindex [dict get $figures error_pct] 0]
     expr {abs($value - abs(1.2 + ([lindex [dict get $clean iout_ua] 0] * 1e-6 / $input - 1) * 100)) < 0.01 && $value > 1}
 } -result 1
+test mirror-swapped-tt {an rgc amplifier with swapped inputs fails the row at tt} -body {
+    set figures [simulate [deck swapped_tt {} {tt 1.8 27} mirror_n_rgc8]]
+    expr {[lindex [dict get $figures error_pct] 4] > 1}
+} -result 1
+test mirror-swapped-fs-hot {an rgc amplifier with swapped inputs fails the row at fs, 125 C, 1.62 V} -body {
+    set figures [simulate [deck swapped_fs {} {fs 1.62 125} mirror_n_rgc8]]
+    list [expr {[lindex [dict get $figures error_pct] 4] > 1}] [lindex [dict get $figures rout_mohm] 0]
+} -match glob -result {1 *}
+test mirror-negative-rout {an rgc output whose resistance reads negative fails however small its copy error} -body {
+    set figures [simulate [deck negative [list "Gneg out5 0 out5 0 -2e-9"]]]
+    list [expr {[lindex [dict get $figures rout_mohm] 0] < 0}] \
+        [expr {[lindex [dict get $figures error_pct] 4] > 100}] \
+        [expr {[lindex [dict get $figures error_pct] 4] < 100.2}]
+} -result {1 1 1}
 test mirror-rout {each rgc cell prints a positive output resistance} -body {
     set values [dict get $clean rout_mohm]
     list [llength $values] [expr {[lindex $values 0] > 0 && [lindex $values 1] > 0}]
