@@ -91,7 +91,7 @@ Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist i
 
 Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". Rings and other cells without a MOS keep "c", because Magic's resistance extraction can fail on them.
 
-In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient.
+In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient. In a PMOS rgc mirror the amplifier's NMOS input pair must have a Vgs above the PMOS cascode's Vsg by a saturation voltage, so the pair is narrow and long and the cascode wide. A second interleaved output with its own ratio is to be added before the block's schematic, because each side of the block needs a ratio-B copy and a 1:1 copy.
 
 An array gives each letter its own source port, and diffusion is shared only between neighbouring units whose sources are on one net. The NV cell's M1 and M3 share one tail and M2 and M4 another, so a single source port would join the tails and turn the cell into one balanced pair. With the deep n-well option an NMOS array sits in its own p-well, with b as the p-well's tap ring and w as the n-well ring over the deep n-well; the input followers use this.
 
@@ -139,7 +139,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 | dc | one copy; DC sweeps of the input from -0.6 V to 0.6 V, outputs held at vref, in three drives: balanced, inp alone with inn at vref, inn alone with inp at vref | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, the worst of the three drives; idd_ua at 0 V |
 | thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, balanced and on one input alone | thd_p_db, thd_n_db (harmonics 2 to 9, after 0.5 ms of settling), the worse drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
-| mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)); the output resistance of each rgc cell is printed outside the table |
+| mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
 | mismatch | one copy, outputs held at vref as in the short-circuit part of gm, one mismatch sample a run | offset_mv (input that nulls outp), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
 
 The range and THD numbers are computed in post scripts in Tcl from data that the deck writes, so they are tested like other project code.
