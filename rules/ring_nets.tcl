@@ -1,8 +1,8 @@
-# Ring net check, run in Magic. It stands in for LVS of the stand-alone ring
-# cells, which signoff's lvs refuses because their schematic holds no
-# device. Magic extracts the ring, and the check reads the .ext file: a ring
-# must hold no device and be one net, named by its one port b. A ring cut
-# through shows as a second node; a device drawn into it shows as a device.
+# Ring net check
+
+# This stands in for LVS of the stand-alone ring cells, which signoff's lvs
+# refuses because their netlist holds no device. A ring must extract to no
+# device and one net, named by its one port b.
 
 source [file join [file dirname [info script]] extract.tcl]
 
@@ -18,7 +18,6 @@ proc ringnets::judge {cell ext} {
     set ports {}
     set nodes {}
     set devices 0
-    set ended 0
     foreach line [split $text \n] {
         switch -regexp -matchvar match -- $line {
             {^\s*$} {}

@@ -84,6 +84,12 @@ foreach path $files {
         continue
     }
     lassign $summary total ok skipped fails
+    if {$code} {
+        puts $output
+        puts "run: $path: exited with an error after its summary"
+        incr failed
+        lappend unlisted "$path (exit $code)"
+    }
     if {$skipped} {
         puts $output
         puts "run: $path: $skipped tests skipped; a skipped test is a failure here"

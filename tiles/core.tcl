@@ -13,6 +13,13 @@ proc tiles::origin {x y} {
     set origin [list $x $y]
 }
 
+# A rectangle moved by the drawing origin
+proc tiles::shift {x1 y1 x2 y2} {
+    variable origin
+    lassign $origin dx dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 # Set the folder that every generator writes into
 proc tiles::output {dir} {
     variable outdir
@@ -46,15 +53,10 @@ proc tiles::um {nm} {
 # Paint one rectangle given in nm
 proc tiles::paint {layer x1 y1 x2 y2} {
     variable unit_nm
-    variable origin
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
-    lassign $origin dx dy
-    set x1 [expr {$x1 + $dx}]
-    set x2 [expr {$x2 + $dx}]
-    set y1 [expr {$y1 + $dy}]
-    set y2 [expr {$y2 + $dy}]
+    lassign [shift $x1 $y1 $x2 $y2] x1 y1 x2 y2
     foreach value [list $x1 $y1 $x2 $y2] {
         if {$value % $unit_nm} {
             error "$layer rectangle $x1 $y1 $x2 $y2 is off the $unit_nm nm grid"
@@ -71,12 +73,7 @@ proc tiles::paint {layer x1 y1 x2 y2} {
 proc tiles::port {name layer x1 y1 x2 y2} {
     variable unit_nm
     variable ports
-    variable origin
-    lassign $origin dx dy
-    set x1 [expr {$x1 + $dx}]
-    set x2 [expr {$x2 + $dx}]
-    set y1 [expr {$y1 + $dy}]
-    set y2 [expr {$y2 + $dy}]
+    lassign [shift $x1 $y1 $x2 $y2] x1 y1 x2 y2
     set half 100
     set cx [expr {($x1 + $x2) / 2 / $unit_nm * $unit_nm}]
     set cy [expr {($y1 + $y2) / 2 / $unit_nm * $unit_nm}]
