@@ -38,7 +38,7 @@ check-ring-nets:
 
 check-centroid:
 	mkdir -p build
-	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
+	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag build/tiles/mirror_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
 	@tail -1 build/centroid.log | grep -q ", 0 failed$$"
 
 test: install tiles benches

@@ -1,10 +1,13 @@
 Mirror copy-error bench
 * Written by benches/mirror_deck.tcl from sweeps/mirror.tcl; do not edit.
-* Each mirror copies its design current with its output held at 0.9 V
+* Each mirror copies its design current with every output held at 0.9 V
 * (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node
-* 0.2 V away, and the amplifier's tail is biased by a diode of its own
-* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)) at the operating
-* point; rout_mohm is the output's small-signal resistance at 10 Hz.
+* 0.2 V away, and each amplifier tail is biased by a diode of its own
+* size. Each output prints a line 'copy: CELL OUTPUT ERROR', with ERROR
+* = abs(100 (Iout / (ratio Iin) - 1)) at the operating point, and
+* benches/mirror_post.tcl prints the worst output of each cell as
+* error_pct. rout_mohm is an rgc output's small-signal resistance at
+* 10 Hz, measured one output at a time.
 
 Vdd vdd 0 {vdd}
 
@@ -60,6 +63,28 @@ Xbias6 vb6 vb6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16
 Ib6 vdd vb6 5e-7
 X6 in6 out6 vc6 vb6 0 vdd vdd mirror_p_rgc1
 
+* mirror_n_rgc51, input 4e-06 A, ratio 5, second output 1
+Iin7 vdd in7 4e-06
+Evc7 vc7 x7 in7 0 1
+Vvc7 x7 0 0.2
+Vm7 out7 o7 0
+Vo7 o7 0 dc 0.9 ac 1
+Vmb7 outb7 ob7 0
+Vob7 ob7 0 dc 0.9 ac 0
+Xbias7 vb7 vb7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
+Ib7 vb7 0 5e-7
+X7 in7 out7 outb7 vc7 vb7 vdd 0 0 mirror_n_rgc51
+
+* mirror_p_cas51, input 4e-06 A, ratio 5, second output 1
+Iin8 in8 0 4e-06
+Evc8 vc8 x8 in8 0 1
+Vvc8 x8 0 -0.2
+Vm8 out8 o8 0
+Vo8 o8 0 dc {vdd - 0.9} ac 0
+Vmb8 outb8 ob8 0
+Vob8 ob8 0 dc {vdd - 0.9} ac 0
+X8 in8 out8 outb8 vc8 vdd vdd mirror_p_cas51
+
 .control
 set noaskquit
 op
@@ -69,34 +94,61 @@ let held3 = 1 * i(Vm3)
 let held4 = 1 * i(Vm4)
 let held5 = -1 * i(Vm5)
 let held6 = 1 * i(Vm6)
+let held7 = -1 * i(Vm7)
+let heldb7 = -1 * i(Vmb7)
+let held8 = 1 * i(Vm8)
+let heldb8 = 1 * i(Vmb8)
 ac lin 1 10 10
 let error1 = abs(100 * (op1.held1 / (1 * 5.6e-06) - 1)) + 0
 let current1 = op1.held1 * 1e6
-echo "error_pct = $&error1"
+echo "copy: mirror_n_min out $&error1"
 echo "iout_ua = $&current1"
 let error2 = abs(100 * (op1.held2 / (1 * 8e-06) - 1)) + 0
 let current2 = op1.held2 * 1e6
-echo "error_pct = $&error2"
+echo "copy: mirror_n_cas out $&error2"
 echo "iout_ua = $&current2"
 let error3 = abs(100 * (op1.held3 / (8 * 4e-07) - 1)) + 0
 let current3 = op1.held3 * 1e6
-echo "error_pct = $&error3"
+echo "copy: mirror_p_cas8 out $&error3"
 echo "iout_ua = $&current3"
 let error4 = abs(100 * (op1.held4 / (2 * 4e-06) - 1)) + 0
 let current4 = op1.held4 * 1e6
-echo "error_pct = $&error4"
+echo "copy: mirror_p_wide out $&error4"
 echo "iout_ua = $&current4"
 let rout5 = -1 / real(i(Vm5)) / 1e6
 let error5 = abs(100 * (op1.held5 / (8 * 4e-06) - 1)) + 100 * (rout5 le 0)
 let current5 = op1.held5 * 1e6
-echo "error_pct = $&error5"
+echo "copy: mirror_n_rgc8 out $&error5"
 echo "iout_ua = $&current5"
 echo "rout_mohm = $&rout5"
 let rout6 = -1 / real(i(Vm6)) / 1e6
 let error6 = abs(100 * (op1.held6 / (1 * 1.6e-06) - 1)) + 100 * (rout6 le 0)
 let current6 = op1.held6 * 1e6
-echo "error_pct = $&error6"
+echo "copy: mirror_p_rgc1 out $&error6"
 echo "iout_ua = $&current6"
 echo "rout_mohm = $&rout6"
+let rout7 = -1 / real(i(Vm7)) / 1e6
+let error7 = abs(100 * (op1.held7 / (5 * 4e-06) - 1)) + 100 * (rout7 le 0)
+let current7 = op1.held7 * 1e6
+echo "copy: mirror_n_rgc51 out $&error7"
+echo "iout_ua = $&current7"
+echo "rout_mohm = $&rout7"
+let error8 = abs(100 * (op1.held8 / (5 * 4e-06) - 1)) + 0
+let current8 = op1.held8 * 1e6
+echo "copy: mirror_p_cas51 out $&error8"
+echo "iout_ua = $&current8"
+alter @Vo7[acmag] = 0
+alter @Vob7[acmag] = 1
+ac lin 1 10 10
+let routb7 = -1 / real(i(Vmb7)) / 1e6
+let errorb7 = abs(100 * (op1.heldb7 / (1 * 4e-06) - 1)) + 100 * (routb7 le 0)
+let currentb7 = op1.heldb7 * 1e6
+echo "copy: mirror_n_rgc51 out2 $&errorb7"
+echo "iout_ua = $&currentb7"
+echo "rout_mohm = $&routb7"
+let errorb8 = abs(100 * (op1.heldb8 / (1 * 4e-06) - 1)) + 0
+let currentb8 = op1.heldb8 * 1e6
+echo "copy: mirror_p_cas51 out2 $&errorb8"
+echo "iout_ua = $&currentb8"
 .endc
 .end

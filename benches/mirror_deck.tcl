@@ -11,87 +11,120 @@ set deck_file [expr {[info exists env(DECK)] ? $env(DECK) : [file join $here mir
 source $sweep_file
 set deck [list "Mirror copy-error bench" \
     "* Written by benches/mirror_deck.tcl from sweeps/mirror.tcl; do not edit." \
-    "* Each mirror copies its design current with its output held at 0.9 V" \
+    "* Each mirror copies its design current with every output held at 0.9 V" \
     "* (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node" \
-    "* 0.2 V away, and the amplifier's tail is biased by a diode of its own" \
-    "* size. error_pct is abs(100 (Iout / (ratio Iin) - 1)) at the operating" \
-    "* point; rout_mohm is the output's small-signal resistance at 10 Hz." \
+    "* 0.2 V away, and each amplifier tail is biased by a diode of its own" \
+    "* size. Each output prints a line 'copy: CELL OUTPUT ERROR', with ERROR" \
+    "* = abs(100 (Iout / (ratio Iin) - 1)) at the operating point, and" \
+    "* benches/mirror_post.tcl prints the worst output of each cell as" \
+    "* error_pct. rout_mohm is an rgc output's small-signal resistance at" \
+    "* 10 Hz, measured one output at a time." \
     "" \
     "Vdd vdd 0 {vdd}" \
     ""]
 
+# Held output: node, sense source and holding source
+proc held {node index suffix level ac} {
+    return [list "Vm$suffix$index $node$index o$suffix$index 0" \
+        "Vo$suffix$index o$suffix$index 0 dc $level ac $ac"]
+}
+
 # one copy of each mirror
 set index 0
-set cells {}
+set outputs {}
 foreach spec $sweep {
     incr index
     set name [dict get $spec name]
     set type [dict get $spec type]
     set style [dict get $spec style]
     set ratio [expr {[dict exists $spec ratio] ? [dict get $spec ratio] : 1}]
+    set ratio2 [expr {[dict exists $spec ratio2] ? [dict get $spec ratio2] : 0}]
     set fingers [expr {[dict exists $spec fingers] ? [dict get $spec fingers] : 1}]
     set squares [expr {$fingers * double([dict get $spec w]) / [dict get $spec l]}]
     set input [format %.4g [expr {2 * $squares * [dict get $density $type]}]]
     set aw [expr {[dict exists $spec aw] ? [dict get $spec aw] : 1}]
     set al [expr {[dict exists $spec al] ? [dict get $spec al] : 2}]
-    lappend deck "* $name, input $input A, ratio $ratio"
+    set ac [expr {$style eq "rgc"}]
+    lappend deck "* $name, input $input A, ratio $ratio[expr {$ratio2 ? ", second output $ratio2" : ""}]"
     if {$type eq "n"} {
-        set ports "in$index out$index vc$index"
         lappend deck "Iin$index vdd in$index $input" \
             "Evc$index vc$index x$index in$index 0 1" \
-            "Vvc$index x$index 0 0.2" \
-            "Vm$index out$index o$index 0" \
-            "Vo$index o$index 0 dc 0.9 ac [expr {$style eq "rgc"}]"
+            "Vvc$index x$index 0 0.2"
+        set level 0.9
         set rails "0 0"
         set sense -1
-        if {$style eq "rgc"} {
+    } else {
+        lappend deck "Iin$index in$index 0 $input" \
+            "Evc$index vc$index x$index in$index 0 1" \
+            "Vvc$index x$index 0 -0.2"
+        set level "{vdd - 0.9}"
+        set rails "vdd vdd"
+        set sense 1
+    }
+    lappend deck {*}[held out $index "" $level $ac]
+    lappend outputs [list $index "" $name out $ratio $input $sense $style]
+    set ports "in$index out$index"
+    if {$ratio2} {
+        lappend deck {*}[held outb $index b $level 0]
+        lappend outputs [list $index b $name out2 $ratio2 $input $sense $style]
+        append ports " outb$index"
+    }
+    append ports " vc$index"
+    if {$style eq "rgc"} {
+        if {$type eq "n"} {
             append ports " vb$index vdd"
             lappend deck "Xbias$index vb$index vb$index vdd vdd sky130_fd_pr__pfet_01v8 w=$aw l=$al" \
                 "Ib$index vb$index 0 [expr {$amp_tail / 2}]"
-        }
-    } else {
-        set ports "in$index out$index vc$index"
-        lappend deck "Iin$index in$index 0 $input" \
-            "Evc$index vc$index x$index in$index 0 1" \
-            "Vvc$index x$index 0 -0.2" \
-            "Vm$index out$index o$index 0" \
-            "Vo$index o$index 0 dc {vdd - 0.9} ac [expr {$style eq "rgc"}]"
-        set rails "vdd vdd"
-        set sense 1
-        if {$style eq "rgc"} {
+        } else {
             append ports " vb$index 0"
             lappend deck "Xbias$index vb$index vb$index 0 0 sky130_fd_pr__nfet_01v8 w=$aw l=$al" \
                 "Ib$index vdd vb$index [expr {$amp_tail / 2}]"
         }
     }
     lappend deck "X$index $ports $rails $name" ""
-    lappend cells [list $index $ratio $input $sense $style]
 }
 
-# operating point, then the outputs' small-signal resistance
+# operating point
 lappend deck ".control" "set noaskquit" "op"
-foreach cell $cells {
-    lassign $cell index ratio input sense style
-    lappend deck "let held$index = $sense * i(Vm$index)"
+foreach output $outputs {
+    lassign $output index suffix
+    lappend deck "let held$suffix$index = [lindex $output 6] * i(Vm$suffix$index)"
 }
-lappend deck "ac lin 1 10 10"
 
-# A regulated mirror whose output resistance is not positive has settled on
-# its loop's unstable balance point, where the copy can still look right, so
-# its copy error is printed 100 higher and fails the row.
-foreach cell $cells {
-    lassign $cell index ratio input sense style
-    set unstable 0
-    if {$style eq "rgc"} {
-        lappend deck "let rout$index = -1 / real(i(Vm$index)) / 1e6"
-        set unstable "100 * (rout$index le 0)"
+# Copy errors and output resistances, first outputs and then second ones,
+# with the test source on one output of each cell at a time. A regulated
+# output whose resistance is not positive has settled on its loop's unstable
+# balance point, where the copy can still look right, so its error is
+# printed 100 higher and fails the row.
+foreach suffix {"" b} {
+    set slot [lsearch -all -inline -index 1 -exact $outputs $suffix]
+    if {![llength $slot]} {
+        continue
     }
-    lappend deck "let error$index = abs(100 * (op1.held$index / ($ratio * $input) - 1)) + $unstable" \
-        "let current$index = op1.held$index * 1e6" \
-        "echo \"error_pct = \$&error$index\"" \
-        "echo \"iout_ua = \$&current$index\""
-    if {$style eq "rgc"} {
-        lappend deck "echo \"rout_mohm = \$&rout$index\""
+    if {$suffix eq "b"} {
+        foreach output $slot {
+            lassign $output index
+            if {[lindex $output 7] eq "rgc"} {
+                lappend deck "alter @Vo$index\[acmag\] = 0" "alter @Vob$index\[acmag\] = 1"
+            }
+        }
+    }
+    lappend deck "ac lin 1 10 10"
+    foreach output $slot {
+        lassign $output index suffix name port ratio input sense style
+        set id $suffix$index
+        set unstable 0
+        if {$style eq "rgc"} {
+            lappend deck "let rout$id = -1 / real(i(Vm$id)) / 1e6"
+            set unstable "100 * (rout$id le 0)"
+        }
+        lappend deck "let error$id = abs(100 * (op1.held$id / ($ratio * $input) - 1)) + $unstable" \
+            "let current$id = op1.held$id * 1e6" \
+            "echo \"copy: $name $port \$&error$id\"" \
+            "echo \"iout_ua = \$&current$id\""
+        if {$style eq "rgc"} {
+            lappend deck "echo \"rout_mohm = \$&rout$id\""
+        }
     }
 }
 lappend deck ".endc" ".end"
@@ -99,4 +132,4 @@ lappend deck ".endc" ".end"
 set handle [open $deck_file w]
 puts $handle [join $deck \n]
 close $handle
-puts "mirror_deck: wrote [llength $cells] mirrors"
+puts "mirror_deck: wrote [llength $sweep] mirrors, [llength $outputs] outputs"

@@ -189,6 +189,19 @@ test mirror-ratio-above {a ratio just above the largest, 1:8} {
 test mirror-ratio-zero {a ratio of zero} {
     bad_mirror ratio 0
 } {1 {tiles::mirror: parameter ratio = 0 is below the minimum of 1} {}}
+test mirror-ratio2-above {a second ratio just above the largest, 1:8} {
+    bad_mirror ratio2 9
+} {1 {tiles::mirror: parameter ratio2 = 9 is above the largest, 8} {}}
+test mirror-ratio2-negative {a negative second ratio} {
+    bad_mirror ratio2 -1
+} {1 {tiles::mirror: parameter ratio2 = -1 is below the minimum of 0} {}}
+test mirror-ratio2-fractional {a fractional second ratio} {
+    bad_mirror ratio2 1.5
+} {1 {tiles::mirror: parameter ratio2 must be a whole number, not '1.5'} {}}
+test mirror-ratio2-largest {a second ratio of exactly 8 is drawn} -body {
+    tiles::mirror [dict merge $mirror_good {name largest2 ratio2 8}]
+    llength [left largest2]
+} -result 3
 test mirror-cw-below {a cascode width just below the minimum} {
     bad_mirror cw 0.415
 } {1 {tiles::mirror: parameter cw = 0.415 um is below the minimum of 0.42 um} {}}
@@ -228,5 +241,42 @@ test mirror-netlist-rgc {an rgc mirror's ports, ratio and amplifier} -body {
     list $ports [count $rows 2 in] [count $rows 2 g] [count $rows 2 xout] [count $rows 2 vb] \
         [count $rows 5 sky130_fd_pr__pfet_01v8]
 } -result {{in out vc vb va s b} 8 6 2 2 8}
+
+test mirror-netlist-two {a two-output rgc mirror: ports, each output's units and its own amplifier} -body {
+    tiles::mirror {name net_two type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 5 ratio2 1 aw 1 al 2}
+    set text [netlist net_two]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    set drains {}
+    foreach row $rows {
+        lassign $row inst d g s
+        if {$g eq "in"} {
+            lappend drains [lsearch -inline -not -exact [list $d $s] s]
+        }
+    }
+    list $ports [count $drains 0 xin] [count $drains 0 xout] [count $drains 0 xout2] \
+        [count $rows 2 g] [count $rows 2 g2] [count $rows 2 xout2] [count $rows 5 sky130_fd_pr__pfet_01v8]
+} -result {{in out out2 vc vb va s b} 2 10 2 10 2 2 16}
+test mirror-netlist-cascode-two {a two-output cascode mirror has out2 after out, both cascodes on vc} -body {
+    tiles::mirror {name net_cas2 type p style cascode w 1 l 1 cw 1 cl 0.5 ratio 3 ratio2 2}
+    set text [netlist net_cas2]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    set out2 0
+    foreach row $rows {
+        if {"out2" in [lrange $row 1 3] && [lindex $row 2] eq "vc"} {
+            incr out2
+        }
+    }
+    list $ports $out2 [count $rows 2 vc]
+} -result {{in out out2 vc s b} 4 12}
+test mirror-order-two {units of both outputs are mirrored about the input} -body {
+    set rows {}
+    foreach {ratio ratio2} {5 1 1 5 3 2 8 8} {
+        set order [tiles::mirror::order $ratio $ratio2 1]
+        lappend rows [expr {$order eq [lreverse $order]}] [llength [lsearch -all $order Q]]
+    }
+    set rows
+} -result {1 2 1 10 1 4 1 16}
 
 cleanupTests

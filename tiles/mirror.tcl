@@ -10,6 +10,7 @@ namespace eval tiles::mirror {
         cw         um     0.42              -
         cl         um     0.15              -
         ratio      count  1                 1
+        ratio2     count  0                 0
         fingers    count  1                 1
         aw         um     0.42              1
         al         um     0.15              2
@@ -20,11 +21,17 @@ namespace eval tiles::mirror {
     variable largest 8
 }
 
-# Unit order of one mirror row: the input's two units in the middle, the
-# output's 2 x ratio units split evenly around them, dummies at both ends
-proc tiles::mirror::order {ratio dummies} {
-    set side [lrepeat $ratio O]
-    return [concat [lrepeat $dummies D] $side {I I} $side [lrepeat $dummies D]]
+# Unit order of one mirror row: the input's two units in the middle, each
+# output's units split evenly around them, dummies at both ends. The second
+# output's units (Q) are spread among the first's (O), and the left half is
+# the right half reversed, so every output shares the input's centroid.
+proc tiles::mirror::order {ratio ratio2 dummies} {
+    set total [expr {$ratio + $ratio2}]
+    set side [lrepeat $total O]
+    for {set index 0} {$index < $ratio2} {incr index} {
+        lset side [expr {int(($index + 0.5) * $total / $ratio2)}] Q
+    }
+    return [concat [lrepeat $dummies D] [lreverse $side] {I I} $side [lrepeat $dummies D]]
 }
 
 # One unit dict from a letter and a table of letter -> {name gate drain source}
@@ -33,44 +40,58 @@ proc tiles::mirror::unit {letter table fingers} {
     return [dict create name $name gate $gate drain $drain source $source fingers $fingers]
 }
 
+# A row of units from a string of letters
+proc tiles::mirror::row {w l letters table fingers} {
+    return [dict create w $w l $l units [lmap letter $letters {unit $letter $table $fingers}]]
+}
+
 proc tiles::mirror {spec} {
     set p [params tiles::mirror $spec $mirror::schema]
     dict with p {}
-    if {$ratio > $mirror::largest} {
-        fail "tiles::mirror: parameter ratio = $ratio is above the largest, $mirror::largest"
+    foreach {key value} [list ratio $ratio ratio2 $ratio2] {
+        if {$value > $mirror::largest} {
+            fail "tiles::mirror: parameter $key = $value is above the largest, $mirror::largest"
+        }
     }
     set other [expr {$type eq "n" ? "p" : "n"}]
-    set ogate [expr {$style eq "rgc" ? "g" : "vc"}]
-    if {$style eq "cascode"} {
-        set ports {in out vc s b}
-    } else {
-        set ports {in out vc vb va s b}
+    set outputs [expr {$ratio2 ? {out out2} : {out}}]
+    set ports [list in {*}$outputs vc]
+    if {$style eq "rgc"} {
+        lappend ports vb va
     }
+    lappend ports s b
 
     # mirror and cascode rows, the input in the middle
-    set bottom {I {I in xin s} O {O in xout s} D {D b b b}}
-    set top [dict create I {J vc in xin} O [list P $ogate out xout] D {D b b b}]
-    set letters [mirror::order $ratio $dummies]
-    set rows [list \
-        [dict create w $w l $l units [lmap letter $letters {mirror::unit $letter $bottom $fingers}]] \
-        [dict create w $cw l $cl units [lmap letter $letters {mirror::unit $letter $top $fingers}]]]
+    set gate [expr {$style eq "rgc" ? "g" : "vc"}]
+    set gate2 [expr {$style eq "rgc" ? "g2" : "vc"}]
+    set bottom {I {I in xin s} O {O in xout s} Q {Q in xout2 s} D {D b b b}}
+    set top [dict create I {J vc in xin} O [list P $gate out xout] Q [list R $gate2 out2 xout2] D {D b b b}]
+    set letters [mirror::order $ratio $ratio2 $dummies]
+    set rows [list [mirror::row $w $l $letters $bottom $fingers] [mirror::row $cw $cl $letters $top $fingers]]
     set groups [list [dict create type $type bulk b rows $rows]]
 
-    # auxiliary amplifier: its load in the mirror's group, its input pair
-    # and tail in a group of the other type
+    # auxiliary amplifiers, one an output: loads in the mirror's group,
+    # input pairs and tails in a group of the other type
     if {$style eq "rgc"} {
-        set load {K {K m m s} L {L m g s} D {D b b b}}
-        lappend rows [dict create w $aw l $al units [lmap letter {D K L L K D} {mirror::unit $letter $load 1}]]
-        set pair {A {A xin m t} B {B xout g t} T {T vb t va} E {E va va va}}
-        set amp [dict create w $aw l $al units [lmap letter {E A B T T B A E} {mirror::unit $letter $pair 1}]]
+        set load {K {K m m s} L {L m g s} M {M m2 m2 s} N {N m2 g2 s} D {D b b b}}
+        set pair {A {A xin m t} B {B xout g t} T {T vb t va}
+                  F {F xin m2 t2} G {G xout2 g2 t2} U {U vb t2 va} E {E va va va}}
+        lappend rows [mirror::row $aw $al {D K L L K D} $load 1]
+        set amps [list [mirror::row $aw $al {E A B T T B A E} $pair 1]]
+        if {$ratio2} {
+            lappend rows [mirror::row $aw $al {D M N N M D} $load 1]
+            lappend amps [mirror::row $aw $al {E F G U U G F E} $pair 1]
+        }
         set groups [list [dict create type $type bulk b rows $rows] \
-            [dict create type $other bulk va rows [list $amp]]]
+            [dict create type $other bulk va rows $amps]]
     }
 
     build $name mirror $ports {
         set drawn [units::draw $groups $ports [expr {$ring ? $ring_width : 0}]]
         property tile_style $style
         property tile_ratio $ratio
+        property tile_ratio2 $ratio2
+        property tile_fingers $fingers
     }
     return [finish $name mirror [subckt $name $ports [units::netlist [dict get $drawn fingers]]]]
 }
