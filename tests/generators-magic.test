@@ -84,12 +84,64 @@ test ring-box-missing {missing box} {
     refused ring {name bad tap n}
 } {1 {tiles::ring: parameter box is missing} {}}
 
+# Rings around a device
+set ring_good {name bad tap p box {0 0 3.1 1.33} w 0.42 l 0.15 fingers 1}
+proc bad_ring {args} {
+    return [refused ring [dict merge $::ring_good $args]]
+}
+
+test ring-device-w-below {w just below 0.42 um} {
+    bad_ring w 0.415
+} {1 {tiles::ring: parameter w = 0.415 um is below the minimum of 0.42 um} {}}
+test ring-device-l-below {l just below 0.15 um} {
+    bad_ring l 0.145
+} {1 {tiles::ring: parameter l = 0.145 um is below the minimum of 0.15 um} {}}
+test ring-device-fingers-zero {zero fingers} {
+    bad_ring fingers 0
+} {1 {tiles::ring: parameter fingers = 0 is below the minimum of 1} {}}
+test ring-device-w-alone {w without l} {
+    refused ring {name bad tap p box {0 0 3.1 1.33} w 0.42}
+} {1 {tiles::ring: parameter l is missing} {}}
+test ring-device-l-alone {l without w} {
+    refused ring {name bad tap p box {0 0 3.1 1.33} l 0.15}
+} {1 {tiles::ring: parameter w is missing} {}}
+test ring-device-fingers-alone {fingers without w and l} {
+    refused ring {name bad tap n box {0 0 3.1 1.33} fingers 2}
+} {1 {tiles::ring: parameter w is missing} {}}
+test ring-device-w-garbled {garbled w} {
+    bad_ring w 0.4x
+} {1 {tiles::ring: parameter w must be a length in um, not '0.4x'} {}}
+test ring-box-narrow {a box 10 nm too narrow for a minimum device} {
+    bad_ring box {0 0 3.09 1.33}
+} {1 {tiles::ring: parameter box must be at least 3.1 um x 1.33 um to hold the device} {}}
+test ring-box-low {a box 10 nm too low for a minimum device} {
+    bad_ring box {0 0 3.1 1.32}
+} {1 {tiles::ring: parameter box must be at least 3.1 um x 1.33 um to hold the device} {}}
+test ring-box-upright {a tall box 10 nm too low holds the device upright and says so} {
+    bad_ring tap n box {0 0 1.33 3.09}
+} {1 {tiles::ring: parameter box must be at least 1.33 um x 3.1 um to hold the device} {}}
+test ring-box-fingers {a square box that fits one finger is too narrow for six, which stand upright} {
+    bad_ring box {0 0 3.1 3.1} fingers 6
+} {1 {tiles::ring: parameter box must be at least 3.53 um x 3.1 um to hold the device} {}}
+test ring-box-fits {the smallest box in each direction is built} -body {
+    tiles::ring [dict merge $ring_good {name fit_p}]
+    tiles::ring [dict merge $ring_good {name fit_n tap n box {0 0 1.33 3.1}}]
+    list [llength [left fit_p]] [llength [left fit_n]]
+} -result {3 3}
+
 # A failure after some files were written leaves none of them
 test pair-no-partial {an old cell of the same name is removed and nothing partial stays} -setup {
     tiles::pair {name again type n w 0.42 l 0.15 fingers 1}
 } -body {
     set before [llength [left again]]
     set result [refused pair {name again type n w 0.42 l 0.15 fingers 1 style centroid}]
+    list $before [lindex $result 0] [lindex $result 2]
+} -result {3 1 {}}
+test ring-no-partial {a ring refused for its box leaves no file of an older cell} -setup {
+    tiles::ring {name again_r tap p box {0 0 4 2} w 0.42 l 0.15}
+} -body {
+    set before [llength [left again_r]]
+    set result [refused ring {name again_r tap p box {0 0 4 2} w 2 l 0.15}]
     list $before [lindex $result 0] [lindex $result 2]
 } -result {3 1 {}}
 
@@ -151,6 +203,26 @@ test ring-netlist {a ring's netlist is its one port and no device} -body {
     set text [netlist net_r]
     list [regexp -line {^\.subckt net_r b$} $text] [llength [devices $text]]
 } -result {1 0}
+test ring-netlist-nfet {a p-tap ring holds nfet fingers with their body on b} -body {
+    tiles::ring {name net_rp tap p box {0 0 8 4} width 0.5 strap m2 w 1 l 0.35 fingers 3}
+    set text [netlist net_rp]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    set ends {}
+    foreach row $rows {
+        lappend ends [lindex $row 1][lindex $row 3]
+    }
+    list $ports [llength $rows] [count $rows 2 g] [count $rows 4 b] \
+        [count $rows 5 sky130_fd_pr__nfet_01v8] [count $rows 6 1] [count $rows 7 0.35] [lsort -unique $ends]
+} -result {{d g s b} 3 3 3 3 3 3 ds}
+test ring-netlist-pfet {an n-tap ring holds pfet fingers with their body on b} -body {
+    tiles::ring {name net_rn tap n box {0 0 4 6} w 2 l 0.5 fingers 2}
+    set text [netlist net_rn]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set rows [devices $text]
+    list $ports [llength $rows] [count $rows 4 b] [count $rows 5 sky130_fd_pr__pfet_01v8] \
+        [count $rows 1 d] [count $rows 3 s]
+} -result {{d g s b} 2 2 2 2 2}
 
 # Arrays and mirrors
 set array_good {name bad type n w 0.42 l 0.15 rows 2 columns 4 style centroid pattern "ABBA BAAB"}

@@ -4,19 +4,23 @@ namespace eval tiles {
     variable outdir build/tiles
     variable unit_nm 5
     variable ports {}
-    variable origin {0 0}
+    variable origin {0 0 0}
 }
 
-# Move the drawing origin (nm); paint and port add it to every coordinate
-proc tiles::origin {x y} {
+# Move the drawing origin (nm), and with turn 1 turn what is drawn a quarter
+# anticlockwise about it; paint and port apply it to every coordinate
+proc tiles::origin {x y {turn 0}} {
     variable origin
-    set origin [list $x $y]
+    set origin [list $x $y $turn]
 }
 
 # A rectangle moved by the drawing origin
 proc tiles::shift {x1 y1 x2 y2} {
     variable origin
-    lassign $origin dx dy
+    lassign $origin dx dy turn
+    if {$turn} {
+        lassign [list [expr {-$y2}] $x1 [expr {-$y1}] $x2] x1 y1 x2 y2
+    }
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 

@@ -8,6 +8,14 @@ namespace eval tiles::ring {
         width  um     0.34        0.34
         strap  choice {m1 m2}     m1
     }
+    variable device {
+        w       um     0.42       -
+        l       um     0.15       -
+        fingers count  1          1
+    }
+    variable ports {d g s b}
+    variable clearance 300
+    variable rails {s d}
 }
 
 # Draw a tap ring around an inner box (nm) into the open cell, and label
@@ -67,16 +75,98 @@ proc tiles::ring::draw {tap box width strap net {well 1}} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
-# Stand-alone ring cell
+# Place a transistor centred in a ring's inner box (nm). The transistor is
+# turned a quarter when that lays its longer side along the box's longer
+# side, which fits every box that either way round would. Returns the
+# drawing origin and turn.
+proc tiles::ring::place {box w l fingers} {
+    variable clearance
+    lassign $box x1 y1 x2 y2
+
+    # size the row and choose its turn
+    set unit [dict create name M gate g drain d source s fingers $fingers]
+    lassign [tiles::units::row_extent [dict create w $w l $l units [list $unit]]] below above
+    set along [expr {$below + $above}]
+    set across [expr {$fingers * ($l + $tiles::mos::column) + $tiles::mos::column}]
+    set turn [expr {($x2 - $x1 >= $y2 - $y1) == ($along >= $across)}]
+    if {$turn} {
+        set needed [list [expr {$along + 2 * $clearance}] [expr {$across + 2 * $clearance}]]
+    } else {
+        set needed [list [expr {$across + 2 * $clearance}] [expr {$along + 2 * $clearance}]]
+    }
+    lassign $needed box_width box_height
+    if {$x2 - $x1 < $box_width || $y2 - $y1 < $box_height} {
+        tiles::fail "tiles::ring: parameter box must be at least [tiles::um $box_width] um x [tiles::um $box_height] um to hold the device"
+    }
+
+    # centre it, rounding the margins down to the 5 nm grid
+    set left [expr {$x1 + ($x2 - $x1 - $box_width) / 10 * 5 + $clearance}]
+    set bottom [expr {$y1 + ($y2 - $y1 - $box_height) / 10 * 5 + $clearance}]
+    if {$turn} {
+        return [list [expr {$left + $above}] $bottom 1]
+    }
+    return [list $left [expr {$bottom + $below}] 0]
+}
+
+# Draw the transistor at its placement and label d, g and s
+proc tiles::ring::transistor {type w l fingers place} {
+    variable rails
+    set row {}
+    set columns {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        lappend row [dict create gate g dummy 0]
+        lappend columns [expr {$index % 2 ? "d" : "s"}]
+    }
+    lappend columns [expr {$fingers % 2 ? "d" : "s"}]
+
+    # draw the row and its labels, then restore the origin
+    tiles::origin {*}$place
+    set drawn [tiles::mos::row $type $w $l 0 $row $columns $rails {g}]
+    foreach net $rails {
+        tiles::port $net metal2 {*}[tiles::mos::rail_box [dict get $drawn box] $w $rails $net]
+    }
+    tiles::port g metal1 {*}[tiles::mos::row_box [dict get $drawn gate_rows] {g} g]
+    tiles::origin 0 0
+    return $drawn
+}
+
+# Stand-alone ring cell, bare or around one transistor
 proc tiles::ring {spec} {
-    set p [params tiles::ring $spec $ring::schema]
+    set schema $ring::schema
+    if {![catch {dict keys $spec} keys] && ("w" in $keys || "l" in $keys || "fingers" in $keys)} {
+        append schema $ring::device
+    }
+    set p [params tiles::ring $spec $schema]
     set name [dict get $p name]
     if {[dict get $p strap] eq "m2" && [dict get $p width] < 400} {
         fail "tiles::ring: parameter width must be at least 0.4 um for an m2 strap"
     }
-    build $name ring {b} {
-        ring::draw [dict get $p tap] [dict get $p box] [dict get $p width] [dict get $p strap] b
+
+    # bare ring
+    if {![dict exists $p w]} {
+        build $name ring {b} {
+            ring::draw [dict get $p tap] [dict get $p box] [dict get $p width] [dict get $p strap] b
+        }
+        return [finish $name ring [subckt $name {b} {}]]
     }
-    set spice [subckt $name {b} {}]
-    return [finish $name ring $spice]
+
+    # ring around a transistor of the type its tap serves
+    dict with p {}
+    set type [expr {$tap eq "p" ? "n" : "p"}]
+    set place [ring::place $box $w $l $fingers]
+    build $name ring $ring::ports {
+        set drawn [ring::transistor $type $w $l $fingers $place]
+        ring::draw $tap $box $width $strap b
+    }
+
+    # netlist: one line a finger
+    set lines {}
+    set index 0
+    foreach finger [dict get $drawn devices] {
+        lassign $finger left gate right
+        set drain [expr {$left eq "d" ? $left : $right}]
+        set source [expr {$left eq "d" ? $right : $left}]
+        lappend lines [device M[incr index] $drain $gate $source b $type $w $l]
+    }
+    return [finish $name ring [subckt $name $ring::ports $lines]]
 }
