@@ -33,7 +33,7 @@ check-rings:
 
 check-ring-nets:
 	mkdir -p build
-	RING_LAYOUTS="$(wildcard build/tiles/ring_*.mag)" $(MAGIC) rules/check_ring_nets.tcl 2>&1 | grep "^ring-nets:" | tee build/ring-nets.log
+	RING_LAYOUTS="$(wildcard build/tiles/bare_*.mag)" $(MAGIC) rules/check_ring_nets.tcl 2>&1 | grep "^ring-nets:" | tee build/ring-nets.log
 	@tail -1 build/ring-nets.log | grep -q ", 0 failed$$"
 
 check-centroid:

@@ -1,8 +1,8 @@
 # Ring net check
 
-# This stands in for LVS of the stand-alone ring cells, which signoff's lvs
-# refuses because their netlist holds no device. A ring must extract to no
-# device and one net, named by its one port b.
+# Run on the ring sweep's bare rings, which signoff does not judge because
+# their netlist holds no device. A bare ring must extract to no device and
+# one net, named by its one port b.
 
 source [file join [file dirname [info script]] extract.tcl]
 
