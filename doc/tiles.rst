@@ -185,4 +185,57 @@ The common-centroid check (``make check-centroid``) extracts each built array wh
 Guard rings
 -----------
 
-A ring is a closed annulus of tap with contacts, local interconnect and metal1, and optionally metal2 above it. An n-tap ring sits in n-well that extends 0.18 um beyond it. ``make check-rings`` reads each built pair's, mirror's and array's layout and checks that its transistors are inside a closed ring of the right kind. ``make check-ring-nets`` extracts each ring cell in Magic and checks that it is the one net b, with no device. That check stands in for LVS on the ring cells, which signoff's lvs refuses because their netlist holds no device (see signoff/pending).
+A ring is a closed annulus of tap with contacts, local interconnect and metal1, and optionally metal2 above it. An n-tap ring sits in n-well that extends 0.18 um beyond it, and that well also covers the ring's inside.
+
+Given w and l, ``tiles::ring`` draws one transistor of the type its tap serves in the inner box: an nfet_01v8 in a p-tap ring, or a pfet_01v8 in the n-well of an n-tap ring. The device is one row of fingers of width w and length l, drawn like a pair's row, with its body on the ring. Its extent (the diffusion, the metal2 drain and source rails above it and the metal1 gate row below it) is centred in the box and must stay at least 0.3 um from the ring's inner edge, as in a pair. With an m2 strap, this keeps the device's rails 0.3 um clear of the strap as well. The device is turned a quarter when that lays its longer side along the box's longer side, so a wide, low box holds the row with its diffusion running in x. A box that is too small is refused, and the message gives the smallest box that fits. The cell's ports are, in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - d
+     - metal2
+     - drain rail
+   * - g
+     - metal1
+     - gate row
+   * - s
+     - metal2
+     - source rail
+   * - b
+     - metal1, or metal2 with an m2 strap
+     - the ring, which is the device's body
+
+Given neither w nor l, the ring is bare and its one port is b. Fingers alternate source and drain columns starting with a source, so an even finger count puts s at both ends of the row. The netlist has one device line a finger.
+
+The ring sweep (sweeps/ring.tcl) builds these rings around a device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Box (um), width, strap
+     - Device, w/l (um), fingers
+   * - ring_p_min
+     - 3.1 x 1.33, 0.34, m1
+     - nfet, 0.42/0.15, 1
+   * - ring_n_min
+     - 1.33 x 3.1, 0.34, m1
+     - pfet, 0.42/0.15, 1
+   * - ring_p_m2
+     - 6 x 3, 0.5, m2
+     - nfet, 2/0.5, 2
+   * - ring_n_wide
+     - 20 x 12, 1, m2
+     - pfet, 5/2, 3
+   * - ring_p_block
+     - 15 x 9, 0.5, m1
+     - nfet, 10/1, 2
+
+The two minimum cells have the smallest box that holds a minimum device, one in each orientation. All five are listed in signoff/tiles.toml with parasitics = "rc", and pass drc, lvs and pex in ``signoff run signoff/tiles.toml --only drc,lvs,pex``.
+
+``make check-rings`` reads each built pair's, mirror's and array's layout and checks that its transistors are inside a closed ring of the right kind.
+
+The ring sweep also builds four bare rings (bare_p_min, bare_n_min, bare_p_m2 and bare_n_wide, with 0.84 um, 6 um x 3 um and 20 um x 12 um boxes). They are test cells for ``make check-ring-nets`` and are not listed in signoff/tiles.toml. ``make check-ring-nets`` extracts these bare cells only, and checks that each is the one net b with no device.

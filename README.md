@@ -20,7 +20,7 @@ Load the package in Magic and give each generator a dict of parameters:
 ```tcl
 package require tiles
 tiles::pair {name my_pair type n w 1 l 0.5 fingers 4 style centroid dummies 1}
-tiles::ring {name my_ring tap p box {0 0 4 3} width 0.34 strap m1}
+tiles::ring {name my_ring tap p box {0 0 4 3} width 0.34 strap m1 w 1 l 0.5 fingers 2}
 ```
 
 Start Magic with `magic -dnull -noconsole -rcfile tiles/magicrc`. Each generator writes NAME.mag, NAME.gds and NAME.spice under build/tiles/. The netlist is written from the parameters, never extracted from the layout. Lengths are in um on a 10 nm grid, so that their halves stay on the 5 nm manufacturing grid. A bad parameter stops the generator with a message that names the parameter, and no file of that name is left behind.
@@ -56,8 +56,19 @@ The interdigitated style places fingers in drain-sharing pairs (AA BB AA ...). T
 | box | the inner box, x1 y1 x2 y2 in um, at least 0.84 um on a side | required |
 | width | ring width, at least 0.34 um (0.4 um with an m2 strap) | 0.34 |
 | strap | m1, or m2 above the m1 ring | m1 |
+| w, l | finger width and length of the enclosed transistor, at least 0.42 um and 0.15 um; give both or neither | none |
+| fingers | fingers of that transistor, at least 1 | 1 |
 
-Its one port is b.
+Given w and l, the ring holds one transistor centred in the box, an nfet_01v8 in a p-tap ring or a pfet_01v8 in an n-tap ring, at least 0.3 um from the ring. Its ports are then, in this order:
+
+| Port | Layer | Net |
+|---|---|---|
+| d | metal2 | drain |
+| g | metal1 | gate |
+| s | metal2 | source |
+| b | the strap's metal | body, through the ring |
+
+A bare ring has the one port b.
 
 ### tiles::mirror
 
@@ -91,7 +102,7 @@ Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b,
 
 ## Sweeps and sign-off
 
-sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
+sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error. The bare rings of the ring sweep (bare_*) are test cells for `make check-ring-nets` and are not signed off. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
 
 | Target | What it does |
 |---|---|
@@ -99,7 +110,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | `make benches` | writes the bench decks from the sweeps |
 | `make check-rings` | checks that every pair, mirror and array is inside a closed tap ring of its kind |
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid |
-| `make check-ring-nets` | checks that every ring cell extracts to the one net b with no device |
+| `make check-ring-nets` | checks that each bare ring of the ring sweep (bare_*) extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
 
 ## Tests
