@@ -64,8 +64,8 @@ The plan was reviewed before design work by reviewers who had only the request a
    * - R9
      - ``signoff run`` on the tile sweep. Magic's resistance extraction can fail on cells with no MOS, which fails pex.
      - moderate
-     - Cells with transistors use parasitics = "rc", rings keep "c".
-     - The full tiles run: pex passes on all 16 sweep cells.
+     - Cells with transistors use parasitics = "rc". The signed-off ring cells now enclose a device and use "rc" too, and the bare rings are not signed off.
+     - The full tiles run: pex passes on all 31 signed-off sweep cells.
      - run for the tile library, part 1
    * - S1
      - Range and THD under single-ended drive. The shaper drives one input while the other stays at vref, so that input moves 150 mV at 300 mVpp. At fs, -40 C, 1.62 V the follower's sink collapses and about 9% of the signal is lost, while the balanced range rows pass.
@@ -124,9 +124,9 @@ The plan was reviewed before design work by reviewers who had only the request a
    * - C6
      - Each side of the block needs a ratio-B copy and a 1:1 copy. A second tile on the same input splits the side current, and a 1:1 array outside the interleave leaves about 1.3 mV of offset for a 1% copy error.
      - moderate
-     - tiles::mirror is to get a second, interleaved output with its own ratio.
-     - mirror sweep and bench with two outputs.
-     - open; planned before the block's schematic
+     - tiles::mirror has a second output (ratio2, port out2) interleaved with the first output and the input in one row, with its own cascode and, in the rgc style, its own amplifier.
+     - mirror_n_rgc51 and mirror_p_cas51 (ratio 5 and ratio2 1) in the mirror bench, which judges each cell's worst output (0.125% at ff, 125 C after extraction); the centroid check on each output; the mirror_out2_moved fault in signoff/tiles.toml; tests/mirror-bench.test and tests/mirror-post.test.
+     - run
    * - C7
      - A rule that guards only pairs and mirrors would pass the NV array and the followers with their ring dropped.
      - moderate

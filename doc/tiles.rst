@@ -91,7 +91,13 @@ Current mirrors
 
 A mirror is drawn as rows of unit devices. The bottom row holds the mirror devices, with the input's two units in the middle and the output's 2 x ratio units split evenly on both sides, so the ratio holds under a linear gradient. The row above holds one cascode unit over each of them. Both branches are low-voltage cascodes: the bottom devices' gates sit on in, the input cascode's gate is vc, and the input branch's bottom drain (X_in) is set by vc. In the cascode style the output cascode's gate is vc as well.
 
-In the rgc style the output cascode's gate is driven by an auxiliary amplifier drawn in the same cell. Its input pair compares the output branch's bottom drain (X_out) with X_in and holds the two equal, so the copy stays accurate and the output resistance gains the amplifier's gain. For an NMOS mirror the amplifier has a PMOS input pair and tail, supplied from va (vdd), in an n-tap ring of its own, and an NMOS current-mirror load in the mirror's ring. A PMOS mirror is the mirror image, with va at ground. vb biases the amplifier's tail.
+A mirror can have a second output, out2, with a ratio of its own (ratio2, 1 to 8). Its 2 x ratio2 units are spread evenly among the first output's on both sides of the input, and the left half of the row is the right half reversed, so each output's centroid sits on the input's. Ratio 5 and ratio2 1, as on each side of the DO-OTA, give this row, with D a dummy, I the input, O the first output and Q the second::
+
+    D O O Q O O O I I O O O Q O O D
+
+out2 has its own cascode units above its own mirror units. In the cascode style their gate is vc, and in the rgc style out2 has an amplifier of its own.
+
+In the rgc style the output cascode's gate is driven by an auxiliary amplifier drawn in the same cell. Its input pair compares the output branch's bottom drain (X_out) with X_in and holds the two equal, so the copy stays accurate and the output resistance gains the amplifier's gain. For an NMOS mirror the amplifier has a PMOS input pair and tail, supplied from va (vdd), in an n-tap ring of its own, and an NMOS current-mirror load in the mirror's ring. A PMOS mirror is the mirror image, with va at ground. vb biases the amplifier's tail. With a second output, a second amplifier holds out2's bottom drain (X_out2) at X_in. Its load and its input pair each take a row of their own, and it shares vb and va with the first.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +110,9 @@ In the rgc style the output cascode's gate is driven by an auxiliary amplifier d
      - same
    * - out
      - output current
+     - same
+   * - out2
+     - second output current, only with ratio2 above 0
      - same
    * - vc
      - gate of both cascodes
@@ -126,50 +135,74 @@ The PMOS rgc mirror only works when its amplifier's NMOS input pair has a gate-s
 Mirror bench
 ------------
 
-The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each sweep mirror its design current, 1 uA a square of one unit for NMOS and 0.4 uA a square for PMOS, into two input units. The output is held at 0.9 V (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node 0.2 V away (above it for NMOS, below for PMOS), and each amplifier's tail is biased by a diode of its own size carrying 0.5 uA, so the tail carries 1 uA. The bench prints ``error_pct``, the magnitude of 100 (Iout / (ratio Iin) - 1), and ``iout_ua``. For each rgc cell it also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz with its sign, which is not a row of the table. A regulated cell whose output resistance reads zero or negative has settled on its loop's unstable balance point, where the copy can still look accurate, so the bench adds 100 to its error_pct and the row fails (tests/mirror-bench.test plants a negative conductance on the output to show it).
+The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each sweep mirror its design current, 1 uA a square of one unit for NMOS and 0.4 uA a square for PMOS, into two input units. Every output is held at 0.9 V (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node 0.2 V away (above it for NMOS, below for PMOS), and each amplifier's tail is biased by a diode of its own size carrying 0.5 uA, so the tail carries 1 uA.
 
-The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, after RC extraction:
+For every output the deck prints a line ``copy: CELL OUTPUT ERROR``, where ERROR is the magnitude of 100 (Iout / (ratio Iin) - 1) with that output's own ratio, followed by ``iout_ua``. The post script benches/mirror_post.tcl reads these lines and prints the worst output of each cell as ``error_pct``, which the row judges. It stops the run when an output that the sweep draws has no line, has two, or has a line without a finite number. For each rgc output the deck also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz with its sign, which is not a row of the table. The resistance is measured one output at a time: a first ac run drives every first output, and a second run, after ``alter`` has moved the test source, drives every second output. A regulated output whose resistance reads zero or negative has settled on its loop's unstable balance point, where the copy can still look accurate, so the bench adds 100 to that output's error and the row fails. tests/mirror-bench.test plants a negative conductance on a first and on a second output to show it, plants a 1.2% error on a second output, and checks out2's resistance against a run with the test source on out2 from the start.
+
+The figures below come from ``signoff run signoff/tiles.toml -v`` on 2026-12-24, after RC extraction. The copy error is given for each output, in %:
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - error_pct at tt
-     - at ss, -40 C
-     - at ff, 125 C
+   * - Cell, output
+     - tt
+     - ss, -40 C
+     - ff, 125 C
      - rout (MOhm) at tt, ss, ff
-   * - mirror_n_min
+   * - mirror_n_min, out
      - 0.139
      - 0.043
      - 0.423
      -
-   * - mirror_n_cas
+   * - mirror_n_cas, out
      - 0.086
      - 0.048
      - 0.162
      -
-   * - mirror_p_cas8
+   * - mirror_p_cas8, out
      - 0.016
      - 0.021
      - 0.008
      -
-   * - mirror_p_wide
+   * - mirror_p_wide, out
      - 0.036
      - 0.043
      - 0.029
      -
-   * - mirror_n_rgc8
+   * - mirror_n_rgc8, out
      - 0.075
      - 0.057
      - 0.116
      - 912, 1054, 639 (at 32 uA)
-   * - mirror_p_rgc1
+   * - mirror_p_rgc1, out
      - 0.063
      - 0.114
      - 0.002
-     - 577, 304, 9533 (at 1.6 uA)
+     - 577, 304, 9535 (at 1.6 uA)
+   * - mirror_n_rgc51, out
+     - 0.088
+     - 0.072
+     - 0.125
+     - 1462, 1690, 1025 (at 20 uA)
+   * - mirror_n_rgc51, out2
+     - 0.079
+     - 0.064
+     - 0.116
+     - 7319, 8461, 5136 (at 4 uA)
+   * - mirror_p_cas51, out
+     - 0.067
+     - 0.084
+     - 0.041
+     -
+   * - mirror_p_cas51, out2
+     - 0.070
+     - 0.089
+     - 0.043
+     -
 
-With ``signoff sim signoff/tiles.toml mirror --corner ss_cold --at temp=125`` (ss, 125 C, 1.62 V, extracted) the worst copy error of the sweep is 0.14%, and with ``--at vdd=1.98`` at ss, -40 C it is 0.07%. The tile corners hold no fs or sf corner, so the rgc cells at fs, 125 C are left to the block's crossings study.
+mirror_n_rgc51 and mirror_p_cas51 are the two mirrors of one side of the DO-OTA, at the side current of 4 uA: the NMOS regulated mirror copies it five times to one output and once to the 1:1 copy, and the PMOS cascode mirror does the same on the pull-up side.
+
+With ``signoff sim signoff/tiles.toml mirror --corner ss_cold --at temp=125`` (ss, 125 C, 1.62 V, extracted) the worst copy error of the sweep's outputs is 0.14%, and with ``--at vdd=1.98`` at ss, -40 C it is 0.09% (both on 2026-12-24, with the two-output cells). The tile corners hold no fs or sf corner, so the rgc cells at fs, 125 C are left to the block's crossings study.
 
 A cascode at the minimum length of 0.15 um is not accurate enough for the 1% row. The first mirror_n_min had cl = 0.15 um and copied 1.96% high at ff, 125 C, on the schematic, because the cascode's output resistance (2.8 MOhm) cannot absorb the 0.35 V between the input node and the held output. The sweep's minimum cell keeps w, l and cw at the minimum and uses cl = 0.5 um, which gives 0.42%. The minimum cascode length is covered by mirror_p_rgc1, whose amplifier holds its X nodes equal.
 
@@ -181,6 +214,8 @@ An array places units in rows and columns from a pattern of one letter a unit, b
 With ``dnwell 1`` an NMOS array sits in an isolated p-well. Its p-tap ring becomes the p-well's tap (b), 0.5 um inside an n-well ring (w) that overlaps the deep n-well's edge by 0.4 um outwards and 1.03 um inwards. The input followers of the block use this, one array each, with b joined to the follower's source in the block.
 
 The common-centroid check (``make check-centroid``) extracts each built array whose style is centroid, takes every finger's gate position from the extraction, and requires each device's centroid to equal the array's exactly, on Magic's grid. It also requires each device's finger count to match the pattern stored in the layout. The NV array of the sweep, array_nv6, has 2 + 12 + 12 + 2 units of k/2 with n = 6, placed point-symmetric in two rows of 16 with dummies at the ends.
+
+The same check reads every mirror. It takes the mirror devices (the fingers gated by in), tells the branches apart by the port that each drain net reaches through its cascodes (in, out or out2), and requires each output's centroid to equal the input's exactly. It also requires each branch's finger count to match the ratios stored in the layout. The fault mirror_out2_moved in signoff/tiles.toml moves one unit of out2 by one pitch in a copy of the generator, and the check must fail on it.
 
 Guard rings
 -----------

@@ -91,4 +91,64 @@ test centroid-plain {a plain array is not judged} {
     statuses [file join $out plain.mag]
 } {}
 
+# Two-output mirrors
+set two {name two type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 5 ratio2 1 aw 1 al 2}
+
+# Build a mirror in a child Magic with a copy of the package that a patch
+# has changed; the layout lands in this test's output folder
+proc patched {spec patch} {
+    set copy [file normalize [file join $::out patched]]
+    file delete -force $copy
+    file mkdir $copy
+    file copy tiles [file join $copy tiles]
+    exec patch -s -d $copy -p1 -i [file normalize $patch]
+    set script [file join $copy build.tcl]
+    set handle [open $script w]
+    puts $handle [list package require tiles]
+    puts $handle [list tiles::output [file normalize $::out]]
+    puts $handle [list tiles::mirror $spec]
+    puts $handle "exit 0"
+    close $handle
+    set here [pwd]
+    cd $copy
+    set failed [catch {exec magic -dnull -noconsole -rcfile tiles/magicrc $script 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "patched build failed: $message"
+    }
+    return [file join $::out [dict get $spec name].mag]
+}
+
+test centroid-mirror-two {a clean two-output rgc mirror passes on both outputs} -body {
+    tiles::mirror $two
+    set results [centroid::check [file join $out two.mag]]
+    list [statuses [file join $out two.mag]] [llength $results]
+} -result {ok 2}
+test centroid-mirror-one {a clean one-output cascode mirror passes} {
+    tiles::mirror {name one type p style cascode w 1 l 1 cw 1 cl 0.5 ratio 3 fingers 2}
+    statuses [file join $out one.mag]
+} ok
+test centroid-mirror-out2-moved {one out2 unit moved by a pitch (tests/faults/mirror_out2_moved.patch) fails} -body {
+    set path [patched [dict merge $two {name moved}] [file join tests faults mirror_out2_moved.patch]]
+    set failed {}
+    foreach entry [centroid::check $path] {
+        if {[lindex $entry 0] eq "fail"} {
+            lappend failed [regexp {output out2 is off the input's centroid} [lindex $entry 1]]
+        }
+    }
+    expr {1 in $failed}
+} -result 1
+test centroid-mirror-ratio2-differs {a second ratio that the layout does not hold fails} {
+    statuses [edited two tile_ratio2 2]
+} fail
+test centroid-mirror-ratio-differs {a first ratio that the layout does not hold fails} {
+    statuses [edited two tile_ratio 4]
+} fail
+test centroid-mirror-ratio2-missing {a mirror without its second ratio is an error} -body {
+    statuses [edited two tile_ratio2 ""]
+} -returnCodes error -match glob -result {*no tile_ratio2 property*}
+test centroid-mirror-fingers-garbled {a garbled finger count is an error} -body {
+    statuses [edited two tile_fingers 2x]
+} -returnCodes error -match glob -result {*tile_fingers '2x' is not a count*}
+
 cleanupTests

@@ -79,12 +79,13 @@ A bare ring has the one port b.
 | w, l | unit size of the mirror devices | required |
 | cw, cl | unit size of the cascodes | required |
 | ratio | output units over input units, 1 to 8 | 1 |
+| ratio2 | units of a second output, out2, over input units, 0 (none) to 8 | 0 |
 | fingers | fingers of each unit | 1 |
 | aw, al | unit size of the amplifier's devices (rgc) | 1, 2 |
 | dummies | dummy units at each end of a row | 1 |
 | ring, ring_width | as for the pair | 1, 0.34 |
 
-The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s and b. doc/tiles.rst describes them.
+The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s and b. With ratio2 above 0, out2 follows out. Its units are interleaved with the first output's and the input's in one row, so both outputs share the input's centroid, and it has its own cascode and, in the rgc style, its own amplifier. doc/tiles.rst describes the ports.
 
 ### tiles::array
 
@@ -102,14 +103,14 @@ Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b,
 
 ## Sweeps and sign-off
 
-sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error. The bare rings of the ring sweep (bare_*) are test cells for `make check-ring-nets` and are not signed off. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
+sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error (the worst of its outputs). The bare rings of the ring sweep (bare_*) are test cells for `make check-ring-nets` and are not signed off. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
 
 | Target | What it does |
 |---|---|
 | `make tiles` | builds the sweep cells |
 | `make benches` | writes the bench decks from the sweeps |
 | `make check-rings` | checks that every pair, mirror and array is inside a closed tap ring of its kind |
-| `make check-centroid` | checks that every device of a centroid array sits on the array's centroid |
+| `make check-centroid` | checks that every device of a centroid array sits on the array's centroid, and every mirror output on its input's |
 | `make check-ring-nets` | checks that each bare ring of the ring sweep (bare_*) extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
 

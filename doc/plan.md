@@ -82,16 +82,16 @@ The library is the Tcl package `tiles`, loaded into Magic with `package require 
 | Generator | Parameters | Ports |
 |---|---|---|
 | `tiles::pair` | type (n or p), w, l, fingers, style (interdigitated or centroid), dummies, ring | da db ga gb s b |
-| `tiles::mirror` | type, w, l, cascode w and l, ratio (1:1 to 1:8), style (cascode or rgc), amplifier w and l, ring | cascode: in out vc s b; rgc: in out vc vb va s b |
+| `tiles::mirror` | type, w, l, cascode w and l, ratio (1:1 to 1:8), second ratio (0 to 8), style (cascode or rgc), amplifier w and l, ring | cascode: in out vc s b; rgc: in out vc vb va s b; out2 after out with a second ratio |
 | `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), b, and w with a deep n-well |
-| `tiles::ring` | tap (n or p), inner box, width, metal strap | b |
+| `tiles::ring` | tap (n or p), inner box, width, metal strap, and optionally w, l and fingers of one enclosed transistor | b; d g s b with a transistor |
 | `tiles::route` | wires, via stacks and straps between named pins | none |
 
 Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist in build/tiles/NAME.spice. The DO-OTA layout script instantiates tiles and routes between them with `tiles::route`, and draws nothing else.
 
-Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". Rings and other cells without a MOS keep "c", because Magic's resistance extraction can fail on them.
+Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". A cell without a MOS would keep "c", because Magic's resistance extraction can fail on it. signoff's lvs refuses a schematic with no device, so the signed-off ring cells each enclose one transistor, and bare rings are test cells for the project's own ring-net check.
 
-In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient. In a PMOS rgc mirror the amplifier's NMOS input pair must have a Vgs above the PMOS cascode's Vsg by a saturation voltage, so the pair is narrow and long and the cascode wide. A second interleaved output with its own ratio is to be added before the block's schematic, because each side of the block needs a ratio-B copy and a 1:1 copy.
+In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient. In a PMOS rgc mirror the amplifier's NMOS input pair must have a Vgs above the PMOS cascode's Vsg by a saturation voltage, so the pair is narrow and long and the cascode wide. Each side of the block needs a ratio-B copy and a 1:1 copy from one input, so a mirror can have a second output (out2) with its own ratio, interleaved with the first output and the input in one row, with its own cascode and, in the rgc style, its own amplifier. The mirror bench judges the worst output of each cell, and the centroid check holds each output's centroid on the input's.
 
 An array gives each letter its own source port, and diffusion is shared only between neighbouring units whose sources are on one net. The NV cell's M1 and M3 share one tail and M2 and M4 another, so a single source port would join the tails and turn the cell into one balanced pair. With the deep n-well option an NMOS array sits in its own p-well, with b as the p-well's tap ring and w as the n-well ring over the deep n-well; the input followers use this.
 
@@ -162,6 +162,7 @@ signoff/pending is the one list of unmet figures. Rows for the command's own ite
 | RGC gate opened | patch to the layout script that cuts the net between X_out and the RGC amplifier's input gate | spec:rout_p, and lvs as a second entry |
 | guard ring removed | patch that drops one ring in the layout | own rule `make check-rings` |
 | centroid unit moved | patch that moves one unit of an array | own rule `make check-centroid` |
+| mirror output unit moved | patch to the mirror generator that moves one unit of a second output | own rule `make check-centroid` |
 
 ngspice puts no gmin on a MOS gate, so a floating gate makes the matrix singular and voids the run, which is no catch. The block's configuration therefore sets `rshunt=1e12` in its ngspice options, which ties the cut gate to ground and moves a 1 GOhm output by 0.1%. The cut amplifier then drives the cascode gate to its output ceiling, and the output is a plain cascode, about 100 MOhm to 350 MOhm depending on L and temperature. Whether that fails the 100 MOhm row depends on the clean design, which is sized for its own figures only. If the fault state still meets the row at every corner, the Rout part of the fault is a listed miss, and LVS must still catch it.
 
