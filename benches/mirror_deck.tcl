@@ -87,8 +87,8 @@ foreach spec $sweep {
 # operating point
 lappend deck ".control" "set noaskquit" "op"
 foreach output $outputs {
-    lassign $output index suffix
-    lappend deck "let held$suffix$index = [lindex $output 6] * i(Vm$suffix$index)"
+    lassign $output index suffix name port ratio input sense
+    lappend deck "let held$suffix$index = $sense * i(Vm$suffix$index)"
 }
 
 # Copy errors and output resistances, first outputs and then second ones,
@@ -103,8 +103,8 @@ foreach suffix {"" b} {
     }
     if {$suffix eq "b"} {
         foreach output $slot {
-            lassign $output index
-            if {[lindex $output 7] eq "rgc"} {
+            lassign $output index suffix name port ratio input sense style
+            if {$style eq "rgc"} {
                 lappend deck "alter @Vo$index\[acmag\] = 0" "alter @Vob$index\[acmag\] = 1"
             }
         }

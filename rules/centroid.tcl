@@ -91,10 +91,10 @@ proc centroid::gates {ext} {
 # it, compared exactly on Magic's grid
 proc centroid::offset {points reference} {
     set sums {}
-    foreach set [list $points $reference] {
+    foreach group [list $points $reference] {
         set sum_x 0
         set sum_y 0
-        foreach point $set {
+        foreach point $group {
             incr sum_x [lindex $point 0]
             incr sum_y [lindex $point 1]
         }
