@@ -29,7 +29,7 @@ benches:
 check: check-rings check-ring-nets check-centroid
 
 check-rings:
-	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag build/tiles/mirror_*.mag build/tiles/array_*.mag)
+	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag build/tiles/mirror_*.mag build/tiles/array_*.mag build/tiles/ring_*.mag)
 
 check-ring-nets:
 	mkdir -p build

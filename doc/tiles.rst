@@ -271,6 +271,6 @@ The ring sweep (sweeps/ring.tcl) builds these rings around a device:
 
 The two minimum cells have the smallest box that holds a minimum device, one in each orientation. All five are listed in signoff/tiles.toml with parasitics = "rc", and pass drc, lvs and pex in ``signoff run signoff/tiles.toml --only drc,lvs,pex``.
 
-``make check-rings`` reads each built pair's, mirror's and array's layout and checks that its transistors are inside a closed ring of the right kind.
+``make check-rings`` reads each built pair's, mirror's and array's layout, and each ring cell's that holds a device, and checks that its transistors are inside a closed ring of the right kind. A bare ring guards nothing, so the rule passes over it.
 
 The ring sweep also builds four bare rings (bare_p_min, bare_n_min, bare_p_m2 and bare_n_wide, with 0.84 um, 6 um x 3 um and 20 um x 12 um boxes). They are test cells for ``make check-ring-nets`` and are not listed in signoff/tiles.toml. ``make check-ring-nets`` extracts these bare cells only, and checks that each is the one net b with no device.

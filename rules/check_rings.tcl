@@ -4,4 +4,4 @@
 source [file join [file dirname [info script]] rings.tcl]
 source [file join [file dirname [info script]] report.tcl]
 
-exit [report::run check-rings $argv rings::check "no pair, mirror or array cell found"]
+exit [report::run check-rings $argv rings::check "no pair, mirror, array or ring cell with a device found"]

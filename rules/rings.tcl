@@ -129,7 +129,12 @@ proc rings::check {path} {
             continue
         }
         set kind [dict get $properties tile]
-        if {$kind ni $guarded} {
+        if {$kind eq "ring"} {
+            # a bare ring guards nothing; one with a drain port holds a device
+            if {![dict exists $properties tile_ports] || "d" ni [dict get $properties tile_ports]} {
+                continue
+            }
+        } elseif {$kind ni $guarded} {
             continue
         }
         set where "[file tail $path]: $kind [dict get $instance cell] ([dict get $instance path])"

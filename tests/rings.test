@@ -53,6 +53,15 @@ test rings-hierarchy-outside {subcell placed outside the ring fails} {
 test rings-ring-only {a layout with no guarded cell reports nothing} {
     statuses ring_only
 } {}
+test rings-ring-device {a ring cell whose device is inside its ring passes} {
+    statuses ring_device
+} ok
+test rings-ring-device-outside {a ring cell whose device is outside its ring fails} {
+    statuses ring_device_outside
+} fail
+test rings-ring-device-missing {a ring cell with device ports but no transistor fails} {
+    statuses ring_device_missing
+} fail
 test rings-garbled {an unparsed line is an error} -body {
     statuses garbled
 } -returnCodes error -match glob -result {*unparsed line*}
@@ -83,10 +92,10 @@ test rings-command-none {the command fails with no layout named} {
 } 1
 
 # Every built sweep cell passes (make test builds them first)
-test rings-sweep-cells {every pair, mirror and array of the built sweeps is in a closed ring of its kind} -body {
+test rings-sweep-cells {every pair, mirror, array and ring around a device of the built sweeps is in a closed ring of its kind} -body {
     set root [file join [file dirname [info script]] ..]
     set layouts {}
-    foreach kind {pair mirror array} {
+    foreach kind {pair mirror array ring} {
         lappend layouts {*}[glob -nocomplain [file join $root build tiles ${kind}_*.mag]]
     }
     set failed {}
@@ -97,7 +106,7 @@ test rings-sweep-cells {every pair, mirror and array of the built sweeps is in a
             }
         }
     }
-    list [expr {[llength $layouts] >= 23}] $failed
+    list [expr {[llength $layouts] >= 31}] $failed
 } -result {1 {}}
 
 cleanupTests

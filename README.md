@@ -109,7 +109,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 |---|---|
 | `make tiles` | builds the sweep cells |
 | `make benches` | writes the bench decks from the sweeps |
-| `make check-rings` | checks that every pair, mirror and array is inside a closed tap ring of its kind |
+| `make check-rings` | checks that every pair, mirror, array and ring cell with a device is inside a closed tap ring of its kind |
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid, and every mirror output on its input's |
 | `make check-ring-nets` | checks that each bare ring of the ring sweep (bare_*) extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
