@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout.
 
 .. list-table::
    :header-rows: 1
@@ -139,4 +139,45 @@ The plan was reviewed before design work by reviewers who had only the request a
      - The bench keeps Rout's sign and adds 100 to error_pct when Rout is not positive.
      - tests/mirror-bench.test: swapped inputs at tt and at fs, 125 C, and a planted negative output conductance.
      - run
-
+   * - D1
+     - The second output's regulating loop. out2's amplifier has the size of out's but drives a cascode B times smaller, so its loop crosses over near 110 MHz with 36 degrees of phase margin at tt, 27 C (35 degrees at ff and fs, 125 C), and 12 degrees with 50 fF added on X_out2. out's loop keeps 66 to 69 degrees.
+     - moderate
+     - None in the tile yet. The plan's loop-gain bench of the RGC is to cover every output of every rgc mirror after extraction, at tt, ss and sf, -40 C, and ff and fs, 125 C. If out2 misses there, its amplifier is sized for its own cascode or out2 takes a plain cascode.
+     - loop-gain bench of the RGC (plan's risk table).
+     - open; planned with the block's benches
+   * - D2
+     - The pull-up's input diode node, where out2 drains. A PMOS diode of W 2 um L 2 um at 4 uA sits at 0.14 V at sf, -40 C, 1.62 V, below X_in, and the 1:1 copy is 3% low. The mirror bench holds out2 at 0.9 V and cannot see it.
+     - moderate
+     - The headroom table gains a row: the copy node at least 0.1 V above X_in at sf and ss, -40 C, 1.62 V. The sizing study prints the copy node minus X_in at every corner.
+     - the sizing study's headroom-stack table in the sizing guide (make sizing).
+     - run
+   * - D3
+     - The current budget counted two RGC amplifiers, while each rgc mirror now has one for each output, four in all.
+     - minor
+     - The sizing code's budget counts four amplifiers, and the plan's table is the study's.
+     - sizes::budget in sizing/sizes.tcl, and the branch table in the sizing guide.
+     - run
+   * - D4
+     - A swapped amplifier on out2 behind a healthy out, and Rout read by a DC step, which loses the sign within solver tolerance.
+     - moderate
+     - The mirror bench measures each output's Rout by AC at 10 Hz with its sign (finding C8), and one-output cells cover ratio2 = 0.
+     - tests/mirror-bench.test: mirror-swapped-out2 (out2's amplifier alone swapped, tt), mirror-negative-rout-out2.
+     - run
+   * - D5
+     - The RGC gate-opened fault. The net lies inside the mirror tile, so the layout script cannot cut it, and cutting out2's amplifier moves the 1:1 copy by 5% but Gm by only 2.6%, so no row fails.
+     - moderate
+     - The fault's patch is to the mirror generator and cuts the gate of the ratio-B output's amplifier only, as in finding C5; out2's amplifier stays intact.
+     - The rgc_gate_open [[fault]] entry.
+     - planned with the block's layout
+   * - D6
+     - A 1:1 output next to a single input unit can never share the input's centroid.
+     - moderate
+     - The mirror draws two input units and two units a ratio step, so every device count is even, and the centroid check compares exactly.
+     - make check-centroid on mirror_n_rgc51 and mirror_p_cas51; the mirror_out2_moved fault.
+     - already handled
+   * - D7
+     - A ring whose inner box is too small for its transistor, and a transistor type that does not match the tap.
+     - minor
+     - The generator refuses a box that cannot hold the device, and takes the transistor type from the tap.
+     - tests/generators-magic.test (ring box refusals).
+     - already handled

@@ -24,8 +24,8 @@ proc deck {name extra {corner {tt 1.8 27}} {swap {}}} {
     foreach spec $::sweep {
         set cell [dict get $spec name]
         set netlist [file join $::root build tiles $cell.spice]
-        if {$cell eq $swap} {
-            set netlist [swapped $cell $netlist]
+        if {$cell eq [lindex $swap 0]} {
+            set netlist [swapped $cell $netlist {*}[lrange $swap 1 end]]
         }
         append head ".include $netlist\n"
     }
@@ -40,15 +40,18 @@ proc deck {name extra {corner {tt 1.8 27}} {swap {}}} {
     return $path
 }
 
-# A copy of an rgc mirror's netlist with its amplifier's inputs swapped
-proc swapped {cell path} {
+# A copy of an rgc mirror's netlist with one amplifier's inputs swapped:
+# out's (pair devices A and B) or out2's (F and G)
+proc swapped {cell path {output out}} {
+    set pattern [dict get {out {^X[AB]\d+ } out2 {^X[FG]\d+ }} $output]
+    set node [dict get {out xout out2 xout2} $output]
     set handle [open $path]
     set text [read $handle]
     close $handle
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^X[AB]\d+ } $line]} {
-            set line [string map {" xin " " xout " " xout " " xin "} $line]
+        if {[regexp $pattern $line]} {
+            set line [string map [list " xin " " $node " " $node " " xin "] $line]
         }
         lappend lines $line
     }
@@ -185,6 +188,10 @@ test mirror-swapped-fs-hot {an rgc amplifier with swapped inputs fails the row a
     set figures [simulate [deck swapped_fs {} {fs 1.62 125} mirror_n_rgc8]]
     list [expr {[lindex [dict get $figures error_pct] 4] > 1}] [lindex [dict get $figures rout_mohm] 0]
 } -match glob -result {1 *}
+test mirror-swapped-out2 {out2's amplifier alone with swapped inputs fails its cell at tt} -body {
+    set figures [simulate [deck swapped_out2 {} {tt 1.8 27} {mirror_n_rgc51 out2}]]
+    list [expr {[lindex [dict get $figures error_pct] $two] > 1}] [expr {[dict get $figures copy_mirror_n_rgc51_out] < 1}]
+} -result {1 1}
 test mirror-negative-rout {an rgc output whose resistance reads negative fails however small its copy error} -body {
     set figures [simulate [deck negative [list "Gneg out5 0 out5 0 -2e-9"]]]
     list [expr {[lindex [dict get $figures rout_mohm] 0] < 0}] \

@@ -46,6 +46,7 @@ Numbers are from single-device ngspice runs of the kit's models and must be repl
 | NMOS RGC output | X_out about 0.2 V plus cascode Vdsat 0.15 V, so outputs work down to 0.35 V |
 | RGC amplifier output | must reach X_out + Vgs of the cascode (0.75 V to 0.81 V) at ff, ss and fs, 125 C, where fs (fast PMOS, slow NMOS) is the worst case; its ceiling is X_in + Vsg of its input pair - 4 UT, so the input pair needs L >= 2 um or the cascode more width, sized at fs and 125 C |
 | PMOS cascode output | two Vsd of 0.2 V, so outputs work up to VDD - 0.4 V = 1.22 V |
+| Pull-up input diode | the 1:1 copy drains into it, so its node stays at least 0.1 V above X_in at sf and ss, -40 C |
 | Output swing needed | vref +- 0.24 V in the integrator bench, 0.56 V to 1.04 V |
 
 ### Current budget
@@ -159,7 +160,7 @@ signoff/pending is the one list of unmet figures. Rows for the command's own ite
 | Fault | How it is planted | Must fail |
 |---|---|---|
 | NV ratio 1 | patch to the sizes file (wide devices set to the narrow width); the build remakes schematic netlist and layout | spec:range_p and spec:range_n |
-| RGC gate opened | patch to the layout script that cuts the net between X_out and the RGC amplifier's input gate | spec:rout_p, and lvs as a second entry |
+| RGC gate opened | patch to the mirror generator that cuts the net between X_out of the ratio-B output and its amplifier's input gate; out2's amplifier stays intact | spec:rout_p, and lvs as a second entry |
 | guard ring removed | patch that drops one ring in the layout | own rule `make check-rings` |
 | centroid unit moved | patch that moves one unit of an array | own rule `make check-centroid` |
 | mirror output unit moved | patch to the mirror generator that moves one unit of a second output | own rule `make check-centroid` |
@@ -186,4 +187,4 @@ A charge-sensitive amplifier and the paper's band-pass biquad (its equations 29 
 | RGC amplifier ceiling at 125 C | rout rows, copy error | operating points at ff and ss, 125 C |
 | PMOS cascode Rout at 125 C | rout rows | rout bench on the schematic at ff and ss hot |
 | current budget | supply current row | gm bench |
-| RGC loop peaking | bandwidth row, step response | loop-gain bench of the RGC on the schematic |
+| RGC loop peaking | bandwidth row, step response | loop-gain bench of every rgc output, out2 included, on the schematic and after extraction |
