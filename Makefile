@@ -1,13 +1,14 @@
 # wadota-tiles
 #   make        installs what is missing, builds every layout and netlist, runs every signoff run
 #   make test   installs what is missing, runs the tests
+#   make sizing runs the sizing study (sizing/dota_nv.sizes, doc/sizing.md)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches check check-rings check-ring-nets check-centroid test signoff clean
+.PHONY: all install tiles benches check check-rings check-ring-nets check-centroid test signoff sizing clean
 
 all: install tiles benches check signoff
 
@@ -40,6 +41,11 @@ check-centroid:
 	mkdir -p build
 	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag build/tiles/mirror_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
 	@tail -1 build/centroid.log | grep -q ", 0 failed$$"
+
+# The sizing study: ngspice runs in build/sizing/runs, SIZING_JOBS at a time
+SIZING_JOBS ?= 2
+sizing: install
+	SIZING_JOBS=$(SIZING_JOBS) $(TCLSH) sizing/study.tcl
 
 test: install tiles benches
 	$(TCLSH) tests/run.tcl

@@ -18,19 +18,19 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Size from ngspice gm/Id sweeps of the kit's devices, with Gm = A_f B 4n/(n+1)^2 I_T gm/Id. Isolated followers, n near 6, B near 5, I_T near 4 uA, budget re-closed at 67 uA.
      - Sizing study tables of gm/Id and the Gm terms; gm bench on the schematic at tt.
-     - planned in the sizing step (issue 4) and the schematic step
+     - sizing study run: the cell's Gm from gm/Id is 4.2% below ngspice at tt, 27 C (sizing guide), and tests/sizing.test holds it within 15%; the gm bench on the schematic is planned
    * - R2
      - Range at ss, sf and fs, -40 C, 1.62 V. With n = 13 from the square law, gm rises with the input in moderate inversion and the range is about 120 mVpp against 300 mVpp.
      - serious
      - Choose n from DC sweeps of the real cell at -40 C, 27 C and 125 C for n and n +- 1. The square-law y(x) is only reported.
-     - dc bench on the schematic at six corners for n and n +- 1, before layout.
-     - planned in the sizing step (issue 4)
+     - Sizing study: dc sweeps of the cell with its followers, tails and diode loads for n = 5 to 8 at each process at -40 C, 27 C and 125 C, in three drives; then the dc bench on the schematic at six corners.
+     - sizing study run: n = 7, worst 352 mVpp single and 381 mVpp balanced at fs, -40 C; the dc bench on the schematic is planned
    * - R3
      - NV ratio-1 fault. In moderate inversion the plain-pair variant can have more range than the clean cell, so the fault may pass.
      - serious
      - The fault is a patch to the sizes file. The sizing study reports its range at six corners. If it passes everywhere it is a listed miss, and the design is not weakened.
      - ``signoff sim`` of the dc bench on the patched schematic; the [[fault]] entry.
-     - planned in the sizing step (issue 4)
+     - sizing study run: the variant reaches 123 mVpp to 241 mVpp at the six corners, so the range rows are expected to catch it; the [[fault]] entry is planned with the dc bench
    * - R4
      - RGC gate-opened fault. ngspice puts no gmin on a gate, so the cut gate voids the run. With the gate defined, the output is a plain cascode of 100 MOhm to 350 MOhm and may still pass.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - moderate
      - Headroom table condition. The amplifier input uses L of 2 um or more, or the cascode is made wider.
      - Mirror bench of the rgc sweep cells at ff, 125 C and ss, -40 C after extraction (copy error at most 0.12%); operating points of the block at ff, ss and fs, 125 C.
-     - mirror bench run (``signoff run signoff/tiles.toml``); the block's operating points are planned with the sizing step
+     - mirror bench run (``signoff run signoff/tiles.toml``); the sizing study's operating points leave the amplifier 166 mV (fs) to 303 mV (sf) below its ceiling at ff, ss, fs and sf, 125 C
    * - R8
      - Centroid check on a 1 + n + n + 1 array. Odd device counts cannot share one centre, so the check needs half a pitch of tolerance and misses a moved wide unit.
      - moderate
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - One-input drive at 1.62 V, -40 C. A follower moves 143 mV instead of 71 mV. At fs its output must sit at 0.21 V or more to keep the chord gain within 5%, while at sf the NV tail's Vsd then falls below its 0.1 V floor, so no follower level met both corners with the sizes tried. THD from the follower alone was -34.3 dB at 200 mVpp.
      - serious
      - The input headroom table is to be redone with one-input swing as the sizing case (follower size and current, NV tail device, vref). The range and THD rows are not eased; if no window exists the rows stay unmet on the pending list with the best figure.
-     - dc and thd benches with one-input drive at six corners.
-     - open; planned in the sizing step
+     - The sizing study's headroom attempts (vref scan at the six corners with one input at +-150 mV); dc and thd benches with one-input drive at six corners.
+     - open: after six attempts the sink keeps 74 mV at fs and the tail 96 mV at sf, -40 C, 6 mV short of the 80 mV and 100 mV budgets, while the range holds (352 mVpp); the schematic's dc bench is planned
    * - C2
      - PMOS rgc mirror with an NMOS input pair of 2 um by 2 um and an 8 um cascode. The amplifier's output floor (0.67 V) sits above the cascode gate it must reach (0.45 V), and the copy is 42% low.
      - serious
@@ -107,8 +107,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - PMOS cascode pull-up of the block at 20 uA, ff, 125 C, with 0.2 V on its bottom device: Rout of 17 MOhm to 20 MOhm, far below the 200 MOhm the plan asks of this half. With 0.4 V it reaches 51 MOhm to 218 MOhm but costs the top of the integrator swing.
      - serious
      - Re-budget the pull-up's bottom Vsd at about 0.4 V, and recheck the 1.04 V swing and finding C1 together.
-     - rout bench at six corners and the crossings study.
-     - open; planned in the sizing step
+     - The sizing study's operating points (pull-up bottom Vsd at each corner); rout bench at six corners and the crossings study.
+     - open: the study's vcp diode leaves 0.33 V at ff, 125 C and 0.23 V at -40 C, short of 0.4 V; the rout bench is planned
    * - C4
      - Minimum-length cascode mirrors: 0.82% at tt and 1.59% at ff, 125 C before any wiring, so the 1% row is not a wiring figure there.
      - moderate

@@ -5,7 +5,7 @@
 set -euo pipefail
 
 missing=()
-for pair in tclsh:tcl make:make patch:patch git:git python3:python3 grep:grep; do
+for pair in tclsh:tcl make:make patch:patch git:git python3:python3 grep:grep gnuplot:gnuplot-nox; do
     command -v "${pair%%:*}" >/dev/null 2>&1 || missing+=("${pair##*:}")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -1,0 +1,221 @@
+# Study netlist of the DO-OTA
+
+# The block as the plan draws it, from the sizes dict: the input cell, the
+# two NMOS regulated-cascode mirrors that take the NV sides (out: the
+# ratio-B pull-down, out2: the 1:1 copy), the two PMOS low-voltage cascode
+# pull-ups fed by the 1:1 copies, and the bias branches from ibias. Each
+# group is one device line with its units as fingers; the schematic repeats
+# the instances.
+
+namespace eval block {}
+
+# NMOS regulated-cascode mirror with a second output, units as in the tile
+# generator: two input units, two units a ratio step
+proc block::nmirror {name sizes} {
+    set mirror [dict get $sizes nmirror]
+    set ratio [dict get $sizes ratio]
+    dict with mirror {}
+    set lines [list ".subckt $name in out out2 vc vb va s"]
+    lappend lines [cell::device I xin in s s n $w $l 2]
+    lappend lines [cell::device J in vc xin s n $cw $cl 2]
+    foreach {output x gate amp units} [list out xout g a [expr {2 * $ratio}] out2 xout2 g2 b 2] {
+        lappend lines [cell::device O$output $x in s s n $w $l $units]
+        lappend lines [cell::device C$output $output $gate $x s n $cw $cl $units]
+
+        # regulating amplifier: PMOS pair on X_in and X_out, NMOS mirror load
+        lappend lines [cell::device T$amp t$amp vb va va p [dict get $sizes bias p_w] [dict get $sizes bias p_l] $amp_tail_units]
+        lappend lines [cell::device A$amp m$amp xin t$amp va p $aw $al 2]
+        lappend lines [cell::device B$amp $gate $x t$amp va p $aw $al 2]
+        lappend lines [cell::device K$amp m$amp m$amp s s n $load_w $load_l 2]
+        lappend lines [cell::device L$amp $gate m$amp s s n $load_w $load_l 2]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# PMOS low-voltage cascode mirror
+proc block::pmirror {name sizes} {
+    set mirror [dict get $sizes pmirror]
+    set ratio [dict get $sizes ratio]
+    dict with mirror {}
+    set lines [list ".subckt $name in out vc s"]
+    lappend lines [cell::device I xin in s s p $w $l 2]
+    lappend lines [cell::device J in vc xin s p $cw $cl 2]
+    lappend lines [cell::device O xout in s s p $w $l [expr {2 * $ratio}]]
+    lappend lines [cell::device C out vc xout s p $cw $cl [expr {2 * $ratio}]]
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Subcircuits nvcell, nrgc, pcas and dota_study (ports vdd vss inp inn
+# outp outn ibias)
+proc block::netlist {sizes {wide ""}} {
+    set bias [dict get $sizes bias]
+    dict with bias {}
+    set lines [list [cell::subckt $sizes $wide] [block::nmirror nrgc $sizes] [block::pmirror pcas $sizes]]
+    lappend lines ".subckt dota_study vdd vss inp inn outp outn ibias"
+
+    # reference and NMOS bias
+    lappend lines [cell::device R ibias ibias vss vss n $n_w $n_l $reference_units]
+    lappend lines [cell::device Q pb ibias vss vss n $n_w $n_l $pfeed_units]
+    lappend lines [cell::device P pb pb vdd vdd p $p_w $p_l $pdiode_units]
+
+    # cascode gates
+    lappend lines [cell::device U vcn pb vdd vdd p $p_w $p_l $vcn_units]
+    lappend lines [cell::device V vcn vcn vss vss n $vcn_w $vcn_l 1]
+    lappend lines [cell::device W vcp ibias vss vss n $n_w $n_l $vcp_units]
+    lappend lines [cell::device Y vcp vcp vdd vdd p $vcp_w $vcp_l 1]
+
+    # signal path
+    lappend lines "Xcell vdd vss inp inn side1 side2 ibias pb nvcell"
+    lappend lines "Xn1 side1 outp copy1 vcn pb vdd vss nrgc"
+    lappend lines "Xn2 side2 outn copy2 vcn pb vdd vss nrgc"
+    lappend lines "Xp1 copy2 outp vcp vdd pcas"
+    lappend lines "Xp2 copy1 outn vcp vdd pcas"
+    lappend lines ".ends dota_study"
+    return [join $lines \n]
+}
+
+# Devices of the study block: label, instance path, type, group; the group
+# names the branch in the budget tables
+proc block::devices {} {
+    set devices {}
+    foreach {label type group} {R n reference Q n bias P p bias U p bias V n bias W n bias Y p bias} {
+        lappend devices [list $label x1.x[string tolower $label] $type $group]
+    }
+    foreach {label type group} {Fp n follower Fn n follower Sp n sink Sn n sink Ta p tail Tb p tail
+                                M1 p nv M2 p nv M3 p nv M4 p nv} {
+        lappend devices [list cell.$label x1.xcell.x[string tolower $label] $type $group]
+    }
+    foreach mirror {n1 n2} {
+        foreach {label type group} {I n mirror_in J n mirror_in Oout n output Cout n output_cascode
+                                    Oout2 n copy Cout2 n copy_cascode
+                                    Ta p amp_tail Aa p amp Ba p amp Ka n amp_load La n amp_load
+                                    Tb p amp_tail Ab p amp Bb p amp Kb n amp_load Lb n amp_load} {
+            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type $group]
+        }
+    }
+    foreach mirror {p1 p2} {
+        foreach {label type group} {I p pmirror_in J p pmirror_in O p pullup C p pullup_cascode} {
+            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type $group]
+        }
+    }
+    return $devices
+}
+
+# Nodes whose voltages the budget tables read
+proc block::nodes {} {
+    return {x1.xcell.fp x1.xcell.fn x1.xcell.ta x1.xcell.tb x1.side1 x1.side2 x1.pb x1.vcn x1.vcp ibias
+        x1.xn1.xin x1.xn1.xout x1.xn1.xout2 x1.xn1.g x1.xn1.g2 x1.xn1.ta x1.xn2.xin x1.xn2.xout x1.xn2.g
+        x1.xp1.xin x1.xp1.xout x1.copy1 x1.copy2 outp outn}
+}
+
+# Operating points of the block with outputs held at vref, at a list of
+# differential inputs in one drive; prints lines
+#   point K device LABEL id I vds V vdsat V vgs V
+#   point K node NAME V
+#   point K supply I
+proc block::op {sizes corner drive points {wide ""}} {
+    set gains [dict get $bench::drives $drive]
+    lassign $gains gp gn
+    set lines [list [bench::head "DO-OTA study operating points" $corner] [block::netlist $sizes $wide]]
+    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
+    lappend lines "Ep inp cm d 0 $gp" "En inn cm d 0 $gn" "Iref vdd ibias [dict get $sizes ibias]"
+    lappend lines "Vop outp cm 0" "Von outn cm 0"
+    lappend lines "X1 vdd 0 inp inn outp outn ibias dota_study"
+    lappend lines ".control"
+    set index 0
+    foreach point $points {
+        lappend lines "alter Vd dc = $point" "op"
+        foreach device [block::devices] {
+            lassign $device label path type
+            set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
+            set full "@m.$path.m$model"
+            lappend lines "let id = abs($full\[id\])" "let vds = abs($full\[vds\])" \
+                "let vdsat = abs($full\[vdsat\])" "let vgs = abs($full\[vgs\])" \
+                "echo point $index device $label id \$&id vds \$&vds vdsat \$&vdsat vgs \$&vgs"
+        }
+        foreach node [block::nodes] {
+            lappend lines "let node = v($node)" "echo point $index node $node \$&node"
+        }
+        lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
+        lappend lines "let outputs = i(Vop)" "echo point $index outp \$&outputs"
+        lappend lines "let outputs = i(Von)" "echo point $index outn \$&outputs"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Parse an op run's output: dict point -> {devices {label {id vds vdsat vgs}}
+# nodes {name v} supply I outp I outn I}
+proc block::parse {path} {
+    if {![file readable $path]} {
+        error "block: no operating-point output at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set points {}
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        if {[regexp {^point (\d+) device (\S+) id (\S+) vds (\S+) vdsat (\S+) vgs (\S+)$} $line -> point label id vds vdsat vgs]} {
+            set values [list $id $vds $vdsat $vgs]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "block: '$value' is not a number in: $line"
+                }
+            }
+            dict set points $point devices $label [dict create id $id vds $vds vdsat $vdsat vgs $vgs]
+        } elseif {[regexp {^point (\d+) node (\S+) (\S+)$} $line -> point name value] && [string is double -strict $value]} {
+            dict set points $point nodes $name $value
+        } elseif {[regexp {^point (\d+) (supply|outp|outn) (\S+)$} $line -> point name value] && [string is double -strict $value]} {
+            dict set points $point $name $value
+        } else {
+            error "block: unparsed line: $line"
+        }
+    }
+    if {[dict size $points] == 0} {
+        error "block: no operating point in $path"
+    }
+    set expected [llength [block::devices]]
+    dict for {point data} $points {
+        if {![dict exists $data devices] || [dict size [dict get $data devices]] != $expected} {
+            error "block: point $point of $path lacks device lines"
+        }
+        if {![dict exists $data supply]} {
+            error "block: point $point of $path has no supply line"
+        }
+    }
+    return $points
+}
+
+# Branch currents drawn from vdd at one parsed operating point, their sum
+# and the supply current that ngspice reports
+proc block::branches {point} {
+    set devices [dict get $point devices]
+    set groups {
+        reference {R}
+        bias {P U Y}
+        followers {cell.Fp cell.Fn}
+        tails {cell.Ta cell.Tb}
+        amplifiers {n1.Ta n1.Tb n2.Ta n2.Tb}
+        copies {p1.I p2.I}
+        outputs {p1.O p2.O}
+    }
+    set sum {}
+    set total 0.0
+    dict for {name labels} $groups {
+        set current 0.0
+        foreach label $labels {
+            set current [expr {$current + [dict get $devices $label id]}]
+        }
+        dict set sum $name $current
+        set total [expr {$total + $current}]
+    }
+    dict set sum total $total
+    dict set sum supply [dict get $point supply]
+    return $sum
+}

@@ -1,0 +1,55 @@
+# Study netlists of the input cell
+
+# The cell of the block's input: two NMOS followers, each with its body on
+# its source (its own p-well in a deep n-well), their sinks, the PMOS NV
+# cell with one tail device a pair. Sinks and tails are units of the bias
+# devices, so their currents are set by unit counts against ibias.
+
+namespace eval cell {}
+
+# Device line: kit device with total width units * w as fingers
+proc cell::device {name drain gate source body type w l {units 1}} {
+    set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
+    set width [expr {$units * $w}]
+    return [format "X%s %s %s %s %s %s W=%.4g L=%.4g nf=%d" $name $drain $gate $source $body $model $width $l $units]
+}
+
+# Subcircuit nvcell: ports vdd vss inp inn side1 side2 nb pb
+# sizes is the block's sizes dict; wide overrides the wide devices' unit
+# count (the ratio-1 variant gives 2)
+proc cell::subckt {sizes {wide ""}} {
+    set nv [dict get $sizes nv]
+    set follower [dict get $sizes follower]
+    set n [dict get $nv n]
+    set w [dict get $nv unit_w]
+    set l [dict get $nv unit_l]
+    if {$wide eq ""} {
+        set wide [expr {2 * $n}]
+    }
+    set well [dict get $nv well]
+    set lines [list ".subckt nvcell vdd vss inp inn side1 side2 nb pb"]
+
+    # followers and sinks
+    foreach {side input} {p inp n inn} {
+        lappend lines [cell::device F$side vdd $input f$side f$side n \
+            [dict get $follower w] [dict get $follower l] [dict get $follower units]]
+        lappend lines [cell::device S$side f$side nb vss vss n \
+            [dict get $sizes bias n_w] [dict get $sizes bias n_l] [dict get $follower sink_units]]
+    }
+
+    # tails
+    foreach pair {a b} {
+        lappend lines [cell::device T$pair t$pair pb vdd vdd p \
+            [dict get $sizes bias p_w] [dict get $sizes bias p_l] [dict get $nv tail_units]]
+    }
+
+    # pair a: M1 narrow on inp, M3 wide on inn; pair b: M4 wide on inp, M2 narrow on inn
+    set body_a [expr {$well eq "tail" ? "ta" : "vdd"}]
+    set body_b [expr {$well eq "tail" ? "tb" : "vdd"}]
+    lappend lines [cell::device M1 side1 fp ta $body_a p $w $l 2]
+    lappend lines [cell::device M3 side2 fn ta $body_a p $w $l $wide]
+    lappend lines [cell::device M4 side1 fp tb $body_b p $w $l $wide]
+    lappend lines [cell::device M2 side2 fn tb $body_b p $w $l 2]
+    lappend lines ".ends nvcell"
+    return [join $lines \n]
+}

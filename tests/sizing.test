@@ -1,0 +1,161 @@
+# Sizing code tests
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {spice nv chord cell benches kit block sizes headroom} {
+    source [file join $root sizing $part.tcl]
+}
+set cases [file join $root tests cases sizing]
+set run [file join $root build tests sizing]
+file delete -force $run
+file mkdir $run
+set spice::root $run
+set spice::jobs 1
+set sizes [sizes::read [file join $cases block.sizes]]
+
+# Write an operating-point output with every device of the block; values
+# is a dict label -> {id vds vdsat vgs}, others get a default
+proc op_output {path points {skip {}} {extra {}}} {
+    set lines {}
+    set index 0
+    foreach values $points {
+        foreach device [block::devices] {
+            set label [lindex $device 0]
+            if {$label eq $skip} {
+                continue
+            }
+            lassign {1e-06 0.5 0.1 0.7} id vds vdsat vgs
+            if {[dict exists $values $label]} {
+                lassign [dict get $values $label] id vds vdsat vgs
+            }
+            lappend lines "point $index device $label id $id vds $vds vdsat $vdsat vgs $vgs"
+        }
+        foreach node [block::nodes] {
+            lappend lines "point $index node $node 0.3"
+        }
+        lappend lines "point $index supply 7.2e-05" "point $index outp 1e-09" "point $index outn -1e-09"
+        incr index
+    }
+    set handle [open $path w]
+    puts $handle [join [concat $lines $extra] \n]
+    close $handle
+    return $path
+}
+
+# Sizes file
+test sizes-hand-sum {the design budget equals the hand sum of 72 uA} -body {
+    # 2 reference + (1 + 0.5 + 0.5) bias + 2 x 1.5 followers + 2 x 4.5 tails
+    # + 4 x 0.5 amplifiers + 2 x 4.5 copies + 2 x 5 x 4.5 outputs
+    set budget [sizes::budget $sizes]
+    list [format %.3f [expr {[dict get $budget total] * 1e6}]] [format %.3f [expr {[dict get $budget outputs] * 1e6}]]
+} -result {72.000 45.000}
+test sizes-missing {a missing sizes file fails} -body {
+    sizes::read [file join $cases nothing.sizes]
+} -returnCodes error -match glob -result {*no sizes file*}
+test sizes-garbled {a count that is not a number fails} -body {
+    sizes::read [file join $cases garbled.sizes]
+} -returnCodes error -match glob -result {*tail_units is 'nine', not a number*}
+test sizes-missing-key {a sizes file without vcp_l fails} -body {
+    sizes::read [file join $cases missing_key.sizes]
+} -returnCodes error -match glob -result {*has no bias vcp_l*}
+test sizes-bad-well {an n-well on neither tail nor vdd fails} -body {
+    sizes::read [file join $cases bad_well.sizes]
+} -returnCodes error -match glob -result {*tail or vdd*}
+test sizes-not-dict {a file that is not a dict fails} -body {
+    sizes::read [file join $cases not_dict.sizes]
+} -returnCodes error -match glob -result {*not a Tcl dict*}
+test sizes-round-trip {a written sizes file reads back equal} -body {
+    set path [file join $run round.sizes]
+    sizes::write $path $sizes {{a test note}}
+    expr {[sizes::read $path] eq $sizes}
+} -result 1
+
+# Operating-point reader
+test parse-good {a full output parses with every device} -body {
+    set points [block::parse [op_output [file join $run good.out] {{} {}}]]
+    list [dict size $points] [dict size [dict get $points 0 devices]] [dict get $points 1 supply]
+} -result [list 2 [llength [block::devices]] 7.2e-05]
+test parse-missing-file {a missing output fails} -body {
+    block::parse [file join $run none.out]
+} -returnCodes error -match glob -result {*no operating-point output*}
+test parse-missing-device {an output without one device's line fails} -body {
+    block::parse [op_output [file join $run cut.out] {{}} cell.M3]
+} -returnCodes error -match glob -result {*lacks device lines*}
+test parse-garbled-number {a garbled number fails} -body {
+    block::parse [op_output [file join $run garbled.out] {{cell.M1 {1e-06 0.5 abc 0.7}}}]
+} -returnCodes error -match glob -result {*'abc' is not a number*}
+test parse-unparsed {a point line of unknown form fails} -body {
+    block::parse [op_output [file join $run unparsed.out] {{}} {} {"point 0 device cell.M1 id"}]
+} -returnCodes error -match glob -result {*unparsed line*}
+test parse-empty {an output with no point fails} -body {
+    set path [file join $run empty.out]
+    close [open $path w]
+    block::parse $path
+} -returnCodes error -match glob -result {*no operating point*}
+
+# Headroom budgets
+proc sink_points {change} {
+    set rest [dict create devices [dict create cell.Sp {id 1.5e-6} cell.Sn {id 1.5e-6}]]
+    set moved [dict create devices [dict create cell.Sp [list id [expr {1.5e-6 * (1 + $change)}]] cell.Sn {id 1.5e-6}]]
+    return [dict create 0 $moved 1 $rest 2 $rest]
+}
+test sink-saturated {a sink whose current moves 4.9% keeps the 0.05 V budget} -body {
+    headroom::sink_budget [sink_points -0.049]
+} -result 0.05
+test sink-leaving {a sink whose current moves 5.1% gets the 0.08 V budget} -body {
+    headroom::sink_budget [sink_points -0.051]
+} -result 0.08
+test sink-leaving-up {a rise of 5.1% counts as well} -body {
+    headroom::sink_budget [sink_points 0.051]
+} -result 0.08
+
+# Operating points of two corners whose tails differ
+proc corner_points {tail} {
+    set points {}
+    foreach index {0 1 2} {
+        set devices {}
+        foreach device [block::devices] {
+            dict set devices [lindex $device 0] {id 1e-06 vds 0.5 vdsat 0.1 vgs 0.7}
+        }
+        dict set devices cell.Ta [list id 4.5e-6 vds $tail vdsat 0.06 vgs 1.1]
+        dict set devices cell.Sp {id 1.5e-6 vds 0.2 vdsat 0.04 vgs 0.6}
+        dict set devices cell.Sn {id 1.5e-6 vds 0.2 vdsat 0.04 vgs 0.6}
+        foreach device {M1 M2 M3 M4} {
+            dict set devices cell.$device {id 2e-6 vds 0.5 vdsat 0.1 vgs 1.1}
+        }
+        dict set points $index [dict create devices $devices nodes {x1.xcell.fp 0.25 x1.xcell.fn 0.25}]
+    }
+    return $points
+}
+test score-tail-first {the smaller tail Vsd is picked with its corner first} -body {
+    lassign [headroom::score $sizes [dict create cold [corner_points 0.09] hot [corner_points 0.3]]] traded all worst
+    list [format %.3f $traded] [dict get $worst tail] [dict get $worst tail_at]
+} -result {-0.010 0.09 cold}
+test score-tail-second {the smaller tail Vsd is picked with its corner second} -body {
+    lassign [headroom::score $sizes [dict create hot [corner_points 0.3] cold [corner_points 0.11]]] traded all worst
+    list [format %.3f $traded] [dict get $worst tail] [dict get $worst tail_at]
+} -result {0.010 0.11 cold}
+
+# Branch currents against the hand sum, and Gm from gm/Id against ngspice
+test branches-tt {at tt the branches sum to the supply within 0.5% and to the hand sum of 72 uA within 8%} -body {
+    puts "sizing.test: block operating point at tt"
+    spice::run [dict create branches [block::op $sizes {process tt vdd 1.8 temp 27} balanced {0}]]
+    set sum [block::branches [dict get [block::parse [spice::path branches deck.out]] 0]]
+    set total [dict get $sum total]
+    list [expr {abs($total / [dict get $sum supply] - 1) < 0.005}] [expr {abs($total / 72e-6 - 1) < 0.08}]
+} -result {1 1}
+test gm-from-gmid {the cell's Gm from gm/Id is within 15% of ngspice's at tt, 27 C} -body {
+    puts "sizing.test: device sweep and cell sweep at tt"
+    set corner {process tt vdd 1.8 temp 27}
+    spice::run [dict create kit_tt [kit::deck $corner] cell_tt [bench::dc $sizes $corner]]
+    kit::load tt [spice::path kit_tt devices.txt]
+    set predicted [lindex [kit::block_gm $sizes tt] 1]
+    lassign [chord::read [spice::path cell_tt transfer.txt] 1] voltages currents
+    set measured [dict get [chord::range $voltages $currents] gm]
+    puts [format "sizing.test: cell Gm %.1f uA/V from gm/Id, %.1f uA/V from ngspice" [expr {$predicted * 1e6}] [expr {$measured * 1e6}]]
+    list [expr {abs($predicted / $measured - 1) < 0.15}] [expr {$measured > 0}]
+} -result {1 1}
+
+cleanupTests

@@ -114,6 +114,10 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | `make check-ring-nets` | checks that each bare ring of the ring sweep (bare_*) extracts to the one net b with no device |
 | `make signoff` | runs `signoff run` on every configuration |
 
+## Sizing
+
+`make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 600 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test) but does not rerun the study. See doc/sizing.md for the choices and the figures.
+
 ## Tests
 
 CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-24, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 262 s: 180 s of tests, 5 s of build, 1 s for signoff/dota.toml and 76 s for signoff/tiles.toml.

@@ -1,6 +1,6 @@
 # wadota-tiles architecture
 
-This is the project's copy of the plan, with the changes that the tile library's second part and a second review of the plan brought in (mirror ports and bench, array source ports and deep n-well, single-ended drive in the dc and thd benches, the RGC amplifier's corner at fs and 125 C).
+This is the project's copy of the plan, with the changes that the tile library's second part and a second review of the plan brought in (mirror ports and bench, array source ports and deep n-well, single-ended drive in the dc and thd benches, the RGC amplifier's corner at fs and 125 C), the review of the mirror's second output, and the sizing study's choices.
 
 wadota-tiles is a Tcl library of Magic layout generators for SKY130 analog blocks, and the first block built with it: a dual-output OTA (DO-OTA) with a Nedungadi-Visvanathan (NV) input stage and regulated-cascode (RGC) outputs, for the gm-C shaper behind a charge-sensitive amplifier. Every layout and netlist is built from source, and the command `signoff` judges DRC, LVS, extraction and the specification table over corners and mismatch.
 
@@ -33,11 +33,11 @@ The PMOS pull-ups are cascodes without regulation. The auxiliary amplifier of a 
 
 ### Operating levels
 
-Inputs and outputs share one signal ground, vref = 0.8 V, because in a gm-C filter every OTA output drives another OTA's input. Every bench biases the inputs at vref and holds or returns the outputs to vref. The sizing study may move vref if the headroom table below shows a better value, and it is then one number for every corner.
+Inputs and outputs share one signal ground, vref = 0.825 V (the sizing study's choice), because in a gm-C filter every OTA output drives another OTA's input. Every bench biases the inputs at vref and holds or returns the outputs to vref. The sizing study moved it from 0.8 V to the value that best balances the follower sink against the NV tail at the cold corners, and it is one number for every corner.
 
 ### Headroom at 1.62 V, -40 C, slowest PMOS (sf) and slowest NMOS (fs)
 
-Numbers are from single-device ngspice runs of the kit's models and must be replaced by the sizing study's.
+These are the budgets. The sizing guide holds the study's operating points at every corner against them.
 
 | Stack | Budget |
 |---|---|
@@ -55,24 +55,24 @@ The sizing works from gm/Id of the kit's devices, not from the square law. The N
 
     Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
 
-With A_f = 0.95, n = 6 and gm/Id = 16 /V, Gm = 150 uA/V needs B I_T = 20 uA, so the two output branches carry 40 uA.
+The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all.
 
 | Branch | Current (uA) |
 |---|---|
 | ibias reference | 2 |
-| bias branches (cascode gates, amplifier tails) | 3 |
+| bias branches (PMOS bias diode, cascode gates) | 2 |
 | input followers, 2 x 1.5 | 3 |
-| NV tails, 2 x I_T, B = 5 | 8 |
-| 1:1 NMOS copies feeding the PMOS diodes | 8 |
-| outputs, 2 x B I_T | 40 |
-| RGC amplifiers, 2 x 1.5 | 3 |
-| Total | 67 |
+| NV tails, 2 x I_T | 7.5 |
+| 1:1 NMOS copies feeding the PMOS diodes | 7.5 |
+| outputs, 2 x B I_T | 45 |
+| RGC amplifiers, 4 x 0.5 | 2 |
+| Total | 69 |
 
-The specification allows 80 uA, including the reference. The margin is 16%, and it is the tightest budget of the block. The sizing study fixes n, B, I_T and the follower current from ngspice sweeps of the kit's devices at the six corners, and the datasheet states the measured split.
+The specification allows 80 uA, including the reference. On the study's netlist the block draws 64.8 uA to 73.0 uA over the six corners and fs and sf, 125 C, the most at ss, 125 C, 1.98 V, a margin of 9%. The sizing study fixes n, B, I_T and the follower current from ngspice sweeps of the kit's devices at the six corners, and the datasheet states the measured split.
 
 ### Linear range and the NV ratio
 
-Under the square law, with the narrow device and the tails fixed, the 5% chord range of the NV cell rises steeply near n = 12, because the cell's gain error dips and recovers inside the range. That result does not carry over. In moderate inversion, a large n makes the cell's gm rise with |v|, and at n = 13 the range falls to about 120 mVpp. Models of moderate inversion put the best n near 6, with a range of about 300 mVpp at -40 C and more at 27 C and 125 C. The range row is therefore the tightest row of the block, and n is chosen from DC sweeps of the real cell at -40 C, 27 C and 125 C, for n and n +- 1. The square-law transfer of the paper's equations 12 to 14 is reported beside the ngspice sweep as a comparison only.
+Under the square law, with the narrow device and the tails fixed, the 5% chord range of the NV cell rises steeply near n = 12, because the cell's gain error dips and recovers inside the range. That result does not carry over. In moderate inversion, a large n makes the cell's gm rise with |v|, and at n = 13 the range falls to about 120 mVpp. The sizing study's sweeps of the real cell put the best n at 7 for a unit of W 1 um L 1 um, with 352 mVpp at its worst corner in one-input drive, and the best n moves to 6 for a wider or less dense unit. The range row is therefore the tightest row of the block, and n is chosen from DC sweeps of the real cell at -40 C, 27 C and 125 C, for n and n +- 1. The square-law transfer of the paper's equations 12 to 14 is reported beside the ngspice sweep as a comparison only.
 
 The ratio-1 fault keeps the narrow devices, tails, followers and mirrors, and sets the wide devices M3 and M4 to the narrow width. The sizing study reports that variant's range at the six corners. If it still meets 300 mVpp at every corner, the fault is a listed miss. The design is never made weaker to catch it.
 
