@@ -172,23 +172,30 @@ dict set sizes nv n $n
 note "n = $n and unit W $unit_w um L [dict get $sizes nv unit_l] um: worst range [format %.0f $worst] mVpp over both drives, the widest unit that keeps [expr {round($range_margin * $target_range)}] mVpp"
 
 # Step 3: I_T and B from gm/Id (finding R1)
-set choices {}
-foreach ratio {4 5 6 7 8} {
-    foreach tail_units {12 13 14 15 16 17 18 19 20 21 22 23 24} {
-        set trial $sizes
-        dict set trial ratio $ratio
-        dict set trial nv tail_units $tail_units
-        set gm [lindex [kit::block_gm $trial tt] 0]
-        set total [dict get [sizes::budget $trial] total]
-        if {abs($gm / $target_gm - 1.0) <= 0.05 && $total <= $budget_share * $budget_total} {
-            lappend choices [list $ratio $tail_units $gm $total [expr {abs($gm - $target_gm)}]]
+
+# Ratio and tail count pairs whose Gm, from gm/Id scaled by correction, is
+# within 5% of the target inside the current budget: the smallest B first,
+# then the Gm nearest the target
+proc gm_choices {sizes correction} {
+    set choices {}
+    foreach ratio {4 5 6 7 8} {
+        foreach tail_units {12 13 14 15 16 17 18 19 20 21 22 23 24} {
+            set trial $sizes
+            dict set trial ratio $ratio
+            dict set trial nv tail_units $tail_units
+            set gm [expr {$correction * [lindex [kit::block_gm $trial tt] 0]}]
+            set total [dict get [sizes::budget $trial] total]
+            if {abs($gm / $::target_gm - 1.0) <= 0.05 && $total <= $::budget_share * $::budget_total} {
+                lappend choices [list $ratio $tail_units $gm $total [expr {abs($gm - $::target_gm)}]]
+            }
         }
     }
+    return [lsort -integer -index 0 [lsort -real -index 4 $choices]]
 }
+set choices [gm_choices $sizes 1.0]
 if {[llength $choices] == 0} {
     error "study: no ratio and tail current give Gm within 5% of 150 uA/V inside [expr {$budget_share * $budget_total * 1e6}] uA"
 }
-set choices [lsort -integer -index 0 [lsort -real -index 4 $choices]]
 lassign [lindex $choices 0] ratio tail_units gm total
 dict set sizes ratio $ratio
 dict set sizes nv tail_units $tail_units
@@ -204,21 +211,8 @@ dict set results gm_check [list $cell_predicted $measured_cell $gmid $density]
 note "cell Gm at tt, 27 C: [format %.1f [expr {$cell_predicted * 1e6}]] uA/V from gm/Id [format %.1f $gmid] /V, [format %.1f [expr {$measured_cell * 1e6}]] uA/V from ngspice"
 set correction [expr {$measured_cell / $cell_predicted}]
 if {abs($measured_gm / $target_gm - 1.0) > 0.05 / 2} {
-    set choices {}
-    foreach ratio {4 5 6 7 8} {
-        foreach tail_units {12 13 14 15 16 17 18 19 20 21 22 23 24} {
-            set trial $sizes
-            dict set trial ratio $ratio
-            dict set trial nv tail_units $tail_units
-            set gm [expr {$correction * [lindex [kit::block_gm $trial tt] 0]}]
-            set total [dict get [sizes::budget $trial] total]
-            if {abs($gm / $target_gm - 1.0) <= 0.05 && $total <= $budget_share * $budget_total} {
-                lappend choices [list $ratio $tail_units $gm $total [expr {abs($gm - $target_gm)}]]
-            }
-        }
-    }
+    set choices [gm_choices $sizes $correction]
     if {[llength $choices] > 0} {
-        set choices [lsort -integer -index 0 [lsort -real -index 4 $choices]]
         lassign [lindex $choices 0] ratio tail_units gm total
         dict set sizes ratio $ratio
         dict set sizes nv tail_units $tail_units
