@@ -40,7 +40,6 @@ set range_margin 1.1
 set budget_total 80e-6
 set budget_share 0.95
 
-
 # Starting sizes; the steps below choose n, the unit, I_T, B, vref and
 # the levers, and every other size is a plain design value
 set sizes {
