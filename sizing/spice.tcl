@@ -105,7 +105,9 @@ proc spice::finish {name folder channel} {
     set bad ""
     if {![regexp {exit=0} $text]} {
         set bad "exit status"
-    } elseif {[file exists $log]} {
+    } elseif {![file exists $log] || ![file exists [file join $folder deck.err]]} {
+        set bad "no output"
+    } else {
         set logged ""
         foreach leaf {deck.out deck.err} {
             set handle [open [file join $folder $leaf]]

@@ -138,6 +138,18 @@ test score-tail-second {the smaller tail Vsd is picked with its corner second} -
     list [format %.3f $traded] [dict get $worst tail] [dict get $worst tail_at]
 } -result {0.010 0.11 cold}
 
+# ngspice runner
+test spice-bad-deck {a deck that ngspice rejects fails the run and names it} -body {
+    spice::run [dict create broken "* broken\nX1 a b nosuchmodel\n.op\n.end"]
+} -returnCodes error -match glob -result {*1 of 1 runs failed: broken*}
+test spice-good-deck {a plain deck runs and leaves its done mark} -body {
+    spice::run [dict create divider "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end"]
+    file exists [spice::path divider done]
+} -result 1
+test spice-unknown-corner {a process corner the kit lacks fails} -body {
+    spice::models nokit
+} -returnCodes error -match glob -result {*unknown process corner 'nokit'*}
+
 # Branch currents against the hand sum, and Gm from gm/Id against ngspice
 test branches-tt {at tt the branches sum to the supply within 0.5% and to the hand sum of 72 uA within 8%} -body {
     puts "sizing.test: block operating point at tt"
