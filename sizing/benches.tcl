@@ -12,17 +12,6 @@ proc bench::head {title corner} {
         ".option gmin=1e-15 reltol=1e-5 abstol=1e-14"] \n]
 }
 
-# Bias references from ibias: the NMOS diode and the PMOS diode that the
-# tails copy
-proc bench::bias {sizes tag} {
-    set bias [dict get $sizes bias]
-    dict with bias {}
-    return [join [list "Ib$tag vdd ibias$tag [dict get $sizes ibias]" \
-        [cell::device R$tag ibias$tag ibias$tag 0 0 n $n_w $n_l $reference_units] \
-        [cell::device Q$tag pb$tag ibias$tag 0 0 n $n_w $n_l $pfeed_units] \
-        [cell::device P$tag pb$tag pb$tag vdd vdd p $p_w $p_l $pdiode_units]] \n]
-}
-
 # One copy of the cell with its bias and NMOS diode loads of the mirror's
 # input size, inputs from the differential source d around vref with the
 # given gains; the diode stands in for the mirror's input branch
@@ -32,7 +21,7 @@ proc bench::copy {sizes tag gains} {
     set lines {}
     lappend lines "Ep$tag inp$tag cm d 0 $gp" "En$tag inn$tag cm d 0 $gn"
     lappend lines "Xcell$tag vdd 0 inp$tag inn$tag s1$tag s2$tag ibias$tag pb$tag nvcell"
-    lappend lines [bench::bias $sizes $tag]
+    lappend lines "Ib$tag vdd ibias$tag [dict get $sizes ibias]" {*}[cell::bias $sizes $tag ibias$tag pb$tag 0]
     foreach side {1 2} {
         lappend lines "Vs$side$tag s$side$tag l$side$tag 0"
         lappend lines [cell::device L$side$tag l$side$tag l$side$tag 0 0 n [dict get $load w] [dict get $load l] 2]
@@ -55,27 +44,17 @@ proc bench::dc {sizes corner {wide ""}} {
     return [join $lines \n]
 }
 
-
 # Bare NV cell for the comparison with y(x): ideal tails and drains held at
 # a fixed voltage, gates driven directly, the wells as the sizes say; in
 # this bench only. transfer.txt holds v, side1 and side2 currents.
 proc bench::bare {sizes corner gate drain} {
-    set nv [dict get $sizes nv]
-    set n [dict get $nv n]
     set tail [dict get [sizes::currents $sizes] tail]
     set lines [list [bench::head "bare NV cell" $corner]]
     lappend lines "Vdd vdd 0 {vdd}" "Vd d 0 0" "Vg g 0 $gate" "Vdrain drain 0 $drain"
     lappend lines "Ep g1 g d 0 0.5" "En g2 g d 0 -0.5"
     lappend lines "Ia vdd ta $tail" "Ib vdd tb $tail"
-    set body_a [expr {[dict get $nv well] eq "tail" ? "ta" : "vdd"}]
-    set body_b [expr {[dict get $nv well] eq "tail" ? "tb" : "vdd"}]
-    set w [dict get $nv unit_w]
-    set l [dict get $nv unit_l]
     lappend lines "V1 drain1 drain 0" "V2 drain2 drain 0"
-    lappend lines [cell::device M1 drain1 g1 ta $body_a p $w $l 2]
-    lappend lines [cell::device M3 drain2 g2 ta $body_a p $w $l [expr {2 * $n}]]
-    lappend lines [cell::device M4 drain1 g1 tb $body_b p $w $l [expr {2 * $n}]]
-    lappend lines [cell::device M2 drain2 g2 tb $body_b p $w $l 2]
+    lappend lines {*}[cell::pairs $sizes g1 g2 drain1 drain2 [expr {2 * [dict get $sizes nv n]}]]
     lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt i(V1) i(V2)" ".endc" ".end"
     return [join $lines \n]
 }

@@ -56,9 +56,7 @@ proc block::netlist {sizes {wide ""}} {
     lappend lines ".subckt dota_study vdd vss inp inn outp outn ibias"
 
     # reference and NMOS bias
-    lappend lines [cell::device R ibias ibias vss vss n $n_w $n_l $reference_units]
-    lappend lines [cell::device Q pb ibias vss vss n $n_w $n_l $pfeed_units]
-    lappend lines [cell::device P pb pb vdd vdd p $p_w $p_l $pdiode_units]
+    lappend lines {*}[cell::bias $sizes "" ibias pb vss]
 
     # cascode gates
     lappend lines [cell::device U vcn pb vdd vdd p $p_w $p_l $vcn_units]
@@ -76,28 +74,23 @@ proc block::netlist {sizes {wide ""}} {
     return [join $lines \n]
 }
 
-# Devices of the study block: label, instance path, type, group; the group
-# names the branch in the budget tables
+# Devices of the study block: label, instance path and type
 proc block::devices {} {
     set devices {}
-    foreach {label type group} {R n reference Q n bias P p bias U p bias V n bias W n bias Y p bias} {
-        lappend devices [list $label x1.x[string tolower $label] $type $group]
+    foreach {label type} {R n Q n P p U p V n W n Y p} {
+        lappend devices [list $label x1.x[string tolower $label] $type]
     }
-    foreach {label type group} {Fp n follower Fn n follower Sp n sink Sn n sink Ta p tail Tb p tail
-                                M1 p nv M2 p nv M3 p nv M4 p nv} {
-        lappend devices [list cell.$label x1.xcell.x[string tolower $label] $type $group]
+    foreach {label type} {Fp n Fn n Sp n Sn n Ta p Tb p M1 p M2 p M3 p M4 p} {
+        lappend devices [list cell.$label x1.xcell.x[string tolower $label] $type]
     }
     foreach mirror {n1 n2} {
-        foreach {label type group} {I n mirror_in J n mirror_in Oout n output Cout n output_cascode
-                                    Oout2 n copy Cout2 n copy_cascode
-                                    Ta p amp_tail Aa p amp Ba p amp Ka n amp_load La n amp_load
-                                    Tb p amp_tail Ab p amp Bb p amp Kb n amp_load Lb n amp_load} {
-            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type $group]
+        foreach {label type} {I n J n Oout n Cout n Oout2 n Cout2 n Ta p Aa p Ba p Ka n La n Tb p Ab p Bb p Kb n Lb n} {
+            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type]
         }
     }
     foreach mirror {p1 p2} {
-        foreach {label type group} {I p pmirror_in J p pmirror_in O p pullup C p pullup_cascode} {
-            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type $group]
+        foreach {label type} {I p J p O p C p} {
+            lappend devices [list $mirror.$label x1.x$mirror.x[string tolower $label] $type]
         }
     }
     return $devices
@@ -129,8 +122,7 @@ proc block::op {sizes corner drive points {wide ""}} {
         lappend lines "alter Vd dc = $point" "op"
         foreach device [block::devices] {
             lassign $device label path type
-            set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
-            set full "@m.$path.m$model"
+            set full "@m.$path.m[cell::model $type]"
             lappend lines "let id = abs($full\[id\])" "let vds = abs($full\[vds\])" \
                 "let vdsat = abs($full\[vdsat\])" "let vgs = abs($full\[vgs\])" \
                 "echo point $index device $label id \$&id vds \$&vds vdsat \$&vdsat vgs \$&vgs"

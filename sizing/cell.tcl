@@ -7,11 +7,41 @@
 
 namespace eval cell {}
 
+# Kit model of a device type
+proc cell::model {type} {
+    return [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
+}
+
 # Device line: kit device with total width units * w as fingers
 proc cell::device {name drain gate source body type w l {units 1}} {
-    set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
     set width [expr {$units * $w}]
-    return [format "X%s %s %s %s %s %s W=%.4g L=%.4g nf=%d" $name $drain $gate $source $body $model $width $l $units]
+    return [format "X%s %s %s %s %s %s W=%.4g L=%.4g nf=%d" $name $drain $gate $source $body [cell::model $type] $width $l $units]
+}
+
+# The four NV devices on gate nets gate1 (inp side) and gate2, tail nodes ta
+# and tb, drains side1 and side2; wide is the wide devices' unit count
+proc cell::pairs {sizes gate1 gate2 side1 side2 wide} {
+    set nv [dict get $sizes nv]
+    set w [dict get $nv unit_w]
+    set l [dict get $nv unit_l]
+    set body_a [expr {[dict get $nv well] eq "tail" ? "ta" : "vdd"}]
+    set body_b [expr {[dict get $nv well] eq "tail" ? "tb" : "vdd"}]
+
+    # pair a: M1 narrow on inp, M3 wide on inn; pair b: M4 wide on inp, M2 narrow on inn
+    return [list [cell::device M1 $side1 $gate1 ta $body_a p $w $l 2] \
+        [cell::device M3 $side2 $gate2 ta $body_a p $w $l $wide] \
+        [cell::device M4 $side1 $gate1 tb $body_b p $w $l $wide] \
+        [cell::device M2 $side2 $gate2 tb $body_b p $w $l 2]]
+}
+
+# Bias references from ibias: the NMOS diode, the NMOS feeder and the PMOS
+# diode that the tails copy, with device names ending in tag
+proc cell::bias {sizes tag ibias pb vss} {
+    set bias [dict get $sizes bias]
+    dict with bias {}
+    return [list [cell::device R$tag $ibias $ibias $vss $vss n $n_w $n_l $reference_units] \
+        [cell::device Q$tag $pb $ibias $vss $vss n $n_w $n_l $pfeed_units] \
+        [cell::device P$tag $pb $pb vdd vdd p $p_w $p_l $pdiode_units]]
 }
 
 # Subcircuit nvcell: ports vdd vss inp inn side1 side2 nb pb
@@ -20,13 +50,9 @@ proc cell::device {name drain gate source body type w l {units 1}} {
 proc cell::subckt {sizes {wide ""}} {
     set nv [dict get $sizes nv]
     set follower [dict get $sizes follower]
-    set n [dict get $nv n]
-    set w [dict get $nv unit_w]
-    set l [dict get $nv unit_l]
     if {$wide eq ""} {
-        set wide [expr {2 * $n}]
+        set wide [expr {2 * [dict get $nv n]}]
     }
-    set well [dict get $nv well]
     set lines [list ".subckt nvcell vdd vss inp inn side1 side2 nb pb"]
 
     # followers and sinks
@@ -43,13 +69,6 @@ proc cell::subckt {sizes {wide ""}} {
             [dict get $sizes bias p_w] [dict get $sizes bias p_l] [dict get $nv tail_units]]
     }
 
-    # pair a: M1 narrow on inp, M3 wide on inn; pair b: M4 wide on inp, M2 narrow on inn
-    set body_a [expr {$well eq "tail" ? "ta" : "vdd"}]
-    set body_b [expr {$well eq "tail" ? "tb" : "vdd"}]
-    lappend lines [cell::device M1 side1 fp ta $body_a p $w $l 2]
-    lappend lines [cell::device M3 side2 fn ta $body_a p $w $l $wide]
-    lappend lines [cell::device M4 side1 fp tb $body_b p $w $l $wide]
-    lappend lines [cell::device M2 side2 fn tb $body_b p $w $l 2]
-    lappend lines ".ends nvcell"
+    lappend lines {*}[cell::pairs $sizes fp fn side1 side2 $wide] ".ends nvcell"
     return [join $lines \n]
 }

@@ -11,6 +11,11 @@ namespace eval chord {
     variable tolerance 0.05
 }
 
+# A finite number
+proc chord::number {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
+}
+
 # Two columns, v and i, from an ngspice wrdata file; more columns are
 # pairs of further vectors and are ignored here
 proc chord::read {path {column 1}} {
@@ -36,7 +41,7 @@ proc chord::read {path {column 1}} {
         set v [lindex $fields 0]
         set i [lindex $fields $column]
         foreach value [list $v $i] {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![chord::number $value]} {
                 error "chord: $path line $number: '$value' is not a number"
             }
         }
@@ -62,7 +67,7 @@ proc chord::range {voltages currents} {
         set v [lindex $voltages $index]
         set i [lindex $currents $index]
         foreach value [list $v $i] {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![chord::number $value]} {
                 error "chord: '$value' is not a number"
             }
         }

@@ -109,6 +109,25 @@ proc kit::peak {name type l} {
     return $best
 }
 
+# Density (Id L / W) at which a curve reaches a gate voltage, the inverse
+# of kit::at, by interpolation in log density
+proc kit::density {name type l voltage} {
+    variable curves
+    if {![info exists curves($name,$type,$l)]} {
+        error "kit: no $type curve of L $l at $name"
+    }
+    lassign $curves($name,$type,$l) voltages currents
+    for {set index 0} {$index < [llength $voltages] - 1} {incr index} {
+        set low [lindex $voltages $index]
+        set high [lindex $voltages $index+1]
+        if {$low <= $voltage && $high > $voltage && [lindex $currents $index] > 0} {
+            set fraction [expr {($voltage - $low) / ($high - $low)}]
+            return [expr {exp(log([lindex $currents $index]) + $fraction * (log([lindex $currents $index+1]) - log([lindex $currents $index])))}]
+        }
+    }
+    error "kit: no $type density of L $l gives $voltage V at $name"
+}
+
 # Gm of the block from gm/Id (finding R1): A_f B 4n/(n+1)^2 I_T gm/Id, with
 # A_f = 0.95 and gm/Id of the narrow device at its density at balance.
 # Returns the block's Gm, the cell's, gm/Id and the density.

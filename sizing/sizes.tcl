@@ -90,6 +90,9 @@ proc sizes::read {path} {
         if {![dict exists $body $key]} {
             error "sizes: $path has no $key"
         }
+        if {![llength $fields] && ![string is double -strict [dict get $body $key]]} {
+            error "sizes: $key is '[dict get $body $key]', not a number"
+        }
         foreach field $fields {
             if {![dict exists $body $key $field]} {
                 error "sizes: $path has no $key $field"

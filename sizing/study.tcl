@@ -258,25 +258,15 @@ dict set sizes nmirror al $al
 dict set results ceiling $ceiling_rows
 note "RGC amplifier input pair: L $al um, the shortest whose ceiling clears the cascode gate by 50 mV at the hot corners (worst [format %.0f [expr {$worst * 1000}]] mV)"
 
-proc density_at {corner type l voltage} {
-    lassign $kit::curves($corner,$type,$l) voltages currents
-    for {set index 0} {$index < [llength $voltages] - 1} {incr index} {
-        set low [lindex $voltages $index]
-        set high [lindex $voltages $index+1]
-        if {$low <= $voltage && $high > $voltage && [lindex $currents $index] > 0} {
-            set fraction [expr {($voltage - $low) / ($high - $low)}]
-            return [expr {exp(log([lindex $currents $index]) + $fraction * (log([lindex $currents $index+1]) - log([lindex $currents $index])))}]
-        }
-    }
-    error "study: no $type density of L $l gives $voltage V at $corner"
-}
 set x_target 0.2
 set cascode_vgs [lindex [kit::at tt n [dict get $nmirror cl] $cascode_density] 0]
 set diode_l [dict get $sizes bias vcn_l]
-set density [density_at tt n $diode_l [expr {$cascode_vgs + $x_target}]]
-set width [expr {max(0.42, round(100.0 * [dict get $current vcn] * $diode_l / $density) / 100.0)}]
+set density [kit::density tt n $diode_l [expr {$cascode_vgs + $x_target}]]
+set width [expr {round(100.0 * [dict get $current vcn] * $diode_l / $density) / 100.0}]
+set clamped [expr {$width < 0.42 ? ", drawn at the kit's 0.42 um minimum, which sets a lower Vgs" : ""}]
+set width [expr {max(0.42, $width)}]
 dict set sizes bias vcn_w $width
-note "vcn diode: W $width um L $diode_l um, Vgs [format %.3f [expr {$cascode_vgs + $x_target}]] V at tt, 27 C for X_in of $x_target V"
+note "vcn diode: W $width um L $diode_l um, sized for Vgs [format %.3f [expr {$cascode_vgs + $x_target}]] V at tt, 27 C and X_in of $x_target V$clamped"
 set pmirror [dict get $sizes pmirror]
 # The pull-up's cascode sits with its source below its n-well, which the
 # single-device sweeps do not hold, so its Vsg is about 0.1 V more than they
@@ -287,7 +277,7 @@ set body_allowance 0.1
 set pcascode_density [expr {[dict get $current tail] / 2.0 * [dict get $pmirror cl] / [dict get $pmirror cw]}]
 set pcascode_vsg [lindex [kit::at ff_hot p [dict get $pmirror cl] $pcascode_density] 0]
 set diode_l [dict get $sizes bias vcp_l]
-set density [density_at ff_hot p $diode_l [expr {$pcascode_vsg + $xp_target + $body_allowance}]]
+set density [kit::density ff_hot p $diode_l [expr {$pcascode_vsg + $xp_target + $body_allowance}]]
 set width [expr {max(0.42, round(100.0 * [dict get $current vcp] * $diode_l / $density) / 100.0)}]
 dict set sizes bias vcp_w $width
 note "vcp diode: W $width um L $diode_l um, Vsg [format %.3f [expr {$pcascode_vsg + $xp_target + $body_allowance}]] V at ff, 125 C for $xp_target V on the pull-up's bottom device"

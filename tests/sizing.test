@@ -66,6 +66,13 @@ test sizes-bad-well {an n-well on neither tail nor vdd fails} -body {
 test sizes-not-dict {a file that is not a dict fails} -body {
     sizes::read [file join $cases not_dict.sizes]
 } -returnCodes error -match glob -result {*not a Tcl dict*}
+test sizes-garbled-scalar {a vref that is not a number fails} -body {
+    set path [file join $run scalar.sizes]
+    set handle [open $path w]
+    puts $handle [dict replace $sizes vref 0.8x]
+    close $handle
+    sizes::read $path
+} -returnCodes error -match glob -result {*vref is '0.8x', not a number*}
 test sizes-round-trip {a written sizes file reads back equal} -body {
     set path [file join $run round.sizes]
     sizes::write $path $sizes {{a test note}}
@@ -94,6 +101,59 @@ test parse-empty {an output with no point fails} -body {
     close [open $path w]
     block::parse $path
 } -returnCodes error -match glob -result {*no operating point*}
+
+# Device sweeps: every curve of length L is Id = 1e-7 A exp((Vgs - 0.5 V) /
+# 50 mV) / L at W 2 um, in 5 mV steps as the kit sweep, so Id L / W =
+# 5e-8 A exp(...) and gm/Id is 20 /V; the central difference reads it
+# sinh(0.1) / 0.1 high, 0.17%
+proc device_file {path {garble {}} {drop 0}} {
+    set rows {}
+    for {set step 0} {$step <= 200} {incr step} {
+        set vgs [expr {$step * 0.005}]
+        set row {}
+        foreach l $kit::lengths {
+            foreach sign {1 -1} {
+                lappend row $vgs [format %.6e [expr {$sign * 1e-7 * exp(($vgs - 0.5) / 0.05) * $kit::width / 2.0 / $l}]]
+            }
+        }
+        if {$step == 7 && $garble ne ""} {
+            lset row 3 $garble
+        }
+        if {$step == 9 && $drop} {
+            set row [lrange $row 0 end-2]
+        }
+        lappend rows [join $row " "]
+    }
+    set handle [open $path w]
+    puts $handle [join $rows \n]
+    close $handle
+    return $path
+}
+test kit-at {Vgs and gm/Id at a density read back from the curve} -body {
+    kit::load synthetic [device_file [file join $run devices.txt]]
+    lassign [kit::at synthetic p 1 5e-8] vgs ratio
+    list [format %.4f $vgs] [expr {abs($ratio / 20.0 - 1) < 0.002}]
+} -result {0.5000 1}
+test kit-density {the density at a gate voltage is the inverse of kit::at} -body {
+    kit::load synthetic [device_file [file join $run devices.txt]]
+    format %.4e [kit::density synthetic n 2 0.6]
+} -result [format %.4e [expr {5e-8 * exp(2.0)}]]
+test kit-above {a density above the sweep fails} -body {
+    kit::load synthetic [device_file [file join $run devices.txt]]
+    kit::at synthetic n 1 1.0
+} -returnCodes error -match glob -result {*outside the n sweep of L 1*}
+test kit-no-curve {a length that was not swept fails} -body {
+    kit::at synthetic n 3 1e-7
+} -returnCodes error -match glob -result {*no n curve of L 3*}
+test kit-missing {a missing sweep fails} -body {
+    kit::load synthetic [file join $run none.txt]
+} -returnCodes error -match glob -result {*no device sweep*}
+test kit-garbled {a garbled current fails} -body {
+    kit::load synthetic [device_file [file join $run garbled.txt] 1.0e-7x]
+} -returnCodes error -match glob -result {*'1.0e-7x', not a number*}
+test kit-short-row {a row short of a curve fails} -body {
+    kit::load synthetic [device_file [file join $run short.txt] {} 1]
+} -returnCodes error -match glob -result {*row of 18 columns*}
 
 # Headroom budgets
 proc sink_points {change} {

@@ -159,14 +159,11 @@ proc tiles::ring {spec} {
         ring::draw $tap $box $width $strap b
     }
 
-    # netlist: one line a finger
+    # netlist: one line a finger, each between a d and an s column
     set lines {}
     set index 0
     foreach finger [dict get $drawn devices] {
-        lassign $finger left gate right
-        set drain [expr {$left eq "d" ? $left : $right}]
-        set source [expr {$left eq "d" ? $right : $left}]
-        lappend lines [device M[incr index] $drain $gate $source b $type $w $l]
+        lappend lines [device M[incr index] d [lindex $finger 1] s b $type $w $l]
     }
     return [finish $name ring [subckt $name $ring::ports $lines]]
 }

@@ -116,7 +116,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 
 ## Sizing
 
-`make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 600 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test) but does not rerun the study. See doc/sizing.md for the choices and the figures.
+`make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 1,400 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test) but does not rerun the study. See doc/sizing.md for the choices and the figures.
 
 ## Tests
 

@@ -22,7 +22,7 @@ Made by `make sizing` on 2026-12-25.
 - cell Gm at tt, 27 C: 29.1 uA/V from gm/Id 14.8 /V, 30.4 uA/V from ngspice
 - follower: 4 units of W 5 um L 1 um at 1.50 uA, gm/Id 22.9 /V against a ceiling of 28.5 /V at tt, 27 C
 - RGC amplifier input pair: L 2 um, the shortest whose ceiling clears the cascode gate by 50 mV at the hot corners (worst 99 mV)
-- vcn diode: W 0.42 um L 8 um, Vgs 0.832 V at tt, 27 C for X_in of 0.2 V
+- vcn diode: W 0.42 um L 8 um, sized for Vgs 0.832 V at tt, 27 C and X_in of 0.2 V, drawn at the kit's 0.42 um minimum, which sets a lower Vgs
 - vcp diode: W 0.89 um L 8 um, Vsg 1.257 V at ff, 125 C for 0.4 V on the pull-up's bottom device
 - n-wells on tail: the wide devices' Vsg at sf, -40 C, 1.62 V is 1.188 V with the wells on vdd and 1.158 V on the tails
 - headroom: no attempt holds every budget; the levers kept up to 'lower-current tails: B up one, I_T down by B / (B + 1), n chosen again' leave the input stage 6 mV short of its tightest budget at vref 0.825 V, while the range holds in both drives
