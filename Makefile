@@ -2,15 +2,16 @@
 #   make        installs what is missing, builds every layout and netlist, runs every signoff run
 #   make test   installs what is missing, runs the tests
 #   make sizing runs the sizing study (sizing/dota_nv.sizes, doc/sizing.md)
+#   make op     runs the operating-point, range and start-up study (doc/dota.md)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches check check-rings check-ring-nets check-centroid test signoff sizing clean
+.PHONY: all install tiles benches schematics netlists check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
 
-all: install tiles benches check signoff
+all: install tiles benches netlists check signoff
 
 install:
 	bash scripts/install.sh
@@ -25,6 +26,25 @@ tiles:
 benches:
 	$(TCLSH) benches/pair_deck.tcl
 	$(TCLSH) benches/mirror_deck.tcl
+
+# Schematics typed out from the sizes files, then netlisted by xschem with
+# the kit's xschemrc; xschem wants a ~/.xschem folder even where HOME is empty
+XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
+SCHEMATICS = dota_nv dota_conv
+
+schematics:
+	$(TCLSH) xschem/schematic.tcl
+
+netlists: schematics
+	mkdir -p build/xschem $(HOME)/.xschem
+	@for cell in $(SCHEMATICS); do \
+	    rm -f build/xschem/$$cell.spice; \
+	    (cd xschem && PDK=sky130A XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -o $(CURDIR)/build/xschem $$cell.sch) > build/xschem/$$cell.log 2>&1 \
+	        || { cat build/xschem/$$cell.log; echo "netlists: xschem failed on $$cell"; exit 1; }; \
+	    grep -q "^\.subckt $$cell " build/xschem/$$cell.spice 2>/dev/null \
+	        || { cat build/xschem/$$cell.log; echo "netlists: no subcircuit $$cell in build/xschem/$$cell.spice"; exit 1; }; \
+	    echo "netlists: wrote build/xschem/$$cell.spice"; \
+	done
 
 # The project's own layout rules
 check: check-rings check-ring-nets check-centroid
@@ -47,10 +67,19 @@ SIZING_JOBS ?= 2
 sizing: install
 	SIZING_JOBS=$(SIZING_JOBS) $(TCLSH) sizing/study.tcl
 
-test: install tiles benches
+# The conventional-pair reference's sizes (sizing/dota_conv.sizes)
+reference: install
+	$(TCLSH) sizing/reference.tcl
+
+# Operating points, range and start-up of the netlisted schematics, STUDY_JOBS at a time
+STUDY_JOBS ?= 2
+op: install netlists
+	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/dota.tcl
+
+test: install tiles benches netlists
 	$(TCLSH) tests/run.tcl
 
-signoff: tiles benches
+signoff: tiles benches netlists
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Choose n from DC sweeps of the real cell at -40 C, 27 C and 125 C for n and n +- 1. The square-law y(x) is only reported.
      - Sizing study: dc sweeps of the cell with its followers, tails and diode loads for n = 5 to 8 at each process at -40 C, 27 C and 125 C, in three drives; then the dc bench on the schematic at six corners.
-     - sizing study run: n = 7, worst 352 mVpp single and 381 mVpp balanced at fs, -40 C; the dc bench on the schematic is planned
+     - sizing study run: n = 7, worst 352 mVpp single and 381 mVpp balanced at fs, -40 C; the schematic's dc sweeps (``make op``, DO-OTA guide) give 381 mVpp single and 421 mVpp balanced at worst; the dc bench is planned
    * - R3
      - NV ratio-1 fault. In moderate inversion the plain-pair variant can have more range than the clean cell, so the fault may pass.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - moderate
      - Headroom table condition. The amplifier input uses L of 2 um or more, or the cascode is made wider.
      - Mirror bench of the rgc sweep cells at ff, 125 C and ss, -40 C after extraction (copy error at most 0.12%); operating points of the block at ff, ss and fs, 125 C.
-     - mirror bench run (``signoff run signoff/tiles.toml``); the sizing study's operating points leave the amplifier 166 mV (fs) to 303 mV (sf) below its ceiling at ff, ss, fs and sf, 125 C
+     - mirror bench run (``signoff run signoff/tiles.toml``); the sizing study's operating points leave the amplifier 166 mV (fs) to 303 mV (sf) below its ceiling at ff, ss, fs and sf, 125 C, and the schematic's (``make op``) 145 mV at worst, at fs, 125 C, 1.62 V
    * - R8
      - Centroid check on a 1 + n + n + 1 array. Odd device counts cannot share one centre, so the check needs half a pitch of tolerance and misses a moved wide unit.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The input headroom table is to be redone with one-input swing as the sizing case (follower size and current, NV tail device, vref). The range and THD rows are not eased; if no window exists the rows stay unmet on the pending list with the best figure.
      - The sizing study's headroom attempts (vref scan at the six corners with one input at +-150 mV); dc and thd benches with one-input drive at six corners.
-     - open: after six attempts the sink keeps 74 mV at fs and the tail 96 mV at sf, -40 C, 6 mV short of the 80 mV and 100 mV budgets, while the range holds (352 mVpp); the schematic's dc bench is planned
+     - open: after six attempts the sink keeps 74 mV at fs and the tail 96 mV at sf, -40 C, 6 mV short of the 80 mV and 100 mV budgets, while the range holds (352 mVpp). On the schematic (``make op``) the range holds in both drives (381 mVpp at worst), but the tail keeps 17 mV over its Vsdsat at sf and the sink 28 mV at fs, -40 C, with one input moved by 150 mV; the extracted dc bench is planned
    * - C2
      - PMOS rgc mirror with an NMOS input pair of 2 um by 2 um and an 8 um cascode. The amplifier's output floor (0.67 V) sits above the cascode gate it must reach (0.45 V), and the copy is 42% low.
      - serious

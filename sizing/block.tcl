@@ -47,12 +47,19 @@ proc block::pmirror {name sizes} {
     return [join $lines \n]
 }
 
-# Subcircuits nvcell, nrgc, pcas and dota_study (ports vdd vss inp inn
-# outp outn ibias)
-proc block::netlist {sizes {wide ""}} {
+# Subcircuits nvcell (or convcell, given the conventional pair), nrgc,
+# pcas and dota_study (ports vdd vss inp inn outp outn ibias)
+proc block::netlist {sizes {wide ""} {pair ""}} {
     set bias [dict get $sizes bias]
     dict with bias {}
-    set lines [list [cell::subckt $sizes $wide] [block::nmirror nrgc $sizes] [block::pmirror pcas $sizes]]
+    if {$pair eq ""} {
+        set input [cell::subckt $sizes $wide]
+        set cell nvcell
+    } else {
+        set input [cell::conventional $sizes $pair]
+        set cell convcell
+    }
+    set lines [list $input [block::nmirror nrgc $sizes] [block::pmirror pcas $sizes]]
     lappend lines ".subckt dota_study vdd vss inp inn outp outn ibias"
 
     # reference and NMOS bias
@@ -65,7 +72,7 @@ proc block::netlist {sizes {wide ""}} {
     lappend lines [cell::device Y vcp vcp vdd vdd p $vcp_w $vcp_l 1]
 
     # signal path
-    lappend lines "Xcell vdd vss inp inn side1 side2 ibias pb nvcell"
+    lappend lines "Xcell vdd vss inp inn side1 side2 ibias pb $cell"
     lappend lines "Xn1 side1 outp copy1 vcn pb vdd vss nrgc"
     lappend lines "Xn2 side2 outn copy2 vcn pb vdd vss nrgc"
     lappend lines "Xp1 copy2 outp vcp vdd pcas"

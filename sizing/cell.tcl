@@ -72,3 +72,30 @@ proc cell::subckt {sizes {wide ""}} {
     lappend lines {*}[cell::pairs $sizes fp fn side1 side2 $wide] ".ends nvcell"
     return [join $lines \n]
 }
+
+# Subcircuit convcell, the conventional-pair reference with the ports of
+# nvcell: the same followers and sinks, one PMOS pair of units on a tail of
+# both NV tails' units, so that each side carries I_T at balance
+proc cell::conventional {sizes pair} {
+    set nv [dict get $sizes nv]
+    set follower [dict get $sizes follower]
+    set lines [list ".subckt convcell vdd vss inp inn side1 side2 nb pb"]
+
+    # followers and sinks
+    foreach {side input} {p inp n inn} {
+        lappend lines [cell::device F$side vdd $input f$side f$side n \
+            [dict get $follower w] [dict get $follower l] [dict get $follower units]]
+        lappend lines [cell::device S$side f$side nb vss vss n \
+            [dict get $sizes bias n_w] [dict get $sizes bias n_l] [dict get $follower sink_units]]
+    }
+
+    # tail and pair
+    set body [expr {[dict get $nv well] eq "tail" ? "t" : "vdd"}]
+    lappend lines [cell::device T t pb vdd vdd p [dict get $sizes bias p_w] [dict get $sizes bias p_l] \
+        [expr {2 * [dict get $nv tail_units]}]]
+    dict with pair {}
+    lappend lines [cell::device M1 side1 fp t $body p $w $l $units]
+    lappend lines [cell::device M2 side2 fn t $body p $w $l $units]
+    lappend lines ".ends convcell"
+    return [join $lines \n]
+}

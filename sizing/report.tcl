@@ -136,10 +136,15 @@ proc report::blocks {results sizes} {
 
 # Replace each marked block of the document
 proc report::write {path results sizes} {
+    report::replace $path [report::blocks $results $sizes]
+}
+
+# Replace the blocks of a dict name -> text between their markers
+proc report::replace {path blocks} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    dict for {name block} [report::blocks $results $sizes] {
+    dict for {name block} $blocks {
         set begin "<!-- begin $name -->"
         set end "<!-- end $name -->"
         set first [string first $begin $text]

@@ -10,6 +10,7 @@ namespace eval spice {
     variable pending {}
     variable running 0
     variable failures {}
+    variable hsa 1
 }
 
 # Model library line for a process corner
@@ -31,21 +32,29 @@ proc spice::models {process} {
 # already run to its end there
 proc spice::prepare {name deck} {
     variable root
+    variable hsa
+    set init "set num_threads=1\n"
+    if {$hsa} {
+        append init "set ngbehavior=hsa\n"
+    }
     set folder [file join $root $name]
     set old [file join $folder deck.sp]
-    if {[file exists [file join $folder done]] && [file exists $old]} {
+    set old_init [file join $folder .spiceinit]
+    if {[file exists [file join $folder done]] && [file exists $old] && [file exists $old_init]} {
         set handle [open $old]
         set previous [read $handle]
         close $handle
-        if {$previous eq "$deck\n"} {
+        set handle [open $old_init]
+        set previous_init [read $handle]
+        close $handle
+        if {$previous eq "$deck\n" && $previous_init eq $init} {
             return ""
         }
     }
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ngbehavior=hsa"
+    puts -nonewline $handle $init
     close $handle
     set handle [open [file join $folder deck.sp] w]
     puts $handle $deck

@@ -1,0 +1,205 @@
+#!/usr/bin/env tclsh
+# DO-OTA operating points, range and start-up
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+foreach part {spice chord cell benches sizes report} {
+    source [file join $root sizing $part.tcl]
+}
+source [file join $here op.tcl]
+
+set spice::root build/study/runs
+
+# Run without the kit's hsa mode. It only changes how nf splits W, and every
+# schematic device has nf=1, but under it the dc sweep of this block falls back to
+# gmin stepping at every point and runs about ten times slower.
+set spice::hsa 0
+set spice::jobs [expr {[info exists env(STUDY_JOBS)] ? $env(STUDY_JOBS) : 2}]
+file mkdir build/study
+
+set corners {
+    tt      {process tt vdd 1.8  temp 27}
+    ss_cold {process ss vdd 1.62 temp -40}
+    sf_cold {process sf vdd 1.62 temp -40}
+    fs_cold {process fs vdd 1.62 temp -40}
+    ff_hot  {process ff vdd 1.62 temp 125}
+    ss_hot  {process ss vdd 1.98 temp 125}
+}
+set crossings {
+    ff_hot_1v98 {process ff vdd 1.98 temp 125}
+    ss_hot_1v62 {process ss vdd 1.62 temp 125}
+    sf_hot_1v62 {process sf vdd 1.62 temp 125}
+    sf_hot_1v98 {process sf vdd 1.98 temp 125}
+    fs_hot_1v62 {process fs vdd 1.62 temp 125}
+    fs_hot_1v98 {process fs vdd 1.98 temp 125}
+    tt_cold     {process tt vdd 1.8  temp -40}
+    tt_hot      {process tt vdd 1.8  temp 125}
+}
+set points {0 0.15 -0.15}
+set budget 80e-6
+set target_range 300.0
+set startup_limit 0.02
+
+# Read a netlisted block
+proc netlist {name} {
+    set path build/xschem/$name.spice
+    if {![file readable $path]} {
+        error "study: no netlist at $path; run make netlists"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc corner_text {values} {
+    dict with values {}
+    return "$process, $vdd V, $temp C"
+}
+
+set nv [netlist dota_nv]
+set conv [netlist dota_conv]
+set devices [op::flatten $nv dota_nv]
+set sizes [sizes::read sizing/dota_nv.sizes]
+puts "study: dota_nv has [llength $devices] device groups"
+
+# Run every deck
+set all [dict merge $corners $crossings]
+set decks {}
+dict for {corner values} $all {
+    dict set decks op_$corner [op::deck $nv dota_nv $devices $sizes $values $points]
+}
+dict for {corner values} $corners {
+    dict set decks range_nv_$corner [op::range_deck $nv dota_nv $sizes $values]
+    dict set decks range_conv_$corner [op::range_deck $conv dota_conv $sizes $values]
+    dict set decks startup_$corner [op::startup_deck $nv dota_nv $devices $sizes $values]
+}
+spice::run $decks
+
+# Margins, windows and currents
+set margin_rows {}
+set window_rows {}
+set current_rows {}
+set groups [dict keys $op::groups]
+set rests {}
+set worst_total 0.0
+set marked {}
+dict for {corner values} $all {
+    set parsed [op::parse [spice::path op_$corner deck.out] $devices]
+    dict set rests $corner [dict get $parsed 0 copies balanced]
+    set margins [op::margins $parsed $devices]
+    set row [list $corner]
+    foreach group $groups {
+        set margin [dict get $margins $group margin]
+        lappend row [op::mark $margin]
+        if {$margin < $op::floor} {
+            lassign [split [dict get $margins $group where] /] point copy
+            set input [lindex $points $point]
+            if {$input == 0} {
+                set drive "at rest"
+            } elseif {$copy eq "balanced"} {
+                set drive [format "balanced, %+.0f mV differential" [expr {$input * 1000}]]
+            } else {
+                set gain [lindex [dict get $op::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
+                set drive [format "%s alone, moved by %+.0f mV" $copy [expr {$gain * $input * 1000}]]
+            }
+            lappend marked [list $group $corner [dict get $margins $group device] $drive [op::mark $margin]]
+        }
+    }
+    lappend margin_rows $row
+
+    set low 0.0
+    set high 1e9
+    set room 1e9
+    dict for {point data} $parsed {
+        dict for {copy copy_values} [dict get $data copies] {
+            set window [op::windows $copy_values]
+            set low [expr {max($low, [dict get $window low])}]
+            set high [expr {min($high, [dict get $window high])}]
+            set room [expr {min($room, [dict get $window room])}]
+        }
+    }
+    set nodes [dict get $parsed 0 copies balanced nodes]
+    lappend window_rows [list $corner [format %.3f [dict get $nodes xn1.xin]] [format %.3f [dict get $nodes xn1.xout]] \
+        [format %.3f [dict get $nodes xn1.g]] [op::mark $room] [format %.3f $low] [format %.3f $high] \
+        [expr {$low < [dict get $sizes vref] - 0.24 && $high > [dict get $sizes vref] + 0.24 ? "holds" : "**short**"}]]
+
+    set branches [op::branches [dict get $parsed 0 copies balanced] $devices [dict get $sizes ibias]]
+    set supply [expr {[dict get $parsed 0 supply] / 3.0}]
+    set row [list $corner]
+    foreach name {reference bias followers tails amplifiers copies outputs total} {
+        lappend row [report::micro [dict get $branches $name]]
+    }
+    lappend row [report::micro $supply] [format %.0f%% [expr {100.0 * $supply / $budget}]]
+    lappend current_rows $row
+    set worst_total [expr {max($worst_total, $supply)}]
+}
+puts "study: most supply current [report::micro $worst_total] uA"
+
+# Ranges
+set range_rows {}
+set worst_nv {}
+foreach block {nv conv} {
+    dict for {corner values} $corners {
+        set ranges [op::ranges [spice::path range_${block}_$corner transfer.txt]]
+        set row [list [expr {$block eq "nv" ? "dota_nv" : "dota_conv"}] $corner]
+        set single 1e9
+        dict for {copy outputs} $ranges {
+            set smaller [expr {min([dict get $outputs outp range_mvpp], [dict get $outputs outn range_mvpp])}]
+            lappend row [format %.0f $smaller]
+            if {$copy ne "balanced"} {
+                set single [expr {min($single, $smaller)}]
+            }
+            if {$block eq "nv"} {
+                dict set worst_nv $copy $corner $smaller
+            }
+        }
+        lappend row [format %.1f [expr {abs([dict get $ranges balanced outp gm]) * 1e6}]]
+        lappend range_rows $row
+    }
+}
+set range_miss {}
+dict for {copy by_corner} $worst_nv {
+    dict for {corner value} $by_corner {
+        if {$value < $target_range} {
+            lappend range_miss "$copy at $corner ([format %.0f $value] mVpp)"
+        }
+    }
+}
+
+# Start-up
+set startup_rows {}
+set startup_miss {}
+dict for {corner values} $corners {
+    set currents [op::startup_read [spice::path startup_$corner currents.txt] $devices]
+    lassign [op::startup_error $currents [dict get $rests $corner]] error which
+    set verdict [expr {$error <= $startup_limit ? "holds" : "**fails**"}]
+    if {$error > $startup_limit} {
+        lappend startup_miss "$corner ($which, [format %.2f [expr {100 * $error}]]%)"
+    }
+    lappend startup_rows [list $corner [format %.3f [expr {100 * $error}]] $which $verdict]
+}
+
+# Report
+set made "Made by `make op` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the netlists of xschem/dota_nv.sch and dota_conv.sch."
+set blocks {}
+dict set blocks margins "$made\n\n[report::table [concat corner $groups] $margin_rows]"
+dict set blocks marked "$made\n\n[report::table {group corner device point {margin (mV)}} $marked]"
+dict set blocks windows "$made\n\n[report::table {corner {X_in (V)} {X_out (V)} {RGC gate (V)} {RGC room (mV)} {lowest output (V)} {highest output (V)} {vref +- 0.24 V}} $window_rows]"
+dict set blocks currents "$made\n\n[report::table {corner reference bias followers tails {RGC amplifiers} copies outputs {sum (uA)} {supply (uA)} {of 80 uA}} $current_rows]"
+dict set blocks ranges "$made\n\n[report::table {block corner balanced {inp alone} {inn alone} {Gm (uA/V)}} $range_rows]"
+dict set blocks startup "$made\n\n[report::table {corner {worst departure (%)} device verdict} $startup_rows]"
+report::replace doc/dota.md $blocks
+puts "study: wrote doc/dota.md"
+
+foreach item $marked {
+    puts "study: margin under 50 mV: [join $item {, }]"
+}
+foreach item $range_miss {
+    puts "study: range under 300 mVpp: $item"
+}
+foreach item $startup_miss {
+    puts "study: start-up departs by more than 2%: $item"
+}
+exit [expr {[llength $range_miss] || [llength $startup_miss] ? 1 : 0}]

@@ -1,0 +1,402 @@
+# Operating points of the netlisted DO-OTA
+
+namespace eval op {
+    # device groups, first match wins; paths are below the block's instance
+    variable groups {
+        followers     {xcell.xmfp xcell.xmfn}
+        sinks         {xcell.xmsp xcell.xmsn}
+        nv_pair       {xcell.xmm1 xcell.xmm2 xcell.xmm3 xcell.xmm4}
+        tails         {xcell.xmta xcell.xmtb xcell.xmt}
+        mirror_in     {xn?.xmi xn?.xmj}
+        amplifiers    {xn?.xmt? xn?.xma? xn?.xmb? xn?.xmk? xn?.xml?}
+        out_bottom    {xn?.xmoout}
+        out_cascode   {xn?.xmcout}
+        copy_bottom   {xn?.xmoout2}
+        copy_cascode  {xn?.xmcout2}
+        pullup_in     {xp?.xmi xp?.xmj}
+        pullup_bottom {xp?.xmo}
+        pullup_cascode {xp?.xmc}
+        bias          {xm?}
+    }
+
+    # branches drawn from vdd, by device group base
+    variable supply_branches {
+        bias      {xmp xmu xmy}
+        followers {xcell.xmfp xcell.xmfn}
+        tails     {xcell.xmta xcell.xmtb xcell.xmt}
+        amplifiers {xn1.xmta xn1.xmtb xn2.xmta xn2.xmtb}
+        copies    {xp1.xmi xp2.xmi}
+        outputs   {xp1.xmo xp2.xmo}
+    }
+
+    # marked margin, V
+    variable floor 0.05
+
+    # drive copies: name -> gains of inp and inn on the differential input
+    variable drives {balanced {0.5 -0.5} inp {1.0 0.0} inn {0.0 -1.0}}
+}
+
+# Devices of a netlist below its top subcircuit: list of {base type units},
+# base being the hierarchical path of a unit group without its index
+proc op::flatten {text top} {
+    set subcircuits {}
+    set name ""
+    set previous ""
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            continue
+        }
+        if {[regexp {^\.subckt (\S+)} $line -> name]} {
+            dict set subcircuits $name {}
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set name ""
+            continue
+        }
+        if {$name eq "" || [string trim $line] eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set element [string tolower [lindex $fields 0]]
+        if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} [lindex $fields 5] -> type]} {
+            dict lappend subcircuits $name [list device $element $type]
+        } elseif {[string index $element 0] eq "x" && [llength $fields] >= 2 && ![string match *=* [lindex $fields end]]} {
+            dict lappend subcircuits $name [list instance $element [lindex $fields end]]
+        } else {
+            error "op: no rule for the netlist line: $line"
+        }
+    }
+    if {![dict exists $subcircuits $top]} {
+        error "op: the netlist has no subcircuit $top"
+    }
+    set units {}
+    op::walk $subcircuits $top "" units
+    set devices {}
+    dict for {base value} $units {
+        lassign $value type count
+        lappend devices [list $base $type $count]
+    }
+    return $devices
+}
+
+proc op::walk {subcircuits name prefix variable} {
+    upvar 1 $variable units
+    foreach element [dict get $subcircuits $name] {
+        lassign $element kind instance target
+        if {$kind eq "instance"} {
+            if {![dict exists $subcircuits $target]} {
+                error "op: $instance calls $target, which is not in the netlist"
+            }
+            op::walk $subcircuits $target $prefix$instance. units
+            continue
+        }
+        if {![regexp {^(.*)_(\d+)$} $instance -> base]} {
+            error "op: device $prefix$instance has no unit index"
+        }
+        set base $prefix$base
+        if {[dict exists $units $base]} {
+            dict set units $base [list $target [expr {[lindex [dict get $units $base] 1] + 1}]]
+        } else {
+            dict set units $base [list $target 1]
+        }
+    }
+}
+
+# Group of a device base
+proc op::group {base} {
+    variable groups
+    dict for {group patterns} $groups {
+        foreach pattern $patterns {
+            if {[string match $pattern $base]} {
+                return $group
+            }
+        }
+    }
+    error "op: no device group for $base"
+}
+
+# Operating-point deck: the netlist, one block a drive, an op at each point
+# of the differential input; prints lines
+#   point K copy C device BASE id I vds V vdsat V vgs V
+#   point K copy C node NAME V
+#   point K supply I
+proc op::deck {netlist top devices sizes corner points} {
+    variable drives
+    set lines [list [bench::head "DO-OTA operating points" $corner] $netlist]
+    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
+    dict for {copy gains} $drives {
+        lassign $gains gp gn
+        lappend lines "Ep_$copy inp_$copy cm d 0 $gp" "En_$copy inn_$copy cm d 0 $gn"
+        lappend lines "Iref_$copy vdd ibias_$copy [dict get $sizes ibias]"
+        lappend lines "Vop_$copy outp_$copy cm 0" "Von_$copy outn_$copy cm 0"
+        lappend lines "X$copy vdd 0 inp_$copy inn_$copy outp_$copy outn_$copy ibias_$copy $top"
+    }
+    lappend lines ".control"
+    set index 0
+    foreach point $points {
+        lappend lines "alter Vd dc = $point" "op"
+        dict for {copy gains} $drives {
+            foreach device $devices {
+                lassign $device base type
+                set full "@m.x$copy.${base}_1.m[cell::model $type]"
+                lappend lines "let id = abs($full\[id\])" "let vds = abs($full\[vds\])" \
+                    "let vdsat = abs($full\[vdsat\])" "let vgs = abs($full\[vgs\])" \
+                    "echo point $index copy $copy device $base id \$&id vds \$&vds vdsat \$&vdsat vgs \$&vgs"
+            }
+            foreach node [op::nodes] {
+                lappend lines "let node = v(x$copy.$node)" "echo point $index copy $copy node $node \$&node"
+            }
+        }
+        lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Inner nodes read for the windows
+proc op::nodes {} {
+    set nodes {}
+    foreach mirror {xn1 xn2} {
+        foreach node {xin xout xout2 g g2 ta tb} {
+            lappend nodes $mirror.$node
+        }
+    }
+    foreach mirror {xp1 xp2} {
+        lappend nodes $mirror.xin $mirror.xout
+    }
+    return $nodes
+}
+
+# Parse a deck's output: dict point -> {copies {C {devices {BASE {id vds
+# vdsat vgs}} nodes {NAME V}}} supply I}; every device and node of every
+# copy must be there
+proc op::parse {path devices} {
+    variable drives
+    if {![file readable $path]} {
+        error "op: no operating-point output at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set points {}
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        if {[regexp {^point (\d+) copy (\S+) device (\S+) id (\S+) vds (\S+) vdsat (\S+) vgs (\S+)$} $line -> point copy base id vds vdsat vgs]} {
+            foreach value [list $id $vds $vdsat $vgs] {
+                if {![chord::number $value]} {
+                    error "op: '$value' is not a number in: $line"
+                }
+            }
+            dict set points $point copies $copy devices $base [dict create id $id vds $vds vdsat $vdsat vgs $vgs]
+        } elseif {[regexp {^point (\d+) copy (\S+) node (\S+) (\S+)$} $line -> point copy name value] && [chord::number $value]} {
+            dict set points $point copies $copy nodes $name $value
+        } elseif {[regexp {^point (\d+) supply (\S+)$} $line -> point value] && [chord::number $value]} {
+            dict set points $point supply $value
+        } else {
+            error "op: unparsed line: $line"
+        }
+    }
+    if {[dict size $points] == 0} {
+        error "op: no operating point in $path"
+    }
+    dict for {point data} $points {
+        if {![dict exists $data supply]} {
+            error "op: point $point of $path has no supply line"
+        }
+        foreach copy [dict keys $drives] {
+            if {![dict exists $data copies $copy devices]} {
+                error "op: point $point of $path has no $copy copy"
+            }
+            foreach device $devices {
+                if {![dict exists $data copies $copy devices [lindex $device 0]]} {
+                    error "op: point $point of $path lacks [lindex $device 0] in the $copy copy"
+                }
+            }
+            foreach node [op::nodes] {
+                if {![dict exists $data copies $copy nodes $node]} {
+                    error "op: point $point of $path lacks node $node in the $copy copy"
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Smallest margin, Vds - Vdsat, of each group over every point and copy:
+# dict group -> {margin V device BASE where POINT/COPY}
+proc op::margins {points devices} {
+    set result {}
+    dict for {point data} $points {
+        dict for {copy values} [dict get $data copies] {
+            foreach device $devices {
+                set base [lindex $device 0]
+                set group [op::group $base]
+                set values_of [dict get $values devices $base]
+                set margin [expr {[dict get $values_of vds] - [dict get $values_of vdsat]}]
+                if {![dict exists $result $group] || $margin < [dict get $result $group margin]} {
+                    dict set result $group [dict create margin $margin device $base where $point/$copy]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# A margin in mV, marked under the floor
+proc op::mark {margin} {
+    variable floor
+    set text [format %.0f [expr {$margin * 1000.0}]]
+    if {$margin < $floor} {
+        return "**$text**"
+    }
+    return $text
+}
+
+# Output windows and the amplifiers' room at one copy of one point: the
+# lowest output voltage that keeps the NMOS cascode saturated, the highest
+# that keeps the PMOS cascode saturated, and the smallest room below the
+# amplifiers' ceiling (a gate's tail node less its driver's Vdsat)
+proc op::windows {values} {
+    set devices [dict get $values devices]
+    set nodes [dict get $values nodes]
+    set low 0.0
+    set high 1e9
+    set room 1e9
+    foreach {mirror pull} {xn1 xp1 xn2 xp2} {
+        set cascode [dict get $devices $mirror.xmcout]
+        set low [expr {max($low, [dict get $nodes $mirror.xout] + [dict get $cascode vdsat])}]
+        set pmos [dict get $devices $pull.xmc]
+        set high [expr {min($high, [dict get $nodes $pull.xout] - [dict get $pmos vdsat])}]
+        foreach {gate tail driver} {g ta xmba g2 tb xmbb} {
+            set ceiling [expr {[dict get $nodes $mirror.$tail] - [dict get $devices $mirror.$driver vdsat]}]
+            set room [expr {min($room, $ceiling - [dict get $nodes $mirror.$gate])}]
+        }
+    }
+    return [dict create low $low high $high room $room]
+}
+
+# Branch currents from vdd at one copy of one point, with the reference
+# source's current, their sum and the units of each group
+proc op::branches {values devices ibias} {
+    variable supply_branches
+    set units {}
+    foreach device $devices {
+        dict set units [lindex $device 0] [lindex $device 2]
+    }
+    set sum [dict create reference $ibias]
+    set total $ibias
+    dict for {name bases} $supply_branches {
+        set current 0.0
+        foreach base $bases {
+            if {[dict exists $units $base]} {
+                set current [expr {$current + [dict get $values devices $base id] * [dict get $units $base]}]
+            }
+        }
+        dict set sum $name $current
+        set total [expr {$total + $current}]
+    }
+    dict set sum total $total
+    return $sum
+}
+
+# DC sweep of the three drives, outputs held at vref; transfer.txt holds
+# v and i(outp), v and i(outn) for each drive in op::drives order
+proc op::range_deck {netlist top sizes corner} {
+    variable drives
+    set lines [list [bench::head "DO-OTA dc sweep" $corner] $netlist]
+    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
+    set vectors {}
+    dict for {copy gains} $drives {
+        lassign $gains gp gn
+        lappend lines "Ep_$copy inp_$copy cm d 0 $gp" "En_$copy inn_$copy cm d 0 $gn"
+        lappend lines "Iref_$copy vdd ibias_$copy [dict get $sizes ibias]"
+        lappend lines "Vop_$copy outp_$copy cm 0" "Von_$copy outn_$copy cm 0"
+        lappend lines "X$copy vdd 0 inp_$copy inn_$copy outp_$copy outn_$copy ibias_$copy $top"
+        lappend vectors "i(Vop_$copy)" "i(Von_$copy)"
+    }
+    lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt [join $vectors { }]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Ranges of one sweep: dict drive -> output -> chord range dict
+proc op::ranges {path} {
+    variable drives
+    set result {}
+    set column 1
+    foreach copy [dict keys $drives] {
+        foreach output {outp outn} {
+            lassign [chord::read $path $column] voltages currents
+            dict set result $copy $output [chord::range $voltages $currents]
+            incr column 2
+        }
+    }
+    return $result
+}
+
+# Supply ramp from 0 V to vdd in 10 us, inputs and outputs at vref; the
+# last row of currents.txt holds each group's unit-1 drain current at 200 us
+proc op::startup_deck {netlist top devices sizes corner} {
+    set lines [list [bench::head "DO-OTA start-up" $corner] $netlist]
+    lappend lines "Vdd vdd 0 PWL(0 0 10u {vdd})" "Vcm cm 0 [dict get $sizes vref]"
+    lappend lines "Iref vdd ibias [dict get $sizes ibias]"
+    lappend lines "Vop outp cm 0" "Von outn cm 0" "Xstart vdd 0 cm cm outp outn ibias $top"
+    set vectors {}
+    foreach device $devices {
+        lassign $device base type
+        lappend vectors "@m.xstart.${base}_1.m[cell::model $type]\[id\]"
+    }
+    lappend lines ".control" "save [join $vectors { }]" "tran 0.5u 200u 0 0.5u"
+    lappend lines "wrdata currents.txt [join $vectors { }]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Drain currents at the end of a start-up run: dict base -> A, read from
+# the last row, which must be at 200 us
+proc op::startup_read {path devices} {
+    if {![file readable $path]} {
+        error "op: no start-up output at $path"
+    }
+    set handle [open $path]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set last [regexp -all -inline {\S+} [lindex $rows end]]
+    if {[llength $last] != 2 * [llength $devices]} {
+        error "op: $path ends with [llength $last] columns, [expr {2 * [llength $devices]}] expected"
+    }
+    foreach value $last {
+        if {![chord::number $value]} {
+            error "op: $path holds '$value', not a number"
+        }
+    }
+    if {abs([lindex $last 0] - 200e-6) > 1e-9} {
+        error "op: $path ends at [lindex $last 0] s, not at 200 us"
+    }
+    set currents {}
+    set column 1
+    foreach device $devices {
+        dict set currents [lindex $device 0] [expr {abs([lindex $last $column])}]
+        incr column 2
+    }
+    return $currents
+}
+
+# Worst relative departure of the start-up currents from the operating
+# point's: {error base}; currents under 1 nA at the operating point are
+# compared in absolute terms against 1 nA
+proc op::startup_error {currents rest} {
+    set worst -1.0
+    set which ""
+    dict for {base current} $currents {
+        set reference [dict get $rest devices $base id]
+        set error [expr {abs($current - $reference) / max($reference, 1e-9)}]
+        if {$error > $worst} {
+            set worst $error
+            set which $base
+        }
+    }
+    return [list $worst $which]
+}

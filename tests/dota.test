@@ -1,0 +1,217 @@
+# DO-OTA schematic and operating-point tests
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {spice chord cell benches sizes block} {
+    source [file join $root sizing $part.tcl]
+}
+source [file join $root study op.tcl]
+source [file join $root xschem schematic.tcl]
+source [file join $root sizing reference.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases dota]
+set run [file join $root build tests dota]
+file delete -force $run
+file mkdir $run
+set spice::root $run
+set spice::jobs 1
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Write an op output for a device list; values is a dict base -> {id vds
+# vdsat vgs} for the balanced copy of point 0, others get a default
+proc op_output {path devices {values {}} {skip ""} {extra {}}} {
+    set lines {}
+    foreach copy [dict keys $op::drives] {
+        foreach device $devices {
+            set base [lindex $device 0]
+            if {$base eq $skip} {
+                continue
+            }
+            lassign {1e-06 0.5 0.1 0.7} id vds vdsat vgs
+            if {$copy eq "balanced" && [dict exists $values $base]} {
+                lassign [dict get $values $base] id vds vdsat vgs
+            }
+            lappend lines "point 0 copy $copy device $base id $id vds $vds vdsat $vdsat vgs $vgs"
+        }
+        foreach node [op::nodes] {
+            lappend lines "point 0 copy $copy node $node 0.3"
+        }
+    }
+    lappend lines "point 0 supply 2.1e-04"
+    return [spit $path "[join [concat $lines $extra] \n]\n"]
+}
+
+set pair_devices {{xcell.xmm1 p 2} {xcell.xmm3 p 14}}
+
+# Operating-point reader
+test op-parse-good {a full output parses with both devices in each copy} -body {
+    set points [op::parse [op_output $run/good.out $pair_devices] $pair_devices]
+    list [dict keys [dict get $points 0 copies]] [dict get $points 0 copies inp devices xcell.xmm3 vds]
+} -result {{balanced inp inn} 0.5}
+test op-parse-missing-file {a missing output fails} -body {
+    op::parse $run/nothing.out $pair_devices
+} -returnCodes error -match glob -result {*no operating-point output*}
+test op-parse-missing-device {an output without one device's line fails} -body {
+    op::parse [op_output $run/short.out $pair_devices {} xcell.xmm3] $pair_devices
+} -returnCodes error -match glob -result {*lacks xcell.xmm3 in the balanced copy*}
+test op-parse-garbled {a garbled ngspice number fails} -body {
+    op::parse [op_output $run/garbled.out $pair_devices {xcell.xmm1 {1e-6 0.5 nan 0.7}}] $pair_devices
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+test op-parse-unparsed {a point line of unknown form fails} -body {
+    op::parse [op_output $run/unparsed.out $pair_devices {} "" {{point 0 copy inp vds 0.4}}] $pair_devices
+} -returnCodes error -match glob -result {*unparsed line*}
+test op-parse-empty {an output with no point fails} -body {
+    op::parse [spit $run/empty.out "ngspice ended\n"] $pair_devices
+} -returnCodes error -match glob -result {*no operating point*}
+
+# Margins
+test op-mark-inside {a margin of 51 mV is not marked} -body {
+    op::mark 0.051
+} -result 51
+test op-mark-outside {a margin of 49 mV is marked} -body {
+    op::mark 0.049
+} -result {**49**}
+test op-margin-second {the smaller margin is found on the second device} -body {
+    set values {xcell.xmm1 {1e-6 0.16 0.1 0.7} xcell.xmm3 {1e-6 0.14 0.1 0.7}}
+    set margin [dict get [op::margins [op::parse [op_output $run/second.out $pair_devices $values] $pair_devices] $pair_devices] nv_pair]
+    list [format %.3f [dict get $margin margin]] [dict get $margin device] [dict get $margin where]
+} -result {0.040 xcell.xmm3 0/balanced}
+test op-margin-first {the smaller margin is found on the first device} -body {
+    set values {xcell.xmm1 {1e-6 0.14 0.1 0.7} xcell.xmm3 {1e-6 0.16 0.1 0.7}}
+    set margin [dict get [op::margins [op::parse [op_output $run/first.out $pair_devices $values] $pair_devices] $pair_devices] nv_pair]
+    list [format %.3f [dict get $margin margin]] [dict get $margin device]
+} -result {0.040 xcell.xmm1}
+test op-group-unknown {a device outside every group fails} -body {
+    op::group xq.xmz
+} -returnCodes error -match glob -result {*no device group for xq.xmz*}
+
+# Netlist
+test netlist-kit-only {a netlist with a resistor in the block fails} -body {
+    op::flatten [slurp $cases/resistor.spice] dota_nv
+} -returnCodes error -match glob -result {*no rule for the netlist line: R1*}
+test netlist-missing-top {a netlist without the block fails} -body {
+    op::flatten [slurp $cases/other.spice] dota_conv
+} -returnCodes error -match glob -result {*no subcircuit dota_conv*}
+test netlist-units {the netlisted block holds kit devices only, in the sizes file's unit counts} -body {
+    set devices [op::flatten [slurp $root/build/xschem/dota_nv.spice] dota_nv]
+    set units {}
+    foreach device $devices {
+        lassign $device base type count
+        op::group $base
+        dict set units $base $count
+    }
+    set sizes [sizes::read $root/sizing/dota_nv.sizes]
+    list [expr {[dict get $units xcell.xmm3] == 2 * [dict get $sizes nv n]}] \
+        [expr {[dict get $units xcell.xmta] == [dict get $sizes nv tail_units]}] \
+        [expr {[dict get $units xn1.xmoout] == 2 * [dict get $sizes ratio]}] \
+        [expr {[dict get $units xp2.xmo] == 2 * [dict get $sizes ratio]}] [llength $devices]
+} -result {1 1 1 1 57}
+
+# Schematics against the sizes files
+test schematic-current {the committed schematics match the sizes files} -body {
+    schematic::main [list check $root/xschem]
+} -output {*every file matches*} -match glob -result 0
+test schematic-one-size {a schematic with one unit's width changed fails the check} -body {
+    set folder $run/xschem
+    file mkdir $folder
+    foreach path [glob $root/xschem/*.sch $root/xschem/*.sym] {
+        file copy -force $path $folder
+    }
+    set text [slurp $folder/dota_nv_input.sch]
+    set at [string first "name=MM3_5\nW=1\n" $text]
+    spit $folder/dota_nv_input.sch [string replace $text $at [expr {$at + 15}] "name=MM3_5\nW=1.1\n"]
+    schematic::main [list check $folder]
+} -output {*dota_nv_input.sch differs*} -match glob -result 1
+test schematic-no-reference {a missing reference sizes file fails} -body {
+    schematic::pair $run/nothing.sizes
+} -returnCodes error -match glob -result {*no reference sizes*}
+
+# Reference Gm
+test reference-gm {the small-signal Gm of a sweep of 150 uA/V with a 5 uA offset reads 150 uA/V} -body {
+    file mkdir $run/line
+    set rows {}
+    for {set index -10} {$index <= 10} {incr index} {
+        set v [expr {$index * 0.002}]
+        lappend rows [format "%.6e %.6e" $v [expr {5e-6 - 150e-6 * $v}]]
+    }
+    spit $run/line/transfer.txt "[join $rows \n]\n"
+    format %.1f [expr {[reference::gm line] * 1e6}]
+} -result 150.0
+test reference-missing {a run with no sweep fails} -body {
+    reference::gm nothing
+} -returnCodes error -match glob -result {*no sweep data*}
+
+# Windows
+test windows-hand {the output window and the amplifiers' room from hand values} -body {
+    set devices {}
+    foreach mirror {xn1 xn2} {
+        dict set devices $mirror.xmcout {vdsat 0.06}
+        dict set devices $mirror.xmba {vdsat 0.1}
+        dict set devices $mirror.xmbb {vdsat 0.1}
+    }
+    dict set devices xp1.xmc {vdsat 0.08}
+    dict set devices xp2.xmc {vdsat 0.09}
+    set nodes {xn1.xout 0.2 xn2.xout 0.21 xp1.xout 1.5 xp2.xout 1.5
+        xn1.ta 1.3 xn1.tb 1.3 xn2.ta 1.3 xn2.tb 1.25 xn1.g 0.8 xn1.g2 0.8 xn2.g 0.8 xn2.g2 0.7}
+    set window [op::windows [dict create devices $devices nodes $nodes]]
+    list [format %.3f [dict get $window low]] [format %.3f [dict get $window high]] [format %.3f [dict get $window room]]
+} -result {0.270 1.410 0.400}
+
+# Start-up reader
+proc startup_file {path end values} {
+    return [spit $path "0 0 0 0\n1e-4 1e-6 1e-4 2e-6\n$end [lindex $values 0] $end [lindex $values 1]\n"]
+}
+set rest {devices {xcell.xmm1 {id 1.0e-6} xcell.xmm3 {id 2.0e-6}}}
+test startup-read {the last row at 200 us gives each device's current} -body {
+    op::startup_read [startup_file $run/start.txt 2e-4 {1.01e-6 -2e-6}] $pair_devices
+} -result {xcell.xmm1 1.01e-6 xcell.xmm3 2e-6}
+test startup-short {a run that ends before 200 us fails} -body {
+    op::startup_read [startup_file $run/start.txt 1.5e-4 {1e-6 2e-6}] $pair_devices
+} -returnCodes error -match glob -result {*not at 200 us*}
+test startup-garbled {a garbled current fails} -body {
+    op::startup_read [startup_file $run/start.txt 2e-4 {nan 2e-6}] $pair_devices
+} -returnCodes error -match glob -result {*'nan', not a number*}
+test startup-missing {a missing start-up output fails} -body {
+    op::startup_read $run/nothing.txt $pair_devices
+} -returnCodes error -match glob -result {*no start-up output*}
+test startup-worst-first {the larger departure is picked on the first device} -body {
+    lassign [op::startup_error {xcell.xmm1 1.03e-6 xcell.xmm3 2.02e-6} $rest] error which
+    list [format %.3f $error] $which
+} -result {0.030 xcell.xmm1}
+test startup-worst-second {the larger departure is picked on the second device} -body {
+    lassign [op::startup_error {xcell.xmm1 1.01e-6 xcell.xmm3 0.0} $rest] error which
+    list [format %.3f $error] $which
+} -result {1.000 xcell.xmm3}
+
+# Current sum against the hand sum
+test currents-tt {at tt the branches sum to the supply within 0.5% and to the sizes file's hand sum within 8%} -body {
+    puts "dota.test: operating point of the netlisted block at tt"
+    set sizes [sizes::read $root/sizing/dota_nv.sizes]
+    set netlist [slurp $root/build/xschem/dota_nv.spice]
+    set devices [op::flatten $netlist dota_nv]
+    spice::run [dict create op_tt [op::deck $netlist dota_nv $devices $sizes {process tt vdd 1.8 temp 27} {0}]]
+    set point [dict get [op::parse [spice::path op_tt deck.out] $devices] 0]
+    set sum [op::branches [dict get $point copies balanced] $devices [dict get $sizes ibias]]
+    set total [dict get $sum total]
+    set hand [dict get [sizes::budget $sizes] total]
+    puts [format "dota.test: branch sum %.2f uA, supply %.2f uA, hand sum %.2f uA" [expr {$total * 1e6}] \
+        [expr {[dict get $point supply] / 3e-6}] [expr {$hand * 1e6}]]
+    list [expr {abs($total / ([dict get $point supply] / 3.0) - 1) < 0.005}] [expr {abs($total / $hand - 1) < 0.08}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,294 @@
+#!/usr/bin/env tclsh
+# DO-OTA schematics
+
+# The schematics are typed out from the study netlist of sizing/block.tcl,
+# one kit symbol a unit device, so that schematic, study and sizes file
+# cannot drift apart. Nets are joined by labels on the pins.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach part {cell sizes block} {
+    source [file join $root sizing $part.tcl]
+}
+
+namespace eval schematic {
+    # pin offsets of the kit symbols
+    variable pins {
+        n {D {20 -30} G {-20 0} S {20 30} B {20 0}}
+        p {D {20 30} G {-20 0} S {20 -30} B {20 0}}
+    }
+    variable pitch_x 160
+    variable pitch_y 110
+    variable per_row 8
+
+    # netlist subcircuit -> schematic cell, ports and their directions
+    variable cells {
+        nvcell   {dota_nv_input   {vdd io vss io inp in inn in side1 out side2 out nb in pb in}}
+        convcell {dota_conv_input {vdd io vss io inp in inn in side1 out side2 out nb in pb in}}
+        nrgc     {dota_nrgc       {in in out io out2 io vc in vb in va io s io}}
+        pcas     {dota_pcas       {in in out io vc in s io}}
+    }
+    variable top_ports {vdd io vss io inp in inn in outp io outn io ibias in}
+}
+
+# Split a netlist into subcircuits: dict name -> {ports lines}
+proc schematic::subcircuits {text} {
+    set result {}
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name ports]} {
+            dict set result $name [list $ports {}]
+        } elseif {[regexp {^\.ends} $line]} {
+            set name ""
+        } elseif {$name ne "" && [string trim $line] ne ""} {
+            lassign [dict get $result $name] ports lines
+            dict set result $name [list $ports [lappend lines $line]]
+        }
+    }
+    return $result
+}
+
+# One netlist line as a dict: a kit device or a subcircuit instance
+proc schematic::element {line} {
+    if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(n|p)fet_01v8 W=(\S+) L=(\S+) nf=(\d+)$} \
+            $line -> name drain gate source body type width length units]} {
+        return [dict create kind device name $name type $type D $drain G $gate S $source B $body \
+            w [expr {double($width) / $units}] l $length units $units]
+    }
+    if {[regexp {^X(\S+) (.*) (\S+)$} $line -> name nets cell]} {
+        return [dict create kind instance name $name nets $nets cell $cell]
+    }
+    error "schematic: no rule for the netlist line: $line"
+}
+
+# A number as xschem shows it
+proc schematic::number {value} {
+    return [format %g $value]
+}
+
+# Records of one unit device at x y, with a label on each pin
+proc schematic::unit {device index x y} {
+    variable pins
+    dict with device {}
+    set symbol [expr {$type eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set records [list [format "C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=M%s_%d\nW=%s\nL=%s\nnf=1\nmult=1\nmodel=%s\nspiceprefix=X\n}" \
+        $symbol $x $y $name $index [schematic::number $w] [schematic::number $l] $symbol]]
+    dict for {pin offset} [dict get $pins $type] {
+        lassign $offset dx dy
+        set flip [expr {$pin eq "G" ? 0 : 1}]
+        lappend records [format "C {lab_pin.sym} %d %d 0 %d {name=l%s_%d_%s sig_type=std_logic lab=%s}" \
+            [expr {$x + $dx}] [expr {$y + $dy}] $flip $name $index $pin [dict get $device $pin]]
+    }
+    return $records
+}
+
+# Records of a symbol instance at x y, labels on its pins
+proc schematic::instance {element ports x y} {
+    set cell [dict get $element cell]
+    set records [list [format "C {%s.sym} %d %d 0 0 {name=x%s}" $cell $x $y [string tolower [dict get $element name]]]]
+    set index 0
+    foreach port [dict keys $ports] net [dict get $element nets] {
+        lassign [schematic::pin_place $ports $port] dx dy side
+        lappend records [format "C {lab_pin.sym} %d %d 0 %d {name=l%s_%d sig_type=std_logic lab=%s}" \
+            [expr {$x + $dx}] [expr {$y + $dy}] [expr {$side eq "left" ? 0 : 1}] [dict get $element name] $index $net]
+        incr index
+    }
+    return $records
+}
+
+# Place of a port on a generated symbol: inputs on the left, others right
+proc schematic::pin_place {ports port} {
+    set left {}
+    set right {}
+    dict for {name direction} $ports {
+        if {$direction eq "in"} {
+            lappend left $name
+        } else {
+            lappend right $name
+        }
+    }
+    set index [lsearch -exact $left $port]
+    if {$index >= 0} {
+        return [list -140 [expr {-10 * ([llength $left] - 1) + 20 * $index}] left]
+    }
+    set index [lsearch -exact $right $port]
+    return [list 140 [expr {-10 * ([llength $right] - 1) + 20 * $index}] right]
+}
+
+# Text of a symbol with the given ports, in order
+proc schematic::symbol {name ports note} {
+    set rows [expr {max([llength [schematic::side_ports $ports in]], [llength [schematic::side_ports $ports out]])}]
+    set half [expr {10 * $rows + 10}]
+    set lines [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}"]
+    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" "V {}" "S {}" "E {}"
+    lappend lines "L 4 -120 -$half 120 -$half {}" "L 4 120 -$half 120 $half {}" \
+        "L 4 120 $half -120 $half {}" "L 4 -120 $half -120 -$half {}"
+    dict for {port direction} $ports {
+        lassign [schematic::pin_place $ports $port] dx dy side
+        set edge [expr {$side eq "left" ? -120 : 120}]
+        set dir [dict get {in in out out io inout} $direction]
+        lappend lines "L 4 $dx $dy $edge $dy {}"
+        lappend lines [format "B 5 %.1f %.1f %.1f %.1f {name=%s dir=%s}" \
+            [expr {$dx - 2.5}] [expr {$dy - 2.5}] [expr {$dx + 2.5}] [expr {$dy + 2.5}] $port $dir]
+        set text_x [expr {$side eq "left" ? -115 : 115}]
+        set flip [expr {$side eq "left" ? 0 : 1}]
+        lappend lines "T {$port} $text_x [expr {$dy - 6}] 0 $flip 0.2 0.2 {}"
+    }
+    lappend lines "T {@symname} -60 [expr {-$half - 25}] 0 0 0.3 0.3 {}" "T {@name} -60 [expr {$half + 5}] 0 0 0.2 0.2 {}"
+    return "[join $lines \n]\n"
+}
+
+proc schematic::side_ports {ports kind} {
+    set names {}
+    dict for {name direction} $ports {
+        if {($direction eq "in") == ($kind eq "in")} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Text of a schematic: port pins, then each element of lines in groups
+proc schematic::sheet {ports lines note} {
+    variable cells
+    variable pitch_x
+    variable pitch_y
+    variable per_row
+    set records [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+
+    # ports
+    set y 0
+    dict for {port direction} $ports {
+        set symbol [dict get {in ipin.sym out opin.sym io iopin.sym} $direction]
+        lappend records [format "C {%s} -300 %d 0 0 {name=p_%s lab=%s}" $symbol $y $port $port]
+        incr y 30
+    }
+
+    # devices and instances, a group a netlist line
+    set y 0
+    foreach line $lines {
+        set element [schematic::element $line]
+        if {[dict get $element kind] eq "instance"} {
+            set cell [dict get $element cell]
+            lassign [dict get $cells $cell] name cell_ports
+            dict set element cell $name
+            lappend records [format "T {x%s} 0 %d 0 0 0.3 0.3 {}" [string tolower [dict get $element name]] $y]
+            lappend records {*}[schematic::instance $element $cell_ports 200 [expr {$y + 120}]]
+            incr y [expr {[dict size $cell_ports] * 10 + 200}]
+            continue
+        }
+        dict with element {}
+        lappend records [format "T {M%s: %d x W %s L %s} 0 %d 0 0 0.3 0.3 {}" \
+            $name $units [schematic::number $w] [schematic::number $l] $y]
+        for {set index 0} {$index < $units} {incr index} {
+            set x [expr {60 + ($index % $per_row) * $pitch_x}]
+            set row [expr {$index / $per_row}]
+            lappend records {*}[schematic::unit $element [expr {$index + 1}] $x [expr {$y + 80 + $row * $pitch_y}]]
+        }
+        incr y [expr {(($units - 1) / $per_row + 1) * $pitch_y + 60}]
+    }
+    return "[join $records \n]\n"
+}
+
+# Files of one block: dict file name -> text
+proc schematic::block {top netlist note} {
+    variable cells
+    variable top_ports
+    set subcircuits [schematic::subcircuits $netlist]
+    set files {}
+    dict for {name body} $subcircuits {
+        lassign $body ports lines
+        if {$name eq "dota_study"} {
+            dict set files $top.sch [schematic::sheet $top_ports $lines $note]
+            dict set files $top.sym [schematic::symbol $top $top_ports $note]
+            continue
+        }
+        if {![dict exists $cells $name]} {
+            error "schematic: no cell for the subcircuit $name"
+        }
+        lassign [dict get $cells $name] cell cell_ports
+        if {[dict keys $cell_ports] ne $ports} {
+            error "schematic: $name has ports '$ports', the cell '[dict keys $cell_ports]'"
+        }
+        dict set files $cell.sch [schematic::sheet $cell_ports $lines $note]
+        dict set files $cell.sym [schematic::symbol $cell $cell_ports $note]
+    }
+    return $files
+}
+
+# Every file of both blocks
+proc schematic::files {sizes pair} {
+    set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes and sizing/dota_conv.sizes; do not edit."
+    set files [schematic::block dota_nv [block::netlist $sizes] $note]
+    return [dict merge $files [schematic::block dota_conv [block::netlist $sizes "" $pair] $note]]
+}
+
+# Pair of the reference from its sizes file
+proc schematic::pair {path} {
+    if {![file readable $path]} {
+        error "schematic: no reference sizes at $path"
+    }
+    set handle [open $path]
+    set body {}
+    foreach line [split [read $handle] \n] {
+        if {[string index [string trim $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    close $handle
+    if {[catch {dict get $body pair} pair]} {
+        error "schematic: $path has no pair"
+    }
+    foreach field {w l units} {
+        if {![dict exists $pair $field] || ![string is double -strict [dict get $pair $field]]} {
+            error "schematic: $path has no number for pair $field"
+        }
+    }
+    return $pair
+}
+
+# Write the files, or with check, report each one that differs
+proc schematic::main {arguments} {
+    global root
+    set check [expr {[lindex $arguments 0] eq "check"}]
+    set folder [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : [file join $root xschem]}]
+    set sizes [sizes::read [file join $root sizing dota_nv.sizes]]
+    set pair [schematic::pair [file join $root sizing dota_conv.sizes]]
+    set stale 0
+    dict for {name text} [schematic::files $sizes $pair] {
+        set path [file join $folder $name]
+        if {$check} {
+            set old ""
+            if {[file readable $path]} {
+                set handle [open $path]
+                set old [read $handle]
+                close $handle
+            }
+            if {$old ne $text} {
+                puts "schematic: $path differs from the sizes files"
+                set stale 1
+            }
+            continue
+        }
+        if {[file readable $path]} {
+            set handle [open $path]
+            set old [read $handle]
+            close $handle
+            if {$old eq $text} {
+                continue
+            }
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+        puts "schematic: wrote $path"
+    }
+    if {$check} {
+        puts "schematic: [expr {$stale ? "stale" : "every file matches the sizes files"}]"
+    }
+    return $stale
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [schematic::main $argv]
+}

@@ -118,6 +118,26 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 
 `make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 1,400 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test) but does not rerun the study. See doc/sizing.md for the choices and the figures.
 
+## Schematics and operating points
+
+xschem/schematic.tcl types out the block's schematics from the sizes files, one kit symbol (sky130_fd_pr nfet_01v8 or pfet_01v8) a unit device, with the nets joined by labels:
+
+| Schematic | Block |
+|---|---|
+| xschem/dota_nv.sch | the block, from sizing/dota_nv.sizes, with dota_nv_input (followers, NV cell, tails), dota_nrgc (the NMOS regulated-cascode mirror with its second output) and dota_pcas (the PMOS cascode pull-up) |
+| xschem/dota_conv.sch | the reference, with the conventional PMOS pair of sizing/dota_conv.sizes in dota_conv_input and the same mirrors and bias |
+
+Every .sch and .sym file there is generated. Edit the sizes file or the generator, never the schematic. A test fails when a committed schematic differs from what the sizes files give.
+
+| Target | What it does |
+|---|---|
+| `make schematics` | rewrites the schematics whose sizes have changed |
+| `make netlists` | netlists both blocks with `xschem -n -s -q -x` and the kit's xschemrc into build/xschem/ |
+| `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, and writes sizing/dota_conv.sizes |
+| `make op` | runs the operating points at the corners and crossings, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
+
+`make op` runs 32 ngspice runs and is not part of CI. See doc/dota.md for its results.
+
 ## Tests
 
 CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 247 s: 186 s of tests, 4 s of build, 1 s for signoff/dota.toml and 56 s for signoff/tiles.toml. Earlier runs of that day on the same machine took 145 s to 181 s.

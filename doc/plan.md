@@ -76,6 +76,10 @@ Under the square law, with the narrow device and the tails fixed, the 5% chord r
 
 The ratio-1 fault keeps the narrow devices, tails, followers and mirrors, and sets the wide devices M3 and M4 to the narrow width. The sizing study reports that variant's range at the six corners. If it still meets 300 mVpp at every corner, the fault is a listed miss. The design is never made weaker to catch it.
 
+### Schematics and the reference
+
+The schematics are typed out by a script from the sizes file, one kit symbol for each unit device, in four cells: the input (followers, NV cell, tails), the NMOS regulated-cascode mirror with its 1:1 second output, the PMOS cascode pull-up, and the top with the bias branches. The script also writes the reference dota_conv, the source paper's conventional PMOS pair (its Figure 7) with the same followers, mirrors, output stages, bias and tail current, whose pair is sized for dota_nv's Gm at tt, 27 C. The operating-point study (`make op`) runs dota_nv's operating points and start-up at the six corners and eight crossings, and both blocks' dc sweeps at the six corners, in three drives, and writes the DO-OTA guide.
+
 ## The tile library
 
 The library is the Tcl package `tiles`, loaded into Magic with `package require tiles`. Each generator draws its own cell from SKY130 layers in Magic, never from the kit's device generators or macros, and writes the cell's SPICE subcircuit beside the layout. Parameters are given as a Tcl dict.
@@ -105,8 +109,9 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 | tiles/ | the generator package |
 | sweeps/ | sweep lists |
 | rules/ | own layout rules, in Tcl (tap-ring enclosure, common centroid) |
-| sizing/ | NV sizing from the paper's equations, and the sizes file that schematic and layout both read |
-| xschem/ | DO-OTA and reference schematics, symbol, testbenches |
+| sizing/ | NV sizing from the paper's equations, the sizes file that schematic and layout both read, and the reference pair's sizes |
+| xschem/ | the script that writes the DO-OTA and reference schematics and symbols, and its output |
+| study/ | operating points, dc sweeps and start-up of the netlisted schematics |
 | benches/ | ngspice decks netlisted from the testbenches, and their post scripts |
 | layout/ | the DO-OTA layout script |
 | signoff/ | configurations, copies of the locked limits, pending |
@@ -122,6 +127,8 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 |---|---|
 | `make` | installs what is missing, builds tiles, netlists and layouts, and runs every `signoff run` |
 | `make test` | installs what is missing and runs the unit tests, printing `N passed, N failed` |
+| `make netlists` | writes the schematics from the sizes files if they changed, and netlists dota_nv and dota_conv with xschem |
+| `make op` | operating points, ranges and start-up of both netlists at the corners and crossings, outside CI |
 | `make datasheet` | runs the CACE datasheet, or the ngspice scripts where CACE will not run, and says which ran |
 | `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
 
