@@ -116,14 +116,11 @@ proc op::group {base} {
     error "op: no device group for $base"
 }
 
-# Operating-point deck: the netlist, one block a drive, an op at each point
-# of the differential input; prints lines
-#   point K copy C device BASE id I vds V vdsat V vgs V
-#   point K copy C node NAME V
-#   point K supply I
-proc op::deck {netlist top devices sizes corner points} {
+# Deck head with one block a drive, each with its own bias source and its
+# outputs held at vref, all driven from the differential source d
+proc op::copies {title netlist top sizes corner} {
     variable drives
-    set lines [list [bench::head "DO-OTA operating points" $corner] $netlist]
+    set lines [list [bench::head $title $corner] $netlist]
     lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
     dict for {copy gains} $drives {
         lassign $gains gp gn
@@ -132,6 +129,17 @@ proc op::deck {netlist top devices sizes corner points} {
         lappend lines "Vop_$copy outp_$copy cm 0" "Von_$copy outn_$copy cm 0"
         lappend lines "X$copy vdd 0 inp_$copy inn_$copy outp_$copy outn_$copy ibias_$copy $top"
     }
+    return $lines
+}
+
+# Operating-point deck: the netlist, one block a drive, an op at each point
+# of the differential input; prints lines
+#   point K copy C device BASE id I vds V vdsat V vgs V
+#   point K copy C node NAME V
+#   point K supply I
+proc op::deck {netlist top devices sizes corner points} {
+    variable drives
+    set lines [op::copies "DO-OTA operating points" $netlist $top $sizes $corner]
     lappend lines ".control"
     set index 0
     foreach point $points {
@@ -307,15 +315,9 @@ proc op::branches {values devices ibias} {
 # v and i(outp), v and i(outn) for each drive in op::drives order
 proc op::range_deck {netlist top sizes corner} {
     variable drives
-    set lines [list [bench::head "DO-OTA dc sweep" $corner] $netlist]
-    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
+    set lines [op::copies "DO-OTA dc sweep" $netlist $top $sizes $corner]
     set vectors {}
-    dict for {copy gains} $drives {
-        lassign $gains gp gn
-        lappend lines "Ep_$copy inp_$copy cm d 0 $gp" "En_$copy inn_$copy cm d 0 $gn"
-        lappend lines "Iref_$copy vdd ibias_$copy [dict get $sizes ibias]"
-        lappend lines "Vop_$copy outp_$copy cm 0" "Von_$copy outn_$copy cm 0"
-        lappend lines "X$copy vdd 0 inp_$copy inn_$copy outp_$copy outn_$copy ibias_$copy $top"
+    foreach copy [dict keys $drives] {
         lappend vectors "i(Vop_$copy)" "i(Von_$copy)"
     }
     lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt [join $vectors { }]" ".endc" ".end"
