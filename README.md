@@ -140,7 +140,7 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 247 s: 186 s of tests, 4 s of build, 1 s for signoff/dota.toml and 56 s for signoff/tiles.toml. Earlier runs of that day on the same machine took 145 s to 181 s.
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 177 s: 127 s of tests, 4 s of build, 1 s for signoff/dota.toml and 45 s for signoff/tiles.toml.
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
