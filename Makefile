@@ -3,13 +3,14 @@
 #   make test   installs what is missing, runs the tests
 #   make sizing runs the sizing study (sizing/dota_nv.sizes, doc/sizing.md)
 #   make op     runs the operating-point, range and start-up study (doc/dota.md)
+#   make compare runs the dc and gm benches on dota_nv and the reference (doc/dota.md)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches schematics netlists check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
+.PHONY: all install tiles benches schematics netlists compare check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
 
 all: install tiles benches netlists check signoff
 
@@ -29,20 +30,22 @@ benches:
 
 # Schematics typed out from the sizes files, then netlisted by xschem with
 # the kit's xschemrc; xschem wants a ~/.xschem folder even where HOME is empty
-XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
+XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = dota_nv dota_conv
+TESTBENCHES = tb_dc_nv tb_gm_nv tb_dc_conv tb_gm_conv
 
 schematics:
 	$(TCLSH) xschem/schematic.tcl
 
 netlists: schematics
 	mkdir -p build/xschem $(HOME)/.xschem
-	@for cell in $(SCHEMATICS); do \
+	@for cell in $(SCHEMATICS) $(TESTBENCHES); do \
+	    case $$cell in tb_*) top=""; want="^\.end$$" ;; *) top="--tcl 'set top_is_subckt 1'"; want="^\.subckt $$cell " ;; esac; \
 	    rm -f build/xschem/$$cell.spice; \
-	    (cd xschem && PDK=sky130A XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -o $(CURDIR)/build/xschem $$cell.sch) > build/xschem/$$cell.log 2>&1 \
+	    (cd xschem && eval PDK=sky130A XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) $$top -o $(CURDIR)/build/xschem $$cell.sch) > build/xschem/$$cell.log 2>&1 \
 	        || { cat build/xschem/$$cell.log; echo "netlists: xschem failed on $$cell"; exit 1; }; \
-	    grep -q "^\.subckt $$cell " build/xschem/$$cell.spice 2>/dev/null \
-	        || { cat build/xschem/$$cell.log; echo "netlists: no subcircuit $$cell in build/xschem/$$cell.spice"; exit 1; }; \
+	    grep -q "$$want" build/xschem/$$cell.spice 2>/dev/null \
+	        || { cat build/xschem/$$cell.log; echo "netlists: build/xschem/$$cell.spice is missing or cut short"; exit 1; }; \
 	    echo "netlists: wrote build/xschem/$$cell.spice"; \
 	done
 
@@ -75,6 +78,10 @@ reference: install
 STUDY_JOBS ?= 2
 op: install netlists
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/dota.tcl
+
+# The dc and gm benches through signoff sim on both blocks
+compare: install netlists
+	$(TCLSH) study/compare.tcl
 
 test: install tiles benches netlists
 	$(TCLSH) tests/run.tcl

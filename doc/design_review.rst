@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Size from ngspice gm/Id sweeps of the kit's devices, with Gm = A_f B 4n/(n+1)^2 I_T gm/Id. Isolated followers, n near 6, B near 5, I_T near 4 uA, budget re-closed at 67 uA.
      - Sizing study tables of gm/Id and the Gm terms; gm bench on the schematic at tt.
-     - sizing study run: the cell's Gm from gm/Id is 4.2% below ngspice at tt, 27 C (sizing guide), and tests/sizing.test holds it within 15%; the gm bench on the schematic is planned
+     - sizing study run: the cell's Gm from gm/Id is 4.1% below ngspice at tt, 27 C (sizing guide), and tests/sizing.test holds it within 15%; the gm bench on the schematic gives 149.6 uA/V at tt, 27 C (``signoff run signoff/dota.toml``), and tests/dota-hand.test holds it within 15% of the hand figure from the operating point
    * - R2
      - Range at ss, sf and fs, -40 C, 1.62 V. With n = 13 from the square law, gm rises with the input in moderate inversion and the range is about 120 mVpp against 300 mVpp.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The fault is a patch to the sizes file. The sizing study reports its range at six corners. If it passes everywhere it is a listed miss, and the design is not weakened.
      - ``signoff sim`` of the dc bench on the patched schematic; the [[fault]] entry.
-     - sizing study run: the variant reaches 123 mVpp to 241 mVpp at the six corners, so the range rows are expected to catch it; the [[fault]] entry is planned with the dc bench
+     - run: the nv_ratio_one_p and nv_ratio_one_n [[fault]] entries of signoff/dota.toml are caught by range_p/schematic and range_n/schematic, with 162.5 mVpp to 242 mVpp at the six corners
    * - R4
      - RGC gate-opened fault. ngspice puts no gmin on a gate, so the cut gate voids the run. With the gate defined, the output is a plain cascode of 100 MOhm to 350 MOhm and may still pass.
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - moderate
      - idd_ua comes from the single-copy dc bench at 0 V.
      - idd_ua at tt within 5% of the sizing study's current table.
-     - planned with the dc bench
+     - run: the dc bench has one copy, and tests/dota-hand.test holds its idd_ua (70.12 uA at tt) within 5% of the operating point's branch sum
    * - R7
      - RGC at ff and ss, 125 C. The amplifier's output ceiling is 20 mV to 80 mV below the cascode gate it must drive, so the copy error reaches 1% to 1.5% and Rout loses the loop gain.
      - moderate
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The dc and thd benches also drive each input alone with the other at vref and report the worst. vref and the follower headroom are chosen for that case.
      - dc and thd benches at six corners.
-     - not built yet; on the pending list under the range and thd rows
+     - dc bench run: range_p_single and range_n_single hold at 380 mVpp at worst (fs, -40 C) on the schematic; the thd bench is not built yet and stays on the pending list
    * - S2
      - RGC amplifier at fs, 125 C. Fast PMOS and slow NMOS, hot, leave the amplifier some 60 mV short of the cascode gate, and Rout in parallel with the PMOS half can fall to about 67 MOhm.
      - serious

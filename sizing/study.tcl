@@ -50,8 +50,8 @@ set sizes {
     follower {w 5 l 1 units 2 sink_units 3}
     bias {n_w 5 n_l 2 p_w 2.5 p_l 2 reference_units 4 pfeed_units 2 pdiode_units 4
           vcn_units 2 vcn_w 0.42 vcn_l 8 vcp_units 1 vcp_w 0.42 vcp_l 8}
-    nmirror {w 4 l 2 cw 4 cl 0.5 aw 1 al 2 load_w 1 load_l 2 amp_tail_units 2}
-    pmirror {w 8 l 2 cw 8 cl 0.5}
+    nmirror {w 2 l 1 cw 4 cl 0.5 aw 1 al 2 load_w 1 load_l 2 amp_tail_units 2}
+    pmirror {w 4 l 1 cw 8 cl 0.5}
 }
 
 set results {}

@@ -13,10 +13,10 @@ C {ipin.sym} -300 90 0 0 {name=p_vc lab=vc}
 C {ipin.sym} -300 120 0 0 {name=p_vb lab=vb}
 C {iopin.sym} -300 150 0 0 {name=p_va lab=va}
 C {iopin.sym} -300 180 0 0 {name=p_s lab=s}
-T {MI: 2 x W 4 L 2} 0 0 0 0 0.3 0.3 {}
+T {MI: 2 x W 2 L 1} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 80 0 0 {name=MI_1
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -27,8 +27,8 @@ C {lab_pin.sym} 40 80 0 0 {name=lI_1_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 110 0 1 {name=lI_1_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 80 0 1 {name=lI_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 220 80 0 0 {name=MI_2
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -63,10 +63,10 @@ C {lab_pin.sym} 240 220 0 1 {name=lJ_2_D sig_type=std_logic lab=in}
 C {lab_pin.sym} 200 250 0 0 {name=lJ_2_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 240 280 0 1 {name=lJ_2_S sig_type=std_logic lab=xin}
 C {lab_pin.sym} 240 250 0 1 {name=lJ_2_B sig_type=std_logic lab=s}
-T {MOout: 12 x W 4 L 2} 0 340 0 0 0.3 0.3 {}
+T {MOout: 12 x W 2 L 1} 0 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 420 0 0 {name=MOout_1
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -77,8 +77,8 @@ C {lab_pin.sym} 40 420 0 0 {name=lOout_1_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 450 0 1 {name=lOout_1_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 420 0 1 {name=lOout_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 220 420 0 0 {name=MOout_2
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -89,8 +89,8 @@ C {lab_pin.sym} 200 420 0 0 {name=lOout_2_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 240 450 0 1 {name=lOout_2_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 420 0 1 {name=lOout_2_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 380 420 0 0 {name=MOout_3
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -101,8 +101,8 @@ C {lab_pin.sym} 360 420 0 0 {name=lOout_3_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 400 450 0 1 {name=lOout_3_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 400 420 0 1 {name=lOout_3_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 540 420 0 0 {name=MOout_4
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -113,8 +113,8 @@ C {lab_pin.sym} 520 420 0 0 {name=lOout_4_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 560 450 0 1 {name=lOout_4_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 560 420 0 1 {name=lOout_4_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 700 420 0 0 {name=MOout_5
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -125,8 +125,8 @@ C {lab_pin.sym} 680 420 0 0 {name=lOout_5_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 720 450 0 1 {name=lOout_5_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 720 420 0 1 {name=lOout_5_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 860 420 0 0 {name=MOout_6
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -137,8 +137,8 @@ C {lab_pin.sym} 840 420 0 0 {name=lOout_6_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 880 450 0 1 {name=lOout_6_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 880 420 0 1 {name=lOout_6_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 420 0 0 {name=MOout_7
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -149,8 +149,8 @@ C {lab_pin.sym} 1000 420 0 0 {name=lOout_7_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 1040 450 0 1 {name=lOout_7_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 1040 420 0 1 {name=lOout_7_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 420 0 0 {name=MOout_8
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -161,8 +161,8 @@ C {lab_pin.sym} 1160 420 0 0 {name=lOout_8_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 450 0 1 {name=lOout_8_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 1200 420 0 1 {name=lOout_8_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 60 530 0 0 {name=MOout_9
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -173,8 +173,8 @@ C {lab_pin.sym} 40 530 0 0 {name=lOout_9_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 560 0 1 {name=lOout_9_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 530 0 1 {name=lOout_9_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 220 530 0 0 {name=MOout_10
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -185,8 +185,8 @@ C {lab_pin.sym} 200 530 0 0 {name=lOout_10_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 240 560 0 1 {name=lOout_10_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 530 0 1 {name=lOout_10_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 380 530 0 0 {name=MOout_11
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -197,8 +197,8 @@ C {lab_pin.sym} 360 530 0 0 {name=lOout_11_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 400 560 0 1 {name=lOout_11_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 400 530 0 1 {name=lOout_11_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 540 530 0 0 {name=MOout_12
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -478,10 +478,10 @@ C {lab_pin.sym} 240 1630 0 1 {name=lLa_2_D sig_type=std_logic lab=g}
 C {lab_pin.sym} 200 1660 0 0 {name=lLa_2_G sig_type=std_logic lab=ma}
 C {lab_pin.sym} 240 1690 0 1 {name=lLa_2_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 1660 0 1 {name=lLa_2_B sig_type=std_logic lab=s}
-T {MOout2: 2 x W 4 L 2} 0 1750 0 0 0.3 0.3 {}
+T {MOout2: 2 x W 2 L 1} 0 1750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1830 0 0 {name=MOout2_1
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -492,8 +492,8 @@ C {lab_pin.sym} 40 1830 0 0 {name=lOout2_1_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 1860 0 1 {name=lOout2_1_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 1830 0 1 {name=lOout2_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1830 0 0 {name=MOout2_2
-W=4
-L=2
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8

@@ -10,10 +10,10 @@ C {ipin.sym} -300 0 0 0 {name=p_in lab=in}
 C {iopin.sym} -300 30 0 0 {name=p_out lab=out}
 C {ipin.sym} -300 60 0 0 {name=p_vc lab=vc}
 C {iopin.sym} -300 90 0 0 {name=p_s lab=s}
-T {MI: 2 x W 8 L 2} 0 0 0 0 0.3 0.3 {}
+T {MI: 2 x W 4 L 1} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 80 0 0 {name=MI_1
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -24,8 +24,8 @@ C {lab_pin.sym} 40 80 0 0 {name=lI_1_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 50 0 1 {name=lI_1_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 80 0 1 {name=lI_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 80 0 0 {name=MI_2
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -60,10 +60,10 @@ C {lab_pin.sym} 240 280 0 1 {name=lJ_2_D sig_type=std_logic lab=in}
 C {lab_pin.sym} 200 250 0 0 {name=lJ_2_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 240 220 0 1 {name=lJ_2_S sig_type=std_logic lab=xin}
 C {lab_pin.sym} 240 250 0 1 {name=lJ_2_B sig_type=std_logic lab=s}
-T {MO: 12 x W 8 L 2} 0 340 0 0 0.3 0.3 {}
+T {MO: 12 x W 4 L 1} 0 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 420 0 0 {name=MO_1
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -74,8 +74,8 @@ C {lab_pin.sym} 40 420 0 0 {name=lO_1_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 390 0 1 {name=lO_1_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 420 0 1 {name=lO_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 420 0 0 {name=MO_2
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -86,8 +86,8 @@ C {lab_pin.sym} 200 420 0 0 {name=lO_2_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 240 390 0 1 {name=lO_2_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 420 0 1 {name=lO_2_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 380 420 0 0 {name=MO_3
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -98,8 +98,8 @@ C {lab_pin.sym} 360 420 0 0 {name=lO_3_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 400 390 0 1 {name=lO_3_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 400 420 0 1 {name=lO_3_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 540 420 0 0 {name=MO_4
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -110,8 +110,8 @@ C {lab_pin.sym} 520 420 0 0 {name=lO_4_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 560 390 0 1 {name=lO_4_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 560 420 0 1 {name=lO_4_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 700 420 0 0 {name=MO_5
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -122,8 +122,8 @@ C {lab_pin.sym} 680 420 0 0 {name=lO_5_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 720 390 0 1 {name=lO_5_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 720 420 0 1 {name=lO_5_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 860 420 0 0 {name=MO_6
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -134,8 +134,8 @@ C {lab_pin.sym} 840 420 0 0 {name=lO_6_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 880 390 0 1 {name=lO_6_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 880 420 0 1 {name=lO_6_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 420 0 0 {name=MO_7
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -146,8 +146,8 @@ C {lab_pin.sym} 1000 420 0 0 {name=lO_7_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 1040 390 0 1 {name=lO_7_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 1040 420 0 1 {name=lO_7_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 420 0 0 {name=MO_8
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -158,8 +158,8 @@ C {lab_pin.sym} 1160 420 0 0 {name=lO_8_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 390 0 1 {name=lO_8_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 1200 420 0 1 {name=lO_8_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 60 530 0 0 {name=MO_9
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -170,8 +170,8 @@ C {lab_pin.sym} 40 530 0 0 {name=lO_9_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 500 0 1 {name=lO_9_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 530 0 1 {name=lO_9_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 530 0 0 {name=MO_10
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -182,8 +182,8 @@ C {lab_pin.sym} 200 530 0 0 {name=lO_10_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 240 500 0 1 {name=lO_10_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 530 0 1 {name=lO_10_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 380 530 0 0 {name=MO_11
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -194,8 +194,8 @@ C {lab_pin.sym} 360 530 0 0 {name=lO_11_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 400 500 0 1 {name=lO_11_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 400 530 0 1 {name=lO_11_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 540 530 0 0 {name=MO_12
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 model=pfet_01v8

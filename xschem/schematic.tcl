@@ -10,6 +10,7 @@ set root [file dirname $here]
 foreach part {cell sizes block} {
     source [file join $root sizing $part.tcl]
 }
+source [file join $root benches dc_drive.tcl]
 
 namespace eval schematic {
     # pin offsets of the kit symbols
@@ -216,11 +217,95 @@ proc schematic::block {top netlist note} {
     return $files
 }
 
-# Every file of both blocks
+# Attribute text with xschem's escapes
+proc schematic::escape {text} {
+    return [string map [list \{ \\\{ \} \\\} \" \\\\\"] $text]
+}
+
+# Records of a two-pin source or passive at x y, labels on p and m
+proc schematic::two_pin {symbol name value x y plus minus} {
+    set records [list [format "C {%s} %d %d 0 0 {name=%s value=\"%s\"}" $symbol $x $y $name [schematic::escape $value]]]
+    lappend records [format "C {lab_pin.sym} %d %d 0 1 {name=l%s_p sig_type=std_logic lab=%s}" $x [expr {$y - 30}] $name $plus]
+    lappend records [format "C {lab_pin.sym} %d %d 0 1 {name=l%s_m sig_type=std_logic lab=%s}" $x [expr {$y + 30}] $name $minus]
+    return $records
+}
+
+# Records of one block instance with its nets in top_ports order
+proc schematic::dut {block name nets x y} {
+    variable top_ports
+    return [schematic::instance [dict create name $name nets $nets cell $block] $top_ports $x $y]
+}
+
+# Testbench text: elements is a list of records, control the .control text
+proc schematic::bench {records control note} {
+    set lines [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines {*}$records
+    lappend lines [format "C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=\"%s\"}" [schematic::escape $control]]
+    return "[join $lines \n]\n"
+}
+
+# DC testbench: one block, outputs held at vref, the three drives as ramps
+proc schematic::dc_bench {block sizes note} {
+    lassign [drive::pwl] inp inn
+    set records [schematic::dut $block 1 {vdd 0 inp inn outp outn ibias} 0 0]
+    set x -600
+    foreach {symbol name value plus minus} [list \
+            vsource.sym Vdd "{vdd}" vdd 0 \
+            vsource.sym Vcm [dict get $sizes vref] cm 0 \
+            vsource.sym Vp $inp inp cm \
+            vsource.sym Vn $inn inn cm \
+            isource.sym Iref [dict get $sizes ibias] vdd ibias \
+            vsource.sym Vop 0 outp cm \
+            vsource.sym Von 0 outn cm] {
+        lappend records {*}[schematic::two_pin $symbol $name $value $x 300 $plus $minus]
+        incr x 140
+    }
+    set control [join [list ".control" "op" "let idd = -i(Vdd) * 1e6" "echo \"idd_ua = \$&idd\"" \
+        "tran 1u [format %.6g [drive::stop]] 0 1u" "linearize" "wrdata dc.txt v(inp) v(inn) i(Vop) i(Von)" ".endc"] \n]
+    return [schematic::bench $records $control $note]
+}
+
+# Gm testbench: one block with outputs held at vref for Gm, a second with
+# its own supply and bias, 0.5 pF on each output and 1 MH back to vref,
+# for the bandwidth of the load capacitors' current
+proc schematic::gm_bench {block sizes note} {
+    set records [schematic::dut $block 1 {vdd 0 inp inn outp outn ibias} 0 0]
+    lappend records {*}[schematic::dut $block 2 {vdd2 0 inp inn outp2 outn2 ibias2} 0 400]
+    set x -600
+    foreach {symbol name value plus minus} [list \
+            vsource.sym Vdd "{vdd}" vdd 0 \
+            vsource.sym Vdd2 "{vdd}" vdd2 0 \
+            vsource.sym Vcm [dict get $sizes vref] cm 0 \
+            vsource.sym Vp "dc 0 ac 0.5" inp cm \
+            vsource.sym Vn "dc 0 ac 0.5 180" inn cm \
+            isource.sym Iref [dict get $sizes ibias] vdd ibias \
+            isource.sym Iref2 [dict get $sizes ibias] vdd2 ibias2 \
+            vsource.sym Vop 0 outp cm \
+            vsource.sym Von 0 outn cm \
+            vsource.sym Vcp 0 outp2 loadp \
+            vsource.sym Vcn 0 outn2 loadn \
+            capa.sym Cp 0.5p loadp cm \
+            capa.sym Cn 0.5p loadn cm \
+            ind.sym Lp 1Meg outp2 cm \
+            ind.sym Ln 1Meg outn2 cm] {
+        lappend records {*}[schematic::two_pin $symbol $name $value $x 800 $plus $minus]
+        incr x 140
+    }
+    set control [join [list ".control" "ac dec 20 100 1e9" "let gain_p = real(i(Vop))" "let gain_n = real(i(Von))" \
+        "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt gain_p gain_n load_p load_n" ".endc"] \n]
+    return [schematic::bench $records $control $note]
+}
+
+# Every file of both blocks and their testbenches
 proc schematic::files {sizes pair} {
     set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes and sizing/dota_conv.sizes; do not edit."
     set files [schematic::block dota_nv [block::netlist $sizes] $note]
-    return [dict merge $files [schematic::block dota_conv [block::netlist $sizes "" $pair] $note]]
+    set files [dict merge $files [schematic::block dota_conv [block::netlist $sizes "" $pair] $note]]
+    foreach block {nv conv} {
+        dict set files tb_dc_$block.sch [schematic::dc_bench dota_$block $sizes $note]
+        dict set files tb_gm_$block.sch [schematic::gm_bench dota_$block $sizes $note]
+    }
+    return $files
 }
 
 # Pair of the reference from its sizes file

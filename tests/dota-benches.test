@@ -1,0 +1,155 @@
+# DO-OTA bench post-script tests
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches dc_post.tcl]
+source [file join $root benches gm_post.tcl]
+set run [file join $root build tests dota-benches]
+file delete -force $run
+file mkdir $run
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Write a dc bench file on the drive schedule; transfer is a dict drive ->
+# a one-argument lambda giving {outp outn} at a differential voltage
+proc dc_file {path transfer {garble ""}} {
+    set grid 1e-6
+    set stop [drive::stop]
+    set rows {}
+    set count [expr {int(round($stop / $grid))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $grid}]
+        set inputs {0.0 0.0}
+        set currents {0.0 0.0}
+        dict for {drive start} [drive::starts] {
+            set end [expr {$start + [drive::ramp]}]
+            if {$time >= $start - 1e-12 && $time <= $end + 1e-12} {
+                set vd [expr {-$drive::span + ($time - $start) * $drive::rate}]
+                set inputs [drive::inputs $drive $vd]
+                set currents [apply [dict get $transfer $drive] $vd]
+            }
+        }
+        lassign $inputs inp inn
+        lassign $currents outp outn
+        set fields [list $time [expr {0.825 + $inp}] $time [expr {0.825 + $inn}] $time $outp $time $outn]
+        if {$garble ne "" && $index == 100} {
+            set fields [lreplace $fields 5 5 $garble]
+        }
+        lappend rows [join $fields " "]
+    }
+    return [spit $path "[join $rows \n]\n"]
+}
+
+# Transfer 150 uA/V with cubic compression reaching 5% at v = edge, on the
+# negative and positive side apart; outn mirrors outp
+proc cubic {negative positive} {
+    return [list v "
+        set edge \[expr {\$v < 0 ? $negative : $positive}\]
+        set i \[expr {150e-6 * \$v * (1.0 - 0.05 * (\$v / \$edge) ** 2)}\]
+        return \[list \$i \[expr {-\$i}\]\]"]
+}
+
+set clean [cubic 0.25 0.25]
+
+# DC post script
+test dc-balanced {a transfer that leaves 5% at +-0.25 V reads 500 mVpp} -body {
+    set figures [post::figures [dc_file $run/balanced.txt [dict create balanced $clean inp $clean inn $clean]]]
+    list [format %.0f [dict get $figures range_p_mvpp]] [format %.0f [dict get $figures range_n_mvpp]]
+} -result {500 500}
+test dc-negative-first {the negative side leaving first sets the range} -body {
+    set figures [post::figures [dc_file $run/negative.txt [dict create balanced [cubic 0.2 0.3] inp $clean inn $clean]]]
+    format %.0f [dict get $figures range_p_mvpp]
+} -result 400
+test dc-positive-first {the positive side leaving first sets the range} -body {
+    set figures [post::figures [dc_file $run/positive.txt [dict create balanced [cubic 0.3 0.2] inp $clean inn $clean]]]
+    format %.0f [dict get $figures range_p_mvpp]
+} -result 400
+test dc-inside {a transfer 4.9% off at the sweep's ends stays in for the whole sweep} -body {
+    set edge [expr {0.6 * sqrt(0.05 / 0.049)}]
+    set figures [post::figures [dc_file $run/inside.txt [dict create balanced [cubic $edge $edge] inp $clean inn $clean]]]
+    format %.0f [dict get $figures range_p_mvpp]
+} -result 1200
+test dc-outside {a transfer 5.1% off at the sweep's ends leaves just before them} -body {
+    set edge [expr {0.6 * sqrt(0.05 / 0.051)}]
+    set figures [post::figures [dc_file $run/outside.txt [dict create balanced [cubic $edge $edge] inp $clean inn $clean]]]
+    expr {[dict get $figures range_p_mvpp] < 1200 && [dict get $figures range_p_mvpp] > 1180}
+} -result 1
+test dc-single-inp-worse {the single figure is the inp drive when it is worse} -body {
+    set figures [post::figures [dc_file $run/inp.txt [dict create balanced $clean inp [cubic 0.16 0.16] inn [cubic 0.2 0.2]]]]
+    format %.0f [dict get $figures range_p_single_mvpp]
+} -result 320
+test dc-single-inn-worse {the single figure is the inn drive when it is worse} -body {
+    set figures [post::figures [dc_file $run/inn.txt [dict create balanced $clean inp [cubic 0.2 0.2] inn [cubic 0.16 0.16]]]]
+    format %.0f [dict get $figures range_n_single_mvpp]
+} -result 320
+test dc-missing {a missing bench file fails} -body {
+    post::figures $run/nothing.txt
+} -returnCodes error -match glob -result {*no bench data*}
+test dc-garbled {a garbled current fails} -body {
+    post::figures [dc_file $run/garbled.txt [dict create balanced $clean inp $clean inn $clean] nan]
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+test dc-short-row {a row short of a column fails} -body {
+    post::figures [spit $run/short.txt "0 0.825 0 0.825 0 0\n"]
+} -returnCodes error -match glob -result {*6 columns, 8 expected*}
+test dc-off-schedule {a transient whose inputs do not follow the drive schedule fails} -body {
+    set grid 1e-6
+    set rows {}
+    for {set index 0} {$index <= int(round([drive::stop] / $grid))} {incr index} {
+        set time [expr {$index * $grid}]
+        lappend rows "$time 0.825 $time 0.825 $time 0 $time 0"
+    }
+    post::figures [spit $run/flat.txt "[join $rows \n]\n"]
+} -returnCodes error -match glob -result {*balanced drive reads 0.0000 V*}
+
+# Gm post script: a single pole at pole Hz on the load currents, last is
+# the load current's magnitude at the sweep's last point for a step test
+proc gm_file {path pole {gain_p 150e-6} {gain_n -150e-6} {last ""}} {
+    set rows {}
+    set frequencies {}
+    for {set index 0} {$index <= 140} {incr index} {
+        lappend frequencies [expr {100.0 * 10 ** ($index / 20.0)}]
+    }
+    foreach frequency $frequencies {
+        set load [expr {150e-6 / sqrt(1.0 + ($frequency / $pole) ** 2)}]
+        if {$last ne "" && $frequency == [lindex $frequencies end]} {
+            set load [expr {$last * 150e-6}]
+        }
+        lappend rows [format "%.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e" \
+            $frequency $gain_p $frequency $gain_n $frequency $load $frequency $load]
+    }
+    return [spit $path "[join $rows \n]\n"]
+}
+test gm-pole {a single pole at 20 MHz reads 20 MHz and Gm of 150 uA/V on both outputs} -body {
+    set figures [gm::figures [gm_file $run/pole.txt 20e6]]
+    list [format %.1f [dict get $figures gm_p_us]] [format %.1f [dict get $figures gm_n_us]] \
+        [format %.2f [dict get $figures bw_p_mhz]] [format %.2f [dict get $figures bw_n_mhz]]
+} -result {150.0 150.0 20.00 20.00}
+test gm-wrong-sign {outn's current rising with the input gives a negative Gm, which the row fails} -body {
+    set figures [gm::figures [gm_file $run/sign.txt 20e6 150e-6 150e-6]]
+    format %.1f [dict get $figures gm_n_us]
+} -result -150.0
+test gm-above-at-end {a load current just above -3 dB at the last point has no bandwidth} -body {
+    gm::figures [gm_file $run/above.txt 1e12 150e-6 -150e-6 0.709]
+} -returnCodes error -match glob -result {*stays within 3 dB*}
+test gm-below-at-end {a load current just below -3 dB at the last point crosses there} -body {
+    set figures [gm::figures [gm_file $run/below.txt 1e12 150e-6 -150e-6 0.705]]
+    expr {[dict get $figures bw_p_mhz] > 890 && [dict get $figures bw_p_mhz] <= 1000}
+} -result 1
+test gm-missing {a missing bench file fails} -body {
+    gm::figures $run/nothing.txt
+} -returnCodes error -match glob -result {*no bench data*}
+test gm-garbled {a garbled value fails} -body {
+    gm::figures [spit $run/garbled.txt "100 1e-4 100 -1e-4 100 nan 100 1e-8\n1000 1e-4 1000 -1e-4 1000 1e-7 1000 1e-7\n"]
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+test gm-falling-frequency {a sweep whose frequency does not rise fails} -body {
+    gm::figures [spit $run/order.txt "1000 1e-4 1000 -1e-4 1000 1e-7 1000 1e-7\n100 1e-4 100 -1e-4 100 1e-8 100 1e-8\n"]
+} -returnCodes error -match glob -result {*does not rise*}
+
+cleanupTests

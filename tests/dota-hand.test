@@ -1,0 +1,119 @@
+# DO-OTA bench figures against hand calculations
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {spice chord cell benches sizes} {
+    source [file join $root sizing $part.tcl]
+}
+source [file join $root study op.tcl]
+source [file join $root benches dc_post.tcl]
+source [file join $root benches gm_post.tcl]
+set run [file join $root build tests dota-hand]
+file delete -force $run
+file mkdir $run
+set spice::root $run
+set spice::jobs 2
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set corner {process tt vdd 1.8 temp 27}
+set sizes [sizes::read $root/sizing/dota_nv.sizes]
+set netlist [slurp $root/build/xschem/dota_nv.spice]
+set devices [op::flatten $netlist dota_nv]
+set units {}
+foreach device $devices {
+    dict set units [lindex $device 0] [lindex $device 2]
+}
+
+# Operating point with each unit-1 device's id, gm, gds and cgg
+set lines [op::copies "hand check operating point" $netlist dota_nv $sizes $corner]
+lappend lines ".control" "op"
+foreach device $devices {
+    lassign $device base type
+    set full "@m.xbalanced.${base}_1.m[cell::model $type]"
+    lappend lines "let id = abs($full\[id\])" "let gm = $full\[gm\]" "let gds = $full\[gds\]" "let cgg = $full\[cgg\]" \
+        "echo device $base id \$&id gm \$&gm gds \$&gds cgg \$&cgg"
+}
+lappend lines ".endc" ".end"
+
+# The netlisted testbenches with the kit's models at tt, 27 C
+puts "dota-hand.test: operating point, gm bench and dc bench at tt"
+set decks [dict create hand_op [join $lines \n]]
+foreach bench {gm dc} {
+    dict set decks hand_$bench "[bench::head "hand check $bench bench" $corner]\n[slurp $root/build/xschem/tb_${bench}_nv.spice]"
+}
+spice::run $decks
+
+set values {}
+foreach line [split [slurp [spice::path hand_op deck.out]] \n] {
+    if {[regexp {^device (\S+) id (\S+) gm (\S+) gds (\S+) cgg (\S+)$} $line -> base id gm gds cgg]} {
+        dict set values $base [dict create id $id gm $gm gds $gds cgg $cgg]
+    }
+}
+
+# Group value: unit value times units
+proc group {base name} {
+    return [expr {[dict get $::values $base $name] * [dict get $::units $base]}]
+}
+
+test hand-gm {Gm of outp at tt within 15% of A_f B 4 g1 g3 / (g1 + g3) from the operating point} -body {
+    set follower [expr {[group xcell.xmfp gm] / ([group xcell.xmfp gm] + [group xcell.xmfp gds] + [group xcell.xmsp gds])}]
+    set g1 [group xcell.xmm1 gm]
+    set g3 [group xcell.xmm3 gm]
+    set hand [expr {$follower * [dict get $sizes ratio] * 4.0 * $g1 * $g3 / ($g1 + $g3)}]
+    set bench [dict get [gm::figures [spice::path hand_gm gm.txt]] gm_p_us]
+    puts [format "dota-hand.test: Gm %.1f uA/V from the bench, %.1f uA/V by hand (A_f %.3f)" $bench [expr {$hand * 1e6}] $follower]
+    expr {abs($bench / ($hand * 1e6) - 1) < 0.15}
+} -result 1
+
+test hand-idd {idd of the dc bench within 5% of the operating point's branch sum} -body {
+    regexp {idd_ua = (\S+)} [slurp [spice::path hand_dc deck.out]] -> idd
+    set sum [dict get [op::branches [dict create devices $values] $devices [dict get $sizes ibias]] total]
+    puts [format "dota-hand.test: idd %.2f uA from the bench, %.2f uA from the operating point" $idd [expr {$sum * 1e6}]]
+    expr {abs($idd / ($sum * 1e6) - 1) < 0.05}
+} -result 1
+
+test hand-bandwidth {the bandwidth within 40% of the lowest mirror-input pole, gm over the gate capacitance on the node} -body {
+    set poles {}
+    set pi 3.14159265358979
+    set nmos [expr {[group xn1.xmi gm] / (2 * $pi * ([group xn1.xmi cgg] + [group xn1.xmoout cgg] + [group xn1.xmoout2 cgg]))}]
+    set pmos [expr {[group xp1.xmi gm] / (2 * $pi * ([group xp1.xmi cgg] + [group xp1.xmo cgg]))}]
+    set lowest [expr {min($nmos, $pmos)}]
+    set bench [expr {[dict get [gm::figures [spice::path hand_gm gm.txt]] bw_p_mhz] * 1e6}]
+    puts [format "dota-hand.test: bandwidth %.2f MHz from the bench; poles %.2f MHz (NMOS input) and %.2f MHz (PMOS input)" \
+        [expr {$bench / 1e6}] [expr {$nmos / 1e6}] [expr {$pmos / 1e6}]]
+    expr {abs($bench / $lowest - 1) < 0.4}
+} -result 1
+
+test hand-range {the balanced range of the post script within 4 mV of the first 5% step read from the data} -body {
+    set rows [post::rows [spice::path hand_dc dc.txt]]
+    lassign [post::sweep $rows balanced] voltages outp outn
+    set zero [lsearch -exact $voltages 0.000000]
+    set slope [expr {([lindex $outp $zero+1] - [lindex $outp $zero-1]) / 0.004}]
+    set edges {}
+    foreach step {-1 1} {
+        set index $zero
+        while {1} {
+            incr index $step
+            set v [lindex $voltages $index]
+            set chord [expr {([lindex $outp $index] - [lindex $outp $zero]) / $v}]
+            if {abs($chord / $slope - 1) > 0.05 || $index == 0 || $index == [llength $voltages] - 1} {
+                lappend edges [expr {abs($v)}]
+                break
+            }
+        }
+    }
+    set read [expr {2000.0 * min([lindex $edges 0], [lindex $edges 1])}]
+    set post [dict get [post::figures [spice::path hand_dc dc.txt]] range_p_mvpp]
+    puts [format "dota-hand.test: range %.1f mVpp from the post script, %.1f mVpp read step by step" $post $read]
+    expr {abs($post - $read) <= 4.0}
+} -result 1
+
+cleanupTests

@@ -138,6 +138,17 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 
 `make op` runs 32 ngspice runs and is not part of CI. See doc/dota.md for its results.
 
+## Benches
+
+The block's testbenches are written by the same script, netlisted by `make netlists` into build/xschem/, and run by signoff/dota.toml on the schematic until the layout exists.
+
+| Testbench | Figures |
+|---|---|
+| xschem/tb_dc_nv.sch | range_p_mvpp and range_n_mvpp (balanced drive), range_p_single_mvpp and range_n_single_mvpp (the worse of inp alone and inn alone), idd_ua at rest, from benches/dc_post.tcl |
+| xschem/tb_gm_nv.sch | gm_p_us and gm_n_us at 1 kHz, bw_p_mhz and bw_n_mhz into 0.5 pF, from benches/gm_post.tcl |
+
+tb_dc_conv.sch and tb_gm_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
+
 ## Tests
 
 CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 177 s: 127 s of tests, 4 s of build, 1 s for signoff/dota.toml and 45 s for signoff/tiles.toml.

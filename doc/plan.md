@@ -55,7 +55,7 @@ The sizing works from gm/Id of the kit's devices, not from the square law. The N
 
     Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
 
-The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all.
+The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS), with 0.5 um cascodes. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
 
 | Branch | Current (uA) |
 |---|---|
@@ -144,7 +144,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 |---|---|---|
 | gm | outputs held at vref by 0 V sources; a second copy, fed from its own supply and bias sources, with 0.5 pF on each output, returned to vref through 1 MH | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
 | rout | outputs held at vref, 10 Hz test source on one output at a time | rout_p_mohm, rout_n_mohm |
-| dc | one copy; DC sweeps of the input from -0.6 V to 0.6 V, outputs held at vref, in three drives: balanced, inp alone with inn at vref, inn alone with inp at vref | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, the worst of the three drives; idd_ua at 0 V |
+| dc | one copy, outputs held at vref; the input ramped from -0.6 V to 0.6 V at 2 mV/us in three drives, one after another in one transient: balanced, inp alone with inn at vref, inn alone with inp at vref. Ramps replace dc sweeps because under the kit's hsa mode ngspice restarts every dc point of the block from gmin stepping. | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, balanced drive; range_p_single_mvpp, range_n_single_mvpp: the same, the worse of the two single drives, held to 300 mVpp by rows of the project's own; idd_ua at 0 V |
 | thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, balanced and on one input alone | thd_p_db, thd_n_db (harmonics 2 to 9, after 0.5 ms of settling), the worse drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
 | mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
