@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # DO-OTA schematics
 
-# The schematics are typed out from the study netlist of sizing/block.tcl,
+# The blocks are typed out from the study netlist of sizing/block.tcl,
 # one kit symbol a unit device, so that schematic, study and sizes file
 # cannot drift apart. Nets are joined by labels on the pins.
 
