@@ -11,9 +11,10 @@ source [file join $here op.tcl]
 
 set spice::root build/study/runs
 
-# Run without the kit's hsa mode. It only changes how nf splits W, and every
-# schematic device has nf=1, but under it the dc sweep of this block falls back to
-# gmin stepping at every point and runs about ten times slower.
+# Run without the kit's hsa mode, which sets how nf splits W. Every schematic
+# device has nf=1, and both modes gave the same currents where compared, but
+# under hsa the dc sweep of this block falls back to gmin stepping at every
+# point and runs about ten times slower.
 set spice::hsa 0
 set spice::jobs [expr {[info exists env(STUDY_JOBS)] ? $env(STUDY_JOBS) : 2}]
 file mkdir build/study
@@ -51,11 +52,6 @@ proc netlist {name} {
     set text [read $handle]
     close $handle
     return $text
-}
-
-proc corner_text {values} {
-    dict with values {}
-    return "$process, $vdd V, $temp C"
 }
 
 set nv [netlist dota_nv]
@@ -144,13 +140,9 @@ foreach block {nv conv} {
     dict for {corner values} $corners {
         set ranges [op::ranges [spice::path range_${block}_$corner transfer.txt]]
         set row [list [expr {$block eq "nv" ? "dota_nv" : "dota_conv"}] $corner]
-        set single 1e9
         dict for {copy outputs} $ranges {
             set smaller [expr {min([dict get $outputs outp range_mvpp], [dict get $outputs outn range_mvpp])}]
             lappend row [format %.0f $smaller]
-            if {$copy ne "balanced"} {
-                set single [expr {min($single, $smaller)}]
-            }
             if {$block eq "nv"} {
                 dict set worst_nv $copy $corner $smaller
             }

@@ -41,7 +41,6 @@ namespace eval op {
 proc op::flatten {text top} {
     set subcircuits {}
     set name ""
-    set previous ""
     foreach line [split $text \n] {
         if {[string index $line 0] eq "+"} {
             continue
