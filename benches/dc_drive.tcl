@@ -6,6 +6,8 @@
 # ngspice restarts every dc point of this block from gmin stepping. At
 # 2 mV/us the output currents stay within 0.02% of full scale of the dc
 # sweep's (DO-OTA guide).
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing benches.tcl]
+
 namespace eval drive {
     variable span 0.6
     variable step 0.002
@@ -13,7 +15,6 @@ namespace eval drive {
     variable settle 10e-6
     variable hold 20e-6
     variable jump 10e-6
-    variable order {balanced inp inn}
 }
 
 # Ramp length, s
@@ -28,10 +29,9 @@ proc drive::starts {} {
     variable settle
     variable hold
     variable jump
-    variable order
     set starts {}
     set time $settle
-    foreach drive $order {
+    foreach drive [dict keys $bench::drives] {
         set time [expr {$time + $jump + $hold}]
         dict set starts $drive $time
         set time [expr {$time + [drive::ramp]}]
@@ -41,18 +41,18 @@ proc drive::starts {} {
 
 # End of the transient, s
 proc drive::stop {} {
-    variable order
-    return [expr {[dict get [drive::starts] [lindex $order end]] + [drive::ramp]}]
+    return [expr {[dict get [drive::starts] [lindex [dict keys $bench::drives] end]] + [drive::ramp]}]
 }
 
 # Input offsets from vref at a differential voltage in a drive: {inp inn}
 proc drive::inputs {drive vd} {
-    switch -- $drive {
-        balanced {return [list [expr {$vd / 2.0}] [expr {-$vd / 2.0}]]}
-        inp {return [list $vd 0.0]}
-        inn {return [list 0.0 [expr {-$vd}]]}
+    if {![dict exists $bench::drives $drive]} {
+        error "drive: unknown drive $drive"
     }
-    error "drive: unknown drive $drive"
+    lassign [dict get $bench::drives $drive] inp inn
+
+    # add 0.0 so that a zero gain on a negative voltage prints as 0.0, not -0.0
+    return [list [expr {$inp * $vd + 0.0}] [expr {$inn * $vd + 0.0}]]
 }
 
 # PWL sources of inp and inn around vref: {inp inn}; both sit at vref until

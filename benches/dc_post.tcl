@@ -10,28 +10,8 @@ namespace eval post {}
 # Rows of the transient: list of {time inp inn outp outn}, from wrdata's
 # four pairs of columns
 proc post::rows {path} {
-    if {![file readable $path]} {
-        error "dc_post: no bench data at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 8} {
-            error "dc_post: $path line $number has [llength $fields] columns, 8 expected"
-        }
-        foreach value $fields {
-            if {![chord::number $value]} {
-                error "dc_post: $path line $number: '$value' is not a number"
-            }
-        }
+    foreach fields [chord::rows $path 8] {
         lappend rows [list [lindex $fields 0] [lindex $fields 1] [lindex $fields 3] [lindex $fields 5] [lindex $fields 7]]
     }
     if {[llength $rows] < 2} {
@@ -73,7 +53,7 @@ proc post::sweep {rows drive} {
 proc post::figures {path} {
     set rows [post::rows $path]
     set ranges {}
-    foreach drive $drive::order {
+    foreach drive [dict keys $bench::drives] {
         lassign [post::sweep $rows $drive] voltages outp outn
         dict set ranges $drive outp [dict get [chord::range $voltages $outp] range_mvpp]
         dict set ranges $drive outn [dict get [chord::range $voltages $outn] range_mvpp]

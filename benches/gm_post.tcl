@@ -11,31 +11,11 @@ namespace eval gm {
 
 # Columns of the ac run: dict frequencies, gain_p, gain_n, load_p, load_n
 proc gm::read {path} {
-    if {![file readable $path]} {
-        error "gm_post: no bench data at $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
     set data {frequencies {} gain_p {} gain_n {} load_p {} load_n {}}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 8} {
-            error "gm_post: $path line $number has [llength $fields] columns, 8 expected"
-        }
-        foreach value $fields {
-            if {![chord::number $value]} {
-                error "gm_post: $path line $number: '$value' is not a number"
-            }
-        }
+    foreach fields [chord::rows $path 8] {
         set frequency [lindex $fields 0]
         if {[llength [dict get $data frequencies]] && $frequency <= [lindex [dict get $data frequencies] end]} {
-            error "gm_post: $path line $number: the frequency does not rise"
+            error "gm_post: $path: the frequency does not rise at $frequency Hz"
         }
         dict lappend data frequencies $frequency
         foreach name {gain_p gain_n load_p load_n} column {1 3 5 7} {

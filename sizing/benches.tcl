@@ -3,6 +3,16 @@
 namespace eval bench {
     # drive name -> gains of inp and inn on the differential input
     variable drives {balanced {0.5 -0.5} inp {1.0 0.0} inn {0.0 -1.0}}
+
+    # corners of the specification
+    variable corners {
+        tt      {process tt vdd 1.8  temp 27}
+        ss_cold {process ss vdd 1.62 temp -40}
+        sf_cold {process sf vdd 1.62 temp -40}
+        fs_cold {process fs vdd 1.62 temp -40}
+        ff_hot  {process ff vdd 1.62 temp 125}
+        ss_hot  {process ss vdd 1.98 temp 125}
+    }
 }
 
 # Deck head for a corner dict (process, vdd, temp)

@@ -110,20 +110,24 @@ proc block::nodes {} {
         x1.xp1.xin x1.xp1.xout x1.copy1 x1.copy2 outp outn}
 }
 
+# Bench sources of one study block X1 in a drive: supply, vref, the
+# differential input d, the bias current and 0 V sources holding the
+# outputs at vref
+proc block::sources {sizes drive} {
+    lassign [dict get $bench::drives $drive] gp gn
+    return [list "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0" \
+        "Ep inp cm d 0 $gp" "En inn cm d 0 $gn" "Iref vdd ibias [dict get $sizes ibias]" \
+        "Vop outp cm 0" "Von outn cm 0" "X1 vdd 0 inp inn outp outn ibias dota_study"]
+}
+
 # Operating points of the block with outputs held at vref, at a list of
 # differential inputs in one drive; prints lines
 #   point K device LABEL id I vds V vdsat V vgs V
 #   point K node NAME V
 #   point K supply I
 proc block::op {sizes corner drive points {wide ""}} {
-    set gains [dict get $bench::drives $drive]
-    lassign $gains gp gn
     set lines [list [bench::head "DO-OTA study operating points" $corner] [block::netlist $sizes $wide]]
-    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
-    lappend lines "Ep inp cm d 0 $gp" "En inn cm d 0 $gn" "Iref vdd ibias [dict get $sizes ibias]"
-    lappend lines "Vop outp cm 0" "Von outn cm 0"
-    lappend lines "X1 vdd 0 inp inn outp outn ibias dota_study"
-    lappend lines ".control"
+    lappend lines {*}[block::sources $sizes $drive] ".control"
     set index 0
     foreach point $points {
         lappend lines "alter Vd dc = $point" "op"

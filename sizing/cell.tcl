@@ -44,24 +44,31 @@ proc cell::bias {sizes tag ibias pb vss} {
         [cell::device P$tag $pb $pb vdd vdd p $p_w $p_l $pdiode_units]]
 }
 
-# Subcircuit nvcell: ports vdd vss inp inn side1 side2 nb pb
-# sizes is the block's sizes dict; wide overrides the wide devices' unit
-# count (the ratio-1 variant gives 2)
-proc cell::subckt {sizes {wide ""}} {
-    set nv [dict get $sizes nv]
+# Followers, each with its body on its source, and their sinks, from the
+# NMOS bias net nb
+proc cell::followers {sizes} {
     set follower [dict get $sizes follower]
-    if {$wide eq ""} {
-        set wide [expr {2 * [dict get $nv n]}]
-    }
-    set lines [list ".subckt nvcell vdd vss inp inn side1 side2 nb pb"]
-
-    # followers and sinks
+    set lines {}
     foreach {side input} {p inp n inn} {
         lappend lines [cell::device F$side vdd $input f$side f$side n \
             [dict get $follower w] [dict get $follower l] [dict get $follower units]]
         lappend lines [cell::device S$side f$side nb vss vss n \
             [dict get $sizes bias n_w] [dict get $sizes bias n_l] [dict get $follower sink_units]]
     }
+    return $lines
+}
+
+# Subcircuit nvcell: ports vdd vss inp inn side1 side2 nb pb
+# sizes is the block's sizes dict; wide overrides the wide devices' unit
+# count (the ratio-1 variant gives 2)
+proc cell::subckt {sizes {wide ""}} {
+    set nv [dict get $sizes nv]
+    if {$wide eq ""} {
+        set wide [expr {2 * [dict get $nv n]}]
+    }
+    set lines [list ".subckt nvcell vdd vss inp inn side1 side2 nb pb"]
+
+    lappend lines {*}[cell::followers $sizes]
 
     # tails
     foreach pair {a b} {
@@ -78,16 +85,9 @@ proc cell::subckt {sizes {wide ""}} {
 # both NV tails' units, so that each side carries I_T at balance
 proc cell::conventional {sizes pair} {
     set nv [dict get $sizes nv]
-    set follower [dict get $sizes follower]
     set lines [list ".subckt convcell vdd vss inp inn side1 side2 nb pb"]
 
-    # followers and sinks
-    foreach {side input} {p inp n inn} {
-        lappend lines [cell::device F$side vdd $input f$side f$side n \
-            [dict get $follower w] [dict get $follower l] [dict get $follower units]]
-        lappend lines [cell::device S$side f$side nb vss vss n \
-            [dict get $sizes bias n_w] [dict get $sizes bias n_l] [dict get $follower sink_units]]
-    }
+    lappend lines {*}[cell::followers $sizes]
 
     # tail and pair
     set body [expr {[dict get $nv well] eq "tail" ? "t" : "vdd"}]

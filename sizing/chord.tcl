@@ -16,37 +16,45 @@ proc chord::number {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
 }
 
-# Two columns, v and i, from an ngspice wrdata file; more columns are
-# pairs of further vectors and are ignored here
-proc chord::read {path {column 1}} {
+# Rows of an ngspice wrdata file, each a list of finite numbers; with exact
+# every row has the given count of columns, else at least that many
+proc chord::rows {path columns {exact 1}} {
     if {![file readable $path]} {
         error "chord: no sweep data at $path"
     }
     set handle [open $path]
     set text [::read $handle]
     close $handle
-    set voltages {}
-    set currents {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
-        set line [string trim $line]
-        if {$line eq ""} {
+        if {[string trim $line] eq ""} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] <= $column} {
-            error "chord: $path line $number has [llength $fields] columns: $line"
+        set count [llength $fields]
+        if {$exact ? $count != $columns : $count < $columns} {
+            error "chord: $path line $number has $count columns, [expr {$exact ? "" : "at least "}]$columns expected"
         }
-        set v [lindex $fields 0]
-        set i [lindex $fields $column]
-        foreach value [list $v $i] {
+        foreach value $fields {
             if {![chord::number $value]} {
                 error "chord: $path line $number: '$value' is not a number"
             }
         }
-        lappend voltages $v
-        lappend currents $i
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Two columns, v and i, from an ngspice wrdata file; more columns are
+# pairs of further vectors and are ignored here
+proc chord::read {path {column 1}} {
+    set voltages {}
+    set currents {}
+    foreach fields [chord::rows $path [expr {$column + 1}] 0] {
+        lappend voltages [lindex $fields 0]
+        lappend currents [lindex $fields $column]
     }
     return [list $voltages $currents]
 }

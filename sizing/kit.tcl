@@ -33,27 +33,12 @@ proc kit::load {name path} {
     variable lengths
     variable width
     variable curves
-    if {![file readable $path]} {
-        error "kit: no device sweep at $path"
-    }
-    set handle [open $path]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set count [expr {2 * [llength $lengths]}]
+    set rows [chord::rows $path [expr {4 * [llength $lengths]}]]
     foreach l $lengths {
         set curves($name,n,$l) {{} {}}
         set curves($name,p,$l) {{} {}}
     }
-    foreach row $rows {
-        set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] != 2 * $count} {
-            error "kit: $path has a row of [llength $fields] columns, $count pairs expected"
-        }
-        foreach value $fields {
-            if {![string is double -strict $value]} {
-                error "kit: $path holds '$value', not a number"
-            }
-        }
+    foreach fields $rows {
         set vgs [lindex $fields 0]
         set column 1
         foreach l $lengths {

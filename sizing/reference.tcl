@@ -16,10 +16,7 @@ namespace eval reference {
 proc reference::deck {sizes pair} {
     variable corner
     set lines [list [bench::head "reference Gm" $corner] [block::netlist $sizes "" $pair]]
-    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
-    lappend lines "Ep inp cm d 0 0.5" "En inn cm d 0 -0.5" "Iref vdd ibias [dict get $sizes ibias]"
-    lappend lines "Vop outp cm 0" "Von outn cm 0" "X1 vdd 0 inp inn outp outn ibias dota_study"
-    lappend lines ".control" "dc Vd -0.1 0.1 0.002" "wrdata transfer.txt i(Vop)" ".endc" ".end"
+    lappend lines {*}[block::sources $sizes balanced] ".control" "dc Vd -0.1 0.1 0.002" "wrdata transfer.txt i(Vop)" ".endc" ".end"
     return [join $lines \n]
 }
 

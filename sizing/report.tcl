@@ -21,7 +21,7 @@ proc report::milli {value} {
 # Generated blocks, each for a pair of markers in the document
 proc report::blocks {results sizes} {
     set blocks {}
-    set corners {tt ss_cold sf_cold fs_cold ff_hot ss_hot}
+    set corners [dict keys $bench::corners]
 
     set rows {}
     foreach row [dict get $results gmid] {

@@ -13,14 +13,7 @@ set spice::jobs [expr {[info exists env(SIZING_JOBS)] ? $env(SIZING_JOBS) : 2}]
 file mkdir build/sizing
 
 # Corners of the specification and the study's crossings
-set corners {
-    tt      {process tt vdd 1.8  temp 27}
-    ss_cold {process ss vdd 1.62 temp -40}
-    sf_cold {process sf vdd 1.62 temp -40}
-    fs_cold {process fs vdd 1.62 temp -40}
-    ff_hot  {process ff vdd 1.62 temp 125}
-    ss_hot  {process ss vdd 1.98 temp 125}
-}
+set corners $bench::corners
 set hot_crossings {
     fs_hot {process fs vdd 1.62 temp 125}
     sf_hot {process sf vdd 1.62 temp 125}
@@ -41,7 +34,9 @@ set budget_total 80e-6
 set budget_share 0.95
 
 # Starting sizes; the steps below choose n, the unit, I_T, B, vref and
-# the levers, and every other size is a plain design value
+# the levers, and every other size is a plain design value. The mirror
+# units are 1 um long because units of 2 um left the PMOS pull-up input's
+# pole near 7.6 MHz and the Gm bandwidth under 10 MHz.
 set sizes {
     vref 0.85
     ibias 2e-6

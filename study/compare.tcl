@@ -3,17 +3,21 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-cd $root
-source [file join $root sizing chord.tcl]
-source [file join $root sizing report.tcl]
+foreach part {chord report benches} {
+    source [file join $root sizing $part.tcl]
+}
 
-set corners {tt ss_cold sf_cold fs_cold ff_hot ss_hot}
+set corners [dict keys $bench::corners]
 set benches {dc gm}
 
 namespace eval compare {}
 
-# Figures that one run of a bench printed: dict name -> value
+# Figures that one run of a bench printed: dict name -> value; every run
+# has a run.log, and a bench with a post script a post.log too
 proc compare::figures {folder} {
+    if {![file readable [file join $folder run.log]]} {
+        error "compare: no run.log in $folder"
+    }
     set figures {}
     foreach leaf {run.log post.log} {
         set path [file join $folder $leaf]
@@ -34,40 +38,58 @@ proc compare::figures {folder} {
     return $figures
 }
 
-# Run each bench on each block at every corner through signoff sim
-foreach block {nv conv} {
-    foreach bench $benches {
-        puts "compare: signoff sim $bench on dota_$block"
-        if {[catch {exec signoff sim signoff/dota.toml $bench --schematic -D block=$block >@ stdout 2>@ stderr} message]} {
-            puts "compare: signoff sim ended with: $message"
+# Rows of the table from the run folders under base, outp's figures of
+# each block side by side
+proc compare::rows {base corners benches names} {
+    set rows {}
+    foreach corner $corners {
+        set values {}
+        foreach block {nv conv} {
+            foreach bench $benches {
+                dict for {name value} [compare::figures [file join $base dota-$block.sim.$bench spec $bench $corner]] {
+                    dict set values $block $name $value
+                }
+            }
         }
+        set row [list $corner]
+        foreach name $names {
+            foreach block {nv conv} {
+                if {![dict exists $values $block $name]} {
+                    error "compare: dota_$block printed no $name at $corner"
+                }
+                lappend row [format %.1f [dict get $values $block $name]]
+            }
+        }
+        lappend rows $row
     }
+    return $rows
 }
 
-# Table
-set names {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz}
-set rows {}
-foreach corner $corners {
-    set row [list $corner]
-    set values {}
+proc compare::main {corners benches} {
+    global root
+    cd $root
+
+    # run each bench on each block at every corner
     foreach block {nv conv} {
         foreach bench $benches {
-            set folder build/signoff/dota-$block.sim.$bench/spec/$bench/$corner
-            dict set values $block [dict merge [expr {[dict exists $values $block] ? [dict get $values $block] : {}}] [compare::figures $folder]]
-        }
-    }
-    foreach name $names {
-        foreach block {nv conv} {
-            if {[dict exists $values $block $name]} {
-                lappend row [format %.1f [dict get $values $block $name]]
-            } else {
-                lappend row "none"
+            puts "compare: signoff sim $bench on dota_$block"
+
+            # the reference's sim ends non-zero, because every row is about
+            # dota_nv; its figures are still printed and read below
+            if {[catch {exec signoff sim signoff/dota.toml $bench --schematic -D block=$block >@ stdout 2>@ stderr} message]} {
+                puts "compare: signoff sim ended with: $message"
             }
         }
     }
-    lappend rows $row
+
+    # write the table
+    set rows [compare::rows build/signoff $corners $benches {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz}]
+    set header {corner {Gm nv (uA/V)} {Gm conv} {range nv (mVpp)} {range conv} {single nv (mVpp)} {single conv} {idd nv (uA)} {idd conv} {bandwidth nv (MHz)} {bandwidth conv}}
+    set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml dc` and `gm` with --schematic on both blocks (-D block=conv for the reference)."
+    report::replace doc/dota.md [dict create compare "$made\n\n[report::table $header $rows]"]
+    puts "compare: wrote doc/dota.md"
 }
-set header {corner {Gm nv (uA/V)} {Gm conv} {range nv (mVpp)} {range conv} {single nv (mVpp)} {single conv} {idd nv (uA)} {idd conv} {bandwidth nv (MHz)} {bandwidth conv}}
-set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml dc` and `gm` with --schematic on both blocks (-D block=conv for the reference)."
-report::replace doc/dota.md [dict create compare "$made\n\n[report::table $header $rows]"]
-puts "compare: wrote doc/dota.md"
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    compare::main $corners $benches
+}

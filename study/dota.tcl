@@ -19,14 +19,7 @@ set spice::hsa 0
 set spice::jobs [expr {[info exists env(STUDY_JOBS)] ? $env(STUDY_JOBS) : 2}]
 file mkdir build/study
 
-set corners {
-    tt      {process tt vdd 1.8  temp 27}
-    ss_cold {process ss vdd 1.62 temp -40}
-    sf_cold {process sf vdd 1.62 temp -40}
-    fs_cold {process fs vdd 1.62 temp -40}
-    ff_hot  {process ff vdd 1.62 temp 125}
-    ss_hot  {process ss vdd 1.98 temp 125}
-}
+set corners $bench::corners
 set crossings {
     ff_hot_1v98 {process ff vdd 1.98 temp 125}
     ss_hot_1v62 {process ss vdd 1.62 temp 125}
@@ -97,7 +90,7 @@ dict for {corner values} $all {
             } elseif {$copy eq "balanced"} {
                 set drive [format "balanced, %+.0f mV differential" [expr {$input * 1000}]]
             } else {
-                set gain [lindex [dict get $op::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
+                set gain [lindex [dict get $bench::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
                 set drive [format "%s alone, moved by %+.0f mV" $copy [expr {$gain * $input * 1000}]]
             }
             lappend marked [list $group $corner [dict get $margins $group device] $drive [op::mark $margin]]

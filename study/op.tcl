@@ -31,9 +31,6 @@ namespace eval op {
 
     # marked margin, V
     variable floor 0.05
-
-    # drive copies: name -> gains of inp and inn on the differential input
-    variable drives {balanced {0.5 -0.5} inp {1.0 0.0} inn {0.0 -1.0}}
 }
 
 # Devices of a netlist below its top subcircuit: list of {base type units},
@@ -118,10 +115,9 @@ proc op::group {base} {
 # Deck head with one block a drive, each with its own bias source and its
 # outputs held at vref, all driven from the differential source d
 proc op::copies {title netlist top sizes corner} {
-    variable drives
     set lines [list [bench::head $title $corner] $netlist]
     lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
-    dict for {copy gains} $drives {
+    dict for {copy gains} $bench::drives {
         lassign $gains gp gn
         lappend lines "Ep_$copy inp_$copy cm d 0 $gp" "En_$copy inn_$copy cm d 0 $gn"
         lappend lines "Iref_$copy vdd ibias_$copy [dict get $sizes ibias]"
@@ -137,13 +133,12 @@ proc op::copies {title netlist top sizes corner} {
 #   point K copy C node NAME V
 #   point K supply I
 proc op::deck {netlist top devices sizes corner points} {
-    variable drives
     set lines [op::copies "DO-OTA operating points" $netlist $top $sizes $corner]
     lappend lines ".control"
     set index 0
     foreach point $points {
         lappend lines "alter Vd dc = $point" "op"
-        dict for {copy gains} $drives {
+        foreach copy [dict keys $bench::drives] {
             foreach device $devices {
                 lassign $device base type
                 set full "@m.x$copy.${base}_1.m[cell::model $type]"
@@ -180,7 +175,6 @@ proc op::nodes {} {
 # vdsat vgs}} nodes {NAME V}}} supply I}; every device and node of every
 # copy must be there
 proc op::parse {path devices} {
-    variable drives
     if {![file readable $path]} {
         error "op: no operating-point output at $path"
     }
@@ -214,7 +208,7 @@ proc op::parse {path devices} {
         if {![dict exists $data supply]} {
             error "op: point $point of $path has no supply line"
         }
-        foreach copy [dict keys $drives] {
+        foreach copy [dict keys $bench::drives] {
             if {![dict exists $data copies $copy devices]} {
                 error "op: point $point of $path has no $copy copy"
             }
@@ -311,12 +305,11 @@ proc op::branches {values devices ibias} {
 }
 
 # DC sweep of the three drives, outputs held at vref; transfer.txt holds
-# v and i(outp), v and i(outn) for each drive in op::drives order
+# v and i(outp), v and i(outn) for each drive in bench::drives order
 proc op::range_deck {netlist top sizes corner} {
-    variable drives
     set lines [op::copies "DO-OTA dc sweep" $netlist $top $sizes $corner]
     set vectors {}
-    foreach copy [dict keys $drives] {
+    foreach copy [dict keys $bench::drives] {
         lappend vectors "i(Vop_$copy)" "i(Von_$copy)"
     }
     lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt [join $vectors { }]" ".endc" ".end"
@@ -325,10 +318,9 @@ proc op::range_deck {netlist top sizes corner} {
 
 # Ranges of one sweep: dict drive -> output -> chord range dict
 proc op::ranges {path} {
-    variable drives
     set result {}
     set column 1
-    foreach copy [dict keys $drives] {
+    foreach copy [dict keys $bench::drives] {
         foreach output {outp outn} {
             lassign [chord::read $path $column] voltages currents
             dict set result $copy $output [chord::range $voltages $currents]
@@ -358,20 +350,9 @@ proc op::startup_deck {netlist top devices sizes corner} {
 # Drain currents at the end of a start-up run: dict base -> A, read from
 # the last row, which must be at 200 us
 proc op::startup_read {path devices} {
-    if {![file readable $path]} {
-        error "op: no start-up output at $path"
-    }
-    set handle [open $path]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set last [regexp -all -inline {\S+} [lindex $rows end]]
-    if {[llength $last] != 2 * [llength $devices]} {
-        error "op: $path ends with [llength $last] columns, [expr {2 * [llength $devices]}] expected"
-    }
-    foreach value $last {
-        if {![chord::number $value]} {
-            error "op: $path holds '$value', not a number"
-        }
+    set last [lindex [chord::rows $path [expr {2 * [llength $devices]}]] end]
+    if {$last eq ""} {
+        error "op: $path holds no transient"
     }
     if {abs([lindex $last 0] - 200e-6) > 1e-9} {
         error "op: $path ends at [lindex $last 0] s, not at 200 us"

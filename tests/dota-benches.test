@@ -6,6 +6,8 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
+source [file join $root study compare.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build tests dota-benches]
 file delete -force $run
 file mkdir $run
@@ -91,7 +93,7 @@ test dc-single-inn-worse {the single figure is the inn drive when it is worse} -
 } -result 320
 test dc-missing {a missing bench file fails} -body {
     post::figures $run/nothing.txt
-} -returnCodes error -match glob -result {*no bench data*}
+} -returnCodes error -match glob -result {*no sweep data*}
 test dc-garbled {a garbled current fails} -body {
     post::figures [dc_file $run/garbled.txt [dict create balanced $clean inp $clean inn $clean] nan]
 } -returnCodes error -match glob -result {*'nan' is not a number*}
@@ -144,12 +146,49 @@ test gm-below-at-end {a load current just below -3 dB at the last point crosses 
 } -result 1
 test gm-missing {a missing bench file fails} -body {
     gm::figures $run/nothing.txt
-} -returnCodes error -match glob -result {*no bench data*}
+} -returnCodes error -match glob -result {*no sweep data*}
 test gm-garbled {a garbled value fails} -body {
     gm::figures [spit $run/garbled.txt "100 1e-4 100 -1e-4 100 nan 100 1e-8\n1000 1e-4 1000 -1e-4 1000 1e-7 1000 1e-7\n"]
 } -returnCodes error -match glob -result {*'nan' is not a number*}
 test gm-falling-frequency {a sweep whose frequency does not rise fails} -body {
     gm::figures [spit $run/order.txt "1000 1e-4 1000 -1e-4 1000 1e-7 1000 1e-7\n100 1e-4 100 -1e-4 100 1e-8 100 1e-8\n"]
 } -returnCodes error -match glob -result {*does not rise*}
+
+# Comparison table: run folders of two blocks at one corner
+proc compare_runs {base {garble ""} {skip ""}} {
+    foreach block {nv conv} value {149.6 148.7} {
+        foreach bench {dc gm} {
+            set folder [file join $base dota-$block.sim.$bench spec $bench tt]
+            file mkdir $folder
+            if {"$block/$bench" eq $skip} {
+                continue
+            }
+            if {$bench eq "dc"} {
+                spit $folder/run.log "Circuit: dc\nidd_ua = 70.1\n"
+                spit $folder/post.log "range_p_mvpp = [expr {$block eq "nv" ? 541.5 : 354.6}]\nrange_p_single_mvpp = 516.3\n"
+            } else {
+                spit $folder/run.log "Circuit: gm\n"
+                if {$garble ne "" && $block eq "conv"} {
+                    set value $garble
+                }
+                spit $folder/post.log "gm_p_us = $value\nbw_p_mhz = 23.8\n"
+            }
+        }
+    }
+    return $base
+}
+set names {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz}
+test compare-rows {the two blocks' figures stand side by side} -body {
+    compare::rows [compare_runs $run/compare] tt {dc gm} $names
+} -result {{tt 149.6 148.7 541.5 354.6 516.3 516.3 70.1 70.1 23.8 23.8}}
+test compare-garbled {a garbled figure fails} -body {
+    compare::rows [compare_runs $run/garbled nan] tt {dc gm} $names
+} -returnCodes error -match glob -result {*prints 'nan' for gm_p_us*}
+test compare-missing-run {a run that left no run.log fails} -body {
+    compare::rows [compare_runs $run/missing "" conv/gm] tt {dc gm} $names
+} -returnCodes error -match glob -result {*no run.log*}
+test compare-missing-figure {a run that printed no figure of the table fails} -body {
+    compare::rows [compare_runs $run/figure] tt {dc gm} [concat $names bw_n_mhz]
+} -returnCodes error -match glob -result {*dota_nv printed no bw_n_mhz at tt*}
 
 cleanupTests

@@ -36,7 +36,7 @@ proc spit {path text} {
 # vdsat vgs} for the balanced copy of point 0, others get a default
 proc op_output {path devices {values {}} {skip ""} {extra {}}} {
     set lines {}
-    foreach copy [dict keys $op::drives] {
+    foreach copy [dict keys $bench::drives] {
         foreach device $devices {
             set base [lindex $device 0]
             if {$base eq $skip} {
@@ -185,10 +185,10 @@ test startup-short {a run that ends before 200 us fails} -body {
 } -returnCodes error -match glob -result {*not at 200 us*}
 test startup-garbled {a garbled current fails} -body {
     op::startup_read [startup_file $run/start.txt 2e-4 {nan 2e-6}] $pair_devices
-} -returnCodes error -match glob -result {*'nan', not a number*}
+} -returnCodes error -match glob -result {*'nan' is not a number*}
 test startup-missing {a missing start-up output fails} -body {
     op::startup_read $run/nothing.txt $pair_devices
-} -returnCodes error -match glob -result {*no start-up output*}
+} -returnCodes error -match glob -result {*no sweep data*}
 test startup-worst-first {the larger departure is picked on the first device} -body {
     lassign [op::startup_error {xcell.xmm1 1.03e-6 xcell.xmm3 2.02e-6} $rest] error which
     list [format %.3f $error] $which

@@ -147,13 +147,13 @@ test kit-no-curve {a length that was not swept fails} -body {
 } -returnCodes error -match glob -result {*no n curve of L 3*}
 test kit-missing {a missing sweep fails} -body {
     kit::load synthetic [file join $run none.txt]
-} -returnCodes error -match glob -result {*no device sweep*}
+} -returnCodes error -match glob -result {*no sweep data*}
 test kit-garbled {a garbled current fails} -body {
     kit::load synthetic [device_file [file join $run garbled.txt] 1.0e-7x]
-} -returnCodes error -match glob -result {*'1.0e-7x', not a number*}
+} -returnCodes error -match glob -result {*'1.0e-7x' is not a number*}
 test kit-short-row {a row short of a curve fails} -body {
     kit::load synthetic [device_file [file join $run short.txt] {} 1]
-} -returnCodes error -match glob -result {*row of 18 columns*}
+} -returnCodes error -match glob -result {*has 18 columns, 20 expected*}
 
 # Headroom budgets
 proc sink_points {change} {

@@ -99,29 +99,27 @@ proc schematic::instance {element ports x y} {
 
 # Place of a port on a generated symbol: inputs on the left, others right
 proc schematic::pin_place {ports port} {
-    set left {}
-    set right {}
-    dict for {name direction} $ports {
-        if {$direction eq "in"} {
-            lappend left $name
-        } else {
-            lappend right $name
+    foreach side {left right} kind {in out} x {-140 140} {
+        set names [schematic::side_ports $ports $kind]
+        set index [lsearch -exact $names $port]
+        if {$index >= 0} {
+            return [list $x [expr {-10 * ([llength $names] - 1) + 20 * $index}] $side]
         }
     }
-    set index [lsearch -exact $left $port]
-    if {$index >= 0} {
-        return [list -140 [expr {-10 * ([llength $left] - 1) + 20 * $index}] left]
-    }
-    set index [lsearch -exact $right $port]
-    return [list 140 [expr {-10 * ([llength $right] - 1) + 20 * $index}] right]
+    error "schematic: no port $port"
+}
+
+# Head of a schematic or symbol file, with the generator's note and the
+# file's K record
+proc schematic::head {note {kind {}}} {
+    return [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}" "K {$kind}" "V {}" "S {}" "E {}"]
 }
 
 # Text of a symbol with the given ports, in order
 proc schematic::symbol {name ports note} {
     set rows [expr {max([llength [schematic::side_ports $ports in]], [llength [schematic::side_ports $ports out]])}]
     set half [expr {10 * $rows + 10}]
-    set lines [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}"]
-    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" "V {}" "S {}" "E {}"
+    set lines [schematic::head $note "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"]
     lappend lines "L 4 -120 -$half 120 -$half {}" "L 4 120 -$half 120 $half {}" \
         "L 4 120 $half -120 $half {}" "L 4 -120 $half -120 -$half {}"
     dict for {port direction} $ports {
@@ -139,6 +137,7 @@ proc schematic::symbol {name ports note} {
     return "[join $lines \n]\n"
 }
 
+# Ports on one side of a symbol: the inputs, or all the others
 proc schematic::side_ports {ports kind} {
     set names {}
     dict for {name direction} $ports {
@@ -155,7 +154,7 @@ proc schematic::sheet {ports lines note} {
     variable pitch_x
     variable pitch_y
     variable per_row
-    set records [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set records [schematic::head $note]
 
     # ports
     set y 0
@@ -238,7 +237,7 @@ proc schematic::dut {block name nets x y} {
 
 # Testbench text: elements is a list of records, control the .control text
 proc schematic::bench {records control note} {
-    set lines [list "v {xschem version=3.4.5 file_version=1.2" "* $note" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set lines [schematic::head $note]
     lappend lines {*}$records
     lappend lines [format "C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=\"%s\"}" [schematic::escape $control]]
     return "[join $lines \n]\n"
@@ -342,26 +341,19 @@ proc schematic::main {arguments} {
     set stale 0
     dict for {name text} [schematic::files $sizes $pair] {
         set path [file join $folder $name]
-        if {$check} {
-            set old ""
-            if {[file readable $path]} {
-                set handle [open $path]
-                set old [read $handle]
-                close $handle
-            }
-            if {$old ne $text} {
-                puts "schematic: $path differs from the sizes files"
-                set stale 1
-            }
-            continue
-        }
+        set old ""
         if {[file readable $path]} {
             set handle [open $path]
             set old [read $handle]
             close $handle
-            if {$old eq $text} {
-                continue
-            }
+        }
+        if {$old eq $text} {
+            continue
+        }
+        if {$check} {
+            puts "schematic: $path differs from the sizes files"
+            set stale 1
+            continue
         }
         set handle [open $path w]
         puts -nonewline $handle $text

@@ -132,7 +132,7 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | Target | What it does |
 |---|---|
 | `make schematics` | rewrites the schematics whose sizes have changed |
-| `make netlists` | netlists both blocks with `xschem -n -s -q -x` and the kit's xschemrc into build/xschem/ |
+| `make netlists` | netlists both blocks and their testbenches with `xschem -n -s -q -x` and the kit's xschemrc into build/xschem/ |
 | `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, and writes sizing/dota_conv.sizes |
 | `make op` | runs the operating points at the corners and crossings, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
 

@@ -127,7 +127,7 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 |---|---|
 | `make` | installs what is missing, builds tiles, netlists and layouts, and runs every `signoff run` |
 | `make test` | installs what is missing and runs the unit tests, printing `N passed, N failed` |
-| `make netlists` | writes the schematics from the sizes files if they changed, and netlists dota_nv and dota_conv with xschem |
+| `make netlists` | writes the schematics and testbenches from the sizes files if they changed, and netlists them with xschem |
 | `make op` | operating points, ranges and start-up of both netlists at the corners and crossings, outside CI |
 | `make datasheet` | runs the CACE datasheet, or the ngspice scripts where CACE will not run, and says which ran |
 | `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
