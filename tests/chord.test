@@ -174,6 +174,19 @@ test chord-read-nan {a nan value fails} -body {
 test chord-read-inf {an inf value fails} -body {
     chord::read [file join $cases inf.txt]
 } -returnCodes error -match glob -result {*inf.txt line 3: 'inf' is not a number}
+test chord-rows-exact {a file of four columns reads as rows of four} -body {
+    set rows [chord::rows [file join $cases good.txt] 4]
+    list [llength $rows] [llength [lindex $rows 0]]
+} -result {11 4}
+test chord-rows-one-short {rows of four columns fail where five are required} -body {
+    chord::rows [file join $cases good.txt] 5
+} -returnCodes error -match glob -result {*good.txt line 1 has 4 columns, 5 expected}
+test chord-rows-one-over {rows of four columns fail where exactly three are required} -body {
+    chord::rows [file join $cases good.txt] 3
+} -returnCodes error -match glob -result {*good.txt line 1 has 4 columns, 3 expected}
+test chord-rows-at-least {rows of four columns pass where at least three are required} -body {
+    llength [chord::rows [file join $cases good.txt] 3 0]
+} -result 11
 test chord-read-no-zero {a sweep without a point at 0 V reads but has no range} -body {
     lassign [chord::read [file join $cases no_zero.txt]] voltages currents
     list [llength $voltages] [catch {chord::range $voltages $currents} message] $message
