@@ -71,8 +71,9 @@ sizing: install
 	SIZING_JOBS=$(SIZING_JOBS) $(TCLSH) sizing/study.tcl
 
 # The conventional-pair reference's sizes (sizing/dota_conv.sizes)
-reference: install
-	$(TCLSH) sizing/reference.tcl
+reference: install netlists
+	mkdir -p $(HOME)/.xschem
+	XSCHEM="$(XSCHEM)" $(TCLSH) sizing/reference.tcl
 
 # Operating points, range and start-up of the netlisted schematics, STUDY_JOBS at a time
 STUDY_JOBS ?= 2

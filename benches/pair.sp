@@ -107,6 +107,70 @@ Vda12 dp da12 0
 Vdb12 dp db12 0
 It12 vdd s12 1e-05
 
+* pair_n_id_l15, tail 1.333e-05 A
+X13 da13 db13 ga13 gb13 s13 0 pair_n_id_l15
+Ea13 ga13 gcn vid 0 0.5
+Eb13 gb13 gcn vid 0 -0.5
+Vda13 dn da13 0
+Vdb13 dn db13 0
+It13 s13 0 1.333e-05
+
+* pair_n_id_l18, tail 2.333e-06 A
+X14 da14 db14 ga14 gb14 s14 0 pair_n_id_l18
+Ea14 ga14 gcn vid 0 0.5
+Eb14 gb14 gcn vid 0 -0.5
+Vda14 dn da14 0
+Vdb14 dn db14 0
+It14 s14 0 2.333e-06
+
+* pair_n_cc_l15, tail 0.0001172 A
+X15 da15 db15 ga15 gb15 s15 0 pair_n_cc_l15
+Ea15 ga15 gcn vid 0 0.5
+Eb15 gb15 gcn vid 0 -0.5
+Vda15 dn da15 0
+Vdb15 dn db15 0
+It15 s15 0 0.0001172
+
+* pair_n_cc_l18, tail 1.111e-05 A
+X16 da16 db16 ga16 gb16 s16 0 pair_n_cc_l18
+Ea16 ga16 gcn vid 0 0.5
+Eb16 gb16 gcn vid 0 -0.5
+Vda16 dn da16 0
+Vdb16 dn db16 0
+It16 s16 0 1.111e-05
+
+* pair_p_id_l15, tail 1e-05 A
+X17 da17 db17 ga17 gb17 s17 vdd pair_p_id_l15
+Ea17 ga17 gcp vid 0 0.5
+Eb17 gb17 gcp vid 0 -0.5
+Vda17 dp da17 0
+Vdb17 dp db17 0
+It17 vdd s17 1e-05
+
+* pair_p_id_l18, tail 1.111e-05 A
+X18 da18 db18 ga18 gb18 s18 vdd pair_p_id_l18
+Ea18 ga18 gcp vid 0 0.5
+Eb18 gb18 gcp vid 0 -0.5
+Vda18 dp da18 0
+Vdb18 dp db18 0
+It18 vdd s18 1.111e-05
+
+* pair_p_cc_l15, tail 6.667e-06 A
+X19 da19 db19 ga19 gb19 s19 vdd pair_p_cc_l15
+Ea19 ga19 gcp vid 0 0.5
+Eb19 gb19 gcp vid 0 -0.5
+Vda19 dp da19 0
+Vdb19 dp db19 0
+It19 vdd s19 6.667e-06
+
+* pair_p_cc_l18, tail 4.667e-06 A
+X20 da20 db20 ga20 gb20 s20 vdd pair_p_cc_l18
+Ea20 ga20 gcp vid 0 0.5
+Eb20 gb20 gcp vid 0 -0.5
+Vda20 dp da20 0
+Vdb20 dp db20 0
+It20 vdd s20 4.667e-06
+
 .control
 set noaskquit
 dc Vid -1m 1m 20u
@@ -158,5 +222,37 @@ let unbalance12 = i(Vda12) - i(Vdb12)
 meas dc null12 find v(vid) when unbalance12=0
 let offset12 = abs(null12) * 1e6
 echo "offset_uv = $&offset12"
+let unbalance13 = i(Vda13) - i(Vdb13)
+meas dc null13 find v(vid) when unbalance13=0
+let offset13 = abs(null13) * 1e6
+echo "offset_uv = $&offset13"
+let unbalance14 = i(Vda14) - i(Vdb14)
+meas dc null14 find v(vid) when unbalance14=0
+let offset14 = abs(null14) * 1e6
+echo "offset_uv = $&offset14"
+let unbalance15 = i(Vda15) - i(Vdb15)
+meas dc null15 find v(vid) when unbalance15=0
+let offset15 = abs(null15) * 1e6
+echo "offset_uv = $&offset15"
+let unbalance16 = i(Vda16) - i(Vdb16)
+meas dc null16 find v(vid) when unbalance16=0
+let offset16 = abs(null16) * 1e6
+echo "offset_uv = $&offset16"
+let unbalance17 = i(Vda17) - i(Vdb17)
+meas dc null17 find v(vid) when unbalance17=0
+let offset17 = abs(null17) * 1e6
+echo "offset_uv = $&offset17"
+let unbalance18 = i(Vda18) - i(Vdb18)
+meas dc null18 find v(vid) when unbalance18=0
+let offset18 = abs(null18) * 1e6
+echo "offset_uv = $&offset18"
+let unbalance19 = i(Vda19) - i(Vdb19)
+meas dc null19 find v(vid) when unbalance19=0
+let offset19 = abs(null19) * 1e6
+echo "offset_uv = $&offset19"
+let unbalance20 = i(Vda20) - i(Vdb20)
+meas dc null20 find v(vid) when unbalance20=0
+let offset20 = abs(null20) * 1e6
+echo "offset_uv = $&offset20"
 .endc
 .end

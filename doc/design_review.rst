@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - ``signoff run`` on the tile sweep. Magic's resistance extraction can fail on cells with no MOS, which fails pex.
      - moderate
      - Cells with transistors use parasitics = "rc". The signed-off ring cells now enclose a device and use "rc" too, and the bare rings are not signed off.
-     - The full tiles run: pex passes on all 31 signed-off sweep cells.
+     - The full tiles run: pex passes on all 39 signed-off sweep cells.
      - run for the tile library, part 1
    * - S1
      - Range and THD under single-ended drive. The shaper drives one input while the other stays at vref, so that input moves 150 mV at 300 mVpp. At fs, -40 C, 1.62 V the follower's sink collapses and about 9% of the signal is lost, while the balanced range rows pass.

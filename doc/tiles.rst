@@ -6,14 +6,18 @@ The ``tiles`` package draws every device from SKY130 layers in Magic. A transist
 Differential pairs
 ------------------
 
-A pair is one row of fingers between dummy fingers, inside a guard ring 0.3 um away. The interdigitated style shares drains between fingers of one device. The centroid style (A, then BB AA ... pairs, then A) puts both devices' centroids on the row's centre. A centroid pair with two fingers a device has drain columns of A at both ends, so its dummies and end columns add junction area to da only. At the low tails of the sweep this leakage gives a few uV of offset, about 4 uV for pair_p_cc2 at tt on the schematic (tests/bench.test) and 11.6 uV after extraction at ff, 125 C.
+A pair is one row of fingers between dummy fingers, inside a guard ring 0.3 um away. The interdigitated style shares drains between fingers of one device. The centroid style draws A, then BB AA ... BB pairs, then A, so both devices' centroids sit on the row's centre and every source column lies between an A and a B finger. A's two end fingers have drain columns of their own, while a pair shares one, whose contacts carry twice the current, so the generator splits pairs at the centre with a dummy on their drain net until both devices have as many lone drain columns: the middle B pair when the finger count a device is 2, 6, 10 ..., and the middle A pair with the B pairs beside it when it is 4, 8, 12 .... With two fingers a device the row is A B D B A. Before the split, a PMOS pair at w 1 um, l 0.15 um with two fingers a device and two dummies read 58.3 uV at tt and 76.4 uV at ff, 125 C after extraction, over the 50 uV of the pair row (``signoff run signoff/tiles.toml`` on 2026-12-25, before the split), against 15.2 uV and 20.2 uV now (pair_p_cc_l15 below). The same pair with no end dummies, extracted with the sign-off's Magic commands and run alone in the bench deck at tt, read 43 uV before the split and 0.05 uV after it, so what remains is the end dummies' wiring on da.
+
+Dummy fingers at a row's end have their poly pads above the diffusion. The pads are 270 nm wide at a pitch of l + 290 nm, so below l = 0.19 um two neighbouring dummies left less than the kit's poly spacing of 0.21 um between their pads (poly.2). Neighbouring dummy pads are now joined, and the sweep holds two dummies at l 0.15 um and 0.18 um in both types and both styles (the cells named _l15 and _l18).
+
+Both centroid orders leave junction area on da alone at the row's ends, the end columns and their dummies. At the low tails of the sweep this leakage gives a few uV of offset, about 4 uV for pair_p_cc2 at tt on the schematic (tests/bench.test).
 
 Offset bench
 ------------
 
 The pair bench (benches/pair.sp, written by ``make benches``) biases each sweep pair at its design current: a tail of 0.5 uA a square of one device for NMOS and 0.25 uA a square for PMOS, so each device runs near the moderate-inversion current it will see in the block. The gates sit at 0.667 VDD (NMOS) or 0.2 VDD (PMOS), both drains are held at one voltage by 0 V sources, and a DC sweep of the differential input from -1 mV to 1 mV finds where the drain currents are equal. The bench prints that input's magnitude as ``offset_uv``. An offset beyond 1 mV leaves the measure empty and ngspice reports an error, which voids the run.
 
-The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, after RC extraction, in uV:
+The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-25, after RC extraction, in uV:
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +44,14 @@ The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, af
      - 0.0
    * - pair_n_cc2
      - n, 1/0.15, 2, centroid
-     - 13.1
-     - 11.5
-     - 16.4
+     - 1.0
+     - 0.9
+     - 1.4
    * - pair_n_cc4
      - n, 4/1, 4, centroid, 2 dummies
-     - 0.2
-     - 0.2
-     - 0.9
+     - 0.1
+     - 0.1
+     - 0.6
    * - pair_n_long
      - n, 0.42/4, 1, interdigitated
      - 0.0
@@ -70,19 +74,59 @@ The figures below come from ``signoff run signoff/tiles.toml`` on 2026-12-24, af
      - 3.3
    * - pair_p_cc2
      - p, 0.42/2, 2, centroid
-     - 4.2
-     - 3.3
-     - 11.6
+     - 2.1
+     - 1.6
+     - 7.8
    * - pair_p_cc6
      - p, 5/0.5, 6, centroid, 2 dummies
-     - 0.4
+     - 0.1
+     - 0.1
      - 0.3
-     - 0.7
    * - pair_p_wide
      - p, 10/1, 2, centroid
-     - 0.2
-     - 0.2
-     - 1.5
+     - 0.0
+     - 0.0
+     - 1.3
+   * - pair_n_id_l15
+     - n, 1/0.15, 2, interdigitated, 2 dummies
+     - 4.4
+     - 4.6
+     - 4.4
+   * - pair_n_id_l18
+     - n, 0.42/0.18, 1, interdigitated, 2 dummies
+     - 0.5
+     - 0.4
+     - 0.3
+   * - pair_n_cc_l15
+     - n, 2.93/0.15, 6, centroid, 2 dummies
+     - 0.5
+     - 0.4
+     - 0.7
+   * - pair_n_cc_l18
+     - n, 1/0.18, 2, centroid, 2 dummies
+     - 1.6
+     - 1.3
+     - 2.1
+   * - pair_p_id_l15
+     - p, 1/0.15, 3, interdigitated, 2 dummies
+     - 0.9
+     - 0.7
+     - 1.0
+   * - pair_p_id_l18
+     - p, 2/0.18, 2, interdigitated, 2 dummies
+     - 7.4
+     - 7.5
+     - 7.7
+   * - pair_p_cc_l15
+     - p, 1/0.15, 2, centroid, 2 dummies
+     - 15.2
+     - 11.6
+     - 20.2
+   * - pair_p_cc_l18
+     - p, 0.42/0.18, 4, centroid, 2 dummies
+     - 4.7
+     - 3.2
+     - 6.2
 
 The worst, 26.0 uV, is pair_n_id2. With two fingers a device the interdigitated order is AA BB, so the two devices see different lengths of source rail, and the short, wide fingers carry 13 uA. Use the centroid style where a pair's offset matters. The bench was first run at 2 uA a square, where pair_n_id2 gave about 105 uV, so the design current above is part of the figure.
 

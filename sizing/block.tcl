@@ -153,17 +153,11 @@ proc block::op {sizes corner drive points {wide ""}} {
 # Parse an op run's output: dict point -> {devices {label {id vds vdsat vgs}}
 # nodes {name v} supply I outp I outn I}
 proc block::parse {path} {
-    if {![file readable $path]} {
-        error "block: no operating-point output at $path"
+    if {[catch {chord::lines $path point} lines]} {
+        error "block: $lines"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set points {}
-    foreach line [split $text \n] {
-        if {![string match "point *" $line]} {
-            continue
-        }
+    foreach line $lines {
         if {[regexp {^point (\d+) device (\S+) id (\S+) vds (\S+) vdsat (\S+) vgs (\S+)$} $line -> point label id vds vdsat vgs]} {
             set values [list $id $vds $vdsat $vgs]
             foreach value $values {

@@ -16,15 +16,21 @@ proc chord::number {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
 }
 
-# Rows of an ngspice wrdata file, each a list of finite numbers; with exact
-# every row has the given count of columns, else at least that many
-proc chord::rows {path columns {exact 1}} {
+# Text of a file, or an error that says missing at path
+proc chord::text {path missing} {
     if {![file readable $path]} {
-        error "chord: no sweep data at $path"
+        error "$missing at $path"
     }
     set handle [open $path]
     set text [::read $handle]
     close $handle
+    return $text
+}
+
+# Rows of an ngspice wrdata file, each a list of finite numbers; with exact
+# every row has the given count of columns, else at least that many
+proc chord::rows {path columns {exact 1}} {
+    set text [chord::text $path "chord: no sweep data"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -45,6 +51,18 @@ proc chord::rows {path columns {exact 1}} {
         lappend rows $fields
     }
     return $rows
+}
+
+# Lines of an operating-point output that start with prefix, in order
+proc chord::lines {path prefix} {
+    set text [chord::text $path "no operating-point output"]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "$prefix *" $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
 }
 
 # Two columns, v and i, from an ngspice wrdata file; more columns are

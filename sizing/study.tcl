@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice nv chord cell benches kit block sizes headroom report} {
+foreach part {spice nv chord cell benches kit block sizes headroom pick report} {
     source [file join $here $part.tcl]
 }
 
@@ -129,10 +129,9 @@ foreach unit_w {1 1.5 2} {
     }
 }
 spice::run $grid_decks
-set chosen_unit ""
-set best_fallback {}
+set units {}
 foreach unit_w {1 1.5 2} {
-    set best_n ""
+    set trials {}
     foreach n {5 6 7 8} {
         set names {}
         dict for {corner values} $range_corners {
@@ -142,22 +141,14 @@ foreach unit_w {1 1.5 2} {
         set tt [ranges grid_${n}_${unit_w}_tt_1v8]
         set gm_per_tail [expr {[dict get $tt balanced gm] / [dict get [sizes::currents $sizes] tail]}]
         lappend grid [list $unit_w $n $balanced $single $gm_per_tail]
-        set worst [expr {min($balanced, $single)}]
-        if {$best_n eq "" || $worst > [lindex $best_n 1]} {
-            set best_n [list $n $worst $gm_per_tail]
-        }
+        lappend trials [list $n [expr {min($balanced, $single)}] $gm_per_tail]
     }
-    lassign $best_n n worst gm_per_tail
-    if {$best_fallback eq "" || $worst > [lindex $best_fallback 2]} {
-        set best_fallback [list $unit_w $n $worst]
-    }
-    if {$worst >= $range_margin * $target_range} {
-        set chosen_unit [list $unit_w $n $worst]
-    }
+    lassign [pick::largest $trials 1] n worst
+    lappend units [list $unit_w $n $worst]
 }
 dict set results grid $grid
-if {$chosen_unit eq ""} {
-    set chosen_unit $best_fallback
+lassign [pick::unit $units [expr {$range_margin * $target_range}]] chosen_unit met
+if {!$met} {
     note "no unit width kept [expr {$range_margin * $target_range}] mVpp in both drives; the unit with the largest worst range is taken"
 }
 lassign $chosen_unit unit_w n worst
@@ -169,22 +160,19 @@ note "n = $n and unit W $unit_w um L [dict get $sizes nv unit_l] um: worst range
 
 # Ratio and tail count pairs whose Gm, from gm/Id scaled by correction, is
 # within 5% of the target inside the current budget: the smallest B first,
-# then the Gm nearest the target
+# then the Gm nearest the target (pick::gm)
 proc gm_choices {sizes correction} {
-    set choices {}
+    set candidates {}
     foreach ratio {4 5 6 7 8} {
         foreach tail_units {12 13 14 15 16 17 18 19 20 21 22 23 24} {
             set trial $sizes
             dict set trial ratio $ratio
             dict set trial nv tail_units $tail_units
             set gm [expr {$correction * [lindex [kit::block_gm $trial tt] 0]}]
-            set total [dict get [sizes::budget $trial] total]
-            if {abs($gm / $::target_gm - 1.0) <= 0.05 && $total <= $::budget_share * $::budget_total} {
-                lappend choices [list $ratio $tail_units $gm $total [expr {abs($gm - $::target_gm)}]]
-            }
+            lappend candidates [list $ratio $tail_units $gm [dict get [sizes::budget $trial] total]]
         }
     }
-    return [lsort -integer -index 0 [lsort -real -index 4 $choices]]
+    return [pick::gm $candidates $::target_gm 0.05 [expr {$::budget_share * $::budget_total}]]
 }
 set choices [gm_choices $sizes 1.0]
 if {[llength $choices] == 0} {
@@ -309,7 +297,6 @@ note "n-wells on [dict get $sizes nv well]: the wide devices' Vsg at sf, -40 C, 
 # Step 6: headroom at the single drive's extremes, vref and the levers
 set extremes [list [expr {-$target_range / 2000.0}] 0 [expr {$target_range / 2000.0}]]
 proc scan_vref {tag sizes} {
-    set best ""
     set decks {}
     set vrefs {}
     for {set millivolts 780} {$millivolts <= 920} {incr millivolts 5} {
@@ -323,6 +310,7 @@ proc scan_vref {tag sizes} {
         }
     }
     spice::run $decks
+    set scores {}
     foreach vref $vrefs {
         set trial $sizes
         dict set trial vref $vref
@@ -330,12 +318,9 @@ proc scan_vref {tag sizes} {
         dict for {corner values} $::corners {
             dict set operating $corner [block::parse [spice::path ${tag}_[expr {round($vref * 1000)}]_$corner deck.out]]
         }
-        lassign [headroom::score $trial $operating] traded value worst
-        if {$best eq "" || $traded > [lindex $best 1]} {
-            set best [list $vref $traded $value $worst]
-        }
+        lappend scores [list $vref {*}[headroom::score $trial $operating]]
     }
-    return $best
+    return [pick::vref $scores]
 }
 set levers {
     {baseline {}}
@@ -368,16 +353,15 @@ foreach lever $levers {
 
     # choose n again where the lever moves the NV devices' density
     if {[llength $change] > 0 && [lindex $change 0] eq "nv"} {
-        set best_n ""
+        set trials {}
         set centre [dict get $trial nv n]
         foreach n [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
             set candidate $trial
             dict set candidate nv n $n
             lassign [worst_ranges [run_ranges attempt[llength $attempts]_n$n $candidate $corners]] balanced single
-            if {$best_n eq "" || min($balanced, $single) > [lindex $best_n 1]} {
-                set best_n [list $n [expr {min($balanced, $single)}]]
-            }
+            lappend trials [list $n [expr {min($balanced, $single)}]]
         }
+        set best_n [pick::largest $trials 1]
         dict set trial nv n [lindex $best_n 0]
         puts "study: n = [lindex $best_n 0] gives the largest range for this lever"
     }

@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice chord cell benches sizes report} {
+foreach part {spice chord cell benches sizes pick report} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $here op.tcl]
@@ -68,14 +68,22 @@ spice::run $decks
 
 # Margins, windows and currents
 set margin_rows {}
+set offset_rows {}
 set window_rows {}
 set current_rows {}
 set groups [dict keys $op::groups]
 set rests {}
-set worst_total 0.0
+set supplies {}
 set marked {}
 dict for {corner values} $all {
     set parsed [op::parse [spice::path op_$corner deck.out] $devices]
+    set rest [op::rest [spice::path op_$corner deck.out]]
+    set row [list $corner]
+    foreach output {outp outn} {
+        lappend row [format %.2f [expr {[dict get $rest $output current] * 1e9}]] \
+            [format %.1f [expr {[dict get $rest $output gm] * 1e6}]] [format %.1f [expr {[dict get $rest $output offset] * 1e6}]]
+    }
+    lappend offset_rows $row
     dict set rests $corner [dict get $parsed 0 copies balanced]
     set margins [op::margins $parsed $devices]
     set row [list $corner]
@@ -98,21 +106,11 @@ dict for {corner values} $all {
     }
     lappend margin_rows $row
 
-    set low 0.0
-    set high 1e9
-    set room 1e9
-    dict for {point data} $parsed {
-        dict for {copy copy_values} [dict get $data copies] {
-            set window [op::windows $copy_values]
-            set low [expr {max($low, [dict get $window low])}]
-            set high [expr {min($high, [dict get $window high])}]
-            set room [expr {min($room, [dict get $window room])}]
-        }
-    }
+    set window [op::window_over $parsed]
     set nodes [dict get $parsed 0 copies balanced nodes]
     lappend window_rows [list $corner [format %.3f [dict get $nodes xn1.xin]] [format %.3f [dict get $nodes xn1.xout]] \
-        [format %.3f [dict get $nodes xn1.g]] [op::mark $room] [format %.3f $low] [format %.3f $high] \
-        [expr {$low < [dict get $sizes vref] - 0.24 && $high > [dict get $sizes vref] + 0.24 ? "holds" : "**short**"}]]
+        [format %.3f [dict get $nodes xn1.g]] [op::mark [dict get $window room]] [format %.3f [dict get $window low]] \
+        [format %.3f [dict get $window high]] [expr {[op::window_holds $window [dict get $sizes vref]] ? "holds" : "**short**"}]]
 
     set branches [op::branches [dict get $parsed 0 copies balanced] $devices [dict get $sizes ibias]]
     set supply [expr {[dict get $parsed 0 supply] / 3.0}]
@@ -122,9 +120,10 @@ dict for {corner values} $all {
     }
     lappend row [report::micro $supply] [format %.0f%% [expr {100.0 * $supply / $budget}]]
     lappend current_rows $row
-    set worst_total [expr {max($worst_total, $supply)}]
+    lappend supplies [list $corner $supply]
 }
-puts "study: most supply current [report::micro $worst_total] uA"
+lassign [pick::largest $supplies 1] most_at most
+puts "study: most supply current [report::micro $most] uA, at $most_at"
 
 # Ranges
 set range_rows {}
@@ -171,6 +170,7 @@ set made "Made by `make op` on [clock format [clock seconds] -format %Y-%m-%d -g
 set blocks {}
 dict set blocks margins "$made\n\n[report::table [concat corner $groups] $margin_rows]"
 dict set blocks marked "$made\n\n[report::table {group corner device point {margin (mV)}} $marked]"
+dict set blocks offset "$made\n\n[report::table {corner {outp at rest (nA)} {outp Gm (uA/V)} {outp input-referred (uV)} {outn at rest (nA)} {outn Gm (uA/V)} {outn input-referred (uV)}} $offset_rows]"
 dict set blocks windows "$made\n\n[report::table {corner {X_in (V)} {X_out (V)} {RGC gate (V)} {RGC room (mV)} {lowest output (V)} {highest output (V)} {vref +- 0.24 V}} $window_rows]"
 dict set blocks currents "$made\n\n[report::table {corner reference bias followers tails {RGC amplifiers} copies outputs {sum (uA)} {supply (uA)} {of 80 uA}} $current_rows]"
 dict set blocks ranges "$made\n\n[report::table {block corner balanced {inp alone} {inn alone} {Gm (uA/V)}} $range_rows]"

@@ -116,7 +116,7 @@ proc op::group {base} {
 # outputs held at vref, all driven from the differential source d
 proc op::copies {title netlist top sizes corner} {
     set lines [list [bench::head $title $corner] $netlist]
-    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 0"
+    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Vd d 0 dc 0 ac 1"
     dict for {copy gains} $bench::drives {
         lassign $gains gp gn
         lappend lines "Ep_$copy inp_$copy cm d 0 $gp" "En_$copy inn_$copy cm d 0 $gn"
@@ -132,6 +132,10 @@ proc op::copies {title netlist top sizes corner} {
 #   point K copy C device BASE id I vds V vdsat V vgs V
 #   point K copy C node NAME V
 #   point K supply I
+# and, at zero input, each output's current out of the pin into its 0 V
+# source and its small-signal Gm at 1 kHz in the balanced drive:
+#   rest output NAME I
+#   rest gm NAME G
 proc op::deck {netlist top devices sizes corner points} {
     set lines [op::copies "DO-OTA operating points" $netlist $top $sizes $corner]
     lappend lines ".control"
@@ -153,8 +157,64 @@ proc op::deck {netlist top devices sizes corner points} {
         lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
         incr index
     }
+    lappend lines "alter Vd dc = 0" "op" \
+        "let rest_p = i(Vop_balanced)" "let rest_n = i(Von_balanced)" \
+        "echo rest output outp \$&rest_p" "echo rest output outn \$&rest_n" \
+        "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop_balanced))" "let gm_n = real(i(Von_balanced))" \
+        "echo rest gm outp \$&gm_p" "echo rest gm outn \$&gm_n"
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# Each output's current at zero input and its input-referred value, the
+# differential input that brings the current to zero, -I / Gm: dict output
+# -> {current I gm G offset V}
+proc op::rest {path} {
+    if {[catch {chord::lines $path rest} lines]} {
+        error "op: $lines"
+    }
+    set result {}
+    foreach line $lines {
+        if {![regexp {^rest (output|gm) (outp|outn) (\S+)$} $line -> kind output value] || ![chord::number $value]} {
+            error "op: unparsed line: $line"
+        }
+        if {[dict exists $result $output $kind]} {
+            error "op: $path has two lines for the $kind of $output"
+        }
+        dict set result $output $kind $value
+    }
+    foreach output {outp outn} {
+        foreach kind {output gm} {
+            if {![dict exists $result $output $kind]} {
+                error "op: $path has no rest $kind line for $output"
+            }
+        }
+        set gm [dict get $result $output gm]
+        if {$gm == 0} {
+            error "op: $path gives $output a Gm of zero"
+        }
+        set current [dict get $result $output output]
+        dict set result $output [dict create current $current gm $gm offset [expr {-$current / $gm}]]
+    }
+    return $result
+}
+
+# Differential input where a dc sweep's output current first crosses zero,
+# by linear interpolation between the two points around it
+proc op::crossing {voltages currents} {
+    for {set index 0} {$index < [llength $voltages] - 1} {incr index} {
+        set first [lindex $currents $index]
+        set second [lindex $currents $index+1]
+        if {$first == 0} {
+            return [lindex $voltages $index]
+        }
+        if {($first < 0) != ($second < 0) || $second == 0} {
+            set low [lindex $voltages $index]
+            set high [lindex $voltages $index+1]
+            return [expr {$low + ($high - $low) * $first / ($first - $second)}]
+        }
+    }
+    error "op: the output current does not cross zero in the sweep"
 }
 
 # Inner nodes read for the windows
@@ -175,17 +235,11 @@ proc op::nodes {} {
 # vdsat vgs}} nodes {NAME V}}} supply I}; every device and node of every
 # copy must be there
 proc op::parse {path devices} {
-    if {![file readable $path]} {
-        error "op: no operating-point output at $path"
+    if {[catch {chord::lines $path point} lines]} {
+        error "op: $lines"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set points {}
-    foreach line [split $text \n] {
-        if {![string match "point *" $line]} {
-            continue
-        }
+    foreach line $lines {
         if {[regexp {^point (\d+) copy (\S+) device (\S+) id (\S+) vds (\S+) vdsat (\S+) vgs (\S+)$} $line -> point copy base id vds vdsat vgs]} {
             foreach value [list $id $vds $vdsat $vgs] {
                 if {![chord::number $value]} {
@@ -280,6 +334,33 @@ proc op::windows {values} {
     return [dict create low $low high $high room $room]
 }
 
+# The output window over every point and copy of one corner's parse: the
+# highest of the lowest outputs, the lowest of the highest, and the least
+# room below the amplifiers' ceiling
+proc op::window_over {parsed} {
+    if {![dict size $parsed]} {
+        error "op: no operating point to take a window from"
+    }
+    set low 0.0
+    set high 1e9
+    set room 1e9
+    dict for {point data} $parsed {
+        dict for {copy values} [dict get $data copies] {
+            set window [op::windows $values]
+            set low [expr {max($low, [dict get $window low])}]
+            set high [expr {min($high, [dict get $window high])}]
+            set room [expr {min($room, [dict get $window room])}]
+        }
+    }
+    return [dict create low $low high $high room $room]
+}
+
+# Whether a window holds the output swing of the range row around vref:
+# the lowest output below vref - swing and the highest above vref + swing
+proc op::window_holds {window vref {swing 0.24}} {
+    return [expr {[dict get $window low] < $vref - $swing && [dict get $window high] > $vref + $swing}]
+}
+
 # Branch currents from vdd at one copy of one point, with the reference
 # source's current, their sum and the units of each group
 proc op::branches {values devices ibias} {
@@ -306,13 +387,13 @@ proc op::branches {values devices ibias} {
 
 # DC sweep of the three drives, outputs held at vref; transfer.txt holds
 # v and i(outp), v and i(outn) for each drive in bench::drives order
-proc op::range_deck {netlist top sizes corner} {
+proc op::range_deck {netlist top sizes corner {sweep {-0.6 0.6 0.002}}} {
     set lines [op::copies "DO-OTA dc sweep" $netlist $top $sizes $corner]
     set vectors {}
     foreach copy [dict keys $bench::drives] {
         lappend vectors "i(Vop_$copy)" "i(Von_$copy)"
     }
-    lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt [join $vectors { }]" ".endc" ".end"
+    lappend lines ".control" "dc Vd [join $sweep { }]" "wrdata transfer.txt [join $vectors { }]" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -142,22 +142,22 @@ test schematic-no-reference {a missing reference sizes file fails} -body {
 } -returnCodes error -match glob -result {*no reference sizes*}
 
 # Reference Gm
-test reference-gm {the small-signal Gm of a sweep of 150 uA/V with a 5 uA offset reads 150 uA/V} -body {
+test reference-gm {a Gm of -150 uA/V at 1 kHz reads as 150 uA/V} -body {
     file mkdir $run/line
-    set rows {}
-    for {set index -10} {$index <= 10} {incr index} {
-        set v [expr {$index * 0.002}]
-        lappend rows [format "%.6e %.6e" $v [expr {5e-6 - 150e-6 * $v}]]
-    }
-    spit $run/line/transfer.txt "[join $rows \n]\n"
+    spit $run/line/gm.txt " 1.000000e+03 -1.500000e-04\n"
     format %.1f [expr {[reference::gm line] * 1e6}]
 } -result 150.0
+test reference-two-rows {a run with two frequencies fails} -body {
+    file mkdir $run/two
+    spit $run/two/gm.txt " 1.000000e+03 1.5e-04\n 2.000000e+03 1.5e-04\n"
+    reference::gm two
+} -returnCodes error -match glob -result {*holds 2 rows, one expected*}
 test reference-missing {a run with no sweep fails} -body {
     reference::gm nothing
 } -returnCodes error -match glob -result {*no sweep data*}
 
-# Windows
-test windows-hand {the output window and the amplifiers' room from hand values} -body {
+# Windows: hand values of one copy; swap exchanges the two sides' figures
+proc window_copy {{swap 0}} {
     set devices {}
     foreach mirror {xn1 xn2} {
         dict set devices $mirror.xmcout {vdsat 0.06}
@@ -168,9 +168,112 @@ test windows-hand {the output window and the amplifiers' room from hand values} 
     dict set devices xp2.xmc {vdsat 0.09}
     set nodes {xn1.xout 0.2 xn2.xout 0.21 xp1.xout 1.5 xp2.xout 1.5
         xn1.ta 1.3 xn1.tb 1.3 xn2.ta 1.3 xn2.tb 1.25 xn1.g 0.8 xn1.g2 0.8 xn2.g 0.8 xn2.g2 0.7}
-    set window [op::windows [dict create devices $devices nodes $nodes]]
+    if {$swap} {
+        set swapped {}
+        dict for {key value} $devices {
+            dict set swapped [string map {1. 2. 2. 1.} $key] $value
+        }
+        set devices $swapped
+        set swapped {}
+        dict for {key value} $nodes {
+            dict set swapped [string map {1. 2. 2. 1.} $key] $value
+        }
+        set nodes $swapped
+    }
+    return [dict create devices $devices nodes $nodes]
+}
+proc window_text {window} {
     list [format %.3f [dict get $window low]] [format %.3f [dict get $window high]] [format %.3f [dict get $window room]]
+}
+test windows-hand {the output window and the amplifiers' room from hand values: the low end on xn2, the high end on xp2, the room on xn1} -body {
+    window_text [op::windows [window_copy]]
 } -result {0.270 1.410 0.400}
+test windows-hand-swapped {the same with the two sides exchanged} -body {
+    window_text [op::windows [window_copy 1]]
+} -result {0.270 1.410 0.400}
+test windows-garbled {a node voltage that is not a number fails} -body {
+    set copy [window_copy]
+    dict set copy nodes xn2.xout nan
+    op::windows $copy
+} -returnCodes error -match glob -result {*}
+test windows-missing {a copy without one cascode fails} -body {
+    set copy [window_copy]
+    dict unset copy devices xp2.xmc
+    op::windows $copy
+} -returnCodes error -match glob -result {*xp2.xmc*}
+
+# Window over points: the second copy's output moved
+proc window_points {first second} {
+    set points {}
+    foreach {point shift} [list 0 $first 1 $second] {
+        set copy [window_copy]
+        dict set copy nodes xn2.xout [expr {0.21 + $shift}]
+        dict set copy nodes xp2.xout [expr {1.5 + $shift}]
+        dict set copy nodes xn1.g [expr {0.8 + $shift}]
+        dict set points $point copies balanced $copy
+    }
+    return $points
+}
+test window-over-second {the highest low end and the lowest high end come from the point given second} -body {
+    window_text [op::window_over [window_points 0 0.05]]
+} -result {0.320 1.410 0.350}
+test window-over-first {the same from the point given first} -body {
+    window_text [op::window_over [window_points 0.05 0]]
+} -result {0.320 1.410 0.350}
+test window-over-mixed {a point that raises the low end and one that lowers the high end are both taken} -body {
+    window_text [op::window_over [window_points 0.05 -0.05]]
+} -result {0.320 1.360 0.350}
+test window-over-empty {no operating point fails} -body {
+    op::window_over {}
+} -returnCodes error -match glob -result {*no operating point*}
+test window-holds-inside {a window 1 mV wider than vref +- 0.24 V at both ends holds} -body {
+    op::window_holds {low 0.609 high 1.091 room 0.1} 0.85
+} -result 1
+test window-holds-low {a low end 1 mV above vref - 0.24 V does not} -body {
+    op::window_holds {low 0.611 high 1.2 room 0.1} 0.85
+} -result 0
+test window-holds-high {a high end 1 mV under vref + 0.24 V does not} -body {
+    op::window_holds {low 0.5 high 1.089 room 0.1} 0.85
+} -result 0
+
+# Reference bisection on a Gm of 100 uA/V a micrometre of width
+proc linear {scale width} {
+    return [expr {$scale * 100e-6 * $width}]
+}
+proc garbled {width} {
+    return [expr {$width > 3 ? "nan" : 100e-6 * $width}]
+}
+test bisect-below {a target under the first midpoint: W 1.5 um} -body {
+    lassign [reference::bisect {linear 1.0} 150e-6 0.42 8.0 0.002] width gm closed
+    list $width [format %.1f [expr {$gm * 1e6}]] $closed
+} -result {1.5 150.0 0}
+test bisect-above {a target over the first midpoint: W 6.0 um} -body {
+    lassign [reference::bisect {linear 1.0} 600e-6 0.42 8.0 0.002] width gm closed
+    list $width [format %.1f [expr {$gm * 1e6}]] $closed
+} -result {6.0 600.0 0}
+test bisect-inside {the first midpoint, W 4.21 um, 0.19% over the target, is taken} -body {
+    lindex [reference::bisect {linear 1.0} [expr {421e-6 / 1.0019}] 0.42 8.0 0.002] 0
+} -result 4.21
+test bisect-outside {0.21% over the target it is not, and the bisection goes on to W 4.2 um} -body {
+    lindex [reference::bisect {linear 1.0} [expr {421e-6 / 1.0021}] 0.42 8.0 0.002] 0
+} -result 4.2
+test bisect-closed {a target between two grid widths closes the bracket on the nearer, and says so} -body {
+    lassign [reference::bisect {linear 1.0} 150.4e-6 0.42 8.0 0.001] width gm closed
+    list $width $closed
+} -result {1.5 1}
+test bisect-out-of-bracket {a target beyond the Gm of the widest device fails} -body {
+    reference::bisect {linear 1.0} 900e-6 0.42 8.0 0.002
+} -returnCodes error -match glob -result {*lies outside the Gm*}
+test bisect-garbled {a Gm that is not a number fails} -body {
+    reference::bisect garbled 150e-6 0.42 8.0 0.002
+} -returnCodes error -match glob -result {*the Gm at W 8.0 um is 'nan', not a number*}
+test bisect-closed-far {a bracket that closes on the far side of a step still returns the nearer width} -body {
+    lassign [reference::bisect {linear 1.0} 150.6e-6 0.42 8.0 0.001] width gm closed
+    list $width $closed
+} -result {1.51 1}
+test bisect-bad-target {a target that is not a number fails} -body {
+    reference::bisect {linear 1.0} {} 0.42 8.0 0.002
+} -returnCodes error -match glob -result {*the target is '', not a positive number*}
 
 # Start-up reader
 proc startup_file {path end values} {
@@ -197,6 +300,68 @@ test startup-worst-second {the larger departure is picked on the second device} 
     lassign [op::startup_error {xcell.xmm1 1.01e-6 xcell.xmm3 0.0} $rest] error which
     list [format %.3f $error] $which
 } -result {1.000 xcell.xmm3}
+
+# Output currents at rest
+proc rest_file {path {lines {}}} {
+    if {![llength $lines]} {
+        set lines {"rest output outp -2.0e-09" "rest output outn 3.0e-09" "rest gm outp 1.5e-04" "rest gm outn -1.5e-04"}
+    }
+    return [spit $path "point 0 supply 2.1e-04\n[join $lines \n]\n"]
+}
+test rest-offset {-2 nA and +3 nA at 150 uA/V and -150 uA/V give +13.3 uV and +20 uV} -body {
+    set rest [op::rest [rest_file $run/rest.out]]
+    list [format %.1f [expr {[dict get $rest outp offset] * 1e6}]] [format %.1f [expr {[dict get $rest outn offset] * 1e6}]]
+} -result {13.3 20.0}
+test rest-missing-file {a missing output fails} -body {
+    op::rest $run/nothing.out
+} -returnCodes error -match glob -result {*no operating-point output*}
+test rest-missing-line {an output without outn's Gm fails} -body {
+    op::rest [rest_file $run/rest.out {"rest output outp -2.0e-09" "rest output outn 3.0e-09" "rest gm outp 1.5e-04"}]
+} -returnCodes error -match glob -result {*no rest gm line for outn*}
+test rest-garbled {a garbled current fails} -body {
+    op::rest [rest_file $run/rest.out {"rest output outp -2.0e-0x" "rest output outn 3.0e-09" "rest gm outp 1.5e-04" "rest gm outn -1.5e-04"}]
+} -returnCodes error -match glob -result {*unparsed line: rest output outp -2.0e-0x*}
+test rest-twice {two lines for one figure fail} -body {
+    op::rest [rest_file $run/rest.out {"rest output outp -2.0e-09" "rest output outp -2.0e-09" "rest output outn 3.0e-09" "rest gm outp 1.5e-04" "rest gm outn -1.5e-04"}]
+} -returnCodes error -match glob -result {*two lines for the output of outp*}
+test rest-zero-gm {a Gm of zero fails} -body {
+    op::rest [rest_file $run/rest.out {"rest output outp -2.0e-09" "rest output outn 3.0e-09" "rest gm outp 0" "rest gm outn -1.5e-04"}]
+} -returnCodes error -match glob -result {*outp a Gm of zero*}
+test crossing-rising {a rising current crosses zero at +13 uV} -body {
+    format %.2f [expr {[op::crossing {-0.002 0 0.002} {-302e-9 -2e-9 298e-9}] * 1e6}]
+} -result 13.33
+test crossing-falling {a falling current crosses zero at -20 uV} -body {
+    format %.2f [expr {[op::crossing {-0.002 0 0.002} {297e-9 -3e-9 -303e-9}] * 1e6}]
+} -result -20.00
+test crossing-none {a current that keeps its sign fails} -body {
+    op::crossing {-0.002 0 0.002} {1e-9 2e-9 3e-9}
+} -returnCodes error -match glob -result {*does not cross zero*}
+
+# Input-referred offset at tt from the operating point against the dc
+# sweep's zero crossing, a second simulation
+test offset-tt {the input-referred offset of each output at tt, -I / Gm at rest, within 1 uV and 10% of the dc sweep's zero crossing} -body {
+    puts "dota.test: rest point and a dc sweep of +-10 mV at tt"
+    set saved $spice::hsa
+    set spice::hsa 0
+    set sizes [sizes::read $root/sizing/dota_nv.sizes]
+    set netlist [slurp $root/build/xschem/dota_nv.spice]
+    set devices [op::flatten $netlist dota_nv]
+    set corner {process tt vdd 1.8 temp 27}
+    spice::run [dict create offset_op [op::deck $netlist dota_nv $devices $sizes $corner {0}] \
+        offset_sweep [op::range_deck $netlist dota_nv $sizes $corner {-0.01 0.01 0.002}]]
+    set spice::hsa $saved
+    set rest [op::rest [spice::path offset_op deck.out]]
+    set result {}
+    foreach output {outp outn} column {1 3} {
+        lassign [chord::read [spice::path offset_sweep transfer.txt] $column] voltages currents
+        set crossing [op::crossing $voltages $currents]
+        set offset [dict get $rest $output offset]
+        puts [format "dota.test: %s %.2f uV from the rest point, %.2f uV from the sweep's zero crossing" $output \
+            [expr {$offset * 1e6}] [expr {$crossing * 1e6}]]
+        lappend result [expr {abs($offset - $crossing) < 1e-6 && abs($offset - $crossing) <= 0.1 * abs($crossing)}]
+    }
+    set result
+} -result {1 1}
 
 # Current sum against the hand sum
 test currents-tt {at tt the branches sum to the supply within 0.5% and to the sizes file's hand sum within 8%} -body {

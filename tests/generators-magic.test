@@ -193,11 +193,52 @@ test pair-netlist-drains {each device's fingers join its own drain port and s (e
     }
     set wrong
 } -result 0
-test pair-netlist-centroid {a centroid pair of 4 fingers a device, n type, no dummies} -body {
+test pair-netlist-centroid {a centroid pair of 4 fingers a device, n type, no end dummies: three dummies split the centre} -body {
     tiles::pair {name net_b type n w 0.42 l 0.15 fingers 4 style centroid dummies 0}
     set rows [devices [netlist net_b]]
-    list [llength $rows] [count $rows 2 ga] [count $rows 2 gb] [count $rows 5 sky130_fd_pr__nfet_01v8]
-} -result {8 4 4 8}
+    list [llength $rows] [count $rows 2 ga] [count $rows 2 gb] [count $rows 2 da] [count $rows 2 db] \
+        [count $rows 5 sky130_fd_pr__nfet_01v8]
+} -result {11 4 4 1 2 11}
+
+# Balance of a centroid order: each device's centroid, its drain columns
+# that serve one finger, and the devices on each side of every source column
+proc balance {order columns} {
+    set sum {a 0 b 0}
+    set lone {a 0 b 0}
+    set unshared 0
+    foreach device $order index [lsearch -all $order *] {
+        if {$device ne "d"} {
+            dict incr sum $device $index
+        }
+    }
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        set left [expr {$index > 0 ? [lindex $order [expr {$index - 1}]] : ""}]
+        set right [lindex $order $index]
+        set net [lindex $columns $index]
+        if {$net eq "s"} {
+            if {[lsort [list $left $right]] ne {a b}} {
+                incr unshared
+            }
+        } elseif {$left ne [string index $net 1] || $right ne [string index $net 1]} {
+            dict incr lone [string index $net 1]
+        }
+    }
+    return [list [expr {[llength $columns] == [llength $order] + 1}] [expr {[dict get $sum a] == [dict get $sum b]}] \
+        [expr {[dict get $lone a] == [dict get $lone b]}] $unshared]
+}
+test pair-centroid-balance {every centroid order from 2 to 12 fingers a device is balanced} -body {
+    set result {}
+    foreach fingers {2 4 6 8 10 12} {
+        lappend result $fingers [balance {*}[tiles::pair::order centroid $fingers]]
+    }
+    set result
+} -result {2 {1 1 1 0} 4 {1 1 1 0} 6 {1 1 1 0} 8 {1 1 1 0} 10 {1 1 1 0} 12 {1 1 1 0}}
+test pair-centroid-balance-plain {the measure finds the plain A BB AA BB A order unbalanced in its lone drains} -body {
+    balance {a b b a a b b a} {da s db s da s db s da}
+} -result {1 1 0 0}
+test pair-centroid-balance-ends {the measure finds sources at the ends, AA BB BB AA, unshared} -body {
+    balance {a a b b b b a a} {s da s db s db s da s}
+} -result {1 1 1 3}
 test ring-netlist {a ring's netlist is its one port and no device} -body {
     tiles::ring {name net_r tap n box {0 0 3 2}}
     set text [netlist net_r]

@@ -106,7 +106,7 @@ test rings-sweep-cells {every pair, mirror, array and ring around a device of th
             }
         }
     }
-    list [expr {[llength $layouts] >= 31}] $failed
+    list [expr {[llength $layouts] >= 39}] $failed
 } -result {1 {}}
 
 cleanupTests

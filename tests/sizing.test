@@ -198,6 +198,48 @@ test score-tail-second {the smaller tail Vsd is picked with its corner second} -
     list [format %.3f $traded] [dict get $worst tail] [dict get $worst tail_at]
 } -result {0.010 0.11 cold}
 
+# Operating points whose follower sinks sit at sp and sn; tails at 0.3 V
+proc sink_corner {sp sn} {
+    set points [corner_points 0.3]
+    foreach index [dict keys $points] {
+        dict set points $index devices cell.Sp [list id 1.5e-6 vds $sp vdsat 0.04 vgs 0.6]
+        dict set points $index devices cell.Sn [list id 1.5e-6 vds $sn vdsat 0.04 vgs 0.6]
+    }
+    return $points
+}
+test score-sink-p {the smaller sink Vds is found on Sp} -body {
+    lassign [headroom::score $sizes [dict create cold [sink_corner 0.06 0.2]]] traded all worst
+    list [format %.3f $traded] [dict get $worst sink]
+} -result {0.010 0.06}
+test score-sink-n {the smaller sink Vds is found on Sn} -body {
+    lassign [headroom::score $sizes [dict create cold [sink_corner 0.2 0.06]]] traded all worst
+    list [format %.3f $traded] [dict get $worst sink]
+} -result {0.010 0.06}
+test score-sink-first {the smaller sink is picked with its corner first} -body {
+    lassign [headroom::score $sizes [dict create fs_cold [sink_corner 0.07 0.2] ss_cold [sink_corner 0.09 0.2]]] traded all worst
+    list [format %.3f $traded] [dict get $worst sink] [dict get $worst sink_at]
+} -result {0.020 0.07 fs_cold}
+test score-sink-second {the smaller sink is picked with its corner second} -body {
+    lassign [headroom::score $sizes [dict create ss_cold [sink_corner 0.09 0.2] fs_cold [sink_corner 0.07 0.2]]] traded all worst
+    list [format %.3f $traded] [dict get $worst sink] [dict get $worst sink_at]
+} -result {0.020 0.07 fs_cold}
+test score-sink-under {a held sink 1 mV under its 0.05 V budget gives a traded margin of -1 mV} -body {
+    lassign [headroom::score $sizes [dict create cold [sink_corner 0.049 0.2]]] traded
+    format %.4f $traded
+} -result -0.0010
+test score-sink-over {a held sink 1 mV over its 0.05 V budget gives +1 mV} -body {
+    lassign [headroom::score $sizes [dict create cold [sink_corner 0.051 0.2]]] traded
+    format %.4f $traded
+} -result 0.0010
+test score-sink-missing {a point without Sn fails} -body {
+    set points [sink_corner 0.06 0.2]
+    dict unset points 0 devices cell.Sn
+    headroom::score $sizes [dict create cold $points]
+} -returnCodes error -match glob -result {*cell.Sn*}
+test score-sink-garbled {a sink Vds that is not a number fails} -body {
+    headroom::score $sizes [dict create cold [sink_corner 0.06 abc]]
+} -returnCodes error -match glob -result {*abc*}
+
 # ngspice runner
 test spice-bad-deck {a deck that ngspice rejects fails the run and names it} -body {
     spice::run [dict create broken "* broken\nX1 a b nosuchmodel\n.op\n.end"]

@@ -110,6 +110,12 @@ proc tiles::mos::row {type w l x0 fingers columns rails rows} {
             tiles::paint li $lx1 [expr {$py - 85}] $lx2 [expr {$py + 85}]
             tiles::paint li $lx1 [expr {$w - $inset}] [expr {$lx1 + $contact}] [expr {$py + 85}]
             tiles::paint li [expr {$lx2 - $contact}] [expr {$w - $inset}] $lx2 [expr {$py + 85}]
+            # join the pad of a neighbouring dummy: both sit on the same end
+            # column's net, and below l = 0.19 um the pads (pitch l + 290 nm,
+            # 270 nm wide) stand closer than the kit's poly spacing of 210 nm
+            if {$index > 0 && [dict get [lindex $fingers [expr {$index - 1}]] dummy]} {
+                tiles::paint poly [expr {$px1 - $pitch}] [expr {$py - 165}] $px2 [expr {$py + 165}]
+            }
             lappend devices [list $left [dict get $finger gate] $right 1]
             continue
         }

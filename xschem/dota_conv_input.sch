@@ -547,9 +547,9 @@ C {lab_pin.sym} 880 1120 0 1 {name=lT_30_D sig_type=std_logic lab=t}
 C {lab_pin.sym} 840 1090 0 0 {name=lT_30_G sig_type=std_logic lab=pb}
 C {lab_pin.sym} 880 1060 0 1 {name=lT_30_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1090 0 1 {name=lT_30_B sig_type=std_logic lab=vdd}
-T {MM1: 1 x W 1.35 L 1} 0 1180 0 0 0.3 0.3 {}
+T {MM1: 1 x W 1.37 L 1} 0 1180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1260 0 0 {name=MM1_1
-W=1.35
+W=1.37
 L=1
 nf=1
 mult=1
@@ -560,9 +560,9 @@ C {lab_pin.sym} 80 1290 0 1 {name=lM1_1_D sig_type=std_logic lab=side1}
 C {lab_pin.sym} 40 1260 0 0 {name=lM1_1_G sig_type=std_logic lab=fp}
 C {lab_pin.sym} 80 1230 0 1 {name=lM1_1_S sig_type=std_logic lab=t}
 C {lab_pin.sym} 80 1260 0 1 {name=lM1_1_B sig_type=std_logic lab=t}
-T {MM2: 1 x W 1.35 L 1} 0 1350 0 0 0.3 0.3 {}
+T {MM2: 1 x W 1.37 L 1} 0 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1430 0 0 {name=MM2_1
-W=1.35
+W=1.37
 L=1
 nf=1
 mult=1

@@ -46,7 +46,7 @@ The ports are, in this order:
 | s | metal2 | common source |
 | b | metal1 | body, through the ring |
 
-The interdigitated style places fingers in drain-sharing pairs (AA BB AA ...). The centroid style uses A (BB AA ...) BB A, so both devices share one centroid. Dummies are tied to the net of the diffusion column they sit on, with gate, source and drain on that net.
+The interdigitated style places fingers in drain-sharing pairs (AA BB AA ...). The centroid style uses A (BB AA ...) BB A, so both devices share one centroid, with dummies splitting the pairs at the centre so that both devices have as many drain columns of their own (A B D B A with two fingers a device). Dummies are tied to the net of the diffusion column they sit on, with gate, source and drain on that net.
 
 ### tiles::ring
 
@@ -116,7 +116,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 
 ## Sizing
 
-`make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 1,400 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test) but does not rerun the study. See doc/sizing.md for the choices and the figures.
+`make sizing` runs the block's sizing study, sizing/study.tcl, which writes sizing/dota_nv.sizes and the tables of doc/sizing.md. It runs about 1,400 short ngspice runs, `SIZING_JOBS` at a time (2 unless you set it, for example `make sizing SIZING_JOBS=8`), and it needs gnuplot for the plot of the NV transfer, which `make install` installs. It is not part of CI, which tests the sizing code (tests/nv.test, tests/chord.test, tests/sizing.test, and tests/picks.test for the study's choices) but does not rerun the study. See doc/sizing.md for the choices and the figures.
 
 ## Schematics and operating points
 
@@ -133,8 +133,8 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 |---|---|
 | `make schematics` | rewrites the schematics whose sizes have changed |
 | `make netlists` | netlists both blocks and their testbenches with `xschem -n -s -q -x` and the kit's xschemrc into build/xschem/ |
-| `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, and writes sizing/dota_conv.sizes |
-| `make op` | runs the operating points at the corners and crossings, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
+| `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, by bisection on the netlisted schematic (each trial width typed out and netlisted by xschem, Gm at 1 kHz as in the gm bench), and writes sizing/dota_conv.sizes; run `make schematics` after it |
+| `make op` | runs the operating points at the corners and crossings (with each output's current at rest and its input-referred value), the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
 
 `make op` runs 32 ngspice runs and is not part of CI. See doc/dota.md for its results.
 

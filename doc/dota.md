@@ -8,7 +8,7 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 | dota_nv_input | the two NMOS followers with their sinks, the NV cell (M1 and M2 of 2 units, M3 and M4 of 14 units, W 1 um L 1 um) and its two tails of 15 units |
 | dota_nrgc | NMOS low-voltage cascode mirror of W 2 um L 1 um units with W 4 um L 0.5 um cascodes, input of 2 units, a regulated output of 12 units (ratio B = 6) and a regulated 1:1 output of 2 units, each with its own PMOS-input amplifier |
 | dota_pcas | PMOS low-voltage cascode pull-up of W 4 um L 1 um units with W 8 um L 0.5 um cascodes, input of 2 units and output of 12 units |
-| dota_conv_input | the same followers and sinks, one PMOS pair (W 1.35 um L 1 um each) on one tail of 30 units |
+| dota_conv_input | the same followers and sinks, one PMOS pair (W 1.37 um L 1 um each) on one tail of 30 units |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -19,7 +19,7 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 
 ## Reference block
 
-dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. The result is W 1.35 um, 149.8 uA/V against 149.9 uA/V, from the study netlist with the first mirror sizes. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
+dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. Each trial width is typed out as a schematic by xschem/schematic.tcl and netlisted by xschem, and the Gm is taken as the gm bench takes it, from an ac run at 1 kHz with the outputs held at vref. The result is W 1.37 um, 149.7 uA/V against dota_nv's 149.6 uA/V (`make reference` on 2026-12-25). The first sizing ran on the sizing study's netlist, whose devices are one instance of nf fingers without the kit symbol's junction and series-resistance parameters. In an ac run at 1 kHz of both netlists at tt on 2026-12-25, the block's Gm at W 1.35 um was 0.6% lower on the netlisted schematic than on the study netlist, against 0.13% for dota_nv, so the reference read 148.7 uA/V in the gm bench against dota_nv's 149.6 uA/V. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
 
 ## Benches
 
@@ -140,6 +140,35 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | tt_hot | 2.00 | 2.08 | 2.96 | 7.85 | 2.09 | 7.84 | 47.03 | 71.85 | 71.86 | 90% |
 <!-- end currents -->
 
+## Systematic offset
+
+At zero input, with both outputs held at vref, each output of dota_nv leaves a few nA: -2.0 nA at tt, 27 C, and from -8.9 nA (sf, -40 C, 1.62 V) to +3.9 nA (fs, 125 C, 1.98 V) over the corners and crossings. Referred to the input as -I / Gm, the differential input that brings the current to zero, that is 13.3 uV at tt and at most 51.0 uV (sf, -40 C). The two outputs are mirror images, so outn's figure has the opposite sign. The table below is written by `make op` from the rest point of each run, with Gm from an ac run at 1 kHz on the same point.
+
+The current is the difference between the NMOS pull-down and the PMOS pull-up of each output. The pull-down, the regulated mirror's first output, runs 0.12% to 0.15% under B times its input, because its RGC amplifier holds X_out 2.2 mV to 4.1 mV under X_in (its own systematic offset), and the short mirror bottoms (gds/Id about 0.45 /V at tt) turn that into current. The 1:1 copy that feeds the pull-up has its own amplifier and the same error within 0.003%, so the two cancel. What remains is the copy error of the unregulated PMOS pull-up mirror, -0.039% to +0.015%, set by the difference between the Vsd of its output bottom and of its input diode, -2.3 mV at sf, -40 C to +1.7 mV at fs, 125 C, 1.98 V. At 125 C about 0.5 nA more comes from junction leakage on the output node. These figures come from the operating points of the same `make op` runs, read device by device at tt, at the four cold corners and at five of the hot ones.
+
+tests/dota.test compares the input-referred value at tt with a second simulation, the zero crossing of the output current in a dc sweep of +-10 mV in 2 mV steps: 13.34 uV from the rest point and 13.34 uV from the sweep, for both outputs. An earlier note read up to 0.51 uA of rest current, about 3.4 mV at the input, from the block runs of the sizing study's last pass before the mirror units were halved. The sizing study's netlist with today's sizes gives -2.0 nA at tt, as the schematic does.
+
+<!-- begin offset -->
+Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
+
+| corner | outp at rest (nA) | outp Gm (uA/V) | outp input-referred (uV) | outn at rest (nA) | outn Gm (uA/V) | outn input-referred (uV) |
+|---|---|---|---|---|---|---|
+| tt | -2.00 | 149.6 | 13.3 | -2.00 | -149.6 | -13.3 |
+| ss_cold | -7.31 | 172.7 | 42.3 | -7.31 | -172.7 | -42.3 |
+| sf_cold | -8.89 | 174.4 | 51.0 | -8.89 | -174.4 | -51.0 |
+| fs_cold | -6.75 | 176.0 | 38.4 | -6.75 | -176.0 | -38.4 |
+| ff_hot | -2.61 | 123.5 | 21.1 | -2.61 | -123.5 | -21.1 |
+| ss_hot | 2.75 | 125.1 | -22.0 | 2.75 | -125.1 | 22.0 |
+| ff_hot_1v98 | 3.79 | 128.1 | -29.6 | 3.79 | -128.1 | 29.6 |
+| ss_hot_1v62 | -2.65 | 120.6 | 22.0 | -2.65 | -120.6 | -22.0 |
+| sf_hot_1v62 | -3.42 | 121.7 | 28.1 | -3.42 | -121.7 | -28.1 |
+| sf_hot_1v98 | 2.56 | 126.4 | -20.3 | 2.56 | -126.4 | 20.3 |
+| fs_hot_1v62 | -1.88 | 122.3 | 15.4 | -1.88 | -122.3 | -15.4 |
+| fs_hot_1v98 | 3.93 | 126.8 | -31.0 | 3.93 | -126.8 | 31.0 |
+| tt_cold | -4.17 | 180.5 | 23.1 | -4.17 | -180.5 | -23.1 |
+| tt_hot | 0.47 | 124.4 | -3.8 | 0.47 | -124.4 | 3.8 |
+<!-- end offset -->
+
 ## Linear range
 
 <!-- begin ranges -->
@@ -153,12 +182,12 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | dota_nv | fs_cold | 426 | 380 | 380 | 176.0 |
 | dota_nv | ff_hot | 677 | 660 | 660 | 123.5 |
 | dota_nv | ss_hot | 687 | 639 | 639 | 125.1 |
-| dota_conv | tt | 355 | 344 | 344 | 148.7 |
-| dota_conv | ss_cold | 344 | 112 | 112 | 151.8 |
-| dota_conv | sf_cold | 376 | 56 | 56 | 128.4 |
-| dota_conv | fs_cold | 310 | 240 | 240 | 163.3 |
-| dota_conv | ff_hot | 404 | 206 | 206 | 128.9 |
-| dota_conv | ss_hot | 423 | 408 | 408 | 128.5 |
+| dota_conv | tt | 352 | 342 | 342 | 149.7 |
+| dota_conv | ss_cold | 340 | 112 | 112 | 153.0 |
+| dota_conv | sf_cold | 373 | 56 | 56 | 129.5 |
+| dota_conv | fs_cold | 307 | 241 | 241 | 164.3 |
+| dota_conv | ff_hot | 400 | 207 | 207 | 129.9 |
+| dota_conv | ss_hot | 419 | 404 | 404 | 129.6 |
 <!-- end ranges -->
 
 ## Benches
@@ -168,12 +197,12 @@ Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml 
 
 | corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 149.6 | 148.7 | 541.5 | 354.6 | 516.3 | 344.2 | 70.1 | 69.5 | 23.8 | 24.6 |
-| ss_cold | 172.6 | 151.7 | 427.4 | 344.1 | 393.7 | 111.9 | 65.7 | 59.5 | 25.1 | 24.2 |
-| sf_cold | 174.4 | 128.4 | 420.4 | 376.1 | 389.1 | 55.9 | 65.4 | 44.4 | 25.6 | 19.6 |
-| fs_cold | 175.9 | 163.3 | 426.3 | 309.7 | 380.3 | 240.4 | 66.4 | 65.1 | 24.5 | 25.4 |
-| ff_hot | 123.7 | 129.0 | 676.5 | 403.8 | 659.6 | 206.5 | 70.5 | 67.7 | 21.4 | 21.6 |
-| ss_hot | 124.8 | 128.5 | 687.9 | 423.0 | 638.6 | 408.2 | 73.1 | 72.6 | 21.3 | 22.1 |
+| tt | 149.6 | 149.7 | 541.5 | 351.6 | 516.3 | 341.7 | 70.1 | 69.5 | 23.8 | 24.5 |
+| ss_cold | 172.6 | 152.9 | 427.4 | 340.5 | 393.7 | 112.7 | 65.7 | 59.7 | 25.1 | 24.2 |
+| sf_cold | 174.4 | 129.5 | 420.4 | 373.0 | 389.1 | 55.9 | 65.4 | 44.6 | 25.6 | 19.6 |
+| fs_cold | 175.9 | 164.3 | 426.3 | 307.3 | 380.3 | 240.6 | 66.4 | 65.1 | 24.5 | 25.4 |
+| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.1 | 70.5 | 67.8 | 21.4 | 21.6 |
+| ss_hot | 124.8 | 129.5 | 687.9 | 418.9 | 638.6 | 404.6 | 73.1 | 72.7 | 21.3 | 22.1 |
 <!-- end compare -->
 
 ## Start-up
