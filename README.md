@@ -151,7 +151,7 @@ tb_dc_conv.sch and tb_gm_conv.sch hold the reference. You run a bench at one cor
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 348 s: 184 s of tests, 4 s of build, 108 s for signoff/dota.toml (the dc and gm benches at six corners and the two fault runs) and 52 s for signoff/tiles.toml.
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 368 s: 196 s of tests (362 cases), 4 s of build, 114 s for signoff/dota.toml (the dc and gm benches at six corners and the two fault runs) and 54 s for signoff/tiles.toml (39 cells).
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
