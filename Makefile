@@ -32,7 +32,7 @@ benches:
 # the kit's xschemrc; xschem wants a ~/.xschem folder even where HOME is empty
 XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = dota_nv dota_conv
-TESTBENCHES = tb_dc_nv tb_gm_nv tb_dc_conv tb_gm_conv
+TESTBENCHES = tb_dc_nv tb_gm_nv tb_rout_nv tb_dc_conv tb_gm_conv tb_rout_conv
 
 schematics:
 	$(TCLSH) xschem/schematic.tcl

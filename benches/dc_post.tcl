@@ -67,15 +67,6 @@ proc post::figures {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "dc_post: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {post::figures [file join $env(SIGNOFF_DIR) dc.txt]} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.1f" $name $value]
-    }
+    source [file join $here print.tcl]
+    print::figures dc_post dc.txt post::figures %.1f
 }

@@ -77,15 +77,6 @@ proc gm::figures {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "gm_post: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {gm::figures [file join $env(SIGNOFF_DIR) gm.txt]} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.4g" $name $value]
-    }
+    source [file join $here print.tcl]
+    print::figures gm_post gm.txt gm::figures %.4g
 }

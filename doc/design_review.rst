@@ -77,8 +77,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - RGC amplifier at fs, 125 C. Fast PMOS and slow NMOS, hot, leave the amplifier some 60 mV short of the cascode gate, and Rout in parallel with the PMOS half can fall to about 67 MOhm.
      - serious
      - Size the amplifier for fs at 125 C. The crossings study runs the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, and requires 100 MOhm.
-     - rout bench in the crossings study.
-     - not built yet; on the pending list under the rout rows and crossings
+     - The rout bench and the rows rout_p_grid and rout_n_grid in signoff/dota.toml, which hold 100 MOhm at every supply and temperature at each corner's process, fs and sf at 125 C and both supplies included.
+     - run on the schematic: 168.8 MOhm at worst (ff, -40 C, 1.62 V), and at least 187.4 MOhm at fs and sf, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25)
    * - S3
      - tiles::array with one source port joins the two NV tails, so (M1+M4) against (M2+M3) becomes a plain balanced pair and the NV linearisation is lost. The followers' isolated p-wells need a deep n-well that no generator draws.
      - serious
@@ -107,8 +107,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - PMOS cascode pull-up of the block at 20 uA, ff, 125 C, with 0.2 V on its bottom device: Rout of 17 MOhm to 20 MOhm, far below the 200 MOhm the plan asks of this half. With 0.4 V it reaches 51 MOhm to 218 MOhm but costs the top of the integrator swing.
      - serious
      - Re-budget the pull-up's bottom Vsd at about 0.4 V, and recheck the 1.04 V swing and finding C1 together.
-     - The sizing study's operating points (pull-up bottom Vsd at each corner); rout bench at six corners and the crossings study.
-     - open: the study's vcp diode leaves 0.33 V at ff, 125 C and 0.23 V at -40 C, short of 0.4 V; the rout bench is planned
+     - The sizing study's pull-up step (Rout and Gm bandwidth of each cascode length) and its operating points; the rout bench at six corners and over the grid; tests/dota-hand.test checks each half against gm ro ro at tt.
+     - run: the bottom keeps 0.20 V to 0.32 V, and the cascode's length (2 um) carries Rout instead, 168.8 MOhm at worst on the schematic in the same run; the 200 MOhm of the half that the finding asked is not reached, because a 4 um cascode loses the Gm bandwidth
    * - C4
      - Minimum-length cascode mirrors: 0.82% at tt and 1.59% at ff, 125 C before any wiring, so the 1% row is not a wiring figure there.
      - moderate

@@ -68,3 +68,17 @@ proc bench::bare {sizes corner gate drain} {
     lappend lines ".control" "dc Vd -0.6 0.6 0.002" "wrdata transfer.txt i(V1) i(V2)" ".endc" ".end"
     return [join $lines \n]
 }
+
+# The gm bench on a netlisted block, as xschem/tb_gm_nv.sch draws it: one
+# copy with the outputs held at vref, a second with 0.5 pF on each output
+# and 1 MH back to vref; gm.txt as benches/gm_post.tcl reads it
+proc bench::gm {sizes corner netlist top} {
+    set lines [list [bench::head "DO-OTA Gm" $corner] $netlist "Vdd vdd 0 {vdd}" "Vdd2 vdd2 0 {vdd}" \
+        "Vcm cm 0 [dict get $sizes vref]" "Vp inp cm dc 0 ac 0.5" "Vn inn cm dc 0 ac 0.5 180" \
+        "Iref vdd ibias [dict get $sizes ibias]" "Iref2 vdd2 ibias2 [dict get $sizes ibias]" \
+        "Vop outp cm 0" "Von outn cm 0" "Vcp outp2 loadp 0" "Vcn outn2 loadn 0" "Cp loadp cm 0.5p" "Cn loadn cm 0.5p" \
+        "Lp outp2 cm 1Meg" "Ln outn2 cm 1Meg" "X1 vdd 0 inp inn outp outn ibias $top" "X2 vdd2 0 inp inn outp2 outn2 ibias2 $top" \
+        ".control" "ac dec 20 100 1e9" "let gain_p = real(i(Vop))" "let gain_n = real(i(Von))" \
+        "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt gain_p gain_n load_p load_n" ".endc" ".end"]
+    return [join $lines \n]
+}

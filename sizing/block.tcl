@@ -33,14 +33,14 @@ proc block::nmirror {name sizes} {
     return [join $lines \n]
 }
 
-# PMOS low-voltage cascode mirror
+# PMOS low-voltage cascode mirror; the input cascode has a size of its own
 proc block::pmirror {name sizes} {
     set mirror [dict get $sizes pmirror]
     set ratio [dict get $sizes ratio]
     dict with mirror {}
     set lines [list ".subckt $name in out vc s"]
     lappend lines [cell::device I xin in s s p $w $l 2]
-    lappend lines [cell::device J in vc xin s p $cw $cl 2]
+    lappend lines [cell::device J in vc xin s p $jw $jl 2]
     lappend lines [cell::device O xout in s s p $w $l [expr {2 * $ratio}]]
     lappend lines [cell::device C out vc xout s p $cw $cl [expr {2 * $ratio}]]
     lappend lines ".ends $name"

@@ -55,17 +55,45 @@ proc pick::vref {scores} {
 
 # The item whose field at index is largest, the first on a tie
 proc pick::largest {items index} {
+    return [pick::extreme $items $index 1]
+}
+
+# The item whose field at index is least, the first on a tie
+proc pick::least {items index} {
+    return [pick::extreme $items $index -1]
+}
+
+proc pick::extreme {items index sense} {
     if {![llength $items]} {
         error "pick: nothing to choose from"
     }
     set best ""
     foreach item $items {
         set value [pick::number "field $index of '$item'" [lindex $item $index]]
-        if {$best eq "" || $value > [lindex $best $index]} {
+        if {$best eq "" || $sense * ($value - [lindex $best $index]) > 0} {
             set best $item
         }
     }
     return $best
+}
+
+# The shortest of candidates {length figure ...} whose figure reaches
+# floor, else the one with the largest figure. Returns the chosen candidate
+# and whether it reached floor.
+proc pick::shortest {candidates floor} {
+    set shortest ""
+    foreach candidate $candidates {
+        lassign $candidate length figure
+        pick::number "length" $length
+        pick::number "the figure at length $length" $figure
+        if {$figure >= $floor && ($shortest eq "" || $length < [lindex $shortest 0])} {
+            set shortest $candidate
+        }
+    }
+    if {$shortest ne ""} {
+        return [list $shortest 1]
+    }
+    return [list [pick::largest $candidates 1] 0]
 }
 
 # The unit device, from each unit width's best n as {unit_w n worst}: the

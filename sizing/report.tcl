@@ -79,6 +79,13 @@ proc report::blocks {results sizes} {
     dict set blocks attempts [report::table {# Attempt Lever "vref (V)" "Sink Vds (mV)" "Sink budget (mV)" "Tail Vsd (mV)" "NV Vds - Vdsat (mV)" "NV Vsg at rest (mV)" "Tightest margin (mV)" "Balanced (mVpp)" "Single (mVpp)" "Design total (uA)"} $rows]
 
     set rows {}
+    foreach row [dict get $results pullup] {
+        lassign $row cl cw jw jl vcp worst where pullup bandwidth bandwidth_at
+        lappend rows [list $cl $cw "$jw / $jl" $vcp [format %.0f $worst] $where [format %.0f $pullup] [format %.1f $bandwidth] $bandwidth_at]
+    }
+    dict set blocks pullup [report::table {"Cascode L (um)" "Cascode W (um)" "Input cascode W / L (um)" "vcp diode W (um)" "Worst Rout (MOhm)" "At" "Worst pull-up half (MOhm)" "Worst Gm bandwidth (MHz)" "At"} $rows]
+
+    set rows {}
     foreach row [dict get $results stacks] {
         set corner [lindex $row 0]
         lappend rows [list $corner {*}[lmap value [lrange $row 1 end] {format %.3f $value}]]
@@ -120,7 +127,7 @@ proc report::blocks {results sizes} {
     # name the runs behind each table
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set sources {
-        gmid kit_* grid grid_* gm kit_tt gm_check "kit_tt and gmcheck_tt"
+        gmid kit_* grid grid_* gm kit_tt gm_check "kit_tt and gmcheck_tt" pullup "pullup_*"
         ceiling "kit_ff_hot, kit_ss_hot, kit_fs_hot and kit_sf_hot" wells well_* attempts attempt*
         stacks block_* branches block_* compare bare ratio_one ratio1_* final final_*
     }

@@ -4,9 +4,10 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice nv chord cell benches kit block sizes headroom pick report} {
+foreach part {spice nv chord cell benches kit block sizes headroom pick output report} {
     source [file join $here $part.tcl]
 }
+source [file join $root benches gm_post.tcl]
 
 set spice::root build/sizing/runs
 set spice::jobs [expr {[info exists env(SIZING_JOBS)] ? $env(SIZING_JOBS) : 2}]
@@ -46,7 +47,7 @@ set sizes {
     bias {n_w 5 n_l 2 p_w 2.5 p_l 2 reference_units 4 pfeed_units 2 pdiode_units 4
           vcn_units 2 vcn_w 0.42 vcn_l 8 vcp_units 1 vcp_w 0.42 vcp_l 8}
     nmirror {w 2 l 1 cw 4 cl 0.5 aw 1 al 2 load_w 1 load_l 2 amp_tail_units 2}
-    pmirror {w 4 l 1 cw 8 cl 0.5}
+    pmirror {w 4 l 1 cw 8 cl 0.5 jw 8 jl 0.5}
 }
 
 set results {}
@@ -250,20 +251,24 @@ set clamped [expr {$width < 0.42 ? ", drawn at the kit's 0.42 um minimum, which 
 set width [expr {max(0.42, $width)}]
 dict set sizes bias vcn_w $width
 note "vcn diode: W $width um L $diode_l um, sized for Vgs [format %.3f [expr {$cascode_vgs + $x_target}]] V at tt, 27 C and X_in of $x_target V$clamped"
-set pmirror [dict get $sizes pmirror]
 # The pull-up's cascode sits with its source below its n-well, which the
 # single-device sweeps do not hold, so its Vsg is about 0.1 V more than they
 # give (a diode sized for 0.35 V at tt read 0.25 V in the block). The diode
 # is sized at ff, 125 C, where finding C3 asks 0.4 V for Rout.
 set xp_target 0.4
 set body_allowance 0.1
-set pcascode_density [expr {[dict get $current tail] / 2.0 * [dict get $pmirror cl] / [dict get $pmirror cw]}]
-set pcascode_vsg [lindex [kit::at ff_hot p [dict get $pmirror cl] $pcascode_density] 0]
-set diode_l [dict get $sizes bias vcp_l]
-set density [kit::density ff_hot p $diode_l [expr {$pcascode_vsg + $xp_target + $body_allowance}]]
-set width [expr {max(0.42, round(100.0 * [dict get $current vcp] * $diode_l / $density) / 100.0)}]
+proc vcp_diode {sizes} {
+    set current [sizes::currents $sizes]
+    set pmirror [dict get $sizes pmirror]
+    set density [expr {[dict get $current tail] / 2.0 * [dict get $pmirror cl] / [dict get $pmirror cw]}]
+    set vsg [expr {[lindex [kit::at ff_hot p [dict get $pmirror cl] $density] 0] + $::xp_target + $::body_allowance}]
+    set diode_l [dict get $sizes bias vcp_l]
+    set diode_density [kit::density ff_hot p $diode_l $vsg]
+    return [list [expr {max(0.42, round(100.0 * [dict get $current vcp] * $diode_l / $diode_density) / 100.0)}] $vsg]
+}
+lassign [vcp_diode $sizes] width vsg
 dict set sizes bias vcp_w $width
-note "vcp diode: W $width um L $diode_l um, Vsg [format %.3f [expr {$pcascode_vsg + $xp_target + $body_allowance}]] V at ff, 125 C for $xp_target V on the pull-up's bottom device"
+note "vcp diode: W $width um L [dict get $sizes bias vcp_l] um, Vsg [format %.3f $vsg] V at ff, 125 C for $xp_target V on the pull-up's bottom device"
 
 # Block operating points: run name -> deck for each corner
 proc run_ops {tag sizes corner_set drive points {wide ""}} {
@@ -399,7 +404,107 @@ if {$passed ne ""} {
 set current [sizes::currents $sizes]
 note "chosen: n = [dict get $sizes nv n], unit W [dict get $sizes nv unit_w] um L [dict get $sizes nv unit_l] um, I_T = [report::micro [dict get $current tail]] uA, B = [dict get $sizes ratio], vref = [dict get $sizes vref] V, n-wells on [dict get $sizes nv well], design total [report::micro [dict get [sizes::budget $sizes] total]] uA"
 
-# Step 7: operating point and budgets of the block at rest
+# Step 7: pull-up cascode length from the output resistance (finding C3)
+puts "study: pull-up cascode"
+set rout_points [dict create tt [dict get $corners tt]]
+foreach process {tt ss sf fs ff} {
+    foreach vdd {1.62 1.98} {
+        foreach temp {-40 125} {
+            dict set rout_points ${process}_[string map {. v} $vdd]_$temp [list process $process vdd $vdd temp $temp]
+        }
+    }
+}
+set rout_target 200.0
+set bandwidth_floor 12.5
+
+# The input cascode carries the same current a unit as the output cascode
+# and must match its Vsg, or X_in and X_out part and the copy errs. At the
+# output cascode's own size its gate area at X_in puts a pole under the
+# unity gain of the mirror input's local loop, which oscillates with a 4 um
+# cascode, so it takes the shortest kit length whose width, matched at tt,
+# keeps the two Vsg within 10 mV at every corner.
+set match_limit 0.010
+proc input_cascode {sizes} {
+    set unit [expr {[dict get [sizes::currents $sizes] tail] / 2.0}]
+    set pmirror [dict get $sizes pmirror]
+    set density [expr {$unit * [dict get $pmirror cl] / [dict get $pmirror cw]}]
+    set vsg [lindex [kit::at tt p [dict get $pmirror cl] $density] 0]
+    set candidates {}
+    foreach jl $::kit::lengths {
+        if {$jl > [dict get $pmirror cl]} {
+            continue
+        }
+        set jw [format %g [expr {max(0.42, round(100.0 * $unit * $jl / [kit::density tt p $jl $vsg]) / 100.0)}]]
+        set worst 0.0
+        dict for {corner values} $::corners {
+            set difference [expr {[lindex [kit::at $corner p $jl [expr {$unit * $jl / $jw}]] 0] - [lindex [kit::at $corner p [dict get $pmirror cl] $density] 0]}]
+            set worst [expr {max($worst, abs($difference))}]
+        }
+        lappend candidates [list $jl [expr {-$worst}] $jw]
+    }
+    lassign [pick::shortest $candidates [expr {-$::match_limit}]] chosen
+    lassign $chosen jl worst jw
+    return [list $jw $jl [expr {-$worst}]]
+}
+set cascode_ratio [expr {[dict get $sizes pmirror cw] / double([dict get $sizes pmirror cl])}]
+set decks {}
+set trials {}
+foreach cl {0.5 1 2 4} {
+    set trial $sizes
+    dict set trial pmirror cl $cl
+    dict set trial pmirror cw [format %g [expr {$cl * $cascode_ratio}]]
+    dict set trial bias vcp_w [lindex [vcp_diode $trial] 0]
+    lassign [input_cascode $trial] jw jl
+    dict set trial pmirror jw $jw
+    dict set trial pmirror jl $jl
+    dict set trials $cl $trial
+    set netlist [block::netlist $trial]
+    dict for {point values} $rout_points {
+        dict set decks pullup_${cl}_$point [output::deck $netlist dota_study $trial $values {0}]
+    }
+    dict for {corner values} $corners {
+        dict set decks pullup_gm_${cl}_$corner [bench::gm $trial $values $netlist dota_study]
+    }
+}
+spice::run $decks
+set candidates {}
+set pullup_rows {}
+dict for {cl trial} $trials {
+    set figures {}
+    dict for {point values} $rout_points {
+        set conductances [output::read [spice::path pullup_${cl}_$point deck.out] {0}]
+        foreach output {outp outn} {
+            set values [dict get $conductances $output 0]
+            lappend figures [list $point $output [output::mohm [dict get $values total]] \
+                [output::mohm [dict get $values pu]] [output::mohm [dict get $values pd]]]
+        }
+    }
+    lassign [pick::least $figures 2] worst_at worst_output worst
+    set pullup [lindex [pick::least $figures 3] 3]
+    set bandwidths {}
+    dict for {corner values} $corners {
+        set bench [gm::figures [spice::path pullup_gm_${cl}_$corner gm.txt]]
+        lappend bandwidths [list $corner [expr {min([dict get $bench bw_p_mhz], [dict get $bench bw_n_mhz])}]]
+    }
+    lassign [pick::least $bandwidths 1] bandwidth_at bandwidth
+    if {$bandwidth >= $bandwidth_floor} {
+        lappend candidates [list $cl $worst]
+    }
+    lappend pullup_rows [list $cl [dict get $trial pmirror cw] [dict get $trial pmirror jw] [dict get $trial pmirror jl] \
+        [dict get $trial bias vcp_w] $worst "$worst_at $worst_output" $pullup $bandwidth $bandwidth_at]
+}
+dict set results pullup $pullup_rows
+if {![llength $candidates]} {
+    error "study: no pull-up cascode keeps $bandwidth_floor MHz of Gm bandwidth"
+}
+lassign [pick::shortest $candidates $rout_target] chosen met
+set cl [lindex $chosen 0]
+set sizes [dict get $trials $cl]
+note "pull-up cascode: W [dict get $sizes pmirror cw] um L $cl um at the same W/L, [expr {$met ? "the shortest" : "no length that keeps $bandwidth_floor MHz of bandwidth reaches $rout_target MOhm; the one"}] whose worst Rout over the rout points is [expr {$met ? "at least $rout_target MOhm" : "largest"}] ([format %.0f [lindex $chosen 1]] MOhm), vcp diode W [dict get $sizes bias vcp_w] um"
+lassign [input_cascode $sizes] jw jl difference
+note "pull-up input cascode: W $jw um L $jl um, the shortest kit length whose Vsg, matched at tt, stays within [format %.1f [expr {$difference * 1000}]] mV of the output cascode's at every corner"
+
+# Step 8: operating point and budgets of the block at rest
 puts "study: block operating points"
 set op_corners [dict merge $corners $hot_crossings]
 set operating [run_ops block $sizes $op_corners balanced {0}]
@@ -431,7 +536,7 @@ dict set results stacks $stacks
 dict set results branches $branches
 dict set results design_budget [sizes::budget $sizes]
 
-# Step 8: y(x) against the bare cell in ngspice
+# Step 9: y(x) against the bare cell in ngspice
 puts "study: y(x) against ngspice"
 set n [dict get $sizes nv n]
 spice::run [dict create bare [bench::bare $sizes [dict get $corners tt] 0.3 0.6]]
@@ -478,7 +583,7 @@ if {[auto_execok gnuplot] ne ""} {
     error "study: gnuplot is missing; make install installs it"
 }
 
-# Step 9: the ratio-1 variant
+# Step 10: the ratio-1 variant
 puts "study: ratio-1 variant"
 set names [run_ranges ratio1 $sizes $corners 2]
 set ratio_one {}
@@ -489,7 +594,7 @@ foreach name $names {
 }
 dict set results ratio_one $ratio_one
 
-# Step 10: the chosen sizes at every range corner, and Gm at tt
+# Step 11: the chosen sizes at every range corner, and Gm at tt
 puts "study: final ranges"
 set names [run_ranges final $sizes $range_corners]
 set final {}

@@ -4,18 +4,17 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice chord cell benches sizes pick report} {
+foreach part {spice chord cell benches sizes pick output report} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $here op.tcl]
 
 set spice::root build/study/runs
 
-# Run without the kit's hsa mode, which sets how nf splits W. Every schematic
-# device has nf=1, and both modes gave the same currents where compared, but
-# under hsa the dc sweep of this block falls back to gmin stepping at every
-# point and runs about ten times slower.
-set spice::hsa 0
+# The dc sweeps run without the kit's hsa mode, under which every point of
+# a sweep of this block falls back to gmin stepping and runs about ten times
+# slower. Every other run keeps hsa, as signoff does: the output resistance
+# at ff, -40 C, 1.98 V read 137 MOhm without it and 209 MOhm with it.
 set spice::jobs [expr {[info exists env(STUDY_JOBS)] ? $env(STUDY_JOBS) : 2}]
 file mkdir build/study
 
@@ -59,12 +58,31 @@ set decks {}
 dict for {corner values} $all {
     dict set decks op_$corner [op::deck $nv dota_nv $devices $sizes $values $points]
 }
+set sweeps {}
 dict for {corner values} $corners {
-    dict set decks range_nv_$corner [op::range_deck $nv dota_nv $sizes $values]
-    dict set decks range_conv_$corner [op::range_deck $conv dota_conv $sizes $values]
+    dict set sweeps range_nv_$corner [op::range_deck $nv dota_nv $sizes $values]
+    dict set sweeps range_conv_$corner [op::range_deck $conv dota_conv $sizes $values]
     dict set decks startup_$corner [op::startup_deck $nv dota_nv $devices $sizes $values]
 }
+
+# Output resistance over the grid of supplies and temperatures at each
+# process, and at the swing's ends at 1.62 V, -40 C and 125 C
+set swing 0.24
+set rout_points {}
+foreach process {tt ss sf fs ff} {
+    foreach vdd {1.62 1.8 1.98} {
+        foreach temp {-40 27 125} {
+            set levels [expr {$vdd == 1.62 && $temp != 27 ? [list 0 -$swing $swing] : {0}}]
+            set point rout_${process}_[string map {. v} $vdd]_$temp
+            dict set rout_points $point [list $process $vdd $temp $levels]
+            dict set decks $point [output::deck $nv dota_nv $sizes [list process $process vdd $vdd temp $temp] $levels]
+        }
+    }
+}
+set spice::hsa 1
 spice::run $decks
+set spice::hsa 0
+spice::run $sweeps
 
 # Margins, windows and currents
 set margin_rows {}
@@ -152,6 +170,32 @@ dict for {copy by_corner} $worst_nv {
     }
 }
 
+# Output resistance
+set rout_rows {}
+set swing_rows {}
+set rout_miss {}
+dict for {point values} $rout_points {
+    lassign $values process vdd temp levels
+    set conductances [output::read [spice::path $point deck.out] $levels]
+    foreach level $levels {
+        set row [list $process $vdd $temp]
+        foreach output {outp outn} {
+            set figures [dict get $conductances $output $level]
+            foreach half {total pd pu} {
+                lappend row [format %.0f [output::mohm [dict get $figures $half]]]
+            }
+            if {$level == 0 && [output::mohm [dict get $figures total]] < 100} {
+                lappend rout_miss "$output at $process, $vdd V, $temp C ([format %.0f [output::mohm [dict get $figures total]]] MOhm)"
+            }
+        }
+        if {$level == 0} {
+            lappend rout_rows $row
+        } else {
+            lappend swing_rows [linsert $row 3 [format "vref %+.2f V" $level]]
+        }
+    }
+}
+
 # Start-up
 set startup_rows {}
 set startup_miss {}
@@ -174,6 +218,8 @@ dict set blocks offset "$made\n\n[report::table {corner {outp at rest (nA)} {out
 dict set blocks windows "$made\n\n[report::table {corner {X_in (V)} {X_out (V)} {RGC gate (V)} {RGC room (mV)} {lowest output (V)} {highest output (V)} {vref +- 0.24 V}} $window_rows]"
 dict set blocks currents "$made\n\n[report::table {corner reference bias followers tails {RGC amplifiers} copies outputs {sum (uA)} {supply (uA)} {of 80 uA}} $current_rows]"
 dict set blocks ranges "$made\n\n[report::table {block corner balanced {inp alone} {inn alone} {Gm (uA/V)}} $range_rows]"
+dict set blocks rout "$made\n\n[report::table {process {vdd (V)} {temp (C)} {outp (MOhm)} {outp pull-down} {outp pull-up} {outn (MOhm)} {outn pull-down} {outn pull-up}} $rout_rows]"
+dict set blocks rout_swing "$made\n\n[report::table {process {vdd (V)} {temp (C)} {tested output at} {outp (MOhm)} {outp pull-down} {outp pull-up} {outn (MOhm)} {outn pull-down} {outn pull-up}} $swing_rows]"
 dict set blocks startup "$made\n\n[report::table {corner {worst departure (%)} device verdict} $startup_rows]"
 report::replace doc/dota.md $blocks
 puts "study: wrote doc/dota.md"
@@ -184,7 +230,10 @@ foreach item $marked {
 foreach item $range_miss {
     puts "study: range under 300 mVpp: $item"
 }
+foreach item $rout_miss {
+    puts "study: Rout under 100 MOhm: $item"
+}
 foreach item $startup_miss {
     puts "study: start-up departs by more than 2%: $item"
 }
-exit [expr {[llength $range_miss] || [llength $startup_miss] ? 1 : 0}]
+exit [expr {[llength $range_miss] || [llength $startup_miss] || [llength $rout_miss] ? 1 : 0}]

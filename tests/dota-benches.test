@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
+source [file join $root benches rout_post.tcl]
 source [file join $root study compare.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build tests dota-benches]
@@ -153,6 +154,43 @@ test gm-garbled {a garbled value fails} -body {
 test gm-falling-frequency {a sweep whose frequency does not rise fails} -body {
     gm::figures [spit $run/order.txt "1000 1e-4 1000 -1e-4 1000 1e-7 1000 1e-7\n100 1e-4 100 -1e-4 100 1e-8 100 1e-8\n"]
 } -returnCodes error -match glob -result {*does not rise*}
+
+# Rout bench file: one ac point at 10 Hz with each output's conductance
+proc rout_file {path conductance_p conductance_n} {
+    return [spit $path [format " 1.000000e+01 %s 1.000000e+01 %s\n" $conductance_p $conductance_n]]
+}
+proc rout_figures {conductance_p conductance_n} {
+    set figures [rout::figures [rout_file $::run/rout.txt $conductance_p $conductance_n]]
+    lmap name {rout_p_mohm rout_n_mohm rout_mohm} {format %.2f [dict get $figures $name]}
+}
+test rout-just-under {10.01 nS reads 99.90 MOhm, just under the row's 100 MOhm} -body {
+    rout_figures 1.001e-08 5e-09
+} -result {99.90 200.00 99.90}
+test rout-worse-outn {the worse output is outn when it is the lower} -body {
+    rout_figures 5e-09 8e-09
+} -result {200.00 125.00 125.00}
+test rout-worse-outp {the worse output is outp when it is the lower} -body {
+    rout_figures 8e-09 5e-09
+} -result {125.00 200.00 125.00}
+test rout-negative {a negative conductance reads as a negative resistance, not its magnitude} -body {
+    rout_figures -5e-09 5e-09
+} -result {-200.00 200.00 -200.00}
+test rout-zero {a conductance of zero reads as zero, not as an infinite resistance} -body {
+    rout_figures 0 5e-09
+} -result {0.00 200.00 0.00}
+test rout-missing {a missing bench file fails} -body {
+    rout::figures $run/nothing.txt
+} -returnCodes error -match glob -result {*no sweep data*}
+test rout-garbled {a garbled conductance fails} -body {
+    rout::figures [rout_file $run/rout.txt 5e-0x 5e-09]
+} -returnCodes error -match glob -result {*is not a number*}
+test rout-two-points {a file with two frequencies fails} -body {
+    rout_file $run/rout.txt 5e-09 5e-09
+    set handle [open $run/rout.txt a]
+    puts $handle " 2.000000e+01 5e-09 2.000000e+01 5e-09"
+    close $handle
+    rout::figures $run/rout.txt
+} -returnCodes error -match glob -result {*holds 2 rows, one ac point expected*}
 
 # Comparison table: run folders of two blocks at one corner
 proc compare_runs {base {garble ""} {skip ""}} {

@@ -8,6 +8,7 @@ foreach part {spice chord cell benches sizes} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root study op.tcl]
+source [file join $root sizing output.tcl]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
 set run [file join $root build tests dota-hand]
@@ -39,13 +40,15 @@ foreach device $devices {
     lassign $device base type
     set full "@m.xbalanced.${base}_1.m[cell::model $type]"
     lappend lines "let id = abs($full\[id\])" "let gm = $full\[gm\]" "let gds = $full\[gds\]" "let cgg = $full\[cgg\]" \
-        "echo device $base id \$&id gm \$&gm gds \$&gds cgg \$&cgg"
+        "let gmbs = $full\[gmbs\]" "let source = $full\[css\] + $full\[capbs\] + $full\[cgso\]" \
+        "let drain = $full\[cdd\] + $full\[capbd\] + $full\[cgdo\]" \
+        "echo device $base id \$&id gm \$&gm gds \$&gds cgg \$&cgg gmbs \$&gmbs source \$&source drain \$&drain"
 }
 lappend lines ".endc" ".end"
 
 # The netlisted testbenches with the kit's models at tt, 27 C
-puts "dota-hand.test: operating point, gm bench and dc bench at tt"
-set decks [dict create hand_op [join $lines \n]]
+puts "dota-hand.test: operating point, gm bench, dc bench and output halves at tt"
+set decks [dict create hand_op [join $lines \n] hand_rout [output::deck $netlist dota_nv $sizes $corner {0}]]
 foreach bench {gm dc} {
     dict set decks hand_$bench "[bench::head "hand check $bench bench" $corner]\n[slurp $root/build/xschem/tb_${bench}_nv.spice]"
 }
@@ -53,8 +56,8 @@ spice::run $decks
 
 set values {}
 foreach line [split [slurp [spice::path hand_op deck.out]] \n] {
-    if {[regexp {^device (\S+) id (\S+) gm (\S+) gds (\S+) cgg (\S+)$} $line -> base id gm gds cgg]} {
-        dict set values $base [dict create id $id gm $gm gds $gds cgg $cgg]
+    if {[regexp {^device (\S+) id (\S+) gm (\S+) gds (\S+) cgg (\S+) gmbs (\S+) source (\S+) drain (\S+)$} $line -> base id gm gds cgg gmbs source drain]} {
+        dict set values $base [dict create id $id gm $gm gds $gds cgg $cgg gmbs $gmbs source $source drain $drain]
     }
 }
 
@@ -80,16 +83,46 @@ test hand-idd {idd of the dc bench within 5% of the operating point's branch sum
     expr {abs($idd / ($sum * 1e6) - 1) < 0.05}
 } -result 1
 
-test hand-bandwidth {the bandwidth within 40% of the lowest mirror-input pole, gm over the gate capacitance on the node} -body {
-    set poles {}
+test hand-bandwidth {the bandwidth within 30% of the poles of the mirror inputs and of the pull-up cascode's source, combined as 1 / sqrt(sum 1 / p^2)} -body {
     set pi 3.14159265358979
     set nmos [expr {[group xn1.xmi gm] / (2 * $pi * ([group xn1.xmi cgg] + [group xn1.xmoout cgg] + [group xn1.xmoout2 cgg]))}]
     set pmos [expr {[group xp1.xmi gm] / (2 * $pi * ([group xp1.xmi cgg] + [group xp1.xmo cgg]))}]
-    set lowest [expr {min($nmos, $pmos)}]
+    set cascode [expr {([group xp1.xmc gm] + abs([group xp1.xmc gmbs])) / (2 * $pi * ([group xp1.xmc source] + [group xp1.xmo drain]))}]
+    set hand [expr {1.0 / sqrt(1.0 / $nmos ** 2 + 1.0 / $pmos ** 2 + 1.0 / $cascode ** 2)}]
     set bench [expr {[dict get [gm::figures [spice::path hand_gm gm.txt]] bw_p_mhz] * 1e6}]
-    puts [format "dota-hand.test: bandwidth %.2f MHz from the bench; poles %.2f MHz (NMOS input) and %.2f MHz (PMOS input)" \
-        [expr {$bench / 1e6}] [expr {$nmos / 1e6}] [expr {$pmos / 1e6}]]
-    expr {abs($bench / $lowest - 1) < 0.4}
+    puts [format "dota-hand.test: bandwidth %.2f MHz from the bench, %.2f MHz by hand; poles %.2f MHz (NMOS input), %.2f MHz (PMOS input), %.2f MHz (pull-up cascode source)" \
+        [expr {$bench / 1e6}] [expr {$hand / 1e6}] [expr {$nmos / 1e6}] [expr {$pmos / 1e6}] [expr {$cascode / 1e6}]]
+    expr {abs($bench / $hand - 1) < 0.3}
+} -result 1
+
+# Output resistance of a cascode from its unit devices: bottom, cascode and
+# the gain that drives the cascode's gate against its source
+proc cascode {bottom cascode gain} {
+    set ro_b [expr {1.0 / [dict get $::values $bottom gds]}]
+    set ro_c [expr {1.0 / [dict get $::values $cascode gds]}]
+    set gm [dict get $::values $cascode gm]
+    set gmb [expr {abs([dict get $::values $cascode gmbs])}]
+    return [expr {($ro_b + $ro_c + ($gm * (1.0 + $gain) + $gmb) * $ro_c * $ro_b) / [dict get $::units $cascode]}]
+}
+set halves [dict get [output::read [spice::path hand_rout deck.out] {0}] outp 0]
+test hand-rout-pullup {the pull-up half of outp within 25% of gm ro ro plus the ro terms} -body {
+    set hand [cascode xp1.xmo xp1.xmc 0.0]
+    set bench [output::mohm [dict get $halves pu]]
+    puts [format "dota-hand.test: pull-up %.1f MOhm from the halves run, %.1f MOhm by hand" $bench [expr {$hand * 1e-6}]]
+    expr {abs($bench / ($hand * 1e-6) - 1) < 0.25}
+} -result 1
+test hand-rout-pulldown {the regulated pull-down of outp within 25% of (1 + A) gm ro ro plus the ro terms, A = gm / (gds + gds) of its amplifier} -body {
+    set gain [expr {[dict get $values xn1.xmba gm] / ([dict get $values xn1.xmba gds] + [dict get $values xn1.xmla gds])}]
+    set hand [cascode xn1.xmoout xn1.xmcout $gain]
+    set bench [output::mohm [dict get $halves pd]]
+    puts [format "dota-hand.test: pull-down %.1f MOhm from the halves run, %.1f MOhm by hand (A %.1f)" $bench [expr {$hand * 1e-6}] $gain]
+    expr {abs($bench / ($hand * 1e-6) - 1) < 0.25}
+} -result 1
+test hand-rout-parallel {Rout of outp within 25% of its two halves in parallel} -body {
+    set parallel [output::mohm [expr {[dict get $halves pu] + [dict get $halves pd]}]]
+    set bench [output::mohm [dict get $halves total]]
+    puts [format "dota-hand.test: Rout %.1f MOhm, halves in parallel %.1f MOhm" $bench $parallel]
+    expr {abs($bench / $parallel - 1) < 0.25}
 } -result 1
 
 test hand-range {the balanced range of the post script within 4 mV of the first 5% step read from the data} -body {

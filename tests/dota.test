@@ -8,6 +8,7 @@ foreach part {spice chord cell benches sizes block} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root study op.tcl]
+source [file join $root sizing output.tcl]
 source [file join $root xschem schematic.tcl]
 source [file join $root sizing reference.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -338,17 +339,18 @@ test crossing-none {a current that keeps its sign fails} -body {
 } -returnCodes error -match glob -result {*does not cross zero*}
 
 # Input-referred offset at tt from the operating point against the dc
-# sweep's zero crossing, a second simulation
+# sweep's zero crossing, a second simulation; as in the study, the sweep
+# runs without hsa
 test offset-tt {the input-referred offset of each output at tt, -I / Gm at rest, within 1 uV and 10% of the dc sweep's zero crossing} -body {
     puts "dota.test: rest point and a dc sweep of +-10 mV at tt"
-    set saved $spice::hsa
-    set spice::hsa 0
     set sizes [sizes::read $root/sizing/dota_nv.sizes]
     set netlist [slurp $root/build/xschem/dota_nv.spice]
     set devices [op::flatten $netlist dota_nv]
     set corner {process tt vdd 1.8 temp 27}
-    spice::run [dict create offset_op [op::deck $netlist dota_nv $devices $sizes $corner {0}] \
-        offset_sweep [op::range_deck $netlist dota_nv $sizes $corner {-0.01 0.01 0.002}]]
+    spice::run [dict create offset_op [op::deck $netlist dota_nv $devices $sizes $corner {0}]]
+    set saved $spice::hsa
+    set spice::hsa 0
+    spice::run [dict create offset_sweep [op::range_deck $netlist dota_nv $sizes $corner {-0.01 0.01 0.002}]]
     set spice::hsa $saved
     set rest [op::rest [spice::path offset_op deck.out]]
     set result {}
@@ -362,6 +364,49 @@ test offset-tt {the input-referred offset of each output at tt, -I / Gm at rest,
     }
     set result
 } -result {1 1}
+
+# Output halves
+set block_lines {.subckt dota_nv vdd vss inp inn outp outn ibias
+xn1 side1 outp copy1 vcn pb vdd vss dota_nrgc
+xn2 side2 outn copy2 vcn pb vdd vss dota_nrgc
+xp1 copy2 outp vcp vdd dota_pcas
+xp2 copy1 outn vcp vdd dota_pcas
+.ends
+.subckt other a outp
+xp1 a outp b c dota_pcas
+.ends}
+test halves-four {each output is split into its two halves, the other subcircuit left alone} -body {
+    set text [output::halves $block_lines dota_nv]
+    list [regexp -all -line {^V(pd|pu)_[pn] out[pn]_(pd|pu) out[pn] 0$} $text] \
+        [regexp -line {^xp1 copy2 outp_pu vcp vdd dota_pcas$} $text] [regexp -line {^xp1 a outp b c dota_pcas$} $text]
+} -result {4 1 1}
+test halves-missing {a block with only three halves on the outputs fails} -body {
+    output::halves [string map {"xp2 copy1 outn" "yp2 copy1 outn"} $block_lines] dota_nv
+} -returnCodes error -match glob -result {*has 3 of the four output halves*}
+test halves-wrong-net {a half that drives another net fails} -body {
+    output::halves [string map {"xn2 side2 outn" "xn2 side2 side1"} $block_lines] dota_nv
+} -returnCodes error -match glob -result {*xn2 drives 'side1', not an output*}
+proc rout_output {path lines} {
+    return [spit $path "[join $lines \n]\n"]
+}
+test output-read {the conductances of both outputs at two levels read back} -body {
+    set lines {}
+    foreach output {outp outn} {
+        foreach level {0 0.24} {
+            lappend lines "rout $output $level total 1.7e-08 pd 1e-09 pu 1.6e-08"
+        }
+    }
+    dict get [output::read [rout_output $run/rout.out $lines] {0 0.24}] outn 0.24
+} -result {total 1.7e-08 pd 1e-09 pu 1.6e-08}
+test output-read-missing {a run without outn at one level fails} -body {
+    output::read [rout_output $run/rout.out {"rout outp 0 total 1.7e-08 pd 1e-09 pu 1.6e-08"}] {0}
+} -returnCodes error -match glob -result {*no rout line for outn at 0 V*}
+test output-read-garbled {a garbled conductance fails} -body {
+    output::read [rout_output $run/rout.out {"rout outp 0 total 1.7e-0x pd 1e-09 pu 1.6e-08"}] {0}
+} -returnCodes error -match glob -result {*'1.7e-0x' is not a number*}
+test output-mohm {10 nS is 100 MOhm, -10 nS is -100 MOhm, 0 S is 0} -body {
+    list [output::mohm 1e-08] [output::mohm -1e-08] [output::mohm 0]
+} -result {100.0 -100.0 0.0}
 
 # Current sum against the hand sum
 test currents-tt {at tt the branches sum to the supply within 0.5% and to the sizes file's hand sum within 8%} -body {

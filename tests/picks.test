@@ -102,4 +102,35 @@ test unit-garbled {a range that is not a number fails} -body {
     pick::unit {{1 7 380} {1.5 7 {}}} 330
 } -returnCodes error -match glob -result {*worst range of unit W 1.5 is '', not a number*}
 
+# Least field
+test least-second {the smaller value is chosen, given second} -body {
+    pick::least {{tt outp 150} {ss outn 120}} 2
+} -result {ss outn 120}
+test least-first {the smaller value is chosen, given first} -body {
+    pick::least {{ss outn 120} {tt outp 150}} 2
+} -result {ss outn 120}
+test least-negative {a negative resistance is the least} -body {
+    pick::least {{ss outn 120} {tt outp -150}} 2
+} -result {tt outp -150}
+test least-garbled {a value that is not a number fails} -body {
+    pick::least {{ss outn 120} {tt outp nan}} 2
+} -returnCodes error -match glob -result {*'nan', not a number*}
+
+# Shortest length reaching a floor of 200
+test shortest-ascending {the shortest length that reaches the floor, lengths ascending} -body {
+    pick::shortest {{0.5 60} {1 110} {2 205} {4 300}} 200
+} -result {{2 205} 1}
+test shortest-descending {the same, lengths descending} -body {
+    pick::shortest {{4 300} {2 205} {1 110} {0.5 60}} 200
+} -result {{2 205} 1}
+test shortest-at-floor {a length exactly at the floor reaches it} -body {
+    pick::shortest {{1 110} {2 200}} 200
+} -result {{2 200} 1}
+test shortest-under-floor {0.1 under the floor does not, and the largest figure is taken} -body {
+    pick::shortest {{1 110} {2 199.9} {4 150}} 200
+} -result {{2 199.9} 0}
+test shortest-garbled {a figure that is not a number fails} -body {
+    pick::shortest {{1 110} {2 {}}} 200
+} -returnCodes error -match glob -result {*the figure at length 2 is '', not a number*}
+
 cleanupTests

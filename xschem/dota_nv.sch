@@ -187,9 +187,9 @@ C {lab_pin.sym} 80 900 0 1 {name=lW_1_D sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 40 930 0 0 {name=lW_1_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 960 0 1 {name=lW_1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 930 0 1 {name=lW_1_B sig_type=std_logic lab=vss}
-T {MY: 1 x W 0.89 L 8} 0 1020 0 0 0.3 0.3 {}
+T {MY: 1 x W 0.7 L 8} 0 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1100 0 0 {name=MY_1
-W=0.89
+W=0.7
 L=8
 nf=1
 mult=1

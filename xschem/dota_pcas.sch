@@ -35,10 +35,10 @@ C {lab_pin.sym} 240 110 0 1 {name=lI_2_D sig_type=std_logic lab=xin}
 C {lab_pin.sym} 200 80 0 0 {name=lI_2_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 240 50 0 1 {name=lI_2_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 80 0 1 {name=lI_2_B sig_type=std_logic lab=s}
-T {MJ: 2 x W 8 L 0.5} 0 170 0 0 0.3 0.3 {}
+T {MJ: 2 x W 12.28 L 1} 0 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 250 0 0 {name=MJ_1
-W=8
-L=0.5
+W=12.28
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -49,8 +49,8 @@ C {lab_pin.sym} 40 250 0 0 {name=lJ_1_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 80 220 0 1 {name=lJ_1_S sig_type=std_logic lab=xin}
 C {lab_pin.sym} 80 250 0 1 {name=lJ_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 250 0 0 {name=MJ_2
-W=8
-L=0.5
+W=12.28
+L=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -205,10 +205,10 @@ C {lab_pin.sym} 560 560 0 1 {name=lO_12_D sig_type=std_logic lab=xout}
 C {lab_pin.sym} 520 530 0 0 {name=lO_12_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 560 500 0 1 {name=lO_12_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 560 530 0 1 {name=lO_12_B sig_type=std_logic lab=s}
-T {MC: 12 x W 8 L 0.5} 0 620 0 0 0.3 0.3 {}
+T {MC: 12 x W 32 L 2} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 700 0 0 {name=MC_1
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -219,8 +219,8 @@ C {lab_pin.sym} 40 700 0 0 {name=lC_1_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 80 670 0 1 {name=lC_1_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 80 700 0 1 {name=lC_1_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 700 0 0 {name=MC_2
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -231,8 +231,8 @@ C {lab_pin.sym} 200 700 0 0 {name=lC_2_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 240 670 0 1 {name=lC_2_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 240 700 0 1 {name=lC_2_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 380 700 0 0 {name=MC_3
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -243,8 +243,8 @@ C {lab_pin.sym} 360 700 0 0 {name=lC_3_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 400 670 0 1 {name=lC_3_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 400 700 0 1 {name=lC_3_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 540 700 0 0 {name=MC_4
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -255,8 +255,8 @@ C {lab_pin.sym} 520 700 0 0 {name=lC_4_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 560 670 0 1 {name=lC_4_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 560 700 0 1 {name=lC_4_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MC_5
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -267,8 +267,8 @@ C {lab_pin.sym} 680 700 0 0 {name=lC_5_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 720 670 0 1 {name=lC_5_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 720 700 0 1 {name=lC_5_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 860 700 0 0 {name=MC_6
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -279,8 +279,8 @@ C {lab_pin.sym} 840 700 0 0 {name=lC_6_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 880 670 0 1 {name=lC_6_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 880 700 0 1 {name=lC_6_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 700 0 0 {name=MC_7
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -291,8 +291,8 @@ C {lab_pin.sym} 1000 700 0 0 {name=lC_7_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1040 670 0 1 {name=lC_7_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 1040 700 0 1 {name=lC_7_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 700 0 0 {name=MC_8
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -303,8 +303,8 @@ C {lab_pin.sym} 1160 700 0 0 {name=lC_8_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1200 670 0 1 {name=lC_8_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 1200 700 0 1 {name=lC_8_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 60 810 0 0 {name=MC_9
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -315,8 +315,8 @@ C {lab_pin.sym} 40 810 0 0 {name=lC_9_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 80 780 0 1 {name=lC_9_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 80 810 0 1 {name=lC_9_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 220 810 0 0 {name=MC_10
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -327,8 +327,8 @@ C {lab_pin.sym} 200 810 0 0 {name=lC_10_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 240 780 0 1 {name=lC_10_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 240 810 0 1 {name=lC_10_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 380 810 0 0 {name=MC_11
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -339,8 +339,8 @@ C {lab_pin.sym} 360 810 0 0 {name=lC_11_G sig_type=std_logic lab=vc}
 C {lab_pin.sym} 400 780 0 1 {name=lC_11_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 400 810 0 1 {name=lC_11_B sig_type=std_logic lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} 540 810 0 0 {name=MC_12
-W=8
-L=0.5
+W=32
+L=2
 nf=1
 mult=1
 model=pfet_01v8

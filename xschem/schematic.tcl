@@ -264,34 +264,56 @@ proc schematic::dc_bench {block sizes note} {
     return [schematic::bench $records $control $note]
 }
 
-# Gm testbench: one block with outputs held at vref for Gm, a second with
-# its own supply and bias, 0.5 pF on each output and 1 MH back to vref,
-# for the bandwidth of the load capacitors' current
-proc schematic::gm_bench {block sizes note} {
+# Records of two blocks, each with its own supply and bias source, and of
+# the bench elements {symbol name value plus minus} after them
+proc schematic::two_copies {block sizes elements} {
     set records [schematic::dut $block 1 {vdd 0 inp inn outp outn ibias} 0 0]
     lappend records {*}[schematic::dut $block 2 {vdd2 0 inp inn outp2 outn2 ibias2} 0 400]
     set x -600
-    foreach {symbol name value plus minus} [list \
+    foreach {symbol name value plus minus} [concat [list \
             vsource.sym Vdd "{vdd}" vdd 0 \
             vsource.sym Vdd2 "{vdd}" vdd2 0 \
             vsource.sym Vcm [dict get $sizes vref] cm 0 \
-            vsource.sym Vp "dc 0 ac 0.5" inp cm \
-            vsource.sym Vn "dc 0 ac 0.5 180" inn cm \
             isource.sym Iref [dict get $sizes ibias] vdd ibias \
-            isource.sym Iref2 [dict get $sizes ibias] vdd2 ibias2 \
-            vsource.sym Vop 0 outp cm \
-            vsource.sym Von 0 outn cm \
-            vsource.sym Vcp 0 outp2 loadp \
-            vsource.sym Vcn 0 outn2 loadn \
-            capa.sym Cp 0.5p loadp cm \
-            capa.sym Cn 0.5p loadn cm \
-            ind.sym Lp 1Meg outp2 cm \
-            ind.sym Ln 1Meg outn2 cm] {
+            isource.sym Iref2 [dict get $sizes ibias] vdd2 ibias2] $elements] {
         lappend records {*}[schematic::two_pin $symbol $name $value $x 800 $plus $minus]
         incr x 140
     }
+    return $records
+}
+
+# Gm testbench: one block with outputs held at vref for Gm, a second with
+# 0.5 pF on each output and 1 MH back to vref, for the bandwidth of the load
+# capacitors' current
+proc schematic::gm_bench {block sizes note} {
+    set records [schematic::two_copies $block $sizes [list \
+        vsource.sym Vp "dc 0 ac 0.5" inp cm \
+        vsource.sym Vn "dc 0 ac 0.5 180" inn cm \
+        vsource.sym Vop 0 outp cm \
+        vsource.sym Von 0 outn cm \
+        vsource.sym Vcp 0 outp2 loadp \
+        vsource.sym Vcn 0 outn2 loadn \
+        capa.sym Cp 0.5p loadp cm \
+        capa.sym Cn 0.5p loadn cm \
+        ind.sym Lp 1Meg outp2 cm \
+        ind.sym Ln 1Meg outn2 cm]]
     set control [join [list ".control" "ac dec 20 100 1e9" "let gain_p = real(i(Vop))" "let gain_n = real(i(Von))" \
         "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt gain_p gain_n load_p load_n" ".endc"] \n]
+    return [schematic::bench $records $control $note]
+}
+
+# Rout testbench: two blocks, inputs at vref, each with 1 V ac at 10 Hz on
+# one output and the other output held at vref
+proc schematic::rout_bench {block sizes note} {
+    set records [schematic::two_copies $block $sizes [list \
+        vsource.sym Vp 0 inp cm \
+        vsource.sym Vn 0 inn cm \
+        vsource.sym Vtp "dc 0 ac 1" outp cm \
+        vsource.sym Von 0 outn cm \
+        vsource.sym Vop2 0 outp2 cm \
+        vsource.sym Vtn "dc 0 ac 1" outn2 cm]]
+    set control [join [list ".control" "ac lin 1 10 10" "let conductance_p = -real(i(Vtp))" \
+        "let conductance_n = -real(i(Vtn))" "wrdata rout.txt conductance_p conductance_n" ".endc"] \n]
     return [schematic::bench $records $control $note]
 }
 
@@ -303,6 +325,7 @@ proc schematic::files {sizes pair} {
     foreach block {nv conv} {
         dict set files tb_dc_$block.sch [schematic::dc_bench dota_$block $sizes $note]
         dict set files tb_gm_$block.sch [schematic::gm_bench dota_$block $sizes $note]
+        dict set files tb_rout_$block.sch [schematic::rout_bench dota_$block $sizes $note]
     }
     return $files
 }

@@ -31,18 +31,18 @@ C {lab_pin.sym} -460 830 0 1 {name=lVdd2_m sig_type=std_logic lab=0}
 C {vsource.sym} -320 800 0 0 {name=Vcm value="0.825"}
 C {lab_pin.sym} -320 770 0 1 {name=lVcm_p sig_type=std_logic lab=cm}
 C {lab_pin.sym} -320 830 0 1 {name=lVcm_m sig_type=std_logic lab=0}
-C {vsource.sym} -180 800 0 0 {name=Vp value="dc 0 ac 0.5"}
-C {lab_pin.sym} -180 770 0 1 {name=lVp_p sig_type=std_logic lab=inp}
-C {lab_pin.sym} -180 830 0 1 {name=lVp_m sig_type=std_logic lab=cm}
-C {vsource.sym} -40 800 0 0 {name=Vn value="dc 0 ac 0.5 180"}
-C {lab_pin.sym} -40 770 0 1 {name=lVn_p sig_type=std_logic lab=inn}
-C {lab_pin.sym} -40 830 0 1 {name=lVn_m sig_type=std_logic lab=cm}
-C {isource.sym} 100 800 0 0 {name=Iref value="2e-6"}
-C {lab_pin.sym} 100 770 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 830 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
-C {isource.sym} 240 800 0 0 {name=Iref2 value="2e-6"}
-C {lab_pin.sym} 240 770 0 1 {name=lIref2_p sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 240 830 0 1 {name=lIref2_m sig_type=std_logic lab=ibias2}
+C {isource.sym} -180 800 0 0 {name=Iref value="2e-6"}
+C {lab_pin.sym} -180 770 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 830 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
+C {isource.sym} -40 800 0 0 {name=Iref2 value="2e-6"}
+C {lab_pin.sym} -40 770 0 1 {name=lIref2_p sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} -40 830 0 1 {name=lIref2_m sig_type=std_logic lab=ibias2}
+C {vsource.sym} 100 800 0 0 {name=Vp value="dc 0 ac 0.5"}
+C {lab_pin.sym} 100 770 0 1 {name=lVp_p sig_type=std_logic lab=inp}
+C {lab_pin.sym} 100 830 0 1 {name=lVp_m sig_type=std_logic lab=cm}
+C {vsource.sym} 240 800 0 0 {name=Vn value="dc 0 ac 0.5 180"}
+C {lab_pin.sym} 240 770 0 1 {name=lVn_p sig_type=std_logic lab=inn}
+C {lab_pin.sym} 240 830 0 1 {name=lVn_m sig_type=std_logic lab=cm}
 C {vsource.sym} 380 800 0 0 {name=Vop value="0"}
 C {lab_pin.sym} 380 770 0 1 {name=lVop_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 830 0 1 {name=lVop_m sig_type=std_logic lab=cm}

@@ -19,7 +19,7 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 
 ## Reference block
 
-dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. Each trial width is typed out as a schematic by xschem/schematic.tcl and netlisted by xschem, and the Gm is taken as the gm bench takes it, from an ac run at 1 kHz with the outputs held at vref. The result is W 1.37 um, 149.7 uA/V against dota_nv's 149.6 uA/V (`make reference` on 2026-12-25). The first sizing ran on the sizing study's netlist, whose devices are one instance of nf fingers without the kit symbol's junction and series-resistance parameters. In an ac run at 1 kHz of both netlists at tt on 2026-12-25, the block's Gm at W 1.35 um was 0.6% lower on the netlisted schematic than on the study netlist, against 0.13% for dota_nv, so the reference read 148.7 uA/V in the gm bench against dota_nv's 149.6 uA/V. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
+dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. Each trial width is typed out as a schematic by xschem/schematic.tcl and netlisted by xschem, and the Gm is taken as the gm bench takes it, from an ac run at 1 kHz with the outputs held at vref. The result is W 1.37 um, 149.6 uA/V against dota_nv's 149.5 uA/V (`make reference` on 2026-12-25). The first sizing ran on the sizing study's netlist, whose devices are one instance of nf fingers without the kit symbol's junction and series-resistance parameters. In an ac run at 1 kHz of both netlists at tt on 2026-12-25, the block's Gm at W 1.35 um was 0.6% lower on the netlisted schematic than on the study netlist, against 0.13% for dota_nv, so the reference read 148.7 uA/V in the gm bench against dota_nv's 149.6 uA/V. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
 
 ## Benches
 
@@ -27,16 +27,17 @@ dota_conv keeps the followers, the mirrors, the output stages, the bias and the 
 |---|---|---|
 | dc (xschem/tb_dc_nv.sch) | one block, outputs held at vref by 0 V sources; one transient ramps the differential input from -0.6 V to 0.6 V at 2 mV/us in each drive in turn (balanced, inp alone, inn alone), after a 20 us hold at the ramp's start | range_p_mvpp, range_n_mvpp (balanced), range_p_single_mvpp, range_n_single_mvpp (the worse single drive), idd_ua at rest |
 | gm (xschem/tb_gm_nv.sch) | one block with outputs held at vref, and a second with its own supply and bias sources, 0.5 pF on each output and 1 MH back to vref; ac from 100 Hz to 1 GHz | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
+| rout (xschem/tb_rout_nv.sch) | two blocks with their own supply and bias, inputs at vref; the first has 1 V ac at 10 Hz on outp and outn held at vref, the second the other way round | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two |
 
-The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 542 mVpp balanced and 516 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single.
+The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 542 mVpp balanced and 516 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single. benches/rout_post.tcl turns each output's conductance into MOhm, and a conductance of zero or below reads as zero or a negative resistance, so the row fails rather than reading its magnitude. Two more rows of the project's own, rout_p_grid and rout_n_grid, hold 100 MOhm at every supply (1.62 V, 1.8 V, 1.98 V) and temperature (-40 C, 27 C, 125 C) at each corner's process, which covers the specification's crossings for this bench.
 
 The ratio-one fault (tests/faults/nv_ratio_one.patch) sets n to 1 in the sizes file, so the wide devices have the narrow devices' two units. signoff's faults check rebuilds the netlists from the patched copy, and both entries are caught by the range rows, with 162.5 mVpp to 242 mVpp balanced at the six corners.
 
-tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C. Gm (149.6 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.12 uA) equals the sum of the operating point's branch currents. The bandwidth (23.8 MHz) is 20% below the PMOS pull-up input's pole, gm over the gate capacitance on its node (29.9 MHz), the lower of the two mirror-input poles. The balanced range of the post script is within 2.5 mV of the first 5% step found by walking the data point by point.
+tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.5 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 24% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm by hand, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
 
 ### Bandwidth
 
-The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block now reaches 21.3 MHz to 25.6 MHz. The cost is 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C, and a bottom device of half the length under the unregulated PMOS cascode, whose output resistance the rout bench has still to show (finding C3).
+The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block then reached 21.3 MHz to 25.6 MHz, at a cost of 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C. The pull-up cascode of 2 um that the output resistance needs (below) adds a pole at its own source, X_out, and the block now reaches 15.9 MHz to 18.6 MHz (`signoff sim signoff/dota.toml gm --schematic` on 2026-12-25).
 
 ## Study
 
@@ -48,7 +49,7 @@ Every operating point is taken at rest and with +-150 mV of differential input i
 
 ## Results
 
-The range row is met on the schematic in both drives at every corner. The worst figure is 380 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.6 uA/V at tt, 27 C and 123.5 uA/V to 176.0 uA/V over the six corners. The block draws 65.4 uA to 73.6 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
+The range row is met on the schematic in both drives at every corner. The worst figure is 379 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.5 uA/V at tt, 27 C and 123.5 uA/V to 175.7 uA/V over the six corners. Rout is 168.8 MOhm or more at every supply and temperature of every process (below). The block draws 65.4 uA to 73.6 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
 
 Eight margins are under 50 mV. Six come with one input moved by 150 mV at -40 C, 1.62 V. The tail of the pair on the moved input keeps 17 mV of Vsd over its Vsdsat at sf, -40 C, and the follower sink on the falling input keeps 28 mV at fs, -40 C. These are the same limits that the sizing study left 6 mV short of their budgets (finding C1). The range still holds there, but the margins leave little room for mismatch and wiring, so finding C1 stays open for the layout's extracted dc bench. X_in sits at 0.150 V at sf, -40 C and 0.161 V at tt, -40 C rather than the plan's 0.2 V, because the vcn diode is drawn at the kit's minimum width, so the NMOS mirror bottoms keep 37 mV to 48 mV there. Their drain voltages are held equal by the RGC amplifiers (X_out within 4 mV of X_in in the windows table).
 
@@ -61,20 +62,20 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | followers | sinks | nv_pair | tails | mirror_in | amplifiers | out_bottom | out_cascode | copy_bottom | copy_cascode | pullup_in | pullup_bottom | pullup_cascode | bias |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1303 | 98 | 359 | 311 | 65 | 349 | 62 | 553 | 62 | 428 | 113 | 113 | 598 | 417 |
-| ss_cold | 1205 | **39** | 378 | 93 | 66 | 161 | 63 | 581 | 63 | 172 | 84 | 82 | 479 | 172 |
-| sf_cold | 1161 | 83 | 508 | **17** | **39** | 154 | **37** | 606 | **37** | 168 | 79 | 77 | 483 | 145 |
-| fs_cold | 1218 | **28** | 287 | 173 | 58 | 218 | 55 | 590 | 55 | 238 | 88 | 86 | 476 | 233 |
-| ff_hot | 1015 | 174 | 314 | 204 | 63 | 235 | 59 | 512 | 59 | 369 | 147 | 145 | 349 | 349 |
-| ss_hot | 1406 | 143 | 273 | 556 | 104 | 261 | 100 | 466 | 100 | 650 | 152 | 153 | 696 | 418 |
-| ff_hot_1v98 | 1373 | 176 | 315 | 556 | 65 | 293 | 61 | 507 | 61 | 720 | 149 | 150 | 702 | 386 |
-| ss_hot_1v62 | 1048 | 140 | 272 | 204 | 101 | 202 | 97 | 471 | 97 | 300 | 150 | 148 | 344 | 310 |
-| sf_hot_1v62 | 1003 | 186 | 405 | 124 | 70 | 273 | 67 | 503 | 67 | 301 | 143 | 141 | 352 | 286 |
-| sf_hot_1v98 | 1361 | 188 | 406 | 476 | 73 | 352 | 69 | 498 | 69 | 652 | 145 | 146 | 704 | 374 |
-| fs_hot_1v62 | 1060 | 129 | 182 | 284 | 90 | 145 | 86 | 483 | 86 | 370 | 153 | 152 | 342 | 373 |
-| fs_hot_1v98 | 1418 | 131 | 182 | 636 | 93 | 203 | 89 | 478 | 89 | 721 | 155 | 157 | 694 | 430 |
-| tt_cold | 1368 | 56 | 397 | 268 | 50 | 332 | **48** | 596 | **48** | 378 | 85 | 84 | 656 | 363 |
-| tt_hot | 1210 | 158 | 294 | 380 | 82 | 250 | 78 | 490 | 78 | 511 | 149 | 149 | 523 | 402 |
+| tt | 1303 | 98 | 359 | 311 | 65 | 349 | 62 | 553 | 62 | 428 | 91 | 87 | 628 | 385 |
+| ss_cold | 1205 | **39** | 376 | 94 | 66 | 162 | 64 | 581 | 64 | 171 | 68 | 64 | 501 | 147 |
+| sf_cold | 1161 | 83 | 508 | **17** | **39** | 154 | **37** | 606 | **37** | 167 | 67 | 65 | 499 | 120 |
+| fs_cold | 1218 | **28** | 287 | 173 | 58 | 218 | 55 | 590 | 55 | 237 | 61 | 52 | 513 | 212 |
+| ff_hot | 1015 | 174 | 315 | 204 | 62 | 236 | 58 | 512 | 58 | 369 | 110 | 108 | 390 | 312 |
+| ss_hot | 1406 | 143 | 271 | 557 | 105 | 259 | 101 | 465 | 101 | 650 | 129 | 130 | 723 | 418 |
+| ff_hot_1v98 | 1373 | 176 | 316 | 556 | 65 | 295 | 61 | 507 | 61 | 720 | 113 | 111 | 743 | 386 |
+| ss_hot_1v62 | 1048 | 140 | 270 | 205 | 101 | 200 | 97 | 471 | 97 | 299 | 125 | 126 | 371 | 266 |
+| sf_hot_1v62 | 1003 | 186 | 405 | 124 | 70 | 273 | 67 | 503 | 67 | 301 | 120 | 122 | 374 | 243 |
+| sf_hot_1v98 | 1361 | 188 | 406 | 476 | 73 | 352 | 69 | 498 | 69 | 652 | 123 | 126 | 727 | 374 |
+| fs_hot_1v62 | 1060 | 129 | 182 | 284 | 90 | 145 | 86 | 483 | 86 | 370 | 114 | 111 | 386 | 336 |
+| fs_hot_1v98 | 1418 | 131 | 182 | 636 | 93 | 203 | 89 | 478 | 89 | 720 | 117 | 114 | 740 | 430 |
+| tt_cold | 1368 | 56 | 397 | 268 | 50 | 332 | **48** | 596 | **48** | 377 | 66 | 61 | 683 | 339 |
+| tt_hot | 1210 | 158 | 294 | 380 | 82 | 250 | 78 | 490 | 78 | 511 | 119 | 118 | 557 | 402 |
 <!-- end margins -->
 
 ## Marked margins
@@ -101,20 +102,20 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | X_in (V) | X_out (V) | RGC gate (V) | RGC room (mV) | lowest output (V) | highest output (V) | vref +- 0.24 V |
 |---|---|---|---|---|---|---|---|
-| tt | 0.196 | 0.193 | 0.848 | 349 | 0.272 | 1.423 | holds |
-| ss_cold | 0.176 | 0.174 | 0.891 | 368 | 0.244 | 1.305 | holds |
-| sf_cold | 0.150 | 0.148 | 0.808 | 457 | 0.219 | 1.308 | holds |
-| fs_cold | 0.168 | 0.165 | 0.894 | 310 | 0.235 | 1.301 | holds |
-| ff_hot | 0.220 | 0.217 | 0.794 | 235 | 0.313 | 1.175 | holds |
-| ss_hot | 0.266 | 0.262 | 0.889 | 261 | 0.359 | 1.522 | holds |
-| ff_hot_1v98 | 0.225 | 0.221 | 0.802 | 293 | 0.318 | 1.527 | holds |
-| ss_hot_1v62 | 0.261 | 0.256 | 0.880 | 202 | 0.354 | 1.169 | holds |
-| sf_hot_1v62 | 0.229 | 0.226 | 0.791 | 293 | 0.322 | 1.177 | holds |
-| sf_hot_1v98 | 0.234 | 0.230 | 0.800 | 353 | 0.327 | 1.529 | holds |
-| fs_hot_1v62 | 0.249 | 0.245 | 0.879 | 145 | 0.342 | 1.167 | holds |
-| fs_hot_1v98 | 0.254 | 0.250 | 0.888 | 203 | 0.347 | 1.520 | holds |
-| tt_cold | 0.161 | 0.159 | 0.856 | 413 | 0.229 | 1.481 | holds |
-| tt_hot | 0.242 | 0.238 | 0.839 | 250 | 0.335 | 1.348 | holds |
+| tt | 0.196 | 0.193 | 0.848 | 349 | 0.272 | 1.453 | holds |
+| ss_cold | 0.177 | 0.174 | 0.891 | 367 | 0.244 | 1.326 | holds |
+| sf_cold | 0.150 | 0.148 | 0.808 | 457 | 0.219 | 1.324 | holds |
+| fs_cold | 0.168 | 0.165 | 0.894 | 310 | 0.235 | 1.338 | holds |
+| ff_hot | 0.220 | 0.217 | 0.794 | 236 | 0.313 | 1.215 | holds |
+| ss_hot | 0.266 | 0.262 | 0.889 | 260 | 0.359 | 1.548 | holds |
+| ff_hot_1v98 | 0.225 | 0.221 | 0.802 | 295 | 0.318 | 1.568 | holds |
+| ss_hot_1v62 | 0.261 | 0.257 | 0.880 | 201 | 0.354 | 1.196 | holds |
+| sf_hot_1v62 | 0.229 | 0.226 | 0.791 | 293 | 0.322 | 1.199 | holds |
+| sf_hot_1v98 | 0.234 | 0.230 | 0.800 | 353 | 0.327 | 1.552 | holds |
+| fs_hot_1v62 | 0.249 | 0.245 | 0.879 | 145 | 0.342 | 1.211 | holds |
+| fs_hot_1v98 | 0.254 | 0.250 | 0.888 | 203 | 0.347 | 1.565 | holds |
+| tt_cold | 0.161 | 0.159 | 0.856 | 413 | 0.229 | 1.508 | holds |
+| tt_hot | 0.242 | 0.238 | 0.839 | 250 | 0.335 | 1.382 | holds |
 <!-- end windows -->
 
 ## Currents
@@ -124,49 +125,49 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | reference | bias | followers | tails | RGC amplifiers | copies | outputs | sum (uA) | supply (uA) | of 80 uA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.00 | 2.04 | 2.88 | 7.65 | 2.04 | 7.64 | 45.86 | 70.12 | 70.12 | 88% |
-| ss_cold | 2.00 | 1.92 | 2.78 | 7.14 | 1.90 | 7.14 | 42.80 | 65.68 | 65.68 | 82% |
-| sf_cold | 2.00 | 1.92 | 2.83 | 7.10 | 1.91 | 7.09 | 42.54 | 65.40 | 65.40 | 82% |
-| fs_cold | 2.00 | 1.93 | 2.77 | 7.23 | 1.93 | 7.22 | 43.31 | 66.39 | 66.39 | 83% |
-| ff_hot | 2.00 | 2.05 | 2.97 | 7.69 | 2.05 | 7.68 | 46.08 | 70.53 | 70.54 | 88% |
-| ss_hot | 2.00 | 2.12 | 2.95 | 7.99 | 2.13 | 7.98 | 47.89 | 73.06 | 73.06 | 91% |
-| ff_hot_1v98 | 2.00 | 2.13 | 2.98 | 8.05 | 2.15 | 8.04 | 48.23 | 73.57 | 73.58 | 92% |
-| ss_hot_1v62 | 2.00 | 2.03 | 2.95 | 7.64 | 2.04 | 7.63 | 45.76 | 70.05 | 70.05 | 88% |
-| sf_hot_1v62 | 2.00 | 2.04 | 2.98 | 7.63 | 2.04 | 7.62 | 45.70 | 70.00 | 70.01 | 88% |
-| sf_hot_1v98 | 2.00 | 2.12 | 2.98 | 8.00 | 2.13 | 7.99 | 47.92 | 73.15 | 73.15 | 91% |
-| fs_hot_1v62 | 2.00 | 2.04 | 2.94 | 7.70 | 2.05 | 7.69 | 46.11 | 70.53 | 70.53 | 88% |
-| fs_hot_1v98 | 2.00 | 2.13 | 2.94 | 8.04 | 2.14 | 8.03 | 48.19 | 73.47 | 73.48 | 92% |
-| tt_cold | 2.00 | 1.99 | 2.80 | 7.46 | 1.99 | 7.45 | 44.71 | 68.41 | 68.41 | 86% |
-| tt_hot | 2.00 | 2.08 | 2.96 | 7.85 | 2.09 | 7.84 | 47.03 | 71.85 | 71.86 | 90% |
+| tt | 2.00 | 2.04 | 2.88 | 7.65 | 2.04 | 7.64 | 45.83 | 70.09 | 70.09 | 88% |
+| ss_cold | 2.00 | 1.91 | 2.78 | 7.15 | 1.90 | 7.14 | 42.78 | 65.66 | 65.66 | 82% |
+| sf_cold | 2.00 | 1.92 | 2.83 | 7.10 | 1.91 | 7.09 | 42.53 | 65.38 | 65.38 | 82% |
+| fs_cold | 2.00 | 1.93 | 2.77 | 7.23 | 1.93 | 7.22 | 43.24 | 66.31 | 66.31 | 83% |
+| ff_hot | 2.00 | 2.05 | 2.97 | 7.69 | 2.05 | 7.68 | 46.07 | 70.52 | 70.54 | 88% |
+| ss_hot | 2.00 | 2.11 | 2.95 | 7.99 | 2.13 | 7.98 | 47.88 | 73.04 | 73.06 | 91% |
+| ff_hot_1v98 | 2.00 | 2.13 | 2.98 | 8.05 | 2.15 | 8.04 | 48.22 | 73.56 | 73.58 | 92% |
+| ss_hot_1v62 | 2.00 | 2.03 | 2.95 | 7.64 | 2.03 | 7.63 | 45.77 | 70.05 | 70.06 | 88% |
+| sf_hot_1v62 | 2.00 | 2.04 | 2.98 | 7.63 | 2.04 | 7.62 | 45.71 | 70.01 | 70.03 | 88% |
+| sf_hot_1v98 | 2.00 | 2.12 | 2.98 | 8.00 | 2.13 | 7.99 | 47.93 | 73.15 | 73.17 | 91% |
+| fs_hot_1v62 | 2.00 | 2.04 | 2.94 | 7.70 | 2.05 | 7.69 | 46.09 | 70.50 | 70.52 | 88% |
+| fs_hot_1v98 | 2.00 | 2.12 | 2.94 | 8.04 | 2.14 | 8.03 | 48.16 | 73.44 | 73.46 | 92% |
+| tt_cold | 2.00 | 1.99 | 2.80 | 7.46 | 1.99 | 7.45 | 44.66 | 68.36 | 68.36 | 85% |
+| tt_hot | 2.00 | 2.08 | 2.96 | 7.85 | 2.09 | 7.84 | 47.02 | 71.84 | 71.86 | 90% |
 <!-- end currents -->
 
 ## Systematic offset
 
-At zero input, with both outputs held at vref, each output of dota_nv leaves a few nA: -2.0 nA at tt, 27 C, and from -8.9 nA (sf, -40 C, 1.62 V) to +3.9 nA (fs, 125 C, 1.98 V) over the corners and crossings. Referred to the input as -I / Gm, the differential input that brings the current to zero, that is 13.3 uV at tt and at most 51.0 uV (sf, -40 C). The two outputs are mirror images, so outn's figure has the opposite sign. The table below is written by `make op` from the rest point of each run, with Gm from an ac run at 1 kHz on the same point.
+At zero input, with both outputs held at vref, each output of dota_nv leaves a few tens of nA: -15.2 nA at tt, 27 C, and from -45.0 nA (fs, -40 C, 1.62 V) to +9.6 nA (sf, 125 C, 1.98 V) over the corners and crossings. Referred to the input as -I / Gm, the differential input that brings the current to zero, that is 101.7 uV at tt and at most 256 uV (fs, -40 C). The two outputs are mirror images, so outn's figure has the opposite sign. The table below is written by `make op` from the rest point of each run, with Gm from an ac run at 1 kHz on the same point.
 
-The current is the difference between the NMOS pull-down and the PMOS pull-up of each output. The pull-down, the regulated mirror's first output, runs 0.12% to 0.15% under B times its input, because its RGC amplifier holds X_out 2.2 mV to 4.1 mV under X_in (its own systematic offset), and the short mirror bottoms (gds/Id about 0.45 /V at tt) turn that into current. The 1:1 copy that feeds the pull-up has its own amplifier and the same error within 0.003%, so the two cancel. What remains is the copy error of the unregulated PMOS pull-up mirror, -0.039% to +0.015%, set by the difference between the Vsd of its output bottom and of its input diode, -2.3 mV at sf, -40 C to +1.7 mV at fs, 125 C, 1.98 V. At 125 C about 0.5 nA more comes from junction leakage on the output node. These figures come from the operating points of the same `make op` runs, read device by device at tt, at the four cold corners and at five of the hot ones.
+The current is the difference between the NMOS pull-down and the PMOS pull-up of each output. The pull-down, the regulated mirror's first output, runs 0.12% to 0.15% under B times its input, because its RGC amplifier holds X_out 2.2 mV to 4.1 mV under X_in (its own systematic offset), and the short mirror bottoms (gds/Id about 0.45 /V at tt) turn that into current. The 1:1 copy that feeds the pull-up has its own amplifier and the same error within 0.003%, so the two cancel. What remains is the copy error of the unregulated PMOS pull-up mirror, -0.21% to +0.01%. Its input cascode (W 12.28 um L 1 um) is matched to the output cascode (W 32 um L 2 um) at tt from the single-device sweeps, and in the block the output bottom's Vsd sits 9.3 mV under the input diode's at fs, -40 C, 4.5 mV at tt and 1.0 mV over at ss, 125 C. At 125 C about 4.7 nA more comes from junction leakage on the output node. These figures come from the operating points of the same `make op` runs, read device by device at tt, at the four cold corners and at five of the hot ones.
 
-tests/dota.test compares the input-referred value at tt with a second simulation, the zero crossing of the output current in a dc sweep of +-10 mV in 2 mV steps: 13.34 uV from the rest point and 13.34 uV from the sweep, for both outputs. An earlier note read up to 0.51 uA of rest current, about 3.4 mV at the input, from the block runs of the sizing study's last pass before the mirror units were halved. The sizing study's netlist with today's sizes gives -2.0 nA at tt, as the schematic does.
+tests/dota.test compares the input-referred value at tt with a second simulation, the zero crossing of the output current in a dc sweep of +-10 mV in 2 mV steps: 101.69 uV from the rest point and 101.69 uV from the sweep, for both outputs (its run on 2026-12-25). An earlier note read up to 0.51 uA of rest current, about 3.4 mV at the input, from the block runs of the sizing study's last pass. The sizing study's netlist, whose devices are one instance of nf fingers, still reads up to 1.1 uA at the cold corners where the schematic reads under 50 nA, so that figure belongs to the study netlist and not to the block.
 
 <!-- begin offset -->
 Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
 
 | corner | outp at rest (nA) | outp Gm (uA/V) | outp input-referred (uV) | outn at rest (nA) | outn Gm (uA/V) | outn input-referred (uV) |
 |---|---|---|---|---|---|---|
-| tt | -2.00 | 149.6 | 13.3 | -2.00 | -149.6 | -13.3 |
-| ss_cold | -7.31 | 172.7 | 42.3 | -7.31 | -172.7 | -42.3 |
-| sf_cold | -8.89 | 174.4 | 51.0 | -8.89 | -174.4 | -51.0 |
-| fs_cold | -6.75 | 176.0 | 38.4 | -6.75 | -176.0 | -38.4 |
-| ff_hot | -2.61 | 123.5 | 21.1 | -2.61 | -123.5 | -21.1 |
-| ss_hot | 2.75 | 125.1 | -22.0 | 2.75 | -125.1 | 22.0 |
-| ff_hot_1v98 | 3.79 | 128.1 | -29.6 | 3.79 | -128.1 | 29.6 |
-| ss_hot_1v62 | -2.65 | 120.6 | 22.0 | -2.65 | -120.6 | -22.0 |
-| sf_hot_1v62 | -3.42 | 121.7 | 28.1 | -3.42 | -121.7 | -28.1 |
-| sf_hot_1v98 | 2.56 | 126.4 | -20.3 | 2.56 | -126.4 | 20.3 |
-| fs_hot_1v62 | -1.88 | 122.3 | 15.4 | -1.88 | -122.3 | -15.4 |
-| fs_hot_1v98 | 3.93 | 126.8 | -31.0 | 3.93 | -126.8 | 31.0 |
-| tt_cold | -4.17 | 180.5 | 23.1 | -4.17 | -180.5 | -23.1 |
-| tt_hot | 0.47 | 124.4 | -3.8 | 0.47 | -124.4 | 3.8 |
+| tt | -15.20 | 149.5 | 101.7 | -15.20 | -149.5 | -101.7 |
+| ss_cold | -20.30 | 172.5 | 117.7 | -20.30 | -172.5 | -117.7 |
+| sf_cold | -13.41 | 174.4 | 76.9 | -13.41 | -174.4 | -76.9 |
+| fs_cold | -44.99 | 175.7 | 256.1 | -44.99 | -175.7 | -256.1 |
+| ff_hot | -4.16 | 123.7 | 33.7 | -4.16 | -123.7 | -33.7 |
+| ss_hot | 6.03 | 124.8 | -48.3 | 6.03 | -124.8 | 48.3 |
+| ff_hot_1v98 | -2.46 | 128.4 | 19.2 | -2.46 | -128.4 | -19.2 |
+| ss_hot_1v62 | 4.43 | 120.4 | -36.8 | 4.43 | -120.4 | 36.8 |
+| sf_hot_1v62 | 7.77 | 121.8 | -63.8 | 7.77 | -121.8 | 63.8 |
+| sf_hot_1v98 | 9.56 | 126.4 | -75.6 | 9.56 | -126.4 | 75.6 |
+| fs_hot_1v62 | -7.42 | 122.3 | 60.7 | -7.42 | -122.3 | -60.7 |
+| fs_hot_1v98 | -5.88 | 126.8 | 46.4 | -5.88 | -126.8 | -46.4 |
+| tt_cold | -27.15 | 180.4 | 150.5 | -27.15 | -180.4 | -150.5 |
+| tt_hot | 1.33 | 124.4 | -10.7 | 1.33 | -124.4 | 10.7 |
 <!-- end offset -->
 
 ## Linear range
@@ -176,16 +177,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | block | corner | balanced | inp alone | inn alone | Gm (uA/V) |
 |---|---|---|---|---|---|
-| dota_nv | tt | 542 | 516 | 516 | 149.6 |
-| dota_nv | ss_cold | 426 | 393 | 393 | 172.7 |
-| dota_nv | sf_cold | 420 | 389 | 389 | 174.4 |
-| dota_nv | fs_cold | 426 | 380 | 380 | 176.0 |
+| dota_nv | tt | 541 | 516 | 516 | 149.5 |
+| dota_nv | ss_cold | 426 | 393 | 393 | 172.6 |
+| dota_nv | sf_cold | 421 | 389 | 389 | 174.4 |
+| dota_nv | fs_cold | 424 | 379 | 379 | 175.7 |
 | dota_nv | ff_hot | 677 | 660 | 660 | 123.5 |
 | dota_nv | ss_hot | 687 | 639 | 639 | 125.1 |
-| dota_conv | tt | 352 | 342 | 342 | 149.7 |
-| dota_conv | ss_cold | 340 | 112 | 112 | 153.0 |
+| dota_conv | tt | 351 | 341 | 341 | 149.6 |
+| dota_conv | ss_cold | 340 | 112 | 112 | 152.9 |
 | dota_conv | sf_cold | 373 | 56 | 56 | 129.5 |
-| dota_conv | fs_cold | 307 | 241 | 241 | 164.3 |
+| dota_conv | fs_cold | 305 | 240 | 240 | 164.1 |
 | dota_conv | ff_hot | 400 | 207 | 207 | 129.9 |
 | dota_conv | ss_hot | 419 | 404 | 404 | 129.6 |
 <!-- end ranges -->
@@ -197,13 +198,100 @@ Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml 
 
 | corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 149.6 | 149.7 | 541.5 | 351.6 | 516.3 | 341.7 | 70.1 | 69.5 | 23.8 | 24.5 |
-| ss_cold | 172.6 | 152.9 | 427.4 | 340.5 | 393.7 | 112.7 | 65.7 | 59.7 | 25.1 | 24.2 |
-| sf_cold | 174.4 | 129.5 | 420.4 | 373.0 | 389.1 | 55.9 | 65.4 | 44.6 | 25.6 | 19.6 |
-| fs_cold | 175.9 | 164.3 | 426.3 | 307.3 | 380.3 | 240.6 | 66.4 | 65.1 | 24.5 | 25.4 |
-| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.1 | 70.5 | 67.8 | 21.4 | 21.6 |
-| ss_hot | 124.8 | 129.5 | 687.9 | 418.9 | 638.6 | 404.6 | 73.1 | 72.7 | 21.3 | 22.1 |
+| tt | 149.5 | 149.6 | 541.3 | 351.2 | 516.1 | 341.4 | 70.1 | 69.5 | 17.5 | 17.7 |
+| ss_cold | 172.5 | 152.9 | 427.2 | 340.1 | 393.5 | 112.7 | 65.7 | 59.6 | 18.5 | 17.5 |
+| sf_cold | 174.4 | 129.5 | 420.5 | 373.1 | 389.2 | 55.9 | 65.4 | 44.6 | 18.6 | 14.0 |
+| fs_cold | 175.7 | 164.1 | 424.4 | 304.8 | 379.0 | 239.5 | 66.3 | 65.0 | 18.3 | 18.5 |
+| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.2 | 70.5 | 67.8 | 15.9 | 15.7 |
+| ss_hot | 124.8 | 129.6 | 687.8 | 418.8 | 638.6 | 404.4 | 73.1 | 72.7 | 16.0 | 16.2 |
 <!-- end compare -->
+
+## Output resistance
+
+Each output's resistance is the pull-down and the pull-up in parallel, and the pull-up sets it. The NMOS regulated cascode reads 806 MOhm to 1.44 GOhm over the grid, and the PMOS pull-up 165 MOhm to 404 MOhm with its output cascodes of W 32 um L 2 um (sizing guide, step 7). With the first design's 0.5 um cascodes the outputs read 40 MOhm to 70 MOhm (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25, before the change), against the specification's 100 MOhm. The rout bench now gives 168.8 MOhm at its worst point, ff, -40 C, 1.62 V, and 179 MOhm at its worst corner, ff, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25). That meets the row by 69% but misses the design target of 200 MOhm at the worst point. A 4 um cascode gives 250 MOhm there and 7.4 MHz of Gm bandwidth, under the specification's 10 MHz, and a regulated pull-up, the route to the paper's 1 GOhm, needs an amplifier whose output reaches below its own input pair's source at -40 C (the plan's output stage), so it was not built.
+
+The table below comes from a run of its own that splits each output into its halves with a 0 V source in each, 1 V at 10 Hz on one output with the other at vref, over the grid of supplies and temperatures at each process. Its worst point, ff, -40 C, 1.62 V, reads 170 MOhm against the bench's 168.8 MOhm. Rout falls toward the top of the swing, where the pull-up cascode's Vsd shrinks. At vref + 0.24 V, 1.62 V and 125 C every process reads 75 MOhm to 77 MOhm, under the 100 MOhm that the row asks at vref. The specification's row is taken at vref, so this is not a miss of the table, but the integrator bench of the next issue sees it at the peaks of its swing.
+
+<!-- begin rout -->
+Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
+
+| process | vdd (V) | temp (C) | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | -40 | 194 | 1029 | 240 | 194 | 1029 | 240 |
+| tt | 1.62 | 27 | 212 | 1184 | 258 | 212 | 1184 | 258 |
+| tt | 1.62 | 125 | 198 | 1162 | 238 | 198 | 1162 | 238 |
+| tt | 1.8 | -40 | 222 | 1026 | 283 | 222 | 1026 | 283 |
+| tt | 1.8 | 27 | 250 | 1190 | 317 | 250 | 1190 | 317 |
+| tt | 1.8 | 125 | 250 | 1194 | 316 | 250 | 1194 | 316 |
+| tt | 1.98 | -40 | 242 | 1026 | 317 | 242 | 1026 | 317 |
+| tt | 1.98 | 27 | 278 | 1196 | 362 | 278 | 1196 | 362 |
+| tt | 1.98 | 125 | 288 | 1217 | 377 | 288 | 1217 | 377 |
+| ss | 1.62 | -40 | 218 | 1364 | 260 | 218 | 1364 | 260 |
+| ss | 1.62 | 27 | 234 | 1514 | 277 | 234 | 1514 | 277 |
+| ss | 1.62 | 125 | 214 | 1411 | 252 | 214 | 1411 | 252 |
+| ss | 1.8 | -40 | 252 | 1359 | 309 | 252 | 1359 | 309 |
+| ss | 1.8 | 27 | 280 | 1523 | 342 | 280 | 1523 | 342 |
+| ss | 1.8 | 125 | 274 | 1460 | 338 | 274 | 1460 | 338 |
+| ss | 1.98 | -40 | 276 | 1355 | 346 | 276 | 1355 | 346 |
+| ss | 1.98 | 27 | 312 | 1529 | 392 | 312 | 1529 | 392 |
+| ss | 1.98 | 125 | 318 | 1494 | 404 | 318 | 1494 | 404 |
+| sf | 1.62 | -40 | 204 | 933 | 261 | 204 | 933 | 261 |
+| sf | 1.62 | 27 | 219 | 1104 | 273 | 219 | 1104 | 273 |
+| sf | 1.62 | 125 | 203 | 1147 | 246 | 203 | 1147 | 246 |
+| sf | 1.8 | -40 | 231 | 923 | 307 | 231 | 923 | 307 |
+| sf | 1.8 | 27 | 257 | 1102 | 336 | 257 | 1102 | 336 |
+| sf | 1.8 | 125 | 256 | 1157 | 328 | 256 | 1157 | 328 |
+| sf | 1.98 | -40 | 250 | 922 | 344 | 250 | 922 | 344 |
+| sf | 1.98 | 27 | 285 | 1104 | 384 | 285 | 1104 | 384 |
+| sf | 1.98 | 125 | 293 | 1166 | 392 | 293 | 1166 | 392 |
+| fs | 1.62 | -40 | 184 | 1114 | 220 | 184 | 1114 | 220 |
+| fs | 1.62 | 27 | 203 | 1231 | 243 | 203 | 1231 | 243 |
+| fs | 1.62 | 125 | 189 | 1057 | 230 | 189 | 1057 | 230 |
+| fs | 1.8 | -40 | 211 | 1117 | 260 | 211 | 1117 | 260 |
+| fs | 1.8 | 27 | 241 | 1251 | 298 | 241 | 1251 | 298 |
+| fs | 1.8 | 125 | 241 | 1145 | 305 | 241 | 1145 | 305 |
+| fs | 1.98 | -40 | 231 | 1119 | 291 | 231 | 1119 | 291 |
+| fs | 1.98 | 27 | 268 | 1265 | 341 | 268 | 1265 | 341 |
+| fs | 1.98 | 125 | 279 | 1204 | 363 | 279 | 1204 | 363 |
+| ff | 1.62 | -40 | 170 | 743 | 221 | 170 | 743 | 221 |
+| ff | 1.62 | 27 | 189 | 890 | 239 | 189 | 890 | 239 |
+| ff | 1.62 | 125 | 181 | 921 | 225 | 181 | 921 | 225 |
+| ff | 1.8 | -40 | 193 | 742 | 260 | 193 | 742 | 260 |
+| ff | 1.8 | 27 | 220 | 895 | 292 | 220 | 895 | 292 |
+| ff | 1.8 | 125 | 225 | 942 | 296 | 225 | 942 | 296 |
+| ff | 1.98 | -40 | 209 | 743 | 291 | 209 | 743 | 291 |
+| ff | 1.98 | 27 | 243 | 900 | 334 | 243 | 900 | 334 |
+| ff | 1.98 | 125 | 257 | 957 | 351 | 257 | 957 | 351 |
+<!-- end rout -->
+
+At the ends of the integrator's swing, with the tested output at vref +- 0.24 V and the other at vref, at 1.62 V:
+
+<!-- begin rout_swing -->
+Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
+
+| process | vdd (V) | temp (C) | tested output at | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | -40 | vref -0.24 V | 222 | 861 | 299 | 222 | 861 | 299 |
+| tt | 1.62 | -40 | vref +0.24 V | 130 | 1095 | 148 | 130 | 1095 | 148 |
+| tt | 1.62 | 125 | vref -0.24 V | 244 | 836 | 345 | 244 | 836 | 345 |
+| tt | 1.62 | 125 | vref +0.24 V | 76 | 1346 | 81 | 76 | 1346 | 81 |
+| ss | 1.62 | -40 | vref -0.24 V | 252 | 1114 | 325 | 252 | 1114 | 325 |
+| ss | 1.62 | -40 | vref +0.24 V | 143 | 1472 | 158 | 143 | 1472 | 158 |
+| ss | 1.62 | 125 | vref -0.24 V | 267 | 963 | 369 | 267 | 963 | 369 |
+| ss | 1.62 | 125 | vref +0.24 V | 76 | 1668 | 79 | 76 | 1668 | 79 |
+| sf | 1.62 | -40 | vref -0.24 V | 230 | 785 | 326 | 230 | 785 | 326 |
+| sf | 1.62 | -40 | vref +0.24 V | 137 | 989 | 159 | 137 | 989 | 159 |
+| sf | 1.62 | 125 | vref -0.24 V | 251 | 837 | 359 | 251 | 837 | 359 |
+| sf | 1.62 | 125 | vref +0.24 V | 76 | 1320 | 80 | 76 | 1320 | 80 |
+| fs | 1.62 | -40 | vref -0.24 V | 211 | 927 | 273 | 211 | 927 | 273 |
+| fs | 1.62 | -40 | vref +0.24 V | 123 | 1191 | 137 | 123 | 1191 | 137 |
+| fs | 1.62 | 125 | vref -0.24 V | 229 | 745 | 332 | 229 | 745 | 332 |
+| fs | 1.62 | 125 | vref +0.24 V | 77 | 1236 | 82 | 77 | 1236 | 82 |
+| ff | 1.62 | -40 | vref -0.24 V | 192 | 636 | 274 | 192 | 636 | 274 |
+| ff | 1.62 | -40 | vref +0.24 V | 117 | 782 | 138 | 117 | 782 | 138 |
+| ff | 1.62 | 125 | vref -0.24 V | 220 | 692 | 322 | 220 | 692 | 322 |
+| ff | 1.62 | 125 | vref +0.24 V | 76 | 1046 | 82 | 76 | 1046 | 82 |
+<!-- end rout_swing -->
 
 ## Start-up
 
@@ -213,9 +301,9 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | corner | worst departure (%) | device | verdict |
 |---|---|---|---|
 | tt | 0.000 | xn1.xmaa | holds |
-| ss_cold | 0.001 | xn1.xmka | holds |
-| sf_cold | 0.001 | xn1.xmaa | holds |
-| fs_cold | 0.001 | xn1.xmaa | holds |
-| ff_hot | 0.000 | xn1.xmlb | holds |
-| ss_hot | 0.000 | xn1.xmj | holds |
+| ss_cold | 0.000 | xn1.xmkb | holds |
+| sf_cold | 0.000 | xn1.xmbb | holds |
+| fs_cold | 0.001 | xn1.xmka | holds |
+| ff_hot | 0.000 | xn1.xmkb | holds |
+| ss_hot | 0.000 | xn1.xmaa | holds |
 <!-- end startup -->
