@@ -152,7 +152,7 @@ tb_dc_conv.sch, tb_gm_conv.sch and tb_rout_conv.sch hold the reference. You run 
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 368 s: 196 s of tests (362 cases), 4 s of build, 114 s for signoff/dota.toml (the dc and gm benches at six corners and the two fault runs) and 54 s for signoff/tiles.toml (39 cells).
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 312 s: 140 s of tests (389 cases), 4 s of build, 130 s for signoff/dota.toml (the dc, gm and rout benches at six corners, the gm and rout benches over the grid of supplies and temperatures, and the two fault runs) and 38 s for signoff/tiles.toml (39 cells).
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
