@@ -3,14 +3,15 @@
 #   make test   installs what is missing, runs the tests
 #   make sizing runs the sizing study (sizing/dota_nv.sizes, doc/sizing.md)
 #   make op     runs the operating-point, range and start-up study (doc/dota.md)
-#   make compare runs the dc and gm benches on dota_nv and the reference (doc/dota.md)
+#   make compare runs every bench on dota_nv and the reference (doc/dota.md)
+#   make thd    runs THD against input amplitude on both blocks (doc/dota.md)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches schematics netlists compare check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
+.PHONY: all install tiles benches schematics netlists compare thd check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
 
 all: install tiles benches netlists check signoff
 
@@ -32,7 +33,7 @@ benches:
 # the kit's xschemrc; xschem wants a ~/.xschem folder even where HOME is empty
 XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = dota_nv dota_conv
-TESTBENCHES = tb_dc_nv tb_gm_nv tb_rout_nv tb_dc_conv tb_gm_conv tb_rout_conv
+TESTBENCHES = tb_dc_nv tb_gm_nv tb_rout_nv tb_thd_nv tb_dc_conv tb_gm_conv tb_rout_conv tb_thd_conv
 
 schematics:
 	$(TCLSH) xschem/schematic.tcl
@@ -80,9 +81,13 @@ STUDY_JOBS ?= 2
 op: install netlists
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/dota.tcl
 
-# The dc and gm benches through signoff sim on both blocks
+# Every bench through signoff sim on both blocks
 compare: install netlists
 	$(TCLSH) study/compare.tcl
+
+# THD against input amplitude at tt on both blocks, STUDY_JOBS at a time
+thd: install netlists
+	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/thd.tcl
 
 test: install tiles benches netlists
 	$(TCLSH) tests/run.tcl

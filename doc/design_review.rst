@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The dc and thd benches also drive each input alone with the other at vref and report the worst. vref and the follower headroom are chosen for that case.
      - dc and thd benches at six corners.
-     - dc bench run: range_p_single and range_n_single hold at 380 mVpp at worst (fs, -40 C) on the schematic; the thd bench is not built yet and stays on the pending list
+     - dc and thd benches run on the schematic: range_p_single and range_n_single hold at 379 mVpp at worst (fs, -40 C), and the worst THD of the three drives is -56.9 dB (ff, 125 C) against -40 dB (`signoff sim signoff/dota.toml thd --schematic` on 2026-12-25)
    * - S2
      - RGC amplifier at fs, 125 C. Fast PMOS and slow NMOS, hot, leave the amplifier some 60 mV short of the cascode gate, and Rout in parallel with the PMOS half can fall to about 67 MOhm.
      - serious
@@ -143,8 +143,8 @@ The plan was reviewed before design work by reviewers who had only the request a
      - The second output's regulating loop. out2's amplifier has the size of out's but drives a cascode B times smaller, so its loop crosses over near 110 MHz with 36 degrees of phase margin at tt, 27 C (35 degrees at ff and fs, 125 C), and 12 degrees with 50 fF added on X_out2. out's loop keeps 66 to 69 degrees.
      - moderate
      - None in the tile yet. The plan's loop-gain bench of the RGC is to cover every output of every rgc mirror after extraction, at tt, ss and sf, -40 C, and ff and fs, 125 C. If out2 misses there, its amplifier is sized for its own cascode or out2 takes a plain cascode.
-     - loop-gain bench of the RGC (plan's risk table).
-     - open; planned with the block's benches
+     - The loop-gain runs of every RGC loop in the operating-point study (DO-OTA guide) at six corners, without and with 50 fF on the amplifier outputs and regulated nodes and on the regulated nodes alone; sizing step 8; tests/loop.test on an ideal block and the output-step check in tests/dota-hand.test.
+     - run on the schematic: out2's amplifier output carries 2 units of gate capacitance, and every loop keeps 65.5 degrees or more (`make op` on 2026-12-25); the extracted netlist is still to come
    * - D2
      - The pull-up's input diode node, where out2 drains. A PMOS diode of W 2 um L 2 um at 4 uA sits at 0.14 V at sf, -40 C, 1.62 V, below X_in, and the 1:1 copy is 3% low. The mirror bench holds out2 at 0.9 V and cannot see it.
      - moderate

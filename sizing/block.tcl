@@ -28,6 +28,12 @@ proc block::nmirror {name sizes} {
         lappend lines [cell::device B$amp $gate $x t$amp va p $aw $al 2]
         lappend lines [cell::device K$amp m$amp m$amp s s n $load_w $load_l 2]
         lappend lines [cell::device L$amp $gate m$amp s s n $load_w $load_l 2]
+
+        # gate capacitance on out2's amplifier output, which drives a
+        # cascode B times smaller than out's (loop-gain study, sizing step 8)
+        if {$output eq "out2" && $comp_units > 0} {
+            lappend lines [cell::device Q$amp s $gate s s n $cw $cl $comp_units]
+        }
     }
     lappend lines ".ends $name"
     return [join $lines \n]

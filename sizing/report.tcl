@@ -86,6 +86,13 @@ proc report::blocks {results sizes} {
     dict set blocks pullup [report::table {"Cascode L (um)" "Cascode W (um)" "Input cascode W / L (um)" "vcp diode W (um)" "Worst Rout (MOhm)" "At" "Worst pull-up half (MOhm)" "Worst Gm bandwidth (MHz)" "At"} $rows]
 
     set rows {}
+    foreach row [dict get $results loops] {
+        lassign $row units worst where ugf
+        lappend rows [list $units [format %.1f $worst] $where [format %.1f [expr {$ugf / 1e6}]]]
+    }
+    dict set blocks loops [report::table {"Capacitor units" "Worst phase margin (degrees)" "At" "Its unity-gain frequency (MHz)"} $rows]
+
+    set rows {}
     foreach row [dict get $results stacks] {
         set corner [lindex $row 0]
         lappend rows [list $corner {*}[lmap value [lrange $row 1 end] {format %.3f $value}]]
@@ -127,7 +134,7 @@ proc report::blocks {results sizes} {
     # name the runs behind each table
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set sources {
-        gmid kit_* grid grid_* gm kit_tt gm_check "kit_tt and gmcheck_tt" pullup "pullup_*"
+        gmid kit_* grid grid_* gm kit_tt gm_check "kit_tt and gmcheck_tt" pullup "pullup_*" loops "loop_*"
         ceiling "kit_ff_hot, kit_ss_hot, kit_fs_hot and kit_sf_hot" wells well_* attempts attempt*
         stacks block_* branches block_* compare bare ratio_one ratio1_* final final_*
     }

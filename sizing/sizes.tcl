@@ -83,7 +83,7 @@ proc sizes::read {path} {
         nv {n unit_w unit_l well tail_units}
         follower {w l units sink_units}
         bias {n_w n_l p_w p_l reference_units pfeed_units pdiode_units vcn_units vcn_w vcn_l vcp_units vcp_w vcp_l}
-        nmirror {w l cw cl aw al load_w load_l amp_tail_units}
+        nmirror {w l cw cl aw al load_w load_l amp_tail_units comp_units}
         pmirror {w l cw cl jw jl}
     }
     dict for {key fields} $required {

@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice nv chord cell benches kit block sizes headroom pick output report} {
+foreach part {spice nv chord cell benches kit block sizes headroom pick output loop report} {
     source [file join $here $part.tcl]
 }
 source [file join $root benches gm_post.tcl]
@@ -46,7 +46,7 @@ set sizes {
     follower {w 5 l 1 units 2 sink_units 3}
     bias {n_w 5 n_l 2 p_w 2.5 p_l 2 reference_units 4 pfeed_units 2 pdiode_units 4
           vcn_units 2 vcn_w 0.42 vcn_l 8 vcp_units 1 vcp_w 0.42 vcp_l 8}
-    nmirror {w 2 l 1 cw 4 cl 0.5 aw 1 al 2 load_w 1 load_l 2 amp_tail_units 2}
+    nmirror {w 2 l 1 cw 4 cl 0.5 aw 1 al 2 load_w 1 load_l 2 amp_tail_units 2 comp_units 0}
     pmirror {w 4 l 1 cw 8 cl 0.5 jw 8 jl 0.5}
 }
 
@@ -504,7 +504,44 @@ note "pull-up cascode: W [dict get $sizes pmirror cw] um L $cl um at the same W/
 lassign [input_cascode $sizes] jw jl difference
 note "pull-up input cascode: W $jw um L $jl um, the shortest kit length whose Vsg, matched at tt, stays within [format %.1f [expr {$difference * 1000}]] mV of the output cascode's at every corner"
 
-# Step 8: operating point and budgets of the block at rest
+# Step 8: gate capacitance on out2's amplifier output (finding D1)
+puts "study: out2 loop compensation"
+set margin_target 60.0
+set decks {}
+set trials {}
+foreach units {0 1 2 3 4 6 8} {
+    set trial $sizes
+    dict set trial nmirror comp_units $units
+    dict set trials $units $trial
+    set netlist [block::netlist $trial]
+    dict for {corner values} $corners {
+        foreach case {none regulated} {
+            dict set decks loop_${units}_${case}_$corner [loop::deck $trial $values $netlist dota_study [dict get $loop::cases $case]]
+        }
+    }
+}
+spice::run $decks
+set candidates {}
+set loop_rows {}
+dict for {units trial} $trials {
+    set margins {}
+    dict for {corner values} $corners {
+        foreach case {none regulated} {
+            dict for {name figures} [loop::read [spice::path loop_${units}_${case}_$corner deck.out]] {
+                lappend margins [list "$name, $case, $corner" [dict get $figures margin] [dict get $figures ugf]]
+            }
+        }
+    }
+    lassign [pick::least $margins 1] worst_at worst ugf
+    lappend candidates [list $units $worst]
+    lappend loop_rows [list $units $worst $worst_at $ugf]
+}
+dict set results loops $loop_rows
+lassign [pick::shortest $candidates $margin_target] chosen met
+set sizes [dict get $trials [lindex $chosen 0]]
+note "out2 compensation: [lindex $chosen 0] units of the cascode's size on out2's amplifier output, [expr {$met ? "the fewest" : "no count reaches $margin_target degrees; the count"}] whose worst phase margin over every loop and corner, with and without 50 fF on each regulated node, is [expr {$met ? "at least $margin_target degrees" : "largest"}] ([format %.1f [lindex $chosen 1]] degrees)"
+
+# Step 9: operating point and budgets of the block at rest
 puts "study: block operating points"
 set op_corners [dict merge $corners $hot_crossings]
 set operating [run_ops block $sizes $op_corners balanced {0}]
@@ -536,7 +573,7 @@ dict set results stacks $stacks
 dict set results branches $branches
 dict set results design_budget [sizes::budget $sizes]
 
-# Step 9: y(x) against the bare cell in ngspice
+# Step 10: y(x) against the bare cell in ngspice
 puts "study: y(x) against ngspice"
 set n [dict get $sizes nv n]
 spice::run [dict create bare [bench::bare $sizes [dict get $corners tt] 0.3 0.6]]
@@ -583,7 +620,7 @@ if {[auto_execok gnuplot] ne ""} {
     error "study: gnuplot is missing; make install installs it"
 }
 
-# Step 10: the ratio-1 variant
+# Step 11: the ratio-1 variant
 puts "study: ratio-1 variant"
 set names [run_ranges ratio1 $sizes $corners 2]
 set ratio_one {}
@@ -594,7 +631,7 @@ foreach name $names {
 }
 dict set results ratio_one $ratio_one
 
-# Step 11: the chosen sizes at every range corner, and Gm at tt
+# Step 12: the chosen sizes at every range corner, and Gm at tt
 puts "study: final ranges"
 set names [run_ranges final $sizes $range_corners]
 set final {}

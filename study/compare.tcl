@@ -8,7 +8,7 @@ foreach part {chord report benches} {
 }
 
 set corners [dict keys $bench::corners]
-set benches {dc gm}
+set benches {dc gm rout thd}
 
 namespace eval compare {}
 
@@ -83,10 +83,13 @@ proc compare::main {corners benches} {
     }
 
     # write the table
-    set rows [compare::rows build/signoff $corners $benches {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz}]
-    set header {corner {Gm nv (uA/V)} {Gm conv} {range nv (mVpp)} {range conv} {single nv (mVpp)} {single conv} {idd nv (uA)} {idd conv} {bandwidth nv (MHz)} {bandwidth conv}}
-    set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml dc` and `gm` with --schematic on both blocks (-D block=conv for the reference)."
-    report::replace doc/dota.md [dict create compare "$made\n\n[report::table $header $rows]"]
+    set rows [compare::rows build/signoff $corners $benches {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz rout_p_mohm thd_p_db}]
+    set header {corner {Gm nv (uA/V)} {Gm conv} {range nv (mVpp)} {range conv} {single nv (mVpp)} {single conv} {idd nv (uA)} {idd conv}
+        {bandwidth nv (MHz)} {bandwidth conv} {Rout nv (MOhm)} {Rout conv} {THD nv (dB)} {THD conv}}
+    set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches [join $benches {, }] on both blocks (-D block=conv for the reference)."
+    set drives [compare::rows build/signoff $corners thd {thd_p_balanced_db thd_p_inp_db thd_p_inn_db thd_n_balanced_db thd_n_inp_db thd_n_inn_db}]
+    set drive_header {corner {outp balanced nv (dB)} {conv} {outp inp alone nv} {conv} {outp inn alone nv} {conv} {outn balanced nv} {conv} {outn inp alone nv} {conv} {outn inn alone nv} {conv}}
+    report::replace doc/dota.md [dict create compare "$made\n\n[report::table $header $rows]" thd_drives "$made\n\n[report::table $drive_header $drives]"]
     puts "compare: wrote doc/dota.md"
 }
 

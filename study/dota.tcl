@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice chord cell benches sizes pick output report} {
+foreach part {spice chord cell benches sizes pick output loop report} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $here op.tcl]
@@ -36,14 +36,7 @@ set startup_limit 0.02
 
 # Read a netlisted block
 proc netlist {name} {
-    set path build/xschem/$name.spice
-    if {![file readable $path]} {
-        error "study: no netlist at $path; run make netlists"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [chord::text build/xschem/$name.spice "study: run make netlists; no netlist"]
 }
 
 set nv [netlist dota_nv]
@@ -79,6 +72,14 @@ foreach process {tt ss sf fs ff} {
         }
     }
 }
+# Loop gain of every regulated cascode, without and with the wiring
+# allowance on the amplifier outputs and regulated nodes, and on the
+# regulated nodes alone
+dict for {corner values} $corners {
+    dict for {case nets} $loop::cases {
+        dict set decks loop_${case}_$corner [loop::deck $sizes $values $nv dota_nv $nets]
+    }
+}
 set spice::hsa 1
 spice::run $decks
 set spice::hsa 0
@@ -89,7 +90,12 @@ set margin_rows {}
 set offset_rows {}
 set window_rows {}
 set current_rows {}
-set groups [dict keys $op::groups]
+set groups {}
+foreach group [dict keys $op::groups] {
+    if {$group ni $op::capacitors} {
+        lappend groups $group
+    }
+}
 set rests {}
 set supplies {}
 set marked {}
@@ -196,6 +202,24 @@ dict for {point values} $rout_points {
     }
 }
 
+# Loops
+set loop_rows {}
+set loop_miss {}
+dict for {corner values} $corners {
+    dict for {case nets} $loop::cases {
+        set row [list $corner $case]
+        dict for {name figures} [loop::read [spice::path loop_${case}_$corner deck.out]] {
+            set margin [dict get $figures margin]
+            lappend row [format %.1f [expr {[dict get $figures ugf] / 1e6}]] \
+                [expr {[loop::holds $margin] ? [format %.1f $margin] : "**[format %.1f $margin]**"}]
+            if {![loop::holds $margin]} {
+                lappend loop_miss "$name at $corner, $case ([format %.1f $margin] degrees)"
+            }
+        }
+        lappend loop_rows $row
+    }
+}
+
 # Start-up
 set startup_rows {}
 set startup_miss {}
@@ -220,6 +244,11 @@ dict set blocks currents "$made\n\n[report::table {corner reference bias followe
 dict set blocks ranges "$made\n\n[report::table {block corner balanced {inp alone} {inn alone} {Gm (uA/V)}} $range_rows]"
 dict set blocks rout "$made\n\n[report::table {process {vdd (V)} {temp (C)} {outp (MOhm)} {outp pull-down} {outp pull-up} {outn (MOhm)} {outn pull-down} {outn pull-up}} $rout_rows]"
 dict set blocks rout_swing "$made\n\n[report::table {process {vdd (V)} {temp (C)} {tested output at} {outp (MOhm)} {outp pull-down} {outp pull-up} {outn (MOhm)} {outn pull-down} {outn pull-up}} $swing_rows]"
+set loop_header {corner allowance}
+foreach name [dict keys $loop::loops] {
+    lappend loop_header "$name UGF (MHz)" "$name margin (degrees)"
+}
+dict set blocks loops "$made\n\n[report::table $loop_header $loop_rows]"
 dict set blocks startup "$made\n\n[report::table {corner {worst departure (%)} device verdict} $startup_rows]"
 report::replace doc/dota.md $blocks
 puts "study: wrote doc/dota.md"
@@ -230,10 +259,13 @@ foreach item $marked {
 foreach item $range_miss {
     puts "study: range under 300 mVpp: $item"
 }
+foreach item $loop_miss {
+    puts "study: phase margin under $loop::floor degrees: $item"
+}
 foreach item $rout_miss {
     puts "study: Rout under 100 MOhm: $item"
 }
 foreach item $startup_miss {
     puts "study: start-up departs by more than 2%: $item"
 }
-exit [expr {[llength $range_miss] || [llength $startup_miss] || [llength $rout_miss] ? 1 : 0}]
+exit [expr {[llength $range_miss] || [llength $startup_miss] || [llength $rout_miss] || [llength $loop_miss] ? 1 : 0}]

@@ -9,6 +9,7 @@ namespace eval op {
         tails         {xcell.xmta xcell.xmtb xcell.xmt}
         mirror_in     {xn?.xmi xn?.xmj}
         amplifiers    {xn?.xmt? xn?.xma? xn?.xmb? xn?.xmk? xn?.xml?}
+        compensation  {xn?.xmq?}
         out_bottom    {xn?.xmoout}
         out_cascode   {xn?.xmcout}
         copy_bottom   {xn?.xmoout2}
@@ -31,6 +32,9 @@ namespace eval op {
 
     # marked margin, V
     variable floor 0.05
+
+    # groups of MOS capacitors, which have no saturation margin
+    variable capacitors {compensation}
 }
 
 # Devices of a netlist below its top subcircuit: list of {base type units},
@@ -281,7 +285,8 @@ proc op::parse {path devices} {
     return $points
 }
 
-# Smallest margin, Vds - Vdsat, of each group over every point and copy:
+# Smallest margin, Vds - Vdsat, of each group but the capacitors over every
+# point and copy:
 # dict group -> {margin V device BASE where POINT/COPY}
 proc op::margins {points devices} {
     set result {}
@@ -290,6 +295,9 @@ proc op::margins {points devices} {
             foreach device $devices {
                 set base [lindex $device 0]
                 set group [op::group $base]
+                if {$group in $op::capacitors} {
+                    continue
+                }
                 set values_of [dict get $values devices $base]
                 set margin [expr {[dict get $values_of vds] - [dict get $values_of vdsat]}]
                 if {![dict exists $result $group] || $margin < [dict get $result $group margin]} {

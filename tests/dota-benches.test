@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
 source [file join $root benches rout_post.tcl]
+source [file join $root benches thd_post.tcl]
 source [file join $root study compare.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build tests dota-benches]
@@ -191,6 +192,58 @@ test rout-two-points {a file with two frequencies fails} -body {
     close $handle
     rout::figures $run/rout.txt
 } -returnCodes error -match glob -result {*holds 2 rows, one ac point expected*}
+
+# THD bench file: each drive's outp and outn a sine of 0.24 V with a third
+# harmonic of the given level in dB; levels is a list of six, in
+# bench::drives order, outp before outn
+proc thd_file {path levels {stop ""} {garble ""}} {
+    set step $integrator::step
+    if {$stop eq ""} {
+        set stop [integrator::stop]
+    }
+    set omega [expr {2 * 3.14159265358979 * $integrator::frequency}]
+    set count [expr {int(round($stop / $step))}]
+    set gains [lmap level $levels {expr {10 ** ($level / 20.0)}}]
+    set lines {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set fields {}
+        foreach gain $gains {
+            set value [expr {0.825 + 0.24 * (sin($omega * $time) + $gain * sin(3 * $omega * $time))}]
+            lappend fields [format %.6e $time] [format %.9e $value]
+        }
+        if {$index == 100 && $garble ne ""} {
+            lset fields 3 $garble
+        }
+        lappend lines " [join $fields { }]"
+    }
+    return [spit $path "[join $lines \n]\n"]
+}
+proc thd_figures {levels} {
+    set figures [thd::figures [thd_file $::run/thd.txt $levels]]
+    lmap name {thd_p_db thd_n_db} {format %.2f [dict get $figures $name]}
+}
+test thd-just-above {a third harmonic at -39.9 dB reads -39.90 dB, just past the row's -40 dB} -body {
+    thd_figures {-60 -60 -39.9 -60 -60 -60}
+} -result {-39.90 -60.00}
+test thd-just-below {a third harmonic at -40.1 dB reads -40.10 dB} -body {
+    thd_figures {-60 -40.1 -60 -60 -60 -60}
+} -result {-60.00 -40.10}
+test thd-worst-last {the worst drive is found when it comes last} -body {
+    thd_figures {-60 -58 -55 -56 -45 -50}
+} -result {-45.00 -50.00}
+test thd-worst-first {the worst drive is found when it comes first} -body {
+    thd_figures {-45 -50 -55 -56 -60 -58}
+} -result {-45.00 -50.00}
+test thd-missing {a missing waveform fails} -body {
+    thd::figures $run/nothing.txt
+} -returnCodes error -match glob -result {*no sweep data*}
+test thd-short {a waveform that ends a period early fails} -body {
+    thd::figures [thd_file $run/thd.txt {-60 -60 -60 -60 -60 -60} [expr {[integrator::stop] - 1e-4}]]
+} -returnCodes error -match glob -result {*ends at*, not at*}
+test thd-garbled {a garbled value fails} -body {
+    thd::figures [thd_file $run/thd.txt {-60 -60 -60 -60 -60 -60} "" 8.2e-0x]
+} -returnCodes error -match glob -result {*is not a number*}
 
 # Comparison table: run folders of two blocks at one corner
 proc compare_runs {base {garble ""} {skip ""}} {

@@ -9,8 +9,10 @@ foreach part {spice chord cell benches sizes} {
 }
 source [file join $root study op.tcl]
 source [file join $root sizing output.tcl]
+source [file join $root sizing loop.tcl]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
+source [file join $root benches thd_post.tcl]
 set run [file join $root build tests dota-hand]
 file delete -force $run
 file mkdir $run
@@ -47,11 +49,18 @@ foreach device $devices {
 lappend lines ".endc" ".end"
 
 # The netlisted testbenches with the kit's models at tt, 27 C
-puts "dota-hand.test: operating point, gm bench, dc bench and output halves at tt"
+puts "dota-hand.test: operating point, gm, dc and thd benches and output halves at tt"
 set decks [dict create hand_op [join $lines \n] hand_rout [output::deck $netlist dota_nv $sizes $corner {0}]]
 foreach bench {gm dc} {
     dict set decks hand_$bench "[bench::head "hand check $bench bench" $corner]\n[slurp $root/build/xschem/tb_${bench}_nv.spice]"
 }
+set thd [string map {"\nlinearize\n" "\nfourier 10k v(outp2) v(outn2)\nlinearize\n"} [slurp $root/build/xschem/tb_thd_nv.spice]]
+dict set decks hand_thd "[bench::head "hand check thd bench" $corner]\n$thd"
+dict set decks hand_loop [loop::deck $sizes $corner $netlist dota_nv {}]
+dict set decks hand_step [join [list [bench::head "hand check output step" $corner] $netlist "Vdd vdd 0 {vdd}" \
+    "Vcm cm 0 [dict get $sizes vref]" "Iref vdd ibias [dict get $sizes ibias]" "X1 vdd 0 cm cm outp outn ibias dota_nv" \
+    "Vop outp cm pwl(0 0 100n 0 101n 0.01 1u 0.01)" "Von outn cm 0" ".control" "tran 0.1n 1u 0 0.1n" "linearize" \
+    "wrdata step.txt v(x1.xn1.xout)" ".endc" ".end"] \n]
 spice::run $decks
 
 set values {}
@@ -124,6 +133,72 @@ test hand-rout-parallel {Rout of outp within 25% of its two halves in parallel} 
     puts [format "dota-hand.test: Rout %.1f MOhm, halves in parallel %.1f MOhm" $bench $parallel]
     expr {abs($bench / $parallel - 1) < 0.25}
 } -result 1
+
+test hand-thd {THD of the post script within 2 dB of ngspice's fourier over the last period, inp alone} -body {
+    set figures [thd::figures [spice::path hand_thd thd.txt]]
+    set fourier [regexp -all -inline {THD:\s+(\S+) %} [slurp [spice::path hand_thd deck.out]]]
+    if {[llength $fourier] != 4} {
+        error "hand-thd: ngspice printed [expr {[llength $fourier] / 2}] THD lines, two expected"
+    }
+    set result {}
+    foreach output {p n} percent [list [lindex $fourier 1] [lindex $fourier 3]] {
+        set post [dict get $figures thd_${output}_inp_db]
+        set ngspice [expr {20.0 * log10($percent / 100.0)}]
+        puts [format "dota-hand.test: THD of out%s %.2f dB from the post script, %.2f dB from ngspice's fourier" $output $post $ngspice]
+        lappend result [expr {abs($post - $ngspice) <= 2.0}]
+    }
+    set result
+} -result {1 1}
+
+# Damping of a second-order loop with a phase margin in degrees
+proc damping {margin} {
+    set low 0.01
+    set high 2.0
+    for {set step 0} {$step < 60} {incr step} {
+        set zeta [expr {($low + $high) / 2}]
+        set root [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
+        if {atan(2 * $zeta / $root) * 180 / 3.14159265358979 < $margin} {
+            set low $zeta
+        } else {
+            set high $zeta
+        }
+    }
+    return [list $zeta $root]
+}
+test hand-loop-step {after a 10 mV step on outp, X_out's undershoot within 2 points of the second-order figure from out's phase margin, and its decay within a factor of 2 of 1 / (zeta omega_n)} -body {
+    set figures [dict get [loop::read [spice::path hand_loop deck.out]] n1.out]
+    lassign [damping [dict get $figures margin]] zeta root
+    set omega [expr {2 * 3.14159265358979 * [dict get $figures ugf] / $root}]
+    set predicted [expr {100 * exp(-3.14159265358979 * $zeta / sqrt(1 - $zeta ** 2))}]
+    set rows [chord::rows [spice::path hand_step step.txt] 2]
+    set rest [lindex $rows 990 1]
+    set final [lindex $rows end 1]
+    set peak $rest
+    set peak_time 0
+    foreach row $rows {
+        lassign $row time value
+        if {$time > 100e-9 && $value - $final > $peak - $final} {
+            set peak $value
+            set peak_time $time
+        }
+    }
+    set least $peak
+    set decay ""
+    foreach row $rows {
+        lassign $row time value
+        if {$time <= $peak_time} {
+            continue
+        }
+        if {$decay eq "" && $value - $final < ($peak - $final) / exp(1)} {
+            set decay [expr {$time - $peak_time}]
+        }
+        set least [expr {min($least, $value)}]
+    }
+    set undershoot [expr {100 * ($final - $least) / ($peak - $final)}]
+    puts [format "dota-hand.test: out's loop %.1f degrees at %.1f MHz gives zeta %.2f, %.1f%% and %.1f ns; X_out's step shows %.1f%% and %.1f ns" \
+        [dict get $figures margin] [expr {[dict get $figures ugf] / 1e6}] $zeta $predicted [expr {1e9 / ($zeta * $omega)}] $undershoot [expr {$decay * 1e9}]]
+    list [expr {abs($undershoot - $predicted) < 2}] [expr {$decay * $zeta * $omega > 0.5 && $decay * $zeta * $omega < 2}]
+} -result {1 1}
 
 test hand-range {the balanced range of the post script within 4 mV of the first 5% step read from the data} -body {
     set rows [post::rows [spice::path hand_dc dc.txt]]

@@ -120,8 +120,9 @@ test netlist-units {the netlisted block holds kit devices only, in the sizes fil
     list [expr {[dict get $units xcell.xmm3] == 2 * [dict get $sizes nv n]}] \
         [expr {[dict get $units xcell.xmta] == [dict get $sizes nv tail_units]}] \
         [expr {[dict get $units xn1.xmoout] == 2 * [dict get $sizes ratio]}] \
-        [expr {[dict get $units xp2.xmo] == 2 * [dict get $sizes ratio]}] [llength $devices]
-} -result {1 1 1 1 57}
+        [expr {[dict get $units xp2.xmo] == 2 * [dict get $sizes ratio]}] \
+        [expr {[dict get $units xn2.xmqb] == [dict get $sizes nmirror comp_units]}] [llength $devices]
+} -result {1 1 1 1 1 59}
 
 # Schematics against the sizes files
 test schematic-current {the committed schematics match the sizes files} -body {

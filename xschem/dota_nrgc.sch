@@ -653,3 +653,28 @@ C {lab_pin.sym} 240 2820 0 1 {name=lLb_2_D sig_type=std_logic lab=g2}
 C {lab_pin.sym} 200 2850 0 0 {name=lLb_2_G sig_type=std_logic lab=mb}
 C {lab_pin.sym} 240 2880 0 1 {name=lLb_2_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 240 2850 0 1 {name=lLb_2_B sig_type=std_logic lab=s}
+T {MQb: 2 x W 4 L 0.5} 0 2940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 3020 0 0 {name=MQb_1
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 80 2990 0 1 {name=lQb_1_D sig_type=std_logic lab=s}
+C {lab_pin.sym} 40 3020 0 0 {name=lQb_1_G sig_type=std_logic lab=g2}
+C {lab_pin.sym} 80 3050 0 1 {name=lQb_1_S sig_type=std_logic lab=s}
+C {lab_pin.sym} 80 3020 0 1 {name=lQb_1_B sig_type=std_logic lab=s}
+C {sky130_fd_pr/nfet_01v8.sym} 220 3020 0 0 {name=MQb_2
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 240 2990 0 1 {name=lQb_2_D sig_type=std_logic lab=s}
+C {lab_pin.sym} 200 3020 0 0 {name=lQb_2_G sig_type=std_logic lab=g2}
+C {lab_pin.sym} 240 3050 0 1 {name=lQb_2_S sig_type=std_logic lab=s}
+C {lab_pin.sym} 240 3020 0 1 {name=lQb_2_B sig_type=std_logic lab=s}

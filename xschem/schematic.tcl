@@ -11,6 +11,7 @@ foreach part {cell sizes block} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root benches dc_drive.tcl]
+source [file join $root benches thd_drive.tcl]
 
 namespace eval schematic {
     # pin offsets of the kit symbols
@@ -264,22 +265,34 @@ proc schematic::dc_bench {block sizes note} {
     return [schematic::bench $records $control $note]
 }
 
-# Records of two blocks, each with its own supply and bias source, and of
-# the bench elements {symbol name value plus minus} after them
-proc schematic::two_copies {block sizes elements} {
-    set records [schematic::dut $block 1 {vdd 0 inp inn outp outn ibias} 0 0]
-    lappend records {*}[schematic::dut $block 2 {vdd2 0 inp inn outp2 outn2 ibias2} 0 400]
+# Records of blocks, one a list of nets in top_ports order, each with its
+# own supply and bias source, and of the bench elements {symbol name value
+# plus minus} after them
+proc schematic::copies {block sizes nets elements} {
+    set records {}
+    set supplies {}
+    set biases {}
+    set y 0
+    set index 0
+    foreach list $nets {
+        lappend records {*}[schematic::dut $block [incr index] $list 0 $y]
+        incr y 400
+        set vdd [lindex $list 0]
+        set ibias [lindex $list end]
+        lappend supplies vsource.sym V[string range $vdd 1 end] "{vdd}" $vdd 0
+        lappend biases isource.sym Iref[string range $ibias 5 end] [dict get $sizes ibias] $vdd $ibias
+    }
     set x -600
-    foreach {symbol name value plus minus} [concat [list \
-            vsource.sym Vdd "{vdd}" vdd 0 \
-            vsource.sym Vdd2 "{vdd}" vdd2 0 \
-            vsource.sym Vcm [dict get $sizes vref] cm 0 \
-            isource.sym Iref [dict get $sizes ibias] vdd ibias \
-            isource.sym Iref2 [dict get $sizes ibias] vdd2 ibias2] $elements] {
+    foreach {symbol name value plus minus} [concat $supplies [list vsource.sym Vcm [dict get $sizes vref] cm 0] $biases $elements] {
         lappend records {*}[schematic::two_pin $symbol $name $value $x 800 $plus $minus]
         incr x 140
     }
     return $records
+}
+
+# Records of two blocks on shared inputs, the second with its own outputs
+proc schematic::two_copies {block sizes elements} {
+    return [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias} {vdd2 0 inp inn outp2 outn2 ibias2}} $elements]
 }
 
 # Gm testbench: one block with outputs held at vref for Gm, a second with
@@ -317,6 +330,32 @@ proc schematic::rout_bench {block sizes note} {
     return [schematic::bench $records $control $note]
 }
 
+# THD testbench: the paper's integrator on each output of three blocks,
+# one a drive of bench::drives, with a sine on the driven inputs
+proc schematic::thd_bench {block sizes note} {
+    set nets {}
+    set elements {}
+    set vectors {}
+    set suffix ""
+    set index 1
+    dict for {drive gains} $bench::drives {
+        lappend nets [list vdd$suffix 0 inp$suffix inn$suffix outp$suffix outn$suffix ibias$suffix]
+        lassign $gains gain_p gain_n
+        lappend elements vsource.sym Vp$suffix [integrator::sine $gain_p] inp$suffix cm \
+            vsource.sym Vn$suffix [integrator::sine $gain_n] inn$suffix cm
+        foreach output {p n} {
+            lappend elements capa.sym C$output$suffix [format %g $integrator::capacitor] out$output$suffix cm \
+                res.sym R$output$suffix [format %g $integrator::resistor] out$output$suffix cm
+            lappend vectors v(out$output$suffix)
+        }
+        set suffix [incr index]
+    }
+    set step [format %g $integrator::step]
+    set control [join [list ".control" "tran $step [format %g [integrator::stop]] 0 $step" "linearize" \
+        "wrdata thd.txt [join $vectors { }]" ".endc"] \n]
+    return [schematic::bench [schematic::copies $block $sizes $nets $elements] $control $note]
+}
+
 # Every file of both blocks and their testbenches
 proc schematic::files {sizes pair} {
     set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes and sizing/dota_conv.sizes; do not edit."
@@ -326,6 +365,7 @@ proc schematic::files {sizes pair} {
         dict set files tb_dc_$block.sch [schematic::dc_bench dota_$block $sizes $note]
         dict set files tb_gm_$block.sch [schematic::gm_bench dota_$block $sizes $note]
         dict set files tb_rout_$block.sch [schematic::rout_bench dota_$block $sizes $note]
+        dict set files tb_thd_$block.sch [schematic::thd_bench dota_$block $sizes $note]
     }
     return $files
 }

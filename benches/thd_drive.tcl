@@ -1,0 +1,39 @@
+# THD bench drive
+
+# The paper's integrator: 1 nF from each output to vref, with 100 kOhm in
+# parallel as the DC path that the block's offset current needs. At 10 kHz
+# the resistor is 6.3 times the capacitor's impedance and lowers the output
+# by 1.2%, to about 0.24 V peak at 150 uA/V. The output then settles with
+# a time constant of 100 us, one period. Ten periods of settling and a
+# 200 ns step come from a convergence run at tt: 20 periods at 100 ns moved
+# every THD figure by less than 0.01 dB.
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing benches.tcl]
+
+namespace eval integrator {
+    variable frequency 10e3
+    variable amplitude 0.1
+    variable capacitor 1e-9
+    variable resistor 100e3
+    variable settle 10
+    variable periods 5
+    variable step 200e-9
+}
+
+# End of the transient, s
+proc integrator::stop {} {
+    variable frequency
+    variable settle
+    variable periods
+    return [expr {($settle + $periods) / $frequency}]
+}
+
+# Source value of one input of a drive: a sine of the input's gain times
+# the amplitude
+proc integrator::sine {gain} {
+    variable frequency
+    variable amplitude
+    if {$gain == 0} {
+        return 0
+    }
+    return [format "sin(0 %g %g)" [expr {$gain * $amplitude}] $frequency]
+}

@@ -134,9 +134,10 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | `make schematics` | rewrites the schematics whose sizes have changed |
 | `make netlists` | netlists both blocks and their testbenches with `xschem -n -s -q -x` and the kit's xschemrc into build/xschem/ |
 | `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, by bisection on the netlisted schematic (each trial width typed out and netlisted by xschem, Gm at 1 kHz as in the gm bench), and writes sizing/dota_conv.sizes; run `make schematics` after it |
-| `make op` | runs the operating points at the corners and crossings (with each output's current at rest and its input-referred value), the output resistance of each output and of each half over the grid of supplies and temperatures, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
+| `make op` | runs the operating points at the corners and crossings (with each output's current at rest and its input-referred value), the output resistance of each output and of each half over the grid of supplies and temperatures, the loop gain of every regulated cascode at the six corners, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
+| `make thd` | runs THD against input amplitude (50 mVpp to 1 Vpp, inp alone) on both blocks at tt, and writes doc/dota_thd.png and its table in doc/dota.md |
 
-`make op` runs 77 ngspice runs and is not part of CI. See doc/dota.md for its results.
+`make op` runs 95 ngspice runs and `make thd` 18, and neither is part of CI. See doc/dota.md for its results.
 
 ## Benches
 
@@ -146,9 +147,10 @@ The block's testbenches are written by the same script, netlisted by `make netli
 |---|---|
 | xschem/tb_dc_nv.sch | range_p_mvpp and range_n_mvpp (balanced drive), range_p_single_mvpp and range_n_single_mvpp (the worse of inp alone and inn alone), idd_ua at rest, from benches/dc_post.tcl |
 | xschem/tb_gm_nv.sch | gm_p_us and gm_n_us at 1 kHz, bw_p_mhz and bw_n_mhz into 0.5 pF, from benches/gm_post.tcl |
+| xschem/tb_thd_nv.sch | thd_p_db and thd_n_db, the worst of three drives (balanced, inp alone, inn alone) in the paper's integrator with 1 nF and 100 kOhm on each output at 200 mVpp and 10 kHz, from benches/thd_post.tcl |
 | xschem/tb_rout_nv.sch | rout_p_mohm and rout_n_mohm at 10 Hz, each output tested with the other held at vref, and rout_mohm, the worse of the two, from benches/rout_post.tcl; the rows rout_p_grid and rout_n_grid hold them at every supply and temperature |
 
-tb_dc_conv.sch, tb_gm_conv.sch and tb_rout_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
+tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch and tb_thd_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
 
 ## Tests
 

@@ -33,11 +33,11 @@ The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, unde
 
 The ratio-one fault (tests/faults/nv_ratio_one.patch) sets n to 1 in the sizes file, so the wide devices have the narrow devices' two units. signoff's faults check rebuilds the netlists from the patched copy, and both entries are caught by the range rows, with 162.5 mVpp to 242 mVpp balanced at the six corners.
 
-tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.5 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 24% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm by hand, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
+tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.2 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 27% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm by hand, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
 
 ### Bandwidth
 
-The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block then reached 21.3 MHz to 25.6 MHz, at a cost of 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C. The pull-up cascode of 2 um that the output resistance needs (below) adds a pole at its own source, X_out, and the block now reaches 15.9 MHz to 18.6 MHz (`signoff sim signoff/dota.toml gm --schematic` on 2026-12-25).
+The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block then reached 21.3 MHz to 25.6 MHz, at a cost of 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C. The pull-up cascode of 2 um that the output resistance needs (below) adds a pole at its own source, X_out, and the block reached 15.9 MHz to 18.6 MHz. With the compensation of the 1:1 copy's loop (below) it reaches 15.5 MHz to 18.2 MHz (`make compare` on 2026-12-25).
 
 ## Study
 
@@ -194,16 +194,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 ## Benches
 
 <!-- begin compare -->
-Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml dc` and `gm` with --schematic on both blocks (-D block=conv for the reference).
+Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv for the reference).
 
-| corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 149.5 | 149.6 | 541.3 | 351.2 | 516.1 | 341.4 | 70.1 | 69.5 | 17.5 | 17.7 |
-| ss_cold | 172.5 | 152.9 | 427.2 | 340.1 | 393.5 | 112.7 | 65.7 | 59.6 | 18.5 | 17.5 |
-| sf_cold | 174.4 | 129.5 | 420.5 | 373.1 | 389.2 | 55.9 | 65.4 | 44.6 | 18.6 | 14.0 |
-| fs_cold | 175.7 | 164.1 | 424.4 | 304.8 | 379.0 | 239.5 | 66.3 | 65.0 | 18.3 | 18.5 |
-| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.2 | 70.5 | 67.8 | 15.9 | 15.7 |
-| ss_hot | 124.8 | 129.6 | 687.8 | 418.8 | 638.6 | 404.4 | 73.1 | 72.7 | 16.0 | 16.2 |
+| corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv | Rout nv (MOhm) | Rout conv | THD nv (dB) | THD conv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 149.5 | 149.6 | 541.3 | 351.2 | 516.1 | 341.4 | 70.1 | 69.5 | 17.1 | 17.3 | 247.1 | 251.4 | -57.5 | -57.0 |
+| ss_cold | 172.5 | 152.9 | 427.2 | 340.1 | 393.5 | 112.7 | 65.7 | 59.6 | 18.1 | 17.2 | 216.0 | 262.6 | -60.8 | -35.7 |
+| sf_cold | 174.4 | 129.5 | 420.5 | 373.1 | 389.2 | 55.9 | 65.4 | 44.6 | 18.2 | 13.8 | 201.8 | 422.4 | -59.3 | -27.4 |
+| fs_cold | 175.7 | 164.1 | 424.4 | 304.8 | 379.0 | 239.5 | 66.3 | 65.0 | 17.9 | 18.1 | 182.0 | 190.2 | -59.1 | -50.0 |
+| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.2 | 70.5 | 67.8 | 15.5 | 15.3 | 179.0 | 194.0 | -56.9 | -44.1 |
+| ss_hot | 124.8 | 129.6 | 687.8 | 418.8 | 638.6 | 404.4 | 73.1 | 72.7 | 15.6 | 15.9 | 313.4 | 316.6 | -59.8 | -59.9 |
 <!-- end compare -->
 
 ## Output resistance
@@ -293,6 +293,76 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | ff | 1.62 | 125 | vref +0.24 V | 76 | 1046 | 82 | 76 | 1046 | 82 |
 <!-- end rout_swing -->
 
+## THD
+
+The thd bench (xschem/tb_thd_nv.sch) is the paper's integrator test circuit: 1 nF from each output to vref, here with 100 kOhm in parallel as the DC path that the block's offset current needs. At 10 kHz the resistor is 6.3 times the capacitor's impedance, so it lowers the output by 1.2%, and 200 mVpp at the input gives about 0.24 V peak at each output, near the top of the output window. Three blocks run in one transient, one in each drive: balanced, inp alone with inn at vref (the paper's drive and the shaper's), and inn alone. benches/thd_post.tcl takes harmonics 2 to 9 from a discrete Fourier sum over the last 5 periods, after 10 periods of settling (the output's time constant is one period), on a fixed step of 200 ns. thd_p_db and thd_n_db are the worst of the three drives. A convergence run at tt with 20 periods of settling and a 100 ns step moved every figure by less than 0.01 dB.
+
+tests/dota-hand.test compares the post script's THD with ngspice's fourier over the last period of the same waveform at tt, inp alone: -57.61 dB and -57.61 dB on outp. The worst figure over the six corners is -56.9 dB at ff, 125 C, 16.9 dB inside the specification's -40 dB (`signoff sim signoff/dota.toml thd --schematic` on 2026-12-25). The table below gives every drive of both blocks from `make compare`.
+
+<!-- begin thd_drives -->
+Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv for the reference).
+
+| corner | outp balanced nv (dB) | conv | outp inp alone nv | conv | outp inn alone nv | conv | outn balanced nv | conv | outn inp alone nv | conv | outn inn alone nv | conv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -57.5 | -57.4 | -57.6 | -57.0 | -57.6 | -57.0 | -57.5 | -57.4 | -57.6 | -57.0 | -57.6 | -57.0 |
+| ss_cold | -60.8 | -57.0 | -61.3 | -35.7 | -61.1 | -35.7 | -60.8 | -57.0 | -61.1 | -35.7 | -61.3 | -35.7 |
+| sf_cold | -60.0 | -58.5 | -59.4 | -27.4 | -59.3 | -27.4 | -60.0 | -58.5 | -59.4 | -27.4 | -59.4 | -27.4 |
+| fs_cold | -59.3 | -55.0 | -59.9 | -50.0 | -59.1 | -50.4 | -59.3 | -55.0 | -59.1 | -50.4 | -59.9 | -50.0 |
+| ff_hot | -56.9 | -59.7 | -57.0 | -44.1 | -57.0 | -44.1 | -56.9 | -59.7 | -57.0 | -44.1 | -57.0 | -44.1 |
+| ss_hot | -59.8 | -60.5 | -59.8 | -59.9 | -59.8 | -60.0 | -59.8 | -60.5 | -59.8 | -60.0 | -59.8 | -59.9 |
+<!-- end thd_drives -->
+
+THD against input amplitude, with inp alone at tt, 27 C, in the same integrator, comes from `make thd`. Both blocks stay under -56 dB up to 0.2 Vpp. The NV block holds -56.5 dB to -58.9 dB from 0.2 Vpp to 0.4 Vpp, where the reference has risen to -44.2 dB, and both cross -40 dB between 0.5 Vpp and 0.6 Vpp. There the output swing (0.6 V peak and more into 1 nF at 10 kHz) leaves the output window, so the output stage rather than the input cell sets the figure.
+
+![THD against input amplitude](dota_thd.png)
+
+<!-- begin thd_amplitude -->
+Made by `make thd` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch, at tt, 27 C.
+
+| input (Vpp) | dota_nv (dB) | dota_conv (dB) |
+|---|---|---|
+| 0.05 | -78.7 | -81.0 |
+| 0.1 | -67.2 | -69.2 |
+| 0.2 | -57.6 | -57.0 |
+| 0.3 | -56.5 | -49.6 |
+| 0.4 | -58.9 | -44.2 |
+| 0.5 | -43.8 | -39.4 |
+| 0.6 | -35.7 | -34.8 |
+| 0.8 | -28.3 | -28.1 |
+| 1 | -25.6 | -24.9 |
+<!-- end thd_amplitude -->
+
+## Regulated-cascode loops
+
+Each regulated cascode holds its bottom drain (X_out, X_out2) at X_in through its amplifier. Four loops are measured: the output and the 1:1 copy of each side's mirror. Each loop is broken where its amplifier drives the cascode gates, by a 0 V source from the amplifier's net to the gates' and a current source into the gates' net, in two copies of the block, one injection each (sizing/loop.tcl). With v_B - v_A = 1 in the first and 1 A into the gates in the second, the loop gain follows from the voltages and break currents as T = g / (S - g + Y_L), with S = -i2 / v2, Y_L = (i2 + 1) / v2 and g = -(i1 + S v_A1). The method keeps the operating point and does not need either side's impedance to dominate. tests/loop.test runs it on a block of ideal elements with two poles and matches the hand UGF within 0.02% and the margin within 0.1 degree.
+
+The 1:1 copy's amplifier has the output's size but drives a cascode B times smaller. Uncompensated, its loop crossed over at 27 MHz to 36 MHz with 45.1 to 49.0 degrees, and with 50 fF on X_out2 alone with 33.7 to 37.3 degrees (finding D1), in loop-gain runs of the schematic at the six corners before the change. The sizing study (step 8) therefore puts gate capacitance on out2's amplifier output: 2 units of the cascode's device (W 4 um L 0.5 um) with drain, source and body on ground, the fewest that keep 60 degrees on the study netlist. The table gives every loop at the six corners with no allowance, with 50 fF on each amplifier output and each regulated node (wiring), and with 50 fF on the regulated nodes alone (regulated). The least margin is 65.5 degrees (n1.out2 and n2.out2 at fs, -40 C, regulated), against the 45 degrees that the study requires. tests/dota-hand.test steps outp by 10 mV at tt. X_out recovers with a 1.5% undershoot and an 18 ns decay, against 0.8% and 11.2 ns for a second-order loop with out's 71.4 degrees at 9.6 MHz.
+
+<!-- begin loops -->
+Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
+
+| corner | allowance | n1.out UGF (MHz) | n1.out margin (degrees) | n1.out2 UGF (MHz) | n1.out2 margin (degrees) | n2.out UGF (MHz) | n2.out margin (degrees) | n2.out2 UGF (MHz) | n2.out2 margin (degrees) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | none | 9.6 | 71.4 | 11.2 | 69.6 | 9.6 | 71.4 | 11.2 | 69.6 |
+| tt | wiring | 5.0 | 80.2 | 5.4 | 78.7 | 5.0 | 80.2 | 5.4 | 78.7 |
+| tt | regulated | 9.5 | 70.6 | 11.2 | 66.9 | 9.5 | 70.6 | 11.2 | 66.9 |
+| ss_cold | none | 10.6 | 69.9 | 12.2 | 68.5 | 10.6 | 69.9 | 12.2 | 68.5 |
+| ss_cold | wiring | 5.6 | 79.3 | 6.0 | 77.8 | 5.6 | 79.3 | 6.0 | 77.8 |
+| ss_cold | regulated | 10.6 | 69.1 | 12.2 | 65.7 | 10.6 | 69.1 | 12.2 | 65.7 |
+| sf_cold | none | 10.4 | 70.4 | 12.3 | 68.8 | 10.4 | 70.4 | 12.3 | 68.8 |
+| sf_cold | wiring | 5.6 | 79.5 | 6.1 | 78.0 | 5.6 | 79.5 | 6.1 | 78.0 |
+| sf_cold | regulated | 10.4 | 69.7 | 12.3 | 65.9 | 10.4 | 69.7 | 12.3 | 65.9 |
+| fs_cold | none | 10.7 | 69.9 | 12.5 | 68.4 | 10.7 | 69.9 | 12.5 | 68.4 |
+| fs_cold | wiring | 5.7 | 79.3 | 6.2 | 77.7 | 5.7 | 79.3 | 6.2 | 77.7 |
+| fs_cold | regulated | 10.7 | 69.1 | 12.5 | 65.5 | 10.7 | 69.1 | 12.5 | 65.5 |
+| ff_hot | none | 7.9 | 72.6 | 9.4 | 70.7 | 7.9 | 72.6 | 9.4 | 70.7 |
+| ff_hot | wiring | 4.1 | 81.0 | 4.5 | 79.4 | 4.1 | 81.0 | 4.5 | 79.4 |
+| ff_hot | regulated | 7.9 | 71.8 | 9.3 | 67.9 | 7.9 | 71.8 | 9.3 | 67.9 |
+| ss_hot | none | 8.3 | 71.8 | 9.6 | 70.3 | 8.3 | 71.8 | 9.6 | 70.3 |
+| ss_hot | wiring | 4.3 | 80.6 | 4.6 | 79.2 | 4.3 | 80.6 | 4.6 | 79.2 |
+| ss_hot | regulated | 8.3 | 71.0 | 9.5 | 67.5 | 8.3 | 71.0 | 9.5 | 67.5 |
+<!-- end loops -->
+
 ## Start-up
 
 <!-- begin startup -->
@@ -300,10 +370,10 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | worst departure (%) | device | verdict |
 |---|---|---|---|
-| tt | 0.000 | xn1.xmaa | holds |
-| ss_cold | 0.000 | xn1.xmkb | holds |
-| sf_cold | 0.000 | xn1.xmbb | holds |
-| fs_cold | 0.001 | xn1.xmka | holds |
+| tt | 0.000 | xn1.xmbb | holds |
+| ss_cold | 0.000 | xn1.xmcout2 | holds |
+| sf_cold | 0.001 | xn1.xmcout2 | holds |
+| fs_cold | 0.001 | xn1.xmaa | holds |
 | ff_hot | 0.000 | xn1.xmkb | holds |
-| ss_hot | 0.000 | xn1.xmaa | holds |
+| ss_hot | 0.001 | xn1.xmcout2 | holds |
 <!-- end startup -->

@@ -1,6 +1,6 @@
 # wadota-tiles architecture
 
-This is the project's copy of the plan, with the changes that the tile library's second part and a second review of the plan brought in (mirror ports and bench, array source ports and deep n-well, single-ended drive in the dc and thd benches, the RGC amplifier's corner at fs and 125 C), the review of the mirror's second output, the sizing study's choices, and the pull-up cascode's length for the output resistance.
+This is the project's copy of the plan, with the changes that the tile library's second part and a second review of the plan brought in (mirror ports and bench, array source ports and deep n-well, single-ended drive in the dc and thd benches, the RGC amplifier's corner at fs and 125 C), the review of the mirror's second output, the sizing study's choices, the pull-up cascode's length for the output resistance, and the compensation of the 1:1 copy's regulating loop.
 
 wadota-tiles is a Tcl library of Magic layout generators for SKY130 analog blocks, and the first block built with it: a dual-output OTA (DO-OTA) with a Nedungadi-Visvanathan (NV) input stage and regulated-cascode (RGC) outputs, for the gm-C shaper behind a charge-sensitive amplifier. Every layout and netlist is built from source, and the command `signoff` judges DRC, LVS, extraction and the specification table over corners and mismatch.
 
@@ -55,7 +55,7 @@ The sizing works from gm/Id of the kit's devices, not from the square law. The N
 
     Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
 
-The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
+The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. The 1:1 copy's RGC amplifier drives a cascode B times smaller than the output's, so its amplifier output carries gate capacitance of its own (2 units of the cascode's device), which holds its loop at 65 degrees or more. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
 
 | Branch | Current (uA) |
 |---|---|
@@ -145,7 +145,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 | gm | outputs held at vref by 0 V sources; a second copy, fed from its own supply and bias sources, with 0.5 pF on each output, returned to vref through 1 MH | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
 | rout | two copies, inputs at vref; each has 1 V ac at 10 Hz on one output with the other held at vref | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two; a conductance of zero or below reads as zero or a negative resistance, so the row fails. Rows of the project's own, rout_p_grid and rout_n_grid, hold every supply and temperature of the grid at each corner's process |
 | dc | one copy, outputs held at vref; the input ramped from -0.6 V to 0.6 V at 2 mV/us in three drives, one after another in one transient: balanced, inp alone with inn at vref, inn alone with inp at vref. Ramps replace dc sweeps because under the kit's hsa mode ngspice restarts every dc point of the block from gmin stepping. | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, balanced drive; range_p_single_mvpp, range_n_single_mvpp: the same, the worse of the two single drives, held to 300 mVpp by rows of the project's own; idd_ua at 0 V |
-| thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, balanced and on one input alone | thd_p_db, thd_n_db (harmonics 2 to 9, after 0.5 ms of settling), the worse drive |
+| thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three blocks: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 200 ns step), the worst drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
 | mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
 | mismatch | one copy, outputs held at vref as in the short-circuit part of gm, one mismatch sample a run | offset_mv (input that nulls outp), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
@@ -194,4 +194,4 @@ A charge-sensitive amplifier and the paper's band-pass biquad (its equations 29 
 | RGC amplifier ceiling at 125 C | rout rows, copy error | operating points at ff and ss, 125 C |
 | PMOS cascode Rout, worst at ff, -40 C, 1.62 V | rout rows | rout bench over the grid of supplies and temperatures on the schematic and after extraction |
 | current budget | supply current row | gm bench |
-| RGC loop peaking | bandwidth row, step response | loop-gain bench of every rgc output, out2 included, on the schematic and after extraction |
+| RGC loop peaking | bandwidth row, step response | loop gain of every rgc loop, out2 included, by double injection at the cascode gates (the operating-point study), on the schematic and after extraction, without and with 50 fF of wiring allowance |

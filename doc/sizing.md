@@ -29,6 +29,7 @@ Made by `make sizing` on 2026-12-25.
 - chosen: n = 7, unit W 1 um L 1 um, I_T = 3.75 uA, B = 6, vref = 0.825 V, n-wells on tail, design total 69.00 uA
 - pull-up cascode: W 32 um L 2 um at the same W/L, no length that keeps 12.5 MHz of bandwidth reaches 200.0 MOhm; the one whose worst Rout over the rout points is largest (175 MOhm), vcp diode W 0.7 um
 - pull-up input cascode: W 12.28 um L 1 um, the shortest kit length whose Vsg, matched at tt, stays within 6.7 mV of the output cascode's at every corner
+- out2 compensation: 2 units of the cascode's size on out2's amplifier output, the fewest whose worst phase margin over every loop and corner, with and without 50 fF on each regulated node, is at least 60.0 degrees (65.1 degrees)
 - y(x): the ngspice cell at tt, 27 C gives an effective Vb of 131.7 mV, from its slope at 0 V
 - plot written to doc/nv_transfer.png
 - Gm at tt, 27 C from the cell and B: 150.1 uA/V
@@ -195,6 +196,24 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/pullup_*.
 | 2 | 32 | 12.28 / 1 | 0.7 | 175 | ff_1v62_-40 outp | 224 | 16.3 | ff_hot |
 | 4 | 64 | 11.38 / 1 | 0.69 | 262 | ff_1v62_-40 outp | 373 | 7.5 | ff_hot |
 <!-- end pullup -->
+
+## Loop compensation
+
+The 1:1 copy's RGC amplifier has the size of the output's but drives a cascode B times smaller, so its loop crosses over at about three times the frequency and loses phase margin to the pole at X_out2 (finding D1). The step adds gate capacitance on that amplifier's output, in units of the cascode's device with drain, source and body on ground. It runs the loop-gain deck of sizing/loop.tcl on the study netlist at the six corners, without an allowance and with 50 fF on each regulated node, which is the case that costs margin, and takes the fewest units whose worst margin over the four loops reaches 60 degrees, 15 degrees above the 45 degrees that the DO-OTA guide requires.
+
+<!-- begin loops -->
+Made by `make sizing` on 2026-12-25 from build/sizing/runs/loop_*.
+
+| Capacitor units | Worst phase margin (degrees) | At | Its unity-gain frequency (MHz) |
+|---|---|---|---|
+| 0 | 28.6 | n1.out2, regulated, fs_cold | 37.7 |
+| 1 | 54.6 | n1.out2, regulated, fs_cold | 19.3 |
+| 2 | 65.1 | n1.out2, regulated, fs_cold | 13.0 |
+| 3 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
+| 4 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
+| 6 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
+| 8 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
+<!-- end loops -->
 
 ## Operating point and budgets
 
