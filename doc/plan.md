@@ -55,7 +55,7 @@ The sizing works from gm/Id of the kit's devices, not from the square law. The N
 
     Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
 
-The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. The 1:1 copy's RGC amplifier drives a cascode B times smaller than the output's, so its amplifier output carries gate capacitance of its own (2 units of the cascode's device), which holds its loop at 65 degrees or more. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
+The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. The 1:1 copy's RGC amplifier drives a cascode B times smaller than the output's, so its amplifier output carries gate capacitance of its own (2 units of the cascode's device), which holds its loop at 65 degrees or more. The tile library's rgc mirror does not draw that capacitance yet, so the block's layout needs it added to the mirror generator before LVS can match the schematic. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
 
 | Branch | Current (uA) |
 |---|---|
