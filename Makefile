@@ -33,7 +33,7 @@ benches:
 # the kit's xschemrc; xschem wants a ~/.xschem folder even where HOME is empty
 XSCHEM     = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = dota_nv dota_conv
-TESTBENCHES = tb_dc_nv tb_gm_nv tb_rout_nv tb_thd_nv tb_dc_conv tb_gm_conv tb_rout_conv tb_thd_conv
+TESTBENCHES = tb_dc_nv tb_gm_nv tb_rout_nv tb_thd_nv tb_mismatch_nv tb_dc_conv tb_gm_conv tb_rout_conv tb_thd_conv tb_mismatch_conv
 
 schematics:
 	$(TCLSH) xschem/schematic.tcl

@@ -65,6 +65,25 @@ proc chord::lines {path prefix} {
     return $lines
 }
 
+# Input where a current first crosses zero, by linear interpolation
+# between the two points around it; a current that keeps its sign fails
+# with message
+proc chord::crossing {inputs currents message} {
+    for {set index 0} {$index < [llength $inputs] - 1} {incr index} {
+        set first [lindex $currents $index]
+        set second [lindex $currents $index+1]
+        if {$first == 0} {
+            return [lindex $inputs $index]
+        }
+        if {($first < 0) != ($second < 0) || $second == 0} {
+            set low [lindex $inputs $index]
+            set high [lindex $inputs $index+1]
+            return [expr {$low + ($high - $low) * $first / ($first - $second)}]
+        }
+    }
+    error $message
+}
+
 # Two columns, v and i, from an ngspice wrdata file; more columns are
 # pairs of further vectors and are ignored here
 proc chord::read {path {column 1}} {

@@ -206,19 +206,7 @@ proc op::rest {path} {
 # Differential input where a dc sweep's output current first crosses zero,
 # by linear interpolation between the two points around it
 proc op::crossing {voltages currents} {
-    for {set index 0} {$index < [llength $voltages] - 1} {incr index} {
-        set first [lindex $currents $index]
-        set second [lindex $currents $index+1]
-        if {$first == 0} {
-            return [lindex $voltages $index]
-        }
-        if {($first < 0) != ($second < 0) || $second == 0} {
-            set low [lindex $voltages $index]
-            set high [lindex $voltages $index+1]
-            return [expr {$low + ($high - $low) * $first / ($first - $second)}]
-        }
-    }
-    error "op: the output current does not cross zero in the sweep"
+    return [chord::crossing $voltages $currents "op: the output current does not cross zero in the sweep"]
 }
 
 # Inner nodes read for the windows

@@ -8,6 +8,7 @@ source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
 source [file join $root benches rout_post.tcl]
 source [file join $root benches thd_post.tcl]
+source [file join $root benches mismatch_post.tcl]
 source [file join $root study compare.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build tests dota-benches]
@@ -243,6 +244,57 @@ test thd-short {a waveform that ends a period early fails} -body {
 } -returnCodes error -match glob -result {*ends at*, not at*}
 test thd-garbled {a garbled value fails} -body {
     thd::figures [thd_file $run/thd.txt {-60 -60 -60 -60 -60 -60} "" 8.2e-0x]
+} -returnCodes error -match glob -result {*is not a number*}
+
+# Mismatch bench files: the ramp with outp crossing zero at offset_p and
+# outn at offset_n (V), 150 uA/V each, and one ac point of Gm
+proc mismatch_files {folder offset_p offset_n {gm_p 150e-6} {gm_n 150e-6} {garble ""}} {
+    file mkdir $folder
+    set lines {}
+    set count [expr {int(round([sample::stop] / $sample::step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $sample::step}]
+        set input [expr {$time < $sample::hold ? -$sample::span : -$sample::span + $sample::rate * ($time - $sample::hold)}]
+        set outp [expr {150e-6 * ($input - $offset_p)}]
+        set outn [expr {-150e-6 * ($input - $offset_n)}]
+        set fields [lmap field [list $time [expr {0.825 + $input / 2}] $time [expr {0.825 - $input / 2}] $time $outp $time $outn] {
+            format %.9e $field
+        }]
+        if {$index == 500 && $garble ne ""} {
+            lset fields 5 $garble
+        }
+        lappend lines " [join $fields { }]"
+    }
+    spit $folder/mismatch.txt "[join $lines \n]\n"
+    spit $folder/gm.txt " 1.000000e+03 $gm_p 1.000000e+03 $gm_n\n"
+    return $folder
+}
+proc mismatch_figures {args} {
+    set figures [mismatch::figures [mismatch_files $::run/mismatch {*}$args]]
+    lmap name {offset_mv gm_ratio_pct} {format %.3f [dict get $figures $name]}
+}
+test mismatch-inside {an outp crossing at +49.9 mV, just inside the span, is found} -body {
+    mismatch_figures 0.0499 0.001
+} -result {49.900 0.000}
+test mismatch-outside {an outp crossing at +50.1 mV, just past the span, fails} -body {
+    mismatch_figures 0.0501 0.001
+} -returnCodes error -match glob -result {*does not cross zero within +-50 mV*}
+test mismatch-negative-outp {the worse output is outp with its negative sign} -body {
+    mismatch_figures -0.012 0.004
+} -result {-12.000 0.000}
+test mismatch-positive-outn {the worse output is outn with its positive sign} -body {
+    mismatch_figures -0.004 0.012
+} -result {12.000 0.000}
+test mismatch-ratio {Gm of 151.5 and 150 uA/V give a ratio of +1%} -body {
+    lindex [mismatch_figures 0.001 0.001 151.5e-6 150e-6] 1
+} -result 1.000
+test mismatch-missing {a missing sweep fails} -body {
+    file delete -force $run/empty
+    file mkdir $run/empty
+    mismatch::figures $run/empty
+} -returnCodes error -match glob -result {*no sweep data*}
+test mismatch-garbled {a garbled current fails} -body {
+    mismatch::figures [mismatch_files $run/mismatch 0.001 0.001 150e-6 150e-6 1.0e-0x]
 } -returnCodes error -match glob -result {*is not a number*}
 
 # Comparison table: run folders of two blocks at one corner

@@ -13,6 +13,7 @@ source [file join $root sizing loop.tcl]
 source [file join $root benches dc_post.tcl]
 source [file join $root benches gm_post.tcl]
 source [file join $root benches thd_post.tcl]
+source [file join $root benches mismatch_post.tcl]
 set run [file join $root build tests dota-hand]
 file delete -force $run
 file mkdir $run
@@ -57,6 +58,14 @@ foreach bench {gm dc} {
 set thd [string map {"\nlinearize\n" "\nfourier 10k v(outp2) v(outn2)\nlinearize\n"} [slurp $root/build/xschem/tb_thd_nv.spice]]
 dict set decks hand_thd "[bench::head "hand check thd bench" $corner]\n$thd"
 dict set decks hand_loop [loop::deck $sizes $corner $netlist dota_nv {}]
+
+# Thirty mismatch samples of the mismatch bench at tt, seeds 1 to 30
+set samples 30
+set mismatch [slurp $root/build/xschem/tb_mismatch_nv.spice]
+for {set seed 1} {$seed <= $samples} {incr seed} {
+    set head [regsub {(\.lib \S+) tt\n} [bench::head "hand check mismatch sample $seed" $corner] "\\1 tt_mm\n"]
+    dict set decks hand_sample_$seed "$head\n.option seed=$seed\n$mismatch"
+}
 dict set decks hand_step [join [list [bench::head "hand check output step" $corner] $netlist "Vdd vdd 0 {vdd}" \
     "Vcm cm 0 [dict get $sizes vref]" "Iref vdd ibias [dict get $sizes ibias]" "X1 vdd 0 cm cm outp outn ibias dota_nv" \
     "Vop outp cm pwl(0 0 100n 0 101n 0.01 1u 0.01)" "Von outn cm 0" ".control" "tran 0.1n 1u 0 0.1n" "linearize" \
@@ -199,6 +208,61 @@ test hand-loop-step {after a 10 mV step on outp, X_out's undershoot within 2 poi
         [dict get $figures margin] [expr {[dict get $figures ugf] / 1e6}] $zeta $predicted [expr {1e9 / ($zeta * $omega)}] $undershoot [expr {$decay * 1e9}]]
     list [expr {abs($undershoot - $predicted) < 2}] [expr {$decay * $zeta * $omega > 0.5 && $decay * $zeta * $omega < 2}]
 } -result {1 1}
+
+# Matching constant of the kit's Vt, V um, from its global model file
+proc matching {type} {
+    set text [slurp [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]]
+    if {![regexp "sw_mm_vth0_sky130_fd_pr__${type}fet_01v8 = (\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "hand-mismatch: no Vt matching constant for the ${type}fet_01v8 in the kit"
+    }
+    return $value
+}
+
+# gm/Id of a device group at the operating point
+proc ratio {base} {
+    return [expr {[dict get $::values $base gm] / [dict get $::values $base id]}]
+}
+test hand-mismatch {the offset sigma of outp over 30 samples within a factor of 1.5 of the Pelgrom estimate from the kit's Vt constants} -body {
+    set a_n [matching n]
+    set a_p [matching p]
+    # areas of one unit of each group, um2, from the sizes file
+    set nv [dict get $sizes nv]
+    set unit_area [dict create \
+        xcell.xmm1 [expr {[dict get $nv unit_w] * [dict get $nv unit_l]}] \
+        xcell.xmm3 [expr {[dict get $nv unit_w] * [dict get $nv unit_l]}] \
+        xcell.xmfp [expr {[dict get $sizes follower w] * [dict get $sizes follower l]}] \
+        xn1.xmi [expr {[dict get $sizes nmirror w] * [dict get $sizes nmirror l]}] \
+        xn1.xmoout [expr {[dict get $sizes nmirror w] * [dict get $sizes nmirror l]}] \
+        xn2.xmi [expr {[dict get $sizes nmirror w] * [dict get $sizes nmirror l]}] \
+        xn2.xmoout2 [expr {[dict get $sizes nmirror w] * [dict get $sizes nmirror l]}] \
+        xp1.xmi [expr {[dict get $sizes pmirror w] * [dict get $sizes pmirror l]}] \
+        xp1.xmo [expr {[dict get $sizes pmirror w] * [dict get $sizes pmirror l]}]]
+    set sigma {}
+    dict for {base area} $unit_area {
+        set constant [expr {[string match xp* $base] || [string match xcell.xmm* $base] ? $a_p : $a_n}]
+        dict set sigma $base [expr {$constant / sqrt($area * [dict get $units $base])}]
+    }
+    # current errors of outp's pull-down, of the copy that feeds its pull-up, and of the pull-up
+    set relative [expr {sqrt(([ratio xn1.xmi] ** 2) * ([dict get $sigma xn1.xmi] ** 2 + [dict get $sigma xn1.xmoout] ** 2) \
+        + ([ratio xn2.xmi] ** 2) * ([dict get $sigma xn2.xmi] ** 2 + [dict get $sigma xn2.xmoout2] ** 2) \
+        + ([ratio xp1.xmi] ** 2) * ([dict get $sigma xp1.xmi] ** 2 + [dict get $sigma xp1.xmo] ** 2))}]
+    set current [group xn1.xmoout id]
+    set gm [dict get [gm::figures [spice::path hand_gm gm.txt]] gm_p_us]
+    set mirrors [expr {$relative * $current / ($gm * 1e-6)}]
+    # the NV pairs average (M1 - M3) and (M4 - M2); the two followers add their Vt
+    set cell [expr {sqrt(([dict get $sigma xcell.xmm1] ** 2 + [dict get $sigma xcell.xmm3] ** 2) / 2)}]
+    set followers [expr {sqrt(2) * [dict get $sigma xcell.xmfp]}]
+    set estimate [expr {sqrt($mirrors ** 2 + $cell ** 2 + $followers ** 2)}]
+    set offsets {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend offsets [dict get [mismatch::figures [file dirname [spice::path hand_sample_$seed gm.txt]]] offset_outp_mv]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$offsets] / $samples}]
+    set measured [expr {sqrt([tcl::mathop::+ {*}[lmap value $offsets {expr {($value - $mean) ** 2}}]] / ($samples - 1))}]
+    puts [format "dota-hand.test: outp offset sigma %.2f mV over %d samples; Pelgrom %.2f mV (mirrors %.2f, NV cell %.2f, followers %.2f)" \
+        $measured $samples [expr {$estimate * 1e3}] [expr {$mirrors * 1e3}] [expr {$cell * 1e3}] [expr {$followers * 1e3}]]
+    expr {$measured / ($estimate * 1e3) < 1.5 && ($estimate * 1e3) / $measured < 1.5}
+} -result 1
 
 test hand-range {the balanced range of the post script within 4 mV of the first 5% step read from the data} -body {
     set rows [post::rows [spice::path hand_dc dc.txt]]

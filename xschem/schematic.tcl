@@ -12,6 +12,7 @@ foreach part {cell sizes block} {
 }
 source [file join $root benches dc_drive.tcl]
 source [file join $root benches thd_drive.tcl]
+source [file join $root benches mismatch_drive.tcl]
 
 namespace eval schematic {
     # pin offsets of the kit symbols
@@ -356,6 +357,22 @@ proc schematic::thd_bench {block sizes note} {
     return [schematic::bench [schematic::copies $block $sizes $nets $elements] $control $note]
 }
 
+# Mismatch testbench: one block, outputs held at vref; an ac run at 1 kHz
+# for each output's Gm, then a balanced ramp of the input for the input
+# at which each output's current crosses zero
+proc schematic::mismatch_bench {block sizes note} {
+    set records [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} [list \
+        vsource.sym Vp [sample::ramp 1] inp cm \
+        vsource.sym Vn [sample::ramp -1] inn cm \
+        vsource.sym Vop 0 outp cm \
+        vsource.sym Von 0 outn cm]]
+    set step [format %g $sample::step]
+    set control [join [list ".control" "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop))" "let gm_n = -real(i(Von))" \
+        "wrdata gm.txt gm_p gm_n" "tran $step [format %g [sample::stop]] 0 $step" "linearize" \
+        "wrdata mismatch.txt v(inp) v(inn) i(Vop) i(Von)" ".endc"] \n]
+    return [schematic::bench $records $control $note]
+}
+
 # Every file of both blocks and their testbenches
 proc schematic::files {sizes pair} {
     set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes and sizing/dota_conv.sizes; do not edit."
@@ -366,6 +383,7 @@ proc schematic::files {sizes pair} {
         dict set files tb_gm_$block.sch [schematic::gm_bench dota_$block $sizes $note]
         dict set files tb_rout_$block.sch [schematic::rout_bench dota_$block $sizes $note]
         dict set files tb_thd_$block.sch [schematic::thd_bench dota_$block $sizes $note]
+        dict set files tb_mismatch_$block.sch [schematic::mismatch_bench dota_$block $sizes $note]
     }
     return $files
 }

@@ -148,9 +148,10 @@ The block's testbenches are written by the same script, netlisted by `make netli
 | xschem/tb_dc_nv.sch | range_p_mvpp and range_n_mvpp (balanced drive), range_p_single_mvpp and range_n_single_mvpp (the worse of inp alone and inn alone), idd_ua at rest, from benches/dc_post.tcl |
 | xschem/tb_gm_nv.sch | gm_p_us and gm_n_us at 1 kHz, bw_p_mhz and bw_n_mhz into 0.5 pF, from benches/gm_post.tcl |
 | xschem/tb_thd_nv.sch | thd_p_db and thd_n_db, the worst of three drives (balanced, inp alone, inn alone) in the paper's integrator with 1 nF and 100 kOhm on each output at 200 mVpp and 10 kHz, from benches/thd_post.tcl |
+| xschem/tb_mismatch_nv.sch | offset_mv (the input at which each output's current crosses zero, the worse with its sign) and gm_ratio_pct, one mismatch sample a run, from benches/mismatch_post.tcl; signoff runs 30 samples at tt for the stretch rows offset_sigma and gm_ratio_sigma |
 | xschem/tb_rout_nv.sch | rout_p_mohm and rout_n_mohm at 10 Hz, each output tested with the other held at vref, and rout_mohm, the worse of the two, from benches/rout_post.tcl; the rows rout_p_grid and rout_n_grid hold them at every supply and temperature |
 
-tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch and tb_thd_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
+tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatch_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
 
 ## Tests
 

@@ -148,7 +148,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 | thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three blocks: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 200 ns step), the worst drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
 | mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
-| mismatch | one copy, outputs held at vref as in the short-circuit part of gm, one mismatch sample a run | offset_mv (input that nulls outp), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
+| mismatch | one copy, outputs held at vref; ac at 1 kHz, then a balanced input ramp from -50 mV to +50 mV at 1 mV/us; one mismatch sample a run, 30 at tt | offset_mv (the input at which each output's current crosses zero, the worse of the two with its sign), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
 
 The range and THD numbers are computed in post scripts in Tcl from data that the deck writes, so they are tested like other project code.
 
