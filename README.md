@@ -155,7 +155,7 @@ tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatc
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 503 s: 204 s of tests (408 cases), 3 s of build, 256 s for signoff/dota.toml (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, and the two fault runs; the thd bench adds about 126 s) and 40 s for signoff/tiles.toml (39 cells).
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 600 s: 268 s of tests (416 cases, of which tests/dota-hand.test with its 30 mismatch samples takes about 150 s), 4 s of build, 289 s for signoff/dota.toml (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, 30 mismatch samples at tt, and the two fault runs) and 39 s for signoff/tiles.toml (39 cells).
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
