@@ -49,7 +49,7 @@ Every operating point is taken at rest and with +-150 mV of differential input i
 
 ## Results
 
-The range row is met on the schematic in both drives at every corner. The worst figure is 379 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.5 uA/V at tt, 27 C and 123.5 uA/V to 175.7 uA/V over the six corners. Rout is 168.8 MOhm or more at every supply and temperature of every process (below). The block draws 65.4 uA to 73.6 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
+The range row is met on the schematic in both drives at every corner. The worst figure is 379 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.5 uA/V at tt, 27 C and 123.5 uA/V to 175.7 uA/V over the six corners. Rout is 168.8 MOhm or more at every supply and temperature of every process (below). THD at 200 mVpp and 10 kHz is -56.9 dB or better in every drive at every corner, every regulated-cascode loop keeps 65.5 degrees or more, and the input offset has a sigma of 10.4 mV on outp over 30 mismatch samples at tt (sections below). The block draws 65.4 uA to 73.6 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
 
 Eight margins are under 50 mV. Six come with one input moved by 150 mV at -40 C, 1.62 V. The tail of the pair on the moved input keeps 17 mV of Vsd over its Vsdsat at sf, -40 C, and the follower sink on the falling input keeps 28 mV at fs, -40 C. These are the same limits that the sizing study left 6 mV short of their budgets (finding C1). The range still holds there, but the margins leave little room for mismatch and wiring, so finding C1 stays open for the layout's extracted dc bench. X_in sits at 0.150 V at sf, -40 C and 0.161 V at tt, -40 C rather than the plan's 0.2 V, because the vcn diode is drawn at the kit's minimum width, so the NMOS mirror bottoms keep 37 mV to 48 mV there. Their drain voltages are held equal by the RGC amplifiers (X_out within 4 mV of X_in in the windows table).
 
