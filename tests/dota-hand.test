@@ -108,7 +108,7 @@ test hand-bandwidth {the bandwidth within 30% of the poles of the mirror inputs 
     set cascode [expr {([group xp1.xmc gm] + abs([group xp1.xmc gmbs])) / (2 * $pi * ([group xp1.xmc source] + [group xp1.xmo drain]))}]
     set hand [expr {1.0 / sqrt(1.0 / $nmos ** 2 + 1.0 / $pmos ** 2 + 1.0 / $cascode ** 2)}]
     set bench [expr {[dict get [gm::figures [spice::path hand_gm gm.txt]] bw_p_mhz] * 1e6}]
-    puts [format "dota-hand.test: bandwidth %.2f MHz from the bench, %.2f MHz by hand; poles %.2f MHz (NMOS input), %.2f MHz (PMOS input), %.2f MHz (pull-up cascode source)" \
+    puts [format "dota-hand.test: bandwidth %.2f MHz from the bench, %.2f MHz from the poles: %.2f MHz (NMOS input), %.2f MHz (PMOS input), %.2f MHz (pull-up cascode source)" \
         [expr {$bench / 1e6}] [expr {$hand / 1e6}] [expr {$nmos / 1e6}] [expr {$pmos / 1e6}] [expr {$cascode / 1e6}]]
     expr {abs($bench / $hand - 1) < 0.3}
 } -result 1
@@ -126,14 +126,14 @@ set halves [dict get [output::read [spice::path hand_rout deck.out] {0}] outp 0]
 test hand-rout-pullup {the pull-up half of outp within 25% of gm ro ro plus the ro terms} -body {
     set hand [cascode xp1.xmo xp1.xmc 0.0]
     set bench [output::mohm [dict get $halves pu]]
-    puts [format "dota-hand.test: pull-up %.1f MOhm from the halves run, %.1f MOhm by hand" $bench [expr {$hand * 1e-6}]]
+    puts [format "dota-hand.test: pull-up %.1f MOhm from the halves run, %.1f MOhm from the formula" $bench [expr {$hand * 1e-6}]]
     expr {abs($bench / ($hand * 1e-6) - 1) < 0.25}
 } -result 1
 test hand-rout-pulldown {the regulated pull-down of outp within 25% of (1 + A) gm ro ro plus the ro terms, A = gm / (gds + gds) of its amplifier} -body {
     set gain [expr {[dict get $values xn1.xmba gm] / ([dict get $values xn1.xmba gds] + [dict get $values xn1.xmla gds])}]
     set hand [cascode xn1.xmoout xn1.xmcout $gain]
     set bench [output::mohm [dict get $halves pd]]
-    puts [format "dota-hand.test: pull-down %.1f MOhm from the halves run, %.1f MOhm by hand (A %.1f)" $bench [expr {$hand * 1e-6}] $gain]
+    puts [format "dota-hand.test: pull-down %.1f MOhm from the halves run, %.1f MOhm from the formula (A %.1f)" $bench [expr {$hand * 1e-6}] $gain]
     expr {abs($bench / ($hand * 1e-6) - 1) < 0.25}
 } -result 1
 test hand-rout-parallel {Rout of outp within 25% of its two halves in parallel} -body {

@@ -48,7 +48,7 @@ proc ideal_block {} {
     return [join $lines \n]
 }
 
-# Unity-gain frequency and phase margin of the ideal loop by hand
+# Unity-gain frequency and phase margin of the ideal loop from its formula
 proc ideal_loop {values} {
     dict with values {}
     set pi 3.14159265358979
@@ -79,7 +79,7 @@ spice::run [dict create ideal [loop::deck $sizes $corner [ideal_block] dota_nv {
 test loop-first {the first output's loop: UGF within 2% and phase margin within 1 degree of the hand figures} -body {
     lassign [ideal_loop $first] ugf margin low
     set measured [dict get [loop::read [spice::path ideal deck.out]] n1.out]
-    puts [format "loop.test: n1.out %.3f MHz, %.1f degrees measured; %.3f MHz, %.1f degrees by hand" \
+    puts [format "loop.test: n1.out %.3f MHz, %.1f degrees measured; %.3f MHz, %.1f degrees from the formula" \
         [expr {[dict get $measured ugf] / 1e6}] [dict get $measured margin] [expr {$ugf / 1e6}] $margin]
     list [expr {abs([dict get $measured ugf] / $ugf - 1) < 0.02}] [expr {abs([dict get $measured margin] - $margin) < 1}] \
         [expr {abs([dict get $measured low] - $low) < 0.1}]
@@ -87,7 +87,7 @@ test loop-first {the first output's loop: UGF within 2% and phase margin within 
 test loop-second {the second output's loop, with other values, is told apart} -body {
     lassign [ideal_loop $second] ugf margin
     set measured [dict get [loop::read [spice::path ideal deck.out]] n2.out2]
-    puts [format "loop.test: n2.out2 %.3f MHz, %.1f degrees measured; %.3f MHz, %.1f degrees by hand" \
+    puts [format "loop.test: n2.out2 %.3f MHz, %.1f degrees measured; %.3f MHz, %.1f degrees from the formula" \
         [expr {[dict get $measured ugf] / 1e6}] [dict get $measured margin] [expr {$ugf / 1e6}] $margin]
     list [expr {abs([dict get $measured ugf] / $ugf - 1) < 0.02}] [expr {abs([dict get $measured margin] - $margin) < 1}]
 } -result {1 1}

@@ -33,7 +33,7 @@ The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, unde
 
 The ratio-one fault (tests/faults/nv_ratio_one.patch) sets n to 1 in the sizes file, so the wide devices have the narrow devices' two units. signoff's faults check rebuilds the netlists from the patched copy, and both entries are caught by the range rows, with 162.5 mVpp to 242 mVpp balanced at the six corners.
 
-tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.2 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 27% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm by hand, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
+tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.2 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 27% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm from the formula, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
 
 ### Bandwidth
 
@@ -334,7 +334,7 @@ Made by `make thd` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dot
 
 ## Regulated-cascode loops
 
-Each regulated cascode holds its bottom drain (X_out, X_out2) at X_in through its amplifier. Four loops are measured: the output and the 1:1 copy of each side's mirror. Each loop is broken where its amplifier drives the cascode gates, by a 0 V source from the amplifier's net to the gates' and a current source into the gates' net, in two copies of the block, one injection each (sizing/loop.tcl). With v_B - v_A = 1 in the first and 1 A into the gates in the second, the loop gain follows from the voltages and break currents as T = g / (S - g + Y_L), with S = -i2 / v2, Y_L = (i2 + 1) / v2 and g = -(i1 + S v_A1). The method keeps the operating point and does not need either side's impedance to dominate. tests/loop.test runs it on a block of ideal elements with two poles and matches the hand UGF within 0.02% and the margin within 0.1 degree.
+Each regulated cascode holds its bottom drain (X_out, X_out2) at X_in through its amplifier. Four loops are measured: the output and the 1:1 copy of each side's mirror. Each loop is broken where its amplifier drives the cascode gates, by a 0 V source from the amplifier's net to the gates' and a current source into the gates' net, in two copies of the block, one injection each (sizing/loop.tcl). With v_B - v_A = 1 in the first and 1 A into the gates in the second, the loop gain follows from the voltages and break currents as T = g / (S - g + Y_L), with S = -i2 / v2, Y_L = (i2 + 1) / v2 and g = -(i1 + S v_A1). The method keeps the operating point and does not need either side's impedance to dominate. tests/loop.test runs it on a block of ideal elements with two poles and matches the formula's UGF within 0.02% and the margin within 0.1 degree.
 
 The 1:1 copy's amplifier has the output's size but drives a cascode B times smaller. Uncompensated, its loop crossed over at 27 MHz to 36 MHz with 45.1 to 49.0 degrees, and with 50 fF on X_out2 alone with 33.7 to 37.3 degrees (finding D1), in loop-gain runs of the schematic at the six corners before the change. The sizing study (step 8) therefore puts gate capacitance on out2's amplifier output: 2 units of the cascode's device (W 4 um L 0.5 um) with drain, source and body on ground, the fewest that keep 60 degrees on the study netlist. The table gives every loop at the six corners with no allowance, with 50 fF on each amplifier output and each regulated node (wiring), and with 50 fF on the regulated nodes alone (regulated). The least margin is 65.5 degrees (n1.out2 and n2.out2 at fs, -40 C, regulated), against the 45 degrees that the study requires. tests/dota-hand.test steps outp by 10 mV at tt. X_out recovers with a 1.5% undershoot and an 18 ns decay, against 0.8% and 11.2 ns for a second-order loop with out's 71.4 degrees at 9.6 MHz.
 
