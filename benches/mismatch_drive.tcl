@@ -1,11 +1,12 @@
 # Mismatch bench drive
 
-# A balanced ramp of the differential input from -span to +span (50 mV),
-# after a hold at its start. At 1 mV/us the outputs lag the input by about
-# 10 uV, under 1% of the offsets that mismatch gives.
+# A balanced ramp of the differential input from -span to +span (100 mV,
+# about nine sigma of the offset), after a hold at its start. At 2 mV/us
+# the outputs lag the input by about 20 uV, under 1% of the offsets that
+# mismatch gives.
 namespace eval sample {
-    variable span 0.05
-    variable rate 1000.0
+    variable span 0.1
+    variable rate 2000.0
     variable hold 10e-6
     variable step 0.1e-6
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,51 @@ The plan was reviewed before design work by reviewers who had only the request a
      - The generator refuses a box that cannot hold the device, and takes the transistor type from the tap.
      - tests/generators-magic.test (ring box refusals).
      - already handled
+   * - E1
+     - The pull-up's input cascode W 12.28 um L 1 um against the output cascode W 32 um L 2 um. In the review's own mirror (one input unit at 3.75 uA) the output cascode's Vsg sat 91 mV to 108 mV above the input's, the copy was 13% to 30% low and Rout 8 MOhm to 13 MOhm. The review also found that finger count moves Vsg by 16 mV to 19 mV.
+     - serious
+     - Not reproduced on the schematic, whose input cascode is two units at I_T / 2 each, the output's units carrying the same current. The plan now states the unit counts and that every unit is one finger. The layout must keep one finger a unit.
+     - The operating-point study's rest currents and the pull-up's Vsd difference (DO-OTA guide, systematic offset): -9.3 mV to +1.0 mV and a copy error of -0.21% to +0.01% (`make op` on 2026-12-25).
+     - run on the schematic; the finger count is open for the layout
+   * - E2
+     - The unregulated pull-up at 125 C, 1.62 V. The review's matched pull-up gave 18 MOhm to 22 MOhm at ff, fs and sf with 0.2 V on its bottom, and at most 83 MOhm with more Vsd.
+     - serious
+     - None taken: the block's own pull-up reads 225 MOhm or more at 125 C, 1.62 V (DO-OTA guide, output resistance), so the review's circuit does not carry over.
+     - The rout bench and rows rout_p_grid and rout_n_grid: 168.8 MOhm at worst over the grid, 179 MOhm at ff, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25).
+     - run on the schematic
+   * - E3
+     - Rout at the top of the swing, vref + 0.24 V at 1.62 V, where the pull-up cascode is left little Vsd. The review read 6 MOhm at 125 C in its own circuit.
+     - moderate
+     - Rows of the project's own for Rout at both swing ends, printed beside the row at vref, and the usable output range in the datasheet.
+     - The swing-end table of the DO-OTA guide: 75 MOhm to 77 MOhm at vref + 0.24 V, 125 C on the schematic (`make op` on 2026-12-25). No row holds it yet.
+     - open: the table is written, the rows are not
+   * - E4
+     - The thd bench's 100 kOhm return turns the block's rest current into a DC shift of the output, which could clip the swing and pass for distortion.
+     - moderate
+     - Print each output's DC level in the thd bench, with a row of the project's own that fails outside vref +- 50 mV.
+     - The rest-current table: at most 45 nA on the schematic, so at most 4.5 mV of shift. The thd bench meets -40 dB with 16.9 dB to spare at every corner.
+     - open: the DC level is not printed
+   * - E5
+     - Mismatch of the mirrors: about 12.6 mV of input offset from the three mirrors in each output's path, with the ramp of +-50 mV too narrow for about 8% of samples.
+     - moderate
+     - The ramp now spans +-100 mV, and a sample with no crossing stops its run. Each output's mean and sigma are given beside the locked figure. Larger mirror units (about ten times the area) would meet the stretch rows and were not taken.
+     - The mismatch bench: sigma 10.36 mV (outp), 11.55 mV (outn), 13.79 mV for the worse output with its sign, 2.94% on the Gm ratio over 30 samples; tests/dota-hand.test's Pelgrom estimate, 9.34 mV; post-script tests of the span's edges.
+     - run; both stretch rows missed
+   * - E6
+     - The reason given for rejecting a 4 um pull-up cascode, a pole near 4 MHz from its gate capacitance at its source, was not found in the review's pull-up, whose f3 stayed at 70 MHz or more.
+     - minor
+     - The plan and the sizing guide keep the measured bandwidth (7.5 MHz in the study's gm runs) and no longer name the pole.
+     - The sizing study's pull-up table (Gm bandwidth of each length).
+     - open: the cause of the bandwidth drop is not isolated
+   * - E7
+     - tiles::mirror draws one cascode size for input and output and no compensation units, so the block's pull-up and its 1:1 copy's compensation cannot be built from the library.
+     - moderate
+     - An input-cascode size of its own and a compensation-unit count for each rgc output in the mirror generator, with sweep cells at the extremes and the compensation kept out of the centroid check.
+     - New sweep cells in signoff/tiles.toml, and the block's LVS.
+     - open: waits for the layout
+   * - E8
+     - The compensation capacitance on the 1:1 copy's amplifier output: 31 fF at the amplifier's output level at every corner, falling only near 0.5 V. The amplifier's output sits above the plan's budget row.
+     - minor
+     - The plan's budget row gives the schematic's levels (0.79 V to 0.89 V at 125 C).
+     - The loop table of the DO-OTA guide and its windows table (the RGC room, 145 mV or more).
+     - run

@@ -273,12 +273,12 @@ proc mismatch_figures {args} {
     set figures [mismatch::figures [mismatch_files $::run/mismatch {*}$args]]
     lmap name {offset_mv gm_ratio_pct} {format %.3f [dict get $figures $name]}
 }
-test mismatch-inside {an outp crossing at +49.9 mV, just inside the span, is found} -body {
-    mismatch_figures 0.0499 0.001
-} -result {49.900 0.000}
-test mismatch-outside {an outp crossing at +50.1 mV, just past the span, fails} -body {
-    mismatch_figures 0.0501 0.001
-} -returnCodes error -match glob -result {*does not cross zero within +-50 mV*}
+test mismatch-inside {an outp crossing at +99.9 mV, just inside the span, is found} -body {
+    mismatch_figures 0.0999 0.001
+} -result {99.900 0.000}
+test mismatch-outside {an outp crossing at +100.1 mV, just past the span, fails} -body {
+    mismatch_figures 0.1001 0.001
+} -returnCodes error -match glob -result {*does not cross zero within +-100 mV*}
 test mismatch-negative-outp {the worse output is outp with its negative sign} -body {
     mismatch_figures -0.012 0.004
 } -result {-12.000 0.000}

@@ -23,10 +23,10 @@ C {lab_pin.sym} -460 830 0 1 {name=lVcm_m sig_type=std_logic lab=0}
 C {isource.sym} -320 800 0 0 {name=Iref value="2e-6"}
 C {lab_pin.sym} -320 770 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 830 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
-C {vsource.sym} -180 800 0 0 {name=Vp value="dc 0 ac 0.5 pwl(0 -0.025 1e-05 -0.025 0.00011 0.025)"}
+C {vsource.sym} -180 800 0 0 {name=Vp value="dc 0 ac 0.5 pwl(0 -0.05 1e-05 -0.05 0.00011 0.05)"}
 C {lab_pin.sym} -180 770 0 1 {name=lVp_p sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 830 0 1 {name=lVp_m sig_type=std_logic lab=cm}
-C {vsource.sym} -40 800 0 0 {name=Vn value="dc 0 ac 0.5 180 pwl(0 0.025 1e-05 0.025 0.00011 -0.025)"}
+C {vsource.sym} -40 800 0 0 {name=Vn value="dc 0 ac 0.5 180 pwl(0 0.05 1e-05 0.05 0.00011 -0.05)"}
 C {lab_pin.sym} -40 770 0 1 {name=lVn_p sig_type=std_logic lab=inn}
 C {lab_pin.sym} -40 830 0 1 {name=lVn_m sig_type=std_logic lab=cm}
 C {vsource.sym} 100 800 0 0 {name=Vop value="0"}

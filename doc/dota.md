@@ -365,16 +365,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 ## Mismatch
 
-The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs at vref. An ac run at 1 kHz gives each output's Gm, and a balanced ramp of the differential input from -50 mV to +50 mV at 1 mV/us gives the input at which each output's current crosses zero. benches/mismatch_post.tcl prints both outputs' offsets, offset_mv (the larger in magnitude, with its sign) and gm_ratio_pct, 100 (Gm_p / Gm_n - 1). signoff runs it for 30 samples at tt with seeds 1 to 30 (`signoff sim signoff/dota.toml mismatch --schematic` on 2026-12-25):
+The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs at vref. An ac run at 1 kHz gives each output's Gm, and a balanced ramp of the differential input from -100 mV to +100 mV at 2 mV/us gives the input at which each output's current crosses zero. benches/mismatch_post.tcl prints both outputs' offsets, offset_mv (the larger in magnitude, with its sign) and gm_ratio_pct, 100 (Gm_p / Gm_n - 1). signoff runs it for 30 samples at tt with seeds 1 to 30 (`signoff sim signoff/dota.toml mismatch --schematic` on 2026-12-25):
 
 | Figure | Mean | Sigma | Least | Greatest | Specification (stretch) |
 |---|---|---|---|---|---|
-| offset of outp (mV) | -4.88 | 10.36 | -20.16 | 19.77 | |
-| offset of outn (mV) | -2.63 | 11.55 | -22.28 | 19.98 | |
-| offset_mv, the worse output (mV) | -3.97 | 13.79 | -22.28 | 19.98 | sigma at most 3 mV |
+| offset of outp (mV) | -4.87 | 10.36 | -20.15 | 19.78 |  |
+| offset of outn (mV) | -2.62 | 11.55 | -22.27 | 19.99 |  |
+| offset_mv, the worse output (mV) | -3.96 | 13.79 | -22.27 | 19.99 | sigma at most 3 mV |
 | gm_ratio_pct (%) | 1.05 | 2.94 | -4.34 | 6.58 | sigma at most 1% |
 
-Without mismatch the same bench reads 0.104 mV on outp at tt, the systematic offset of the table above (101.7 uV from the rest point). Both stretch rows are missed, by 4.6 times and 2.9 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 10.36 mV, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.34 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
+Without mismatch the same bench reads 0.104 mV on outp at tt, the systematic offset of the table above (101.7 uV from the rest point). Both stretch rows are missed, by 4.6 times and 2.9 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 10.36 mV in its own run, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.34 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
 
 ## Start-up
 

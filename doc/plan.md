@@ -19,7 +19,7 @@ The signal path has four parts.
 3. Each side enters an NMOS low-voltage cascode mirror input. Its bottom device runs at a drain voltage X_in of about 0.2 V.
 4. Both outputs are symmetrical. The pull-down of outp is an NMOS regulated cascode that copies side 1 with ratio B. The pull-up of outp is a PMOS low-voltage cascode that copies side 2 with ratio B, through a 1:1 NMOS copy and a PMOS diode. outn is the mirror image. The RGC auxiliary amplifier is a PMOS-input differential stage that holds the output's bottom drain X_out at X_in, so the copy is accurate and the output resistance is multiplied by the amplifier's gain.
 
-The PMOS pull-ups are cascodes without regulation. The auxiliary amplifier of a PMOS RGC would need to drive the PMOS cascode gate down to about 0.27 V at 1.62 V and -40 C, which no simple stage can do inside the current budget. The output resistance of each output is the parallel combination of the two halves, and the NMOS regulated cascode is about ten times higher than the pull-up, so the pull-up sets it. Its output cascode is 2 um long at the first design's W/L (W 32 um), chosen by the sizing study from Rout runs over every process, supply and temperature end. A 4 um cascode reaches the 200 MOhm design target, but its gate capacitance at its own source puts a pole near 4 MHz in the signal path and takes the Gm bandwidth under 10 MHz. The input branch's cascode is kept short (L 1 um, its width matched to the output cascode's Vsg), because at the output cascode's size its gate area at X_in makes the mirror input's local loop oscillate.
+The PMOS pull-ups are cascodes without regulation. The auxiliary amplifier of a PMOS RGC would need to drive the PMOS cascode gate down to about 0.27 V at 1.62 V and -40 C, which no simple stage can do inside the current budget. The output resistance of each output is the parallel combination of the two halves, and the NMOS regulated cascode is about ten times higher than the pull-up, so the pull-up sets it. Its output cascode is 2 um long at the first design's W/L (W 32 um), chosen by the sizing study from Rout runs over every process, supply and temperature end. A 4 um cascode reaches the 200 MOhm design target, but the block's Gm bandwidth then falls to 7.5 MHz, under 10 MHz. The input branch's cascode is kept short (two units of W 12.28 um L 1 um at I_T / 2 each, against the output's twelve units of W 32 um L 2 um at the same current a unit, every unit one finger), because at the output cascode's size its gate area at X_in makes the mirror input's local loop oscillate.
 
 ### Ports
 
@@ -44,7 +44,7 @@ These are the budgets. The sizing guide holds the study's operating points at ev
 | Input | follower sink Vds >= 0.08 V (weak inversion), follower output 0.15 V to 0.25 V, NV Vsg <= 1.2 V, tail Vsd >= 0.1 V |
 | NMOS mirror input | X_in about 0.2 V, diode node about 0.85 V |
 | NMOS RGC output | X_out about 0.2 V plus cascode Vdsat 0.15 V, so outputs work down to 0.35 V |
-| RGC amplifier output | must reach X_out + Vgs of the cascode (0.75 V to 0.81 V) at ff, ss and fs, 125 C, where fs (fast PMOS, slow NMOS) is the worst case; its ceiling is X_in + Vsg of its input pair - 4 UT, so the input pair needs L >= 2 um or the cascode more width, sized at fs and 125 C |
+| RGC amplifier output | must reach X_out + Vgs of the cascode (0.79 V to 0.89 V at 125 C and 0.81 V to 0.89 V at -40 C on the schematic) at ff, ss and fs, 125 C, where fs (fast PMOS, slow NMOS) is the worst case; its ceiling is X_in + Vsg of its input pair - 4 UT, so the input pair needs L >= 2 um or the cascode more width, sized at fs and 125 C |
 | PMOS cascode output | two Vsd of 0.2 V, so outputs work up to VDD - 0.4 V = 1.22 V |
 | Pull-up input diode | the 1:1 copy drains into it, so its node stays at least 0.1 V above X_in at sf and ss, -40 C |
 | Output swing needed | vref +- 0.24 V in the integrator bench, 0.56 V to 1.04 V |

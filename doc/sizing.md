@@ -182,7 +182,7 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/attempt*.
 
 ## Pull-up cascode
 
-The pull-up of each output is a PMOS low-voltage cascode, and it sets the output resistance, because the NMOS regulated cascode of the pull-down is ten times higher. The step chooses the output cascode's length at the W/L of the first design (16), from ac runs of the block's netlist at tt and at both supplies and both temperature ends of every process, with 1 V at 10 Hz on each output in turn and both halves of the output measured apart. It keeps only lengths whose Gm bandwidth into 0.5 pF stays at 12.5 MHz or more at the six corners, and among them takes the shortest whose worst Rout reaches 200 MOhm, twice the specification's 100 MOhm. No length does. L 4 um reaches 262 MOhm but leaves 7.5 MHz, because the cascode's gate capacitance at its source, X_out, puts a pole of gm over Cgs (about 4 MHz for twelve units at L 4 um) in the signal path. The step therefore takes L 2 um, W 32 um, with 175 MOhm at its worst point (ff, -40 C, 1.62 V) and 16.3 MHz at its worst corner. The vcp diode is sized again for the chosen cascode by the rule of step 4.
+The pull-up of each output is a PMOS low-voltage cascode, and it sets the output resistance, because the NMOS regulated cascode of the pull-down is ten times higher. The step chooses the output cascode's length at the W/L of the first design (16), from ac runs of the block's netlist at tt and at both supplies and both temperature ends of every process, with 1 V at 10 Hz on each output in turn and both halves of the output measured apart. It keeps only lengths whose Gm bandwidth into 0.5 pF stays at 12.5 MHz or more at the six corners, and among them takes the shortest whose worst Rout reaches 200 MOhm, twice the specification's 100 MOhm. No length does. L 4 um reaches 262 MOhm but leaves 7.5 MHz in the step's gm runs. The pole was taken to be the cascode's gate capacitance at its source, X_out, but a later review found no such pole in a pull-up of its own sizing, so the cause is not isolated (finding E6 of the design review). The step therefore takes L 2 um, W 32 um, with 175 MOhm at its worst point (ff, -40 C, 1.62 V) and 16.3 MHz at its worst corner. The vcp diode is sized again for the chosen cascode by the rule of step 4.
 
 The input branch's cascode carries the same current a unit and must match the output cascode's Vsg, or X_in and X_out part and the copy errs. At the output cascode's own size its gate area at X_in puts a pole under the unity gain of the mirror input's local loop (the input node drives the bottom devices, whose drain X_in drives the input cascode back into the input node). With a 4 um input cascode that loop oscillated, with 60 uA to 130 uA peak to peak on the outputs in a transient at every corner, while the ac runs still gave a finite Rout. The input cascode is therefore drawn at the shortest kit length whose width, matched at tt from the single-device sweeps, keeps its Vsg within 10 mV of the output cascode's at every corner: L 1 um, W 12.28 um, within 6.7 mV.
 
