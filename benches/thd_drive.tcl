@@ -27,13 +27,11 @@ proc integrator::stop {} {
     return [expr {($settle + $periods) / $frequency}]
 }
 
-# Source value of one input of a drive: a sine of the input's gain times
-# the amplitude
-proc integrator::sine {gain} {
+# Source value of one input: a sine of the given peak, or 0 V
+proc integrator::sine {peak} {
     variable frequency
-    variable amplitude
-    if {$gain == 0} {
+    if {$peak == 0} {
         return 0
     }
-    return [format "sin(0 %g %g)" [expr {$gain * $amplitude}] $frequency]
+    return [format "sin(0 %g %g)" $peak $frequency]
 }

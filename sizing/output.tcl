@@ -24,7 +24,7 @@ proc output::halves {netlist top} {
             set inside 1
         } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^x([np])([12]) } $line -> kind side]} {
+        } elseif {$inside && [regexp -nocase {^x([np])[12] } $line -> kind]} {
             set fields [regexp -all -inline {\S+} $line]
             set output [lindex $fields 2]
             if {$output ni {outp outn}} {
@@ -44,9 +44,9 @@ proc output::halves {netlist top} {
     return [join $lines \n]
 }
 
-# Output resistance deck: for each output a block of its own, inputs at vref, 1 V ac at
-# 10 Hz on that output at vref + level and the other output at vref; the
-# conductance of the output and of each half, printed as
+# Output resistance deck: for each output a block of its own, inputs at
+# vref, 1 V ac at 10 Hz on that output at vref + level and the other output
+# at vref; the conductance of the output and of each half, printed as
 #   rout OUTPUT LEVEL total G pd G pu G
 proc output::deck {netlist top sizes corner levels} {
     set lines [list [bench::head "DO-OTA output resistance" $corner] [output::halves $netlist $top]]

@@ -46,12 +46,7 @@ proc reference::schematic {sizes pair folder} {
         error "reference: xschem failed on the trial schematic in $folder: $output"
     }
     set path $folder/out/dota_conv.spice
-    if {![file readable $path]} {
-        error "reference: xschem wrote no netlist at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [chord::text $path "reference: xschem wrote no netlist"]
     if {![regexp -line {^\.subckt dota_conv } $text]} {
         error "reference: $path holds no dota_conv subcircuit"
     }
@@ -72,8 +67,8 @@ proc reference::gm {name} {
 # Stops at the first width within tolerance of the target, or where the
 # bracket has closed to one grid step, and returns {width gm closed}, closed
 # being 1 where the bracket closed before the tolerance was met, with the
-# width tried whose Gm is nearest the target. A target
-# outside the Gm of the bracket's ends fails.
+# width tried whose Gm is nearest the target. A target outside the Gm of
+# the bracket's ends fails.
 proc reference::bisect {measure target low high tolerance {steps 20}} {
     foreach {what value} [list target $target "lowest width" $low "highest width" $high] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -142,13 +137,7 @@ proc reference::main {} {
     variable corner
     set spice::root build/sizing/reference
     set sizes [sizes::read sizing/dota_nv.sizes]
-    set path build/xschem/dota_nv.spice
-    if {![file readable $path]} {
-        error "reference: no netlist at $path; run make netlists"
-    }
-    set handle [open $path]
-    set nv [read $handle]
-    close $handle
+    set nv [chord::text build/xschem/dota_nv.spice "reference: run make netlists; no netlist"]
     lassign [reference::size $sizes $nv] width gm target
     set handle [open sizing/dota_conv.sizes w]
     puts $handle "# Conventional-pair reference, written by sizing/reference.tcl (make reference); do not edit."

@@ -72,6 +72,7 @@ foreach process {tt ss sf fs ff} {
         }
     }
 }
+
 # Loop gain of every regulated cascode, without and with the wiring
 # allowance on the amplifier outputs and regulated nodes, and on the
 # regulated nodes alone

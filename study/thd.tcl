@@ -19,10 +19,7 @@ namespace eval amplitude {}
 # The thd bench's integrator on one block, inp alone with a sine of the
 # given peak-to-peak amplitude and inn at vref
 proc amplitude::deck {sizes netlist top amplitude} {
-    set saved $integrator::amplitude
-    set integrator::amplitude [expr {$amplitude / 2.0}]
-    set sine [integrator::sine 1.0]
-    set integrator::amplitude $saved
+    set sine [integrator::sine [expr {$amplitude / 2.0}]]
     set lines [list [bench::head "DO-OTA THD at [format %g $amplitude] Vpp" $::corner] $netlist \
         "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]" "Iref vdd ibias [dict get $sizes ibias]" \
         "Vp inp cm $sine" "Vn inn cm 0" "X1 vdd 0 inp inn outp outn ibias $top"]

@@ -342,8 +342,8 @@ proc schematic::thd_bench {block sizes note} {
     dict for {drive gains} $bench::drives {
         lappend nets [list vdd$suffix 0 inp$suffix inn$suffix outp$suffix outn$suffix ibias$suffix]
         lassign $gains gain_p gain_n
-        lappend elements vsource.sym Vp$suffix [integrator::sine $gain_p] inp$suffix cm \
-            vsource.sym Vn$suffix [integrator::sine $gain_n] inn$suffix cm
+        lappend elements vsource.sym Vp$suffix [integrator::sine [expr {$gain_p * $integrator::amplitude}]] inp$suffix cm \
+            vsource.sym Vn$suffix [integrator::sine [expr {$gain_n * $integrator::amplitude}]] inn$suffix cm
         foreach output {p n} {
             lappend elements capa.sym C$output$suffix [format %g $integrator::capacitor] out$output$suffix cm \
                 res.sym R$output$suffix [format %g $integrator::resistor] out$output$suffix cm
