@@ -5,13 +5,14 @@
 #   make op     runs the operating-point, range and start-up study (doc/dota.md)
 #   make compare runs every bench on dota_nv and the reference (doc/dota.md)
 #   make thd    runs THD against input amplitude on both blocks (doc/dota.md)
+#   make datasheet runs the CACE datasheet on the schematic (doc/datasheet)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches schematics netlists compare thd check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
+.PHONY: all install tiles benches schematics netlists compare thd datasheet check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
 
 all: install tiles benches netlists check signoff
 
@@ -88,6 +89,11 @@ compare: install netlists
 # THD against input amplitude at tt on both blocks, STUDY_JOBS at a time
 thd: install netlists
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/thd.tcl
+
+# The CACE datasheet on the schematic, DATASHEET_JOBS runs at a time
+DATASHEET_JOBS ?= 2
+datasheet: install netlists
+	DATASHEET_JOBS=$(DATASHEET_JOBS) $(TCLSH) cace/datasheet.tcl
 
 test: install tiles benches netlists
 	$(TCLSH) tests/run.tcl

@@ -21,7 +21,7 @@ echo 'package require tcltest' | tclsh >/dev/null 2>&1 || {
 }
 
 status=0
-for tool in magic netgen ngspice klayout signoff; do
+for tool in magic netgen ngspice klayout xschem signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "install: $tool is missing; it is not in Debian's packages and comes with the machine"
         status=1
@@ -33,4 +33,14 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130
 fi
 # xschem and netgen runs want a ~/.xschem folder where HOME is empty
 mkdir -p "$HOME/.xschem"
+
+# CACE, pinned, in the project's own environment
+cace_version=2.13.0
+venv=build/venv
+if [ "$("$venv/bin/cace" --version 2>/dev/null)" != "cace $cace_version" ]; then
+    echo "install: CACE $cace_version into $venv"
+    python3 -m venv "$venv" || { echo "install: python3 -m venv failed"; exit 1; }
+    "$venv/bin/pip" install --quiet --no-cache-dir "cace==$cace_version" || { echo "install: pip could not install cace==$cace_version"; exit 1; }
+    [ "$("$venv/bin/cace" --version 2>/dev/null)" = "cace $cace_version" ] || { echo "install: cace --version does not say $cace_version"; exit 1; }
+fi
 exit $status

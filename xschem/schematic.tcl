@@ -13,6 +13,7 @@ foreach part {cell sizes block} {
 source [file join $root benches dc_drive.tcl]
 source [file join $root benches thd_drive.tcl]
 source [file join $root benches mismatch_drive.tcl]
+source [file join $root cace sheet.tcl]
 
 namespace eval schematic {
     # pin offsets of the kit symbols
@@ -246,7 +247,7 @@ proc schematic::bench {records control note} {
 }
 
 # DC testbench: one block, outputs held at vref, the three drives as ramps
-proc schematic::dc_bench {block sizes note} {
+proc schematic::dc_bench {block sizes} {
     lassign [drive::pwl] inp inn
     set records [schematic::dut $block 1 {vdd 0 inp inn outp outn ibias} 0 0]
     set x -600
@@ -263,7 +264,7 @@ proc schematic::dc_bench {block sizes note} {
     }
     set control [join [list ".control" "op" "let idd = -i(Vdd) * 1e6" "echo \"idd_ua = \$&idd\"" \
         "tran 1u [format %.6g [drive::stop]] 0 1u" "linearize" "wrdata dc.txt v(inp) v(inn) i(Vop) i(Von)" ".endc"] \n]
-    return [schematic::bench $records $control $note]
+    return [list $records $control]
 }
 
 # Records of blocks, one a list of nets in top_ports order, each with its
@@ -299,7 +300,7 @@ proc schematic::two_copies {block sizes elements} {
 # Gm testbench: one block with outputs held at vref for Gm, a second with
 # 0.5 pF on each output and 1 MH back to vref, for the bandwidth of the load
 # capacitors' current
-proc schematic::gm_bench {block sizes note} {
+proc schematic::gm_bench {block sizes} {
     set records [schematic::two_copies $block $sizes [list \
         vsource.sym Vp "dc 0 ac 0.5" inp cm \
         vsource.sym Vn "dc 0 ac 0.5 180" inn cm \
@@ -313,12 +314,12 @@ proc schematic::gm_bench {block sizes note} {
         ind.sym Ln 1Meg outn2 cm]]
     set control [join [list ".control" "ac dec 20 100 1e9" "let gain_p = real(i(Vop))" "let gain_n = real(i(Von))" \
         "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt gain_p gain_n load_p load_n" ".endc"] \n]
-    return [schematic::bench $records $control $note]
+    return [list $records $control]
 }
 
 # Rout testbench: two blocks, inputs at vref, each with 1 V ac at 10 Hz on
 # one output and the other output held at vref
-proc schematic::rout_bench {block sizes note} {
+proc schematic::rout_bench {block sizes} {
     set records [schematic::two_copies $block $sizes [list \
         vsource.sym Vp 0 inp cm \
         vsource.sym Vn 0 inn cm \
@@ -328,12 +329,12 @@ proc schematic::rout_bench {block sizes note} {
         vsource.sym Vtn "dc 0 ac 1" outn2 cm]]
     set control [join [list ".control" "ac lin 1 10 10" "let conductance_p = -real(i(Vtp))" \
         "let conductance_n = -real(i(Vtn))" "wrdata rout.txt conductance_p conductance_n" ".endc"] \n]
-    return [schematic::bench $records $control $note]
+    return [list $records $control]
 }
 
 # THD testbench: the paper's integrator on each output of three blocks,
 # one a drive of bench::drives, with a sine on the driven inputs
-proc schematic::thd_bench {block sizes note} {
+proc schematic::thd_bench {block sizes} {
     set nets {}
     set elements {}
     set vectors {}
@@ -354,13 +355,13 @@ proc schematic::thd_bench {block sizes note} {
     set step [format %g $integrator::step]
     set control [join [list ".control" "tran $step [format %g [integrator::stop]] 0 $step" "linearize" \
         "wrdata thd.txt [join $vectors { }]" ".endc"] \n]
-    return [schematic::bench [schematic::copies $block $sizes $nets $elements] $control $note]
+    return [list [schematic::copies $block $sizes $nets $elements] $control]
 }
 
 # Mismatch testbench: one block, outputs held at vref; an ac run at 1 kHz
 # for each output's Gm, then a balanced ramp of the input for the input
 # at which each output's current crosses zero
-proc schematic::mismatch_bench {block sizes note} {
+proc schematic::mismatch_bench {block sizes} {
     set records [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} [list \
         vsource.sym Vp [sample::ramp 1] inp cm \
         vsource.sym Vn [sample::ramp -1] inn cm \
@@ -370,7 +371,7 @@ proc schematic::mismatch_bench {block sizes note} {
     set control [join [list ".control" "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop))" "let gm_n = -real(i(Von))" \
         "wrdata gm.txt gm_p gm_n" "tran $step [format %g [sample::stop]] 0 $step" "linearize" \
         "wrdata mismatch.txt v(inp) v(inn) i(Vop) i(Von)" ".endc"] \n]
-    return [schematic::bench $records $control $note]
+    return [list $records $control]
 }
 
 # Every file of both blocks and their testbenches
@@ -379,13 +380,40 @@ proc schematic::files {sizes pair} {
     set files [schematic::block dota_nv [block::netlist $sizes] $note]
     set files [dict merge $files [schematic::block dota_conv [block::netlist $sizes "" $pair] $note]]
     foreach block {nv conv} {
-        dict set files tb_dc_$block.sch [schematic::dc_bench dota_$block $sizes $note]
-        dict set files tb_gm_$block.sch [schematic::gm_bench dota_$block $sizes $note]
-        dict set files tb_rout_$block.sch [schematic::rout_bench dota_$block $sizes $note]
-        dict set files tb_thd_$block.sch [schematic::thd_bench dota_$block $sizes $note]
-        dict set files tb_mismatch_$block.sch [schematic::mismatch_bench dota_$block $sizes $note]
+        foreach bench {dc gm rout thd mismatch} {
+            dict set files tb_${bench}_$block.sch [schematic::bench {*}[schematic::${bench}_bench dota_$block $sizes] $note]
+        }
     }
     return $files
+}
+
+# CACE templates of the nv block's testbenches: dict file name -> text
+proc schematic::templates {sizes options} {
+    set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes as a CACE template; do not edit."
+    set files {}
+    foreach bench {dc gm rout thd mismatch} {
+        lassign [schematic::${bench}_bench dota_nv $sizes] records control
+        dict set files tb_${bench}_nv.sch [schematic::bench $records [schematic::cace_control $bench $control $options] $note]
+    }
+    return $files
+}
+
+# A testbench's control text with CACE's conditions and the DUT netlist in
+# front, and the bench's figures written to CACE's data file at the end.
+# Figures that the deck echoes go to figures.log, where cace_row.tcl reads
+# them beside the post script's. ngspice takes '>' in a shell command as
+# its own redirection, so cace_row.tcl writes the data file itself.
+proc schematic::cace_control {bench control options} {
+    set seed [expr {$bench eq "mismatch" ? " seed=CACE{seed}" : ""}]
+    set head [list ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{process}" \
+        ".include CACE{DUT_path}" ".param vdd=CACE{vdd}" ".temp CACE{temperature}" ".option $options$seed"]
+    set lines [split $control \n]
+    if {[lindex $lines 0] ne ".control" || [lindex $lines end] ne ".endc"} {
+        error "schematic: the $bench bench's control text is not one .control block"
+    }
+    set lines [lmap line $lines {sheet::echo $line}]
+    set row "shell tclsh CACE{root}/benches/cace_row.tcl $bench CACE{simpath}/CACE{filename}_CACE{N}.data"
+    return [join [concat $head [lrange $lines 0 end-1] [list $row .endc]] \n]
 }
 
 # Pair of the reference from its sizes file
@@ -417,11 +445,18 @@ proc schematic::main {arguments} {
     global root
     set check [expr {[lindex $arguments 0] eq "check"}]
     set folder [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : [file join $root xschem]}]
+    set templates [expr {[llength $arguments] > 2 ? [lindex $arguments 2] : [file join $root cace templates]}]
     set sizes [sizes::read [file join $root sizing dota_nv.sizes]]
     set pair [schematic::pair [file join $root sizing dota_conv.sizes]]
-    set stale 0
+    set files {}
     dict for {name text} [schematic::files $sizes $pair] {
-        set path [file join $folder $name]
+        dict set files [file join $folder $name] $text
+    }
+    dict for {name text} [schematic::templates $sizes [sheet::options $root]] {
+        dict set files [file join $templates $name] $text
+    }
+    set stale 0
+    dict for {path text} $files {
         set old ""
         if {[file readable $path]} {
             set handle [open $path]

@@ -1,0 +1,51 @@
+v {xschem version=3.4.5 file_version=1.2
+* Written by xschem/schematic.tcl from sizing/dota_nv.sizes as a CACE template; do not edit.
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {dota_nv.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 140 -30 0 1 {name=l1_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 -10 0 1 {name=l1_1 sig_type=std_logic lab=0}
+C {lab_pin.sym} -140 -20 0 0 {name=l1_2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -140 0 0 0 {name=l1_3 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 140 10 0 1 {name=l1_4 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 140 30 0 1 {name=l1_5 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -140 20 0 0 {name=l1_6 sig_type=std_logic lab=ibias}
+C {vsource.sym} -600 300 0 0 {name=Vdd value="\{vdd\}"}
+C {lab_pin.sym} -600 270 0 1 {name=lVdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -600 330 0 1 {name=lVdd_m sig_type=std_logic lab=0}
+C {vsource.sym} -460 300 0 0 {name=Vcm value="0.825"}
+C {lab_pin.sym} -460 270 0 1 {name=lVcm_p sig_type=std_logic lab=cm}
+C {lab_pin.sym} -460 330 0 1 {name=lVcm_m sig_type=std_logic lab=0}
+C {vsource.sym} -320 300 0 0 {name=Vp value="PWL(0 0 1e-05 0 2e-05 -0.3 4e-05 -0.3 0.00064 0.3 0.00065 -0.6 0.00067 -0.6 0.00127 0.6 0.00128 0.0 0.0013 0.0 0.0019 0.0)"}
+C {lab_pin.sym} -320 270 0 1 {name=lVp_p sig_type=std_logic lab=inp}
+C {lab_pin.sym} -320 330 0 1 {name=lVp_m sig_type=std_logic lab=cm}
+C {vsource.sym} -180 300 0 0 {name=Vn value="PWL(0 0 1e-05 0 2e-05 0.3 4e-05 0.3 0.00064 -0.3 0.00065 0.0 0.00067 0.0 0.00127 0.0 0.00128 0.6 0.0013 0.6 0.0019 -0.6)"}
+C {lab_pin.sym} -180 270 0 1 {name=lVn_p sig_type=std_logic lab=inn}
+C {lab_pin.sym} -180 330 0 1 {name=lVn_m sig_type=std_logic lab=cm}
+C {isource.sym} -40 300 0 0 {name=Iref value="2e-6"}
+C {lab_pin.sym} -40 270 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -40 330 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
+C {vsource.sym} 100 300 0 0 {name=Vop value="0"}
+C {lab_pin.sym} 100 270 0 1 {name=lVop_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 330 0 1 {name=lVop_m sig_type=std_logic lab=cm}
+C {vsource.sym} 240 300 0 0 {name=Von value="0"}
+C {lab_pin.sym} 240 270 0 1 {name=lVon_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 240 330 0 1 {name=lVon_m sig_type=std_logic lab=cm}
+C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{process\}
+.include CACE\{DUT_path\}
+.param vdd=CACE\{vdd\}
+.temp CACE\{temperature\}
+.option rshunt=1e12
+.control
+op
+let idd = -i(Vdd) * 1e6
+echo \\"idd_ua = $&idd\\" >> figures.log
+tran 1u 0.0019 0 1u
+linearize
+wrdata dc.txt v(inp) v(inn) i(Vop) i(Von)
+shell tclsh CACE\{root\}/benches/cace_row.tcl dc CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}

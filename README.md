@@ -4,7 +4,7 @@ wadota-tiles is a Tcl library of Magic layout generators for SKY130: differentia
 
 ## Set-up
 
-You need a machine with Magic, Netgen, ngspice, KLayout, the SKY130 PDK under `PDK_ROOT` and the sign-off command `signoff`. The project cannot install these from Debian's packages, so `make install` checks for them and fails with a message when one is missing. It installs what Debian does have (Tcl, make, patch) when it is absent.
+You need a machine with Magic, Netgen, ngspice, KLayout, xschem, the SKY130 PDK under `PDK_ROOT` and the sign-off command `signoff`. The project cannot install these from Debian's packages, so `make install` checks for them and fails with a message when one is missing. It installs what Debian does have (Tcl, make, patch, gnuplot) when it is absent, and CACE 2.13.0, the datasheet tool, from the Python registry into build/venv.
 
 | Command | What it does |
 |---|---|
@@ -152,6 +152,14 @@ The block's testbenches are written by the same script, netlisted by `make netli
 | xschem/tb_rout_nv.sch | rout_p_mohm and rout_n_mohm at 10 Hz, each output tested with the other held at vref, and rout_mohm, the worse of the two, from benches/rout_post.tcl; the rows rout_p_grid and rout_n_grid hold them at every supply and temperature |
 
 tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatch_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
+
+## Datasheet
+
+`make datasheet` runs CACE on the schematic and writes doc/datasheet/dota_nv.md, with CACE's summary table (cace_summary.md) and four plots beside it. cace/dota_nv.yaml is written from the locked limits and signoff/dota.toml by cace/datasheet.tcl, and its templates in cace/templates by xschem/schematic.tcl, so edit neither by hand. A parameter that CACE cannot run is run as an ngspice control script, and the datasheet names the path of every row. It runs `DATASHEET_JOBS` simulations at a time (2 unless you set it) and is not part of CI. See the Datasheet section of doc/dota.md.
+
+| Target | What it does |
+|---|---|
+| `make datasheet` | rewrites cace/dota_nv.yaml if the limits changed, runs CACE, falls back on ngspice where CACE fails, runs each bench through `signoff sim` at tt for the comparison, and writes doc/datasheet |
 
 ## Tests
 

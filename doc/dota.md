@@ -376,6 +376,27 @@ The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs 
 
 Without mismatch the same bench reads 0.104 mV on outp at tt, the systematic offset of the table above (101.7 uV from the rest point). Both stretch rows are missed, by 4.6 times and 2.9 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 10.36 mV in its own run, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.34 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
 
+## Datasheet
+
+`make datasheet` runs CACE 2.13.0 on the schematic and writes the block's datasheet, doc/datasheet/dota_nv.md, with CACE's own summary table beside it and four plots. `make install` installs CACE, pinned to that version, from the Python registry into build/venv. The run takes about 5 minutes with `DATASHEET_JOBS=8` and is not part of CI, which tests the datasheet's YAML and the code around it (tests/datasheet.test).
+
+cace/dota_nv.yaml is written by cace/datasheet.tcl from the specification's locked limits and the project's own rows in signoff/dota.toml, and `make datasheet` rewrites it when either changes. It has one CACE parameter for each bench at each of the six corners, with the model section, supply and temperature of the corner as its conditions, one over the grid of supplies and temperatures at every process for the grid rows (rout_p_grid, rout_n_grid and the Gm spread), and one with 30 seeds at tt on the kit's mismatch models (section tt_mm) for the two sigma rows. A test compares the YAML, as CACE itself reads it, with the locked file. Every row must be judged with its exact unit and limits at each of its points, and no limit may stand at a point that no row holds. The area row is listed with CACE's magic_area tool, which measures only a layout, so it is not run on the schematic.
+
+The templates in cace/templates are the testbenches of xschem/, typed out by xschem/schematic.tcl with the kit's model library, the supply, the temperature, the seed and the netlist of the block as CACE conditions. Their last control line runs benches/cace_row.tcl, which runs the bench's own post script on the run's folder and writes CACE's data row, so CACE judges the same figures that signoff reads. A failed post script leaves no data row, which CACE reports as an error. The sigma rows are computed from the 30 collated samples by cace/scripts/sampled.py (sample sigma, as signoff's).
+
+Where CACE reports a parameter as an error, gives it no status, or leaves no data for it, `make datasheet` runs that parameter as an ngspice control script: the netlisted testbench of build/xschem under a head with the same conditions, and the same post scripts. The Path column of the datasheet names the path that ran each row, and a row that no path ran is marked as not run with its reason. Before the document is written, the status that CACE gives each row is compared with the row judged on CACE's own data, and a disagreement stops the run.
+
+In the run of `make datasheet` on 2026-12-25, CACE ran every parameter, and no row needed the ngspice path. Every binding row and every row of the project's own is met, with the same worst figures as signoff's tables above. The Gm spread is met (120.4 uA/V to 188.1 uA/V), and both sigma rows are missed (13.79 mV and 2.94%). Each row's figure at tt equals the figure of `signoff sim --schematic --corner tt` from the same bench to the four digits that the post scripts print, so no difference above 1% needs explaining. Both tools run the same decks, with the same model sections, seeds, ngspice options and ngspice settings (one thread, hsa mode).
+
+A few behaviours of CACE 2.13 shape the run:
+
+- CACE scales a limit by its unit's prefix before it compares it with the value in the data file, so cace_row.tcl writes each figure times that scale (1e-6 for uS, 1e6 for MHz and MOhm). mVpp and dB are not units that CACE knows, so they are written as they are. tests/datasheet.test compares each scale with CACE's own conversion.
+- The cace command exits with 0 when it cannot read its datasheet, and with --nofail, which keeps CACE's documentation of a run with misses, after any error. `make datasheet` therefore reads CACE's summary table and its run folders, and fails on a missing or unreadable one.
+- CACE's xy plots of this grid label their curves with the wrong supply. The plots against temperature are therefore drawn by gnuplot from CACE's run data, and only the two histograms are CACE's.
+- ngspice takes '>' in a shell command as its own redirection, so cace_row.tcl writes its file itself. The dc bench echoes the supply current from the deck, so its template sends that echo to figures.log, where cace_row.tcl reads it.
+
+The datasheet runs on the schematic only. The run on the extracted netlist (`cace -s rcx`) and the area row wait for the layout, and wadota:datasheet on signoff/pending says so.
+
 ## Start-up
 
 <!-- begin startup -->

@@ -129,7 +129,7 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 | `make test` | installs what is missing and runs the unit tests, printing `N passed, N failed` |
 | `make netlists` | writes the schematics and testbenches from the sizes files if they changed, and netlists them with xschem |
 | `make op` | operating points, ranges and start-up of both netlists at the corners and crossings, outside CI |
-| `make datasheet` | runs the CACE datasheet, or the ngspice scripts where CACE will not run, and says which ran |
+| `make datasheet` | runs the CACE datasheet (cace/dota_nv.yaml, written from the locked limits) on the schematic, or the ngspice control scripts for a parameter that CACE will not run, and says for each row which ran |
 | `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
 
 .ci/run calls `make test`, then builds everything and runs `signoff run` on signoff/tiles.toml and signoff/dota.toml whole, and prints signoff/pending. Most of the work is parallel ngspice runs, so time scales with cores. The budget is 50 minutes with .ci/run pinned to two cores (`taskset -c 0,1`), which is what a 2-core CI machine gives; each stage prints its elapsed time. Each fault's build is a narrow make target (sizes, netlist, layout), never the target that runs sign-off.
@@ -148,7 +148,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 | thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three blocks: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 200 ns step), the worst drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
 | mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
-| mismatch | one copy, outputs held at vref; ac at 1 kHz, then a balanced input ramp from -50 mV to +50 mV at 1 mV/us; one mismatch sample a run, 30 at tt | offset_mv (the input at which each output's current crosses zero, the worse of the two with its sign), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
+| mismatch | one copy, outputs held at vref; ac at 1 kHz, then a balanced input ramp from -100 mV to +100 mV at 2 mV/us; one mismatch sample a run, 30 at tt | offset_mv (the input at which each output's current crosses zero, the worse of the two with its sign), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
 
 The range and THD numbers are computed in post scripts in Tcl from data that the deck writes, so they are tested like other project code.
 
