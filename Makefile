@@ -6,13 +6,14 @@
 #   make compare runs every bench on dota_nv and the reference (doc/dota.md)
 #   make thd    runs THD against input amplitude on both blocks (doc/dota.md)
 #   make datasheet runs the CACE datasheet on the schematic (doc/datasheet)
+#   make reach  draws cells at and past the latch-up reach and runs their drc
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches schematics netlists compare thd datasheet check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
+.PHONY: all install tiles benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
 
 all: install tiles benches netlists check signoff
 
@@ -66,6 +67,11 @@ check-centroid:
 	mkdir -p build
 	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag build/tiles/mirror_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
 	@tail -1 build/centroid.log | grep -q ", 0 failed$$"
+
+# The latch-up reach of the generators against Magic's full deck
+reach:
+	$(MAGIC) study/reach.tcl
+	signoff run build/study/reach/reach.toml --only drc -v | tee build/study/reach/drc.log
 
 # The sizing study: ngspice runs in build/sizing/runs, SIZING_JOBS at a time
 SIZING_JOBS ?= 2

@@ -1,6 +1,9 @@
 # Mirror copy-error deck writer
 
-# Design current of one unit: 1 uA a square for NMOS, 0.4 uA a square for PMOS
+# Design current of one unit: 1 uA a square for NMOS, 0.4 uA a square for
+# PMOS, and 1 uA in each amplifier tail. A cell of the block takes its input
+# and amplifier currents and its cascode-gate diode from the sweep's design
+# dict.
 set density {n 1e-6 p 0.4e-6}
 set amp_tail 1e-6
 
@@ -13,8 +16,10 @@ set deck [list "Mirror copy-error bench" \
     "* Written by benches/mirror_deck.tcl from sweeps/mirror.tcl; do not edit." \
     "* Each mirror copies its design current with every output held at 0.9 V" \
     "* (NMOS) or VDD - 0.9 V (PMOS). The cascode gates follow the input node" \
-    "* 0.2 V away, and each amplifier tail is biased by a diode of its own" \
-    "* size. Each output prints a line 'copy: CELL OUTPUT ERROR', with ERROR" \
+    "* 0.2 V away, except in the block's mirrors, whose cascode gates sit on" \
+    "* the block's own diode at its current. Each amplifier tail is biased by" \
+    "* a diode of its own size. Each output prints a line" \
+    "* 'copy: CELL OUTPUT ERROR', with ERROR" \
     "* = abs(100 (Iout / (ratio Iin) - 1)) at the operating point, and" \
     "* benches/mirror_post.tcl prints the worst output of each cell as" \
     "* error_pct. rout_mohm is an rgc output's small-signal resistance at" \
@@ -44,21 +49,46 @@ foreach spec $sweep {
     set input [format %.4g [expr {2 * $squares * [dict get $density $type]}]]
     set aw [expr {[dict exists $spec aw] ? [dict get $spec aw] : 1}]
     set al [expr {[dict exists $spec al] ? [dict get $spec al] : 2}]
+    set tw [expr {[dict exists $spec tw] ? [dict get $spec tw] : $aw}]
+    set tl [expr {[dict exists $spec tl] ? [dict get $spec tl] : $al}]
+    set tail_units [expr {[dict exists $spec tail_units] ? [dict get $spec tail_units] : 2}]
+    set tail_current $amp_tail
+    set cascode {}
+
+    # a cell of the block runs at the block's currents, with its cascode
+    # gate on the block's diode
+    if {[info exists design] && [dict exists $design $name]} {
+        set block [dict get $design $name]
+        set input [format %.4g [dict get $block input]]
+        set tail_current [dict get $block amp]
+        set cascode [dict get $block cascode]
+    }
+    set bulk [expr {[dict exists $spec bulk] ? [dict get $spec bulk] : "b"}]
     set ac [expr {$style eq "rgc"}]
     lappend deck "* $name, input $input A, ratio $ratio[expr {$ratio2 ? ", second output $ratio2" : ""}]"
     if {$type eq "n"} {
-        lappend deck "Iin$index vdd in$index $input" \
-            "Evc$index vc$index x$index in$index 0 1" \
-            "Vvc$index x$index 0 0.2"
+        lappend deck "Iin$index vdd in$index $input"
+        if {[llength $cascode]} {
+            lassign $cascode diode_w diode_l current
+            lappend deck "Xvc$index vc$index vc$index 0 0 sky130_fd_pr__nfet_01v8 w=$diode_w l=$diode_l" \
+                "Ivc$index vdd vc$index [format %.4g $current]"
+        } else {
+            lappend deck "Evc$index vc$index x$index in$index 0 1" "Vvc$index x$index 0 0.2"
+        }
         set level 0.9
-        set rails "0 0"
+        set rails [expr {$bulk eq "b" ? "0 0" : "0"}]
         set sense -1
     } else {
-        lappend deck "Iin$index in$index 0 $input" \
-            "Evc$index vc$index x$index in$index 0 1" \
-            "Vvc$index x$index 0 -0.2"
+        lappend deck "Iin$index in$index 0 $input"
+        if {[llength $cascode]} {
+            lassign $cascode diode_w diode_l current
+            lappend deck "Xvc$index vc$index vc$index vdd vdd sky130_fd_pr__pfet_01v8 w=$diode_w l=$diode_l" \
+                "Ivc$index vc$index 0 [format %.4g $current]"
+        } else {
+            lappend deck "Evc$index vc$index x$index in$index 0 1" "Vvc$index x$index 0 -0.2"
+        }
         set level "{vdd - 0.9}"
-        set rails "vdd vdd"
+        set rails [expr {$bulk eq "b" ? "vdd vdd" : "vdd"}]
         set sense 1
     }
     lappend deck {*}[held out $index "" $level $ac]
@@ -73,12 +103,12 @@ foreach spec $sweep {
     if {$style eq "rgc"} {
         if {$type eq "n"} {
             append ports " vb$index vdd"
-            lappend deck "Xbias$index vb$index vb$index vdd vdd sky130_fd_pr__pfet_01v8 w=$aw l=$al" \
-                "Ib$index vb$index 0 [expr {$amp_tail / 2}]"
+            lappend deck "Xbias$index vb$index vb$index vdd vdd sky130_fd_pr__pfet_01v8 w=$tw l=$tl" \
+                "Ib$index vb$index 0 [format %.4g [expr {$tail_current / $tail_units}]]"
         } else {
             append ports " vb$index 0"
-            lappend deck "Xbias$index vb$index vb$index 0 0 sky130_fd_pr__nfet_01v8 w=$aw l=$al" \
-                "Ib$index vdd vb$index [expr {$amp_tail / 2}]"
+            lappend deck "Xbias$index vb$index vb$index 0 0 sky130_fd_pr__nfet_01v8 w=$tw l=$tl" \
+                "Ib$index vdd vb$index [format %.4g [expr {$tail_current / $tail_units}]]"
         }
     }
     lappend deck "X$index $ports $rails $name" ""

@@ -171,6 +171,22 @@ Vda20 dp da20 0
 Vdb20 dp db20 0
 It20 vdd s20 4.667e-06
 
+* pair_n_reach, tail 0.0003104 A
+X21 da21 db21 ga21 gb21 s21 0 pair_n_reach
+Ea21 ga21 gcn vid 0 0.5
+Eb21 gb21 gcn vid 0 -0.5
+Vda21 dn da21 0
+Vdb21 dn db21 0
+It21 s21 0 0.0003104
+
+* pair_p_reach, tail 0.0001552 A
+X22 da22 db22 ga22 gb22 s22 vdd pair_p_reach
+Ea22 ga22 gcp vid 0 0.5
+Eb22 gb22 gcp vid 0 -0.5
+Vda22 dp da22 0
+Vdb22 dp db22 0
+It22 vdd s22 0.0001552
+
 .control
 set noaskquit
 dc Vid -1m 1m 20u
@@ -254,5 +270,13 @@ let unbalance20 = i(Vda20) - i(Vdb20)
 meas dc null20 find v(vid) when unbalance20=0
 let offset20 = abs(null20) * 1e6
 echo "offset_uv = $&offset20"
+let unbalance21 = i(Vda21) - i(Vdb21)
+meas dc null21 find v(vid) when unbalance21=0
+let offset21 = abs(null21) * 1e6
+echo "offset_uv = $&offset21"
+let unbalance22 = i(Vda22) - i(Vdb22)
+meas dc null22 find v(vid) when unbalance22=0
+let offset22 = abs(null22) * 1e6
+echo "offset_uv = $&offset22"
 .endc
 .end

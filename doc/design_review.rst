@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block. F1 to F5 come from the review of the plan's Layout section, which worked by reading and hand calculation, with two single-device operating points and a pole model. F1 was then run on the block's schematic with the wiring added as capacitors, and F2 on the mirror generator through signoff's drc.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Size from ngspice gm/Id sweeps of the kit's devices, with Gm = A_f B 4n/(n+1)^2 I_T gm/Id. Isolated followers, n near 6, B near 5, I_T near 4 uA, budget re-closed at 67 uA.
      - Sizing study tables of gm/Id and the Gm terms; gm bench on the schematic at tt.
-     - sizing study run: the cell's Gm from gm/Id is 4.1% below ngspice at tt, 27 C (sizing guide), and tests/sizing.test holds it within 15%; the gm bench on the schematic gives 149.6 uA/V at tt, 27 C (``signoff run signoff/dota.toml``), and tests/dota-hand.test holds it within 15% of the hand figure from the operating point
+     - sizing study run: the cell's Gm from gm/Id is 4.1% below ngspice at tt, 27 C (sizing guide), and tests/sizing.test holds it within 15%; the gm bench on the schematic gives 149.9 uA/V at tt, 27 C (``signoff run signoff/dota.toml`` on 2026-12-25), and tests/dota-hand.test holds it within 15% of the hand figure from the operating point
    * - R2
      - Range at ss, sf and fs, -40 C, 1.62 V. With n = 13 from the square law, gm rises with the input in moderate inversion and the range is about 120 mVpp against 300 mVpp.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Size the amplifier for fs at 125 C. The crossings study runs the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, and requires 100 MOhm.
      - The rout bench and the rows rout_p_grid and rout_n_grid in signoff/dota.toml, which hold 100 MOhm at every supply and temperature at each corner's process, fs and sf at 125 C and both supplies included.
-     - run on the schematic: 168.8 MOhm at worst (ff, -40 C, 1.62 V), and at least 187.4 MOhm at fs and sf, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25)
+     - run on the schematic: 167.2 MOhm at worst (ff, -40 C, 1.62 V), and at least 186.4 MOhm at fs and sf, 125 C (``signoff run signoff/dota.toml`` on 2026-12-25, with the even unit counts)
    * - S3
      - tiles::array with one source port joins the two NV tails, so (M1+M4) against (M2+M3) becomes a plain balanced pair and the NV linearisation is lost. The followers' isolated p-wells need a deep n-well that no generator draws.
      - serious
@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Re-budget the pull-up's bottom Vsd at about 0.4 V, and recheck the 1.04 V swing and finding C1 together.
      - The sizing study's pull-up step (Rout and Gm bandwidth of each cascode length) and its operating points; the rout bench at six corners and over the grid; tests/dota-hand.test checks each half against gm ro ro at tt.
-     - run: the bottom keeps 0.20 V to 0.32 V, and the cascode's length (2 um) carries Rout instead, 168.8 MOhm at worst on the schematic in the same run; the 200 MOhm of the half that the finding asked is not reached, because a 4 um cascode loses the Gm bandwidth
+     - run: the bottom keeps 0.20 V to 0.32 V, and the cascode's length (2 um) carries Rout instead, 167.2 MOhm at worst on the schematic (``signoff run signoff/dota.toml`` on 2026-12-25); the 200 MOhm of the half that the finding asked is not reached, because a 4 um cascode loses the Gm bandwidth
    * - C4
      - Minimum-length cascode mirrors: 0.82% at tt and 1.59% at ff, 125 C before any wiring, so the 1% row is not a wiring figure there.
      - moderate
@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - The unregulated pull-up at 125 C, 1.62 V. The review's matched pull-up gave 18 MOhm to 22 MOhm at ff, fs and sf with 0.2 V on its bottom, and at most 83 MOhm with more Vsd.
      - serious
      - None taken: the block's own pull-up reads 225 MOhm or more at 125 C, 1.62 V (DO-OTA guide, output resistance), so the review's circuit does not carry over.
-     - The rout bench and rows rout_p_grid and rout_n_grid: 168.8 MOhm at worst over the grid, 179 MOhm at ff, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25).
+     - The rout bench and rows rout_p_grid and rout_n_grid: 167.2 MOhm at worst over the grid, 178 MOhm at ff, 125 C (``signoff run signoff/dota.toml`` on 2026-12-25).
      - run on the schematic
    * - E3
      - Rout at the top of the swing, vref + 0.24 V at 1.62 V, where the pull-up cascode is left little Vsd. The review read 6 MOhm at 125 C in its own circuit.
@@ -209,7 +209,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - Mismatch of the mirrors: about 12.6 mV of input offset from the three mirrors in each output's path, with the ramp of +-50 mV too narrow for about 8% of samples.
      - moderate
      - The ramp now spans +-100 mV, and a sample with no crossing stops its run. Each output's mean and sigma are given beside the locked figure. Larger mirror units (about ten times the area) would meet the stretch rows and were not taken.
-     - The mismatch bench: sigma 10.36 mV (outp), 11.55 mV (outn), 13.79 mV for the worse output with its sign, 2.94% on the Gm ratio over 30 samples; tests/dota-hand.test's Pelgrom estimate, 9.34 mV; post-script tests of the span's edges.
+     - The mismatch bench: sigma 9.11 mV (outp), 11.08 mV (outn), 12.60 mV for the worse output with its sign, 2.55% on the Gm ratio over 30 samples (``signoff run signoff/dota.toml`` on 2026-12-25, with the even unit counts); tests/dota-hand.test's Pelgrom estimate, 9.33 mV; post-script tests of the span's edges.
      - run; both stretch rows missed
    * - E6
      - The reason given for rejecting a 4 um pull-up cascode, a pole near 4 MHz from its gate capacitance at its source, was not found in the review's pull-up, whose f3 stayed at 70 MHz or more.
@@ -222,10 +222,40 @@ The plan was reviewed before design work by reviewers who had only the request a
      - moderate
      - An input-cascode size of its own and a compensation-unit count for each rgc output in the mirror generator, with sweep cells at the extremes and the compensation kept out of the centroid check.
      - New sweep cells in signoff/tiles.toml, and the block's LVS.
-     - open: waits for the layout
+     - run for the tiles: mirror_block_nrgc (input cascode, amplifier tail and load sizes, 2 compensation units) and mirror_block_pcas (input cascode of its own size) pass drc, lvs against their own netlists and pex, and the centroid check (``signoff run signoff/tiles.toml`` on 2026-12-25); the block's LVS waits for the layout
    * - E8
      - The compensation capacitance on the 1:1 copy's amplifier output: 31 fF at the amplifier's output level at every corner, falling only near 0.5 V. The amplifier's output sits above the plan's budget row.
      - minor
      - The plan's budget row gives the schematic's levels (0.79 V to 0.89 V at 125 C).
      - The loop table of the DO-OTA guide and its windows table (the RGC room, 145 mV or more).
      - run
+   * - F1
+     - Gm bandwidth after extraction at ff_hot. The plan allowed 100 fF of wiring on copy1, copy2, side1 and side2. With 100 fF on each, the gm bench gives 12.2 MHz, under the 12.5 MHz budget, with nothing left for the follower outputs. copy1 and copy2 crossed the axis side by side for about 150 um with opposite signals, so their coupling counted twice.
+     - serious
+     - Each pull-up sits above the mirror whose 1:1 copy feeds it, so the copy nets stay short and the outputs cross instead. Budgets: 40 fF on each copy net (coupling counted twice), 25 fF on each side net, 50 fF on each follower output.
+     - The gm bench on the schematic at six corners with the budgets added as capacitors; after extraction, a table of each budgeted net's summed capacitance against its budget, with tests of the summing.
+     - open: both wait for the block's cells and layout
+   * - F2
+     - DRC of dota_pcas in the kit's full deck. Single-finger cascodes of W 32 um in one row put the centre finger 15.25 um or more from the ring's n-taps, past the 15 um reach of latch-up rule LU.3 (28 errors in signoff's drc).
+     - serious
+     - Every generator computes each diffusion row's distance from its ring and refuses a size past the reach, naming the parameter. The block's pull-up takes four fingers a unit.
+     - mirror_block_pcas and the _reach cells (both device types, pair, array and mirror) in signoff/tiles.toml; tests of the refusal 10 nm past the edge in tests/generators-magic.test; ``make reach``, which finds LU.3 errors 0.1 um past the edge (0.08 um for the array) and none at it.
+     - run: mirror_block_pcas (four fingers a unit) and the six _reach cells pass signoff's drc with no LU error, and the refusal tests pass (``signoff run signoff/tiles.toml`` and ``make test`` on 2026-12-25); ``make reach`` on the same day finds no LU.3 error at the edge and 3 to 17 errors 0.1 um (0.08 um) past it
+   * - F3
+     - Centroid rule on dota_nv_input. The NV tails have 15 + 15 units and the follower sinks 3 + 3, and odd counts cannot share one exact centroid. A tail mismatch gives about 1.1 mV of offset for each 1% of mismatch.
+     - serious
+     - The sizing study's last step halves the bias unit of a type whose matched count is odd and doubles every count of that type: tails 30 + 30, sinks 6 + 6, at the same currents. The schematic's benches were run again.
+     - tests/sizing.test (the even-count step); tests/generators-magic.test (a 15 + 15 pattern fails, the 30 + 30 pattern in four rows is centred, the same with one unit moved is not); check-centroid on array_block_tail, array_block_sink and array_block_nv; the tail_unit_moved fault in signoff/tiles.toml; check-centroid on the clean dota_nv_input.
+     - run: the sizes file holds tails of 30 + 30 and sinks of 6 + 6 units, every row of signoff/dota.toml met before is met on the schematic, check-centroid passes on array_block_tail, array_block_sink and array_block_nv, and tail_unit_moved is caught (``signoff run`` of both configurations on 2026-12-25); check-centroid on the clean dota_nv_input waits for the cell
+   * - F4
+     - RGC gate-open fault. The plan said the output becomes a plain cascode of about 12 MOhm (and, elsewhere, 100 to 350 MOhm). With the cut gate at 0 V through rshunt, the amplifier's output rises to about vdd and the bottom devices run in triode, so rout_p is about 0.4 MOhm. If the two mirrors share one cell, both outputs are cut.
+     - minor
+     - Both texts corrected. The fault is still caught by the rout rows and LVS.
+     - The fault build's report.json holds rout_p below 1 MOhm at every corner; the [[fault]] entries for spec:rout_p and lvs.
+     - open: waits for the block's layout
+   * - F5
+     - LVS of dota_bias alone. The bias branches are drawn in the top schematic, so there is no subcircuit to compare the bias cell with.
+     - minor
+     - The schematic gets a dota_bias subcircuit, written from the sizes file like the others.
+     - LVS of each of the five cells on its own.
+     - open: waits for the block's cells

@@ -143,6 +143,10 @@ out2 has its own cascode units above its own mirror units. In the cascode style 
 
 In the rgc style the output cascode's gate is driven by an auxiliary amplifier drawn in the same cell. Its input pair compares the output branch's bottom drain (X_out) with X_in and holds the two equal, so the copy stays accurate and the output resistance gains the amplifier's gain. For an NMOS mirror the amplifier has a PMOS input pair and tail, supplied from va (vdd), in an n-tap ring of its own, and an NMOS current-mirror load in the mirror's ring. A PMOS mirror is the mirror image, with va at ground. vb biases the amplifier's tail. With a second output, a second amplifier holds out2's bottom drain (X_out2) at X_in. Its load and its input pair each take a row of their own, and it shares vb and va with the first.
 
+The amplifier's input pair (aw, al), its tail (tw, tl, tail_units units) and its mirror load (lw, ll) have sizes of their own, and each amplifier's tail units take a row of their own below its input pair. An input cascode (jw, jl) that differs from the output cascodes takes a row of its own above them, with dummies at its ends. The block's pull-up needs this, because its input cascode of W 12.28 um L 1 um must match the Vsg of output cascodes of W 32 um L 2 um without their capacitance on the input node. With comp above 0, comp units of the cascode's size are drawn at the ends of the cascode row with their gate on out2's amplifier output (g2) and drain, source and body on s. They add gate capacitance to the 1:1 copy's loop, whose amplifier drives a cascode B times smaller than the first output's, and they are kept out of the centroid check.
+
+With bulk s the ring and every dummy are on s, tied to the trunk of s at one point, and the cell has no b port, which gives the port list of the block's dota_nrgc and dota_pcas subcircuits.
+
 .. list-table::
    :header-rows: 1
 
@@ -183,7 +187,7 @@ The mirror bench (benches/mirror.sp, written by ``make benches``) feeds each swe
 
 For every output the deck prints a line ``copy: CELL OUTPUT ERROR``, where ERROR is the magnitude of 100 (Iout / (ratio Iin) - 1) with that output's own ratio, followed by ``iout_ua``. The post script benches/mirror_post.tcl reads these lines and prints the worst output of each cell as ``error_pct``, which the row judges. It stops the run when an output that the sweep draws has no line, has two, or has a line without a finite number. For each rgc output the deck also prints ``rout_mohm``, the output's small-signal resistance at 10 Hz with its sign, which is not a row of the table. The resistance is measured one output at a time: a first ac run drives every first output, and a second run, after ``alter`` has moved the test source, drives every second output. A regulated output whose resistance reads zero or negative has settled on its loop's unstable balance point, where the copy can still look accurate, so the bench adds 100 to that output's error and the row fails. tests/mirror-bench.test plants a negative conductance on a first and on a second output to show it, plants a 1.2% error on a second output, and checks out2's resistance against a run with the test source on out2 from the start.
 
-The figures below come from ``signoff run signoff/tiles.toml -v`` on 2026-12-24, after RC extraction. The copy error is given for each output, in %:
+The figures below come from ``signoff run signoff/tiles.toml -v`` on 2026-12-25, after RC extraction. The copy error is given for each output, in %:
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +226,7 @@ The figures below come from ``signoff run signoff/tiles.toml -v`` on 2026-12-24,
      - 0.063
      - 0.114
      - 0.002
-     - 577, 304, 9535 (at 1.6 uA)
+     - 577, 304, 9543 (at 1.6 uA)
    * - mirror_n_rgc51, out
      - 0.088
      - 0.072
@@ -243,8 +247,33 @@ The figures below come from ``signoff run signoff/tiles.toml -v`` on 2026-12-24,
      - 0.089
      - 0.043
      -
+   * - mirror_n_reach, out
+     - 0.004
+     - 0.009
+     - 0.023
+     -
+   * - mirror_p_reach, out
+     - 0.015
+     - 0.018
+     - 0.008
+     -
+   * - mirror_block_nrgc, out
+     - 0.266
+     - 0.186
+     - 0.416
+     - 270, 355, 171 (at 45 uA)
+   * - mirror_block_nrgc, out2
+     - 0.240
+     - 0.167
+     - 0.382
+     - 1629, 2143, 1034 (at 7.5 uA)
+   * - mirror_block_pcas, out
+     - 0.626
+     - 0.833
+     - 0.453
+     -
 
-mirror_n_rgc51 and mirror_p_cas51 are the two mirrors of one side of the DO-OTA, at the side current of 4 uA: the NMOS regulated mirror copies it five times to one output and once to the 1:1 copy, and the PMOS cascode mirror does the same on the pull-up side.
+mirror_n_rgc51 and mirror_p_cas51 are the two mirrors of one side of the DO-OTA, at the side current of 4 uA: the NMOS regulated mirror copies it five times to one output and once to the 1:1 copy, and the PMOS cascode mirror does the same on the pull-up side. mirror_block_nrgc and mirror_block_pcas are the block's own mirrors, at the sizes of sizing/dota_nv.sizes. They run at the largest input the block gives them, both tails' current (7.5 uA) on one side, so their outputs carry 45 uA. Their amplifier tails take the block's current, and their cascode gates sit on the block's own diodes (vcn, W 0.42 um L 8 um at 0.5 uA, and vcp, W 0.7 um L 8 um at 0.5 uA) rather than 0.2 V from the input node. With the 0.2 V offset the pull-up's bottom devices sit at the edge of saturation, and the copy read 1.82% at tt and 2.23% at ff, 125 C (``signoff run signoff/tiles.toml`` on 2026-12-25, before the change). The block's vcp diode sits lower and gives them more Vsd. The pull-up's worst copy, 0.83% at ss, -40 C, is the closest of the sweep to the 1% row.
 
 With ``signoff sim signoff/tiles.toml mirror --corner ss_cold --at temp=125`` (ss, 125 C, 1.62 V, extracted) the worst copy error of the sweep's outputs is 0.14%, and with ``--at vdd=1.98`` at ss, -40 C it is 0.09% (both on 2026-12-24, with the two-output cells). The tile corners hold no fs or sf corner, so the rgc cells at fs, 125 C are left to the block's crossings study.
 
@@ -255,11 +284,78 @@ Device arrays
 
 An array places units in rows and columns from a pattern of one letter a unit, bottom row first, with D for a dummy. Each letter becomes one device whose units are in parallel, with its own drain, gate and source ports (dX, gX and sX for letter X, in alphabetical order, then b). Every unit is its own diffusion island, so no diffusion is shared between letters, and the two tails of a Nedungadi-Visvanathan cell stay apart until the block joins them. Dummies have every terminal on b. Nets that appear in more than one row are joined by vertical metal3 trunks at the right of the array.
 
-With ``dnwell 1`` an NMOS array sits in an isolated p-well. Its p-tap ring becomes the p-well's tap (b), 0.5 um inside an n-well ring (w) that overlaps the deep n-well's edge by 0.4 um outwards and 1.03 um inwards. The input followers of the block use this, one array each, with b joined to the follower's source in the block.
+With ``common 1`` every letter's source is the one port s. With ``bulk s`` the ring and the dummies are on s as well, tied to the trunk of s at one point, and the array has no b port. The block's arrays use both: each NV pair's tail is its source and its n-well, the tail and sink arrays have their rail as source and body, and each follower's p-well is its output.
 
-The common-centroid check (``make check-centroid``) extracts each built array whose style is centroid, takes every finger's gate position from the extraction, and requires each device's centroid to equal the array's exactly, on Magic's grid. It also requires each device's finger count to match the pattern stored in the layout. The NV array of the sweep, array_nv6, has 2 + 12 + 12 + 2 units of k/2 with n = 6, placed point-symmetric in two rows of 16 with dummies at the ends.
+With ``dnwell 1`` an NMOS array sits in an isolated p-well. Its p-tap ring becomes the p-well's tap (b), 0.5 um inside an n-well ring (w) that overlaps the deep n-well's edge by 0.4 um outwards and 1.03 um inwards. The block's follower array uses this with bulk s, so its p-well is the follower's output.
+
+The common-centroid check (``make check-centroid``) extracts each built array whose style is centroid, takes every finger's gate position from the extraction, and requires each device's centroid to equal the array's exactly, on Magic's grid. It also requires each device's finger count to match the pattern stored in the layout. The NV array of the sweep, array_nv6, has 2 + 12 + 12 + 2 units of k/2 with n = 6, placed point-symmetric in two rows of 16 with dummies at the ends. ``tiles::array::symmetric`` writes such a pattern for even counts. It interleaves the letters in proportion over the first half of the units and places the second half as the point image of the first, so each letter's centroid is the array's. The block's tail array holds 30 + 30 units in four rows of 15, with a dummy at each end of a row. The 15 + 15 units that the sizing study gave before its even-count step cannot share one centroid, and the generator refuses them. The fault tail_unit_moved in signoff/tiles.toml moves one tail unit by one pitch into its row's end dummy, and the check must fail on it.
 
 The same check reads every mirror. It takes the mirror devices (the fingers gated by in), tells the branches apart by the port that each drain net reaches through its cascodes (in, out or out2), and requires each output's centroid to equal the input's exactly. It also requires each branch's finger count to match the ratios stored in the layout. The fault mirror_out2_moved in signoff/tiles.toml moves one unit of out2 by one pitch in a copy of the generator, and the check must fail on it.
+
+Latch-up reach
+--------------
+
+The kit's full deck requires every p-diffusion to lie within 15 um of an n-tap (LU.3) and every n-diffusion within 15 um of a p-tap (LU.2). Magic checks this by growing each tap contact by 14.915 um. A tile's taps are its ring, whose contacts lie (width - 0.17 um) / 2 inside its inner edge. For every row of diffusion, the generator takes the largest distance from a point of the row to the nearest side of the ring's inner box, and refuses the cell when that exceeds 14.915 um less the contacts' inset and a 10 nm margin. The message names the parameter that sets the row (w, cw, jw, lw, tw or aw), for example ``tiles::mirror: parameter cw = 19.41 um puts p-diffusion 14.825 um inside the n-tap ring, past its 14.820 um reach (rule LU.3)``. Split the unit into fingers to bring it within reach. A tile without a ring is not checked, because the taps are then the caller's.
+
+``make reach`` draws PMOS cells at the widest accepted size and past it, with the check stubbed out, and runs signoff's drc on them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Widest accepted
+     - Clean at it
+     - First width with LU.3 errors
+   * - pair, 12 fingers a device, l 1 um, centroid
+     - w 25.87 um
+     - yes
+     - 25.97 um (6 errors)
+   * - array, 2 x 8 units of 2 fingers, l 1 um
+     - w 11.22 um
+     - yes
+     - 11.30 um (3 errors)
+   * - cascode mirror, ratio 6, cascode row
+     - cw 19.40 um
+     - yes
+     - 19.50 um (14 errors)
+   * - cascode mirror, ratio 6, bottom row
+     - w 16.40 um
+     - yes
+     - 16.50 um (17 errors)
+
+The sweep cells named _reach (pair, array and mirror, both device types) are drawn at the widest accepted size, and signoff/tiles.toml signs them off.
+
+The block's tiles
+-----------------
+
+The sweeps also draw the DO-OTA's own mirrors and arrays, with every size read from sizing/dota_nv.sizes. Each has bulk = s, so its port list is that of the schematic's subcircuit or device group. Areas are from ``signoff run signoff/tiles.toml`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Area (um2)
+   * - mirror_block_nrgc
+     - dota_nrgc: NMOS rgc mirror, units W 2 um L 1 um, cascodes W 4 um L 0.5 um, ratio 6 and ratio2 1, amplifier pairs W 1 um L 2 um, tails of 4 units W 1.25 um L 2 um, loads W 1 um L 2 um, 2 compensation units
+     - 2339
+   * - mirror_block_pcas
+     - dota_pcas: PMOS cascode mirror, ratio 6, units W 4 um L 1 um, output cascodes W 32 um L 2 um, input cascodes W 12.28 um L 1 um, each unit in 4 fingers
+     - 3481
+   * - array_block_nv
+     - one NV pair: A (2 units, the narrow device) and C (14 units) of W 1 um L 1 um, common source and n-well on the tail, drawn once and placed twice, the second mirrored
+     - 294
+   * - array_block_tail
+     - both NV tails, 30 + 30 units of W 1.25 um L 2 um in four rows, source and n-well on vdd
+     - 1287
+   * - array_block_follower
+     - one input follower, 4 units of W 5 um L 1 um in a p-well over a deep n-well, body on its output, placed twice
+     - 211
+   * - array_block_sink
+     - both follower sinks, 6 + 6 units of W 2.5 um L 2 um, source and body on vss
+     - 424
+
+The block's tiles add up to about 14,400 um2 with the NV pair and the follower counted twice and each mirror twice, before the bias cell and the routes, against the specification's 0.02 mm2 stretch row.
 
 Guard rings
 -----------

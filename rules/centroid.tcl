@@ -226,8 +226,9 @@ proc centroid::check {path} {
         }
         lappend all {*}[dict get $gates $net]
     }
+    set bulk [expr {[dict exists $properties tile_bulk] ? [dict get $properties tile_bulk] : "b"}]
     foreach net [dict keys $gates] {
-        if {$net ne "b" && ![dict exists $counts [string toupper [string range $net 1 end]]]} {
+        if {$net ne $bulk && ![dict exists $counts [string toupper [string range $net 1 end]]]} {
             lappend results [list fail "$cell: fingers on gate net $net belong to no device of the pattern"]
         }
     }

@@ -42,9 +42,9 @@ proc report::blocks {results sizes} {
         if {[dict exists $results $key]} {
             foreach row [lrange [dict get $results $key] 0 5] {
                 lassign $row ratio tail_units gm total
-                set trial $sizes
-                dict set trial nv tail_units $tail_units
-                lappend rows [list $label $ratio [report::micro [dict get [sizes::currents $trial] tail]] [format %.1f [expr {$gm * 1e6}]] [format %.1f [expr {$total * 1e6}]]]
+
+                # the tail's unit current of the Gm step, before the even counts
+                lappend rows [list $label $ratio [report::micro [expr {$tail_units * [dict get $results gm_unit]}]] [format %.1f [expr {$gm * 1e6}]] [format %.1f [expr {$total * 1e6}]]]
             }
         }
     }

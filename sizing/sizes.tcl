@@ -1,6 +1,16 @@
 # Sizes dict of the block
 
-namespace eval sizes {}
+namespace eval sizes {
+    # Counts of each bias unit type, the matched groups that share one
+    # centroid first; every count of a type carries that type's unit current
+    variable types {
+        p {width {bias p_w} matched {{nv tail_units}}
+           counts {{nv tail_units} {bias pdiode_units} {bias vcn_units} {nmirror amp_tail_units}}}
+        n {width {bias n_w} matched {{follower sink_units}}
+           counts {{follower sink_units} {bias reference_units} {bias pfeed_units} {bias vcp_units}}}
+    }
+    variable min_width 0.42
+}
 
 # Branch currents that the unit counts set, in A
 proc sizes::currents {sizes} {
@@ -16,6 +26,63 @@ proc sizes::currents {sizes} {
         vcp [expr {[dict get $bias vcp_units] * $unit_n}] \
         pfeed [expr {[dict get $bias pfeed_units] * $unit_n}] \
         output [expr {$ratio * $tail}]]
+}
+
+# Even counts for the matched groups. Where a type's matched count is odd,
+# its bias unit is halved in width and every count of the type doubled, so
+# each branch keeps its current at the same current density. Returns the
+# new sizes and the types that were split.
+proc sizes::even_units {sizes} {
+    variable types
+    variable min_width
+    set split {}
+    dict for {type group} $types {
+        set key [dict get $group width]
+        set width [sizes::field $sizes $key]
+        if {![string is double -strict $width] || $width <= 0} {
+            error "sizes: [join $key] is '$width', not a positive width"
+        }
+        foreach key [dict get $group counts] {
+            set count [sizes::field $sizes $key]
+            if {![string is entier -strict $count] || $count < 1} {
+                error "sizes: [join $key] is '$count', not a count of one unit or more"
+            }
+        }
+        set odd 0
+        foreach key [dict get $group matched] {
+            if {[sizes::field $sizes $key] % 2} {
+                set odd 1
+            }
+        }
+        if {!$odd} {
+            continue
+        }
+
+        # check the halved unit against the kit and the grid
+        set half [expr {$width / 2.0}]
+        if {$half < $min_width - 1e-9} {
+            error "sizes: the $type bias unit of W $width um cannot be halved, W $half um is under the kit's $min_width um"
+        }
+        if {abs($half * 100.0 - round($half * 100.0)) > 1e-6} {
+            error "sizes: the $type bias unit of W $width um cannot be halved, W $half um is off the 10 nm grid"
+        }
+
+        # halve the unit and double its counts
+        dict set sizes {*}[dict get $group width] [format %g $half]
+        foreach key [dict get $group counts] {
+            dict set sizes {*}$key [expr {2 * [dict get $sizes {*}$key]}]
+        }
+        lappend split $type
+    }
+    return [list $sizes $split]
+}
+
+# One field of a sizes dict by its key path
+proc sizes::field {sizes key} {
+    if {![dict exists $sizes {*}$key]} {
+        error "sizes: no [join $key] in the sizes"
+    }
+    return [dict get $sizes {*}$key]
 }
 
 # Design branch currents from vdd and their total, in A: the hand sum

@@ -183,6 +183,7 @@ lassign [lindex $choices 0] ratio tail_units gm total
 dict set sizes ratio $ratio
 dict set sizes nv tail_units $tail_units
 dict set results gm_choices $choices
+dict set results gm_unit [dict get [sizes::currents $sizes] unit_p]
 note "Gm step, before the headroom levers: B = $ratio and I_T = [format %.2f [expr {[dict get [sizes::currents $sizes] tail] * 1e6}]] uA: predicted Gm [format %.1f [expr {$gm * 1e6}]] uA/V at tt, 27 C, design total [format %.1f [expr {$total * 1e6}]] uA; the smallest B that meets both"
 
 # Check the prediction against the cell's ngspice Gm at tt, 27 C
@@ -399,6 +400,32 @@ if {$passed ne ""} {
 } else {
     set sizes $kept
     note "headroom: no attempt holds every budget; the levers kept up to '$kept_name' leave the input stage [format %.0f [expr {-1000 * $kept_value}]] mV short of its tightest budget at vref [dict get $sizes vref] V, while the range holds in both drives"
+}
+
+# Even counts for the tails and sinks, so that each pair of groups can share
+# one centroid in the layout's arrays. It comes after the levers because the
+# ratio lever scales the tail count.
+set odd "NV tails [dict get $sizes nv tail_units] and follower sinks [dict get $sizes follower sink_units] units"
+set budget_before [sizes::budget $sizes]
+lassign [sizes::even_units $sizes] sizes split
+dict for {name value} [sizes::budget $sizes] {
+    if {abs($value - [dict get $budget_before $name]) > 1e-12} {
+        error "study: even counts moved the $name current"
+    }
+}
+if {[llength $split]} {
+    set halved {}
+    foreach type $split {
+        set key [dict get $sizes::types $type width]
+        lappend halved "[dict get {p PMOS n NMOS} $type] W [dict get $sizes {*}$key] um L [dict get $sizes bias ${type}_l] um"
+    }
+    set counts [list "tails [dict get $sizes nv tail_units]" "sinks [dict get $sizes follower sink_units]" \
+        "reference [dict get $sizes bias reference_units]" "feed [dict get $sizes bias pfeed_units]" \
+        "PMOS diode [dict get $sizes bias pdiode_units]" "vcn [dict get $sizes bias vcn_units]" \
+        "vcp [dict get $sizes bias vcp_units]" "RGC amplifier tails [dict get $sizes nmirror amp_tail_units]"]
+    note "even counts: $odd; an odd count cannot share one exact centroid, so the bias unit is halved ([join $halved {, }]) and every count of a halved type doubled ([join $counts {, }]), each branch at its current and density"
+} else {
+    note "even counts: $odd, both even already"
 }
 
 set current [sizes::currents $sizes]

@@ -22,3 +22,8 @@ set sweep {
     {name pair_p_cc_l15 type p w 1    l 0.15 fingers 2 style centroid       dummies 2}
     {name pair_p_cc_l18 type p w 0.42 l 0.18 fingers 4 style centroid       dummies 2}
 }
+
+# Cells at the edge of the latch-up reach: 10 nm more width is refused
+lappend sweep \
+    {name pair_n_reach type n w 25.87 l 1 fingers 12 style centroid dummies 1} \
+    {name pair_p_reach type p w 25.87 l 1 fingers 12 style centroid dummies 1}

@@ -62,7 +62,7 @@ proc near {value target tolerance} {
 test bench-positive {+60 uV planted in the first pair prints 60 uV} -body {
     lassign [simulate plus {1 60u}] code offsets errors
     list $code $errors [near [lindex $offsets 0] 60 1.0] [llength $offsets]
-} -result {0 0 1 20}
+} -result {0 0 1 22}
 test bench-negative {-60 uV planted in the second pair prints its magnitude, 60 uV, just past the 50 uV limit} -body {
     lassign [simulate minus {2 -60u}] code offsets errors
     list $code $errors [near [lindex $offsets 1] 60 1.0]
@@ -81,7 +81,7 @@ test bench-unplanted {schematic pairs with nothing planted print under 5 uV} -bo
         if {![near $value 0 5.0]} { incr large }
     }
     list [llength $offsets] $large
-} -result {20 0}
+} -result {22 0}
 test bench-out-of-sweep {an offset past the sweep's 1 mV span leaves no number and an error} -body {
     lassign [simulate far {4 2m}] code offsets errors
     list [string is double -strict [lindex $offsets 3]] [expr {$errors > 0}]

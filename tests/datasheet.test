@@ -325,7 +325,7 @@ test sets-count {condition sets of the grid and of the samples} -body {
 test ngspice-gm {the ngspice path runs the gm bench at tt to the figures of signoff's table} -body {
     set runs [datasheet::ngspice $root gm_tt [dict get $parameters gm_tt] $run/ngspice/gm_tt [sheet::options $root]]
     list [llength $runs] [dict get [lindex $runs 0] figures gm_p_us] [dict get [lindex $runs 0] figures bw_p_mhz]
-} -result {1 149.5 17.15}
+} -result {1 149.9 17.2}
 test ngspice-no-netlist {a missing testbench netlist fails} -body {
     datasheet::ngspice $run gm_tt [dict get $parameters gm_tt] $run/ngspice/none [sheet::options $root]
 } -returnCodes error -match glob -result {*no file at*tb_gm_nv.spice}

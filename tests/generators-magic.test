@@ -3,6 +3,7 @@
 package require tcltest
 namespace import tcltest::*
 package require tiles
+source [file join [file dirname [info script]] .. rules extract.tcl]
 
 set out [file join build tests generators]
 file delete -force $out
@@ -353,7 +354,7 @@ test mirror-netlist-rgc {an rgc mirror's ports, ratio and amplifier} -body {
     set rows [devices $text]
     list $ports [count $rows 2 in] [count $rows 2 g] [count $rows 2 xout] [count $rows 2 vb] \
         [count $rows 5 sky130_fd_pr__pfet_01v8]
-} -result {{in out vc vb va s b} 8 6 2 2 8}
+} -result {{in out vc vb va s b} 8 6 2 2 10}
 
 test mirror-netlist-two {a two-output rgc mirror: ports, each output's units and its own amplifier} -body {
     tiles::mirror {name net_two type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 5 ratio2 1 aw 1 al 2}
@@ -369,7 +370,7 @@ test mirror-netlist-two {a two-output rgc mirror: ports, each output's units and
     }
     list $ports [count $drains 0 xin] [count $drains 0 xout] [count $drains 0 xout2] \
         [count $rows 2 g] [count $rows 2 g2] [count $rows 2 xout2] [count $rows 5 sky130_fd_pr__pfet_01v8]
-} -result {{in out out2 vc vb va s b} 2 10 2 10 2 2 16}
+} -result {{in out out2 vc vb va s b} 2 10 2 10 2 2 20}
 test mirror-netlist-cascode-two {a two-output cascode mirror has out2 after out, both cascodes on vc} -body {
     tiles::mirror {name net_cas2 type p style cascode w 1 l 1 cw 1 cl 0.5 ratio 3 ratio2 2}
     set text [netlist net_cas2]
@@ -391,5 +392,459 @@ test mirror-order-two {units of both outputs are mirrored about the input} -body
     }
     set rows
 } -result {1 2 1 10 1 4 1 16}
+
+# Mirror sizes, counts and bulk
+puts "generators-magic.test: mirror sizes, counts and bulk"
+set rgc_good [dict merge $mirror_good {style rgc aw 1 al 2}]
+proc bad_rgc {args} {
+    return [refused mirror [dict merge $::rgc_good $args]]
+}
+
+test mirror-jw-below {an input cascode width just below the minimum} {
+    bad_mirror jw 0.415
+} {1 {tiles::mirror: parameter jw = 0.415 um is below the minimum of 0.42 um} {}}
+test mirror-jw-garbled {a garbled input cascode width} {
+    bad_mirror jw 1x
+} {1 {tiles::mirror: parameter jw must be a length in um, not '1x'} {}}
+test mirror-jw-empty {an empty input cascode width} {
+    bad_mirror jw {}
+} {1 {tiles::mirror: parameter jw has no value} {}}
+test mirror-jl-below {an input cascode length just below the minimum} {
+    bad_mirror jl 0.145
+} {1 {tiles::mirror: parameter jl = 0.145 um is below the minimum of 0.15 um} {}}
+test mirror-jl-garbled {a garbled input cascode length} {
+    bad_mirror jl 0,5
+} {1 {tiles::mirror: parameter jl must be a length in um, not '0,5'} {}}
+test mirror-jl-empty {an empty input cascode length} {
+    bad_mirror jl {}
+} {1 {tiles::mirror: parameter jl has no value} {}}
+test mirror-tw-below {a tail width just below the minimum} {
+    bad_rgc tw 0.415
+} {1 {tiles::mirror: parameter tw = 0.415 um is below the minimum of 0.42 um} {}}
+test mirror-tw-garbled {a garbled tail width} {
+    bad_rgc tw 2um
+} {1 {tiles::mirror: parameter tw must be a length in um, not '2um'} {}}
+test mirror-tw-empty {an empty tail width} {
+    bad_rgc tw {}
+} {1 {tiles::mirror: parameter tw has no value} {}}
+test mirror-tl-below {a tail length just below the minimum} {
+    bad_rgc tl 0.145
+} {1 {tiles::mirror: parameter tl = 0.145 um is below the minimum of 0.15 um} {}}
+test mirror-tl-garbled {a garbled tail length} {
+    bad_rgc tl 1..2
+} {1 {tiles::mirror: parameter tl must be a length in um, not '1..2'} {}}
+test mirror-tl-empty {an empty tail length} {
+    bad_rgc tl {}
+} {1 {tiles::mirror: parameter tl has no value} {}}
+test mirror-tail-units-odd {an odd tail unit count} {
+    bad_rgc tail_units 3
+} {1 {tiles::mirror: parameter tail_units = 3 must be even, half on each side} {}}
+test mirror-tail-units-zero {a tail unit count below two} {
+    bad_rgc tail_units 0
+} {1 {tiles::mirror: parameter tail_units = 0 is below the minimum of 2} {}}
+test mirror-tail-units-garbled {a garbled tail unit count} {
+    bad_rgc tail_units four
+} {1 {tiles::mirror: parameter tail_units must be a whole number, not 'four'} {}}
+test mirror-tail-units-empty {an empty tail unit count} {
+    bad_rgc tail_units {}
+} {1 {tiles::mirror: parameter tail_units has no value} {}}
+test mirror-lw-below {a load width just below the minimum} {
+    bad_rgc lw 0.415
+} {1 {tiles::mirror: parameter lw = 0.415 um is below the minimum of 0.42 um} {}}
+test mirror-lw-garbled {a garbled load width} {
+    bad_rgc lw w
+} {1 {tiles::mirror: parameter lw must be a length in um, not 'w'} {}}
+test mirror-lw-empty {an empty load width} {
+    bad_rgc lw {}
+} {1 {tiles::mirror: parameter lw has no value} {}}
+test mirror-ll-below {a load length just below the minimum} {
+    bad_rgc ll 0.145
+} {1 {tiles::mirror: parameter ll = 0.145 um is below the minimum of 0.15 um} {}}
+test mirror-ll-garbled {a garbled load length} {
+    bad_rgc ll 2e
+} {1 {tiles::mirror: parameter ll must be a length in um, not '2e'} {}}
+test mirror-ll-empty {an empty load length} {
+    bad_rgc ll {}
+} {1 {tiles::mirror: parameter ll has no value} {}}
+test mirror-comp-odd {an odd compensation unit count} {
+    bad_rgc ratio2 1 comp 1
+} {1 {tiles::mirror: parameter comp = 1 must be even, half on each side} {}}
+test mirror-comp-negative {a negative compensation unit count} {
+    bad_rgc ratio2 1 comp -2
+} {1 {tiles::mirror: parameter comp = -2 is below the minimum of 0} {}}
+test mirror-comp-garbled {a garbled compensation unit count} {
+    bad_rgc ratio2 1 comp 2.0
+} {1 {tiles::mirror: parameter comp must be a whole number, not '2.0'} {}}
+test mirror-comp-empty {an empty compensation unit count} {
+    bad_rgc ratio2 1 comp {}
+} {1 {tiles::mirror: parameter comp has no value} {}}
+test mirror-comp-cascode {compensation units on a cascode mirror} {
+    bad_mirror ratio2 1 comp 2
+} {1 {tiles::mirror: parameter comp needs the rgc style and a second output (ratio2)} {}}
+test mirror-comp-one-output {compensation units on an rgc mirror with one output} {
+    bad_rgc comp 2
+} {1 {tiles::mirror: parameter comp needs the rgc style and a second output (ratio2)} {}}
+test mirror-bulk-unknown {an unknown bulk} {
+    bad_mirror bulk p
+} {1 {tiles::mirror: parameter bulk = 'p' is not one of: b, s} {}}
+test mirror-bulk-garbled {both bulk choices at once} {
+    bad_mirror bulk {b s}
+} {1 {tiles::mirror: parameter bulk = 'b s' is not one of: b, s} {}}
+test mirror-bulk-empty {an empty bulk} {
+    bad_mirror bulk {}
+} {1 {tiles::mirror: parameter bulk has no value} {}}
+test mirror-refused-old-cell {a refused size removes the files of an older cell of the same name} -setup {
+    tiles::mirror [dict merge $rgc_good {name again_m}]
+} -body {
+    set before [llength [left again_m]]
+    set result [refused mirror [dict merge $rgc_good {name again_m tail_units 5}]]
+    list $before {*}$result
+} -result {3 1 {tiles::mirror: parameter tail_units = 5 must be even, half on each side} {}}
+
+# Widths and lengths of each device letter in a netlist, each pair once
+proc sizes {rows} {
+    set result {}
+    foreach row $rows {
+        set letter [string index [lindex $row 0] 0]
+        set size [lrange $row 6 7]
+        if {![dict exists $result $letter] || $size ni [dict get $result $letter]} {
+            dict lappend result $letter $size
+        }
+    }
+    return [lsort -stride 2 $result]
+}
+# Fingers of each device letter
+proc tally {rows} {
+    set result {}
+    foreach row $rows {
+        dict incr result [string index [lindex $row 0] 0]
+    }
+    return [lsort -stride 2 $result]
+}
+
+test mirror-jw-own-row {an input cascode wider than the outputs' is drawn at jw, in a row of its own} -body {
+    tiles::mirror {name net_jw type n style cascode w 1 l 1 cw 1 cl 0.5 ratio 2 jw 2}
+    set rows [devices [netlist net_jw]]
+    set order [lmap row $rows {string index [lindex $row 0] 0}]
+    list [llength [left net_jw]] [dict get [sizes $rows] J] [dict get [sizes $rows] P] [tally $rows] [lrange $order end-3 end]
+} -result {3 {{2 0.5}} {{1 0.5}} {D 6 I 2 J 2 O 4 P 4} {D J J D}}
+test mirror-jl-own-row {an input cascode longer than the outputs' keeps cw and takes jl} -body {
+    tiles::mirror {name net_jl type p style cascode w 1 l 1 cw 1 cl 0.5 ratio 1 jl 1}
+    set rows [devices [netlist net_jl]]
+    list [dict get [sizes $rows] J] [dict get [sizes $rows] P]
+} -result {{{1 1}} {{1 0.5}}}
+test mirror-sizes-default {without them, jw and jl copy cw and cl, and tw, tl, lw and ll copy aw and al} -body {
+    tiles::mirror {name net_dflt type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 1 aw 1.5 al 0.5}
+    set found [sizes [devices [netlist net_dflt]]]
+    lmap letter {J P A B T K L} {dict get $found $letter}
+} -result {{{2 0.5}} {{2 0.5}} {{1.5 0.5}} {{1.5 0.5}} {{1.5 0.5}} {{1.5 0.5}} {{1.5 0.5}}}
+test mirror-sizes-amplifier {the tail takes tw and tl and the load lw and ll; the input pair keeps aw and al} -body {
+    tiles::mirror {name net_amp type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 1 aw 1 al 2 tw 3 tl 1 lw 1.5 ll 0.5}
+    set found [sizes [devices [netlist net_amp]]]
+    lmap letter {A B T K L} {dict get $found $letter}
+} -result {{{1 2}} {{1 2}} {{3 1}} {{1.5 0.5}} {{1.5 0.5}}}
+test mirror-netlist-comp {an rgc mirror with comp 2 and tail_units 4: units of each letter} -body {
+    tiles::mirror {name net_comp type n style rgc w 1 l 1 cw 2 cl 0.5 ratio 3 ratio2 1 aw 1 al 2 comp 2 tail_units 4}
+    set rows [devices [netlist net_comp]]
+    set caps 0
+    foreach row $rows {
+        if {[string match C* [lindex $row 0]] && [lrange $row 1 3] eq {s g2 s}} {
+            incr caps
+        }
+    }
+    list [tally $rows] [dict get [sizes $rows] C] $caps \
+        [count $rows 5 sky130_fd_pr__nfet_01v8] [count $rows 5 sky130_fd_pr__pfet_01v8]
+} -result {{A 2 B 2 C 2 D 8 E 8 F 2 G 2 I 2 J 2 K 2 L 2 M 2 N 2 O 6 P 6 Q 2 R 2 T 4 U 4} {{2 0.5}} 2 38 24}
+
+# Ports and device bodies of an extracted layout
+proc extracted {name} {
+    set ext [layout::extract [file join $::out $name.mag] [file join $::out scratch] generators]
+    set handle [open $ext]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set bodies {}
+    foreach line [split $text \n] {
+        if {[regexp {^port "([^"]*)"} $line -> port]} {
+            lappend ports $port
+        }
+        if {[regexp {^device \S+ \S+ [^"]* "([^"]*)"} $line -> body]} {
+            lappend bodies $body
+        }
+    }
+    return [list [lsort $ports] [lsort -unique $bodies]]
+}
+
+test mirror-bulk-s-n {an NMOS mirror with bulk s has no port b, and its ring and bodies extract to s} -body {
+    tiles::mirror {name bulk_sn type n style cascode w 1 l 1 cw 1 cl 0.5 ratio 2 bulk s}
+    set rows [devices [netlist bulk_sn]]
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist bulk_sn] -> cell ports
+    list $ports [expr {[count $rows 4 s] == [llength $rows]}] {*}[extracted bulk_sn]
+} -result {{in out vc s} 1 {in out s vc} s}
+test mirror-bulk-s-p {a PMOS rgc mirror with bulk s: its n-well is s, its amplifier's body stays on va} -body {
+    tiles::mirror {name bulk_sp type p style rgc w 1 l 1 cw 2 cl 0.5 ratio 3 aw 1 al 2 bulk s}
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist bulk_sp] -> cell ports
+    list $ports {*}[extracted bulk_sp]
+} -result {{in out vc vb va s} {in out s va vb vc} {s va}}
+
+# Array common source and bulk
+puts "generators-magic.test: array common source and bulk"
+
+test array-bulk-s-separate {bulk s without a common source} {
+    bad_array bulk s
+} {1 {tiles::array: parameter bulk = s ties the ring to the common source, so it needs common = 1} {}}
+test array-bulk-unknown {an unknown bulk} {
+    bad_array common 1 bulk w
+} {1 {tiles::array: parameter bulk = 'w' is not one of: b, s} {}}
+test array-bulk-empty {an empty bulk} {
+    bad_array common 1 bulk {}
+} {1 {tiles::array: parameter bulk has no value} {}}
+test array-common-garbled {a common flag that is no flag} {
+    bad_array common 2
+} {1 {tiles::array: parameter common must be 0 or 1, not '2'} {}}
+test array-common-empty {an empty common flag} {
+    bad_array common {}
+} {1 {tiles::array: parameter common has no value} {}}
+test array-common-ports {a common-source array has the one source port s, and b} -body {
+    tiles::array {name net_common type p w 1 l 1 rows 2 columns 6 style centroid pattern "DABBAD DBAABD" common 1}
+    set text [netlist net_common]
+    regexp -line {^\.subckt (\S+) (.*)$} $text -> cell ports
+    set ends {}
+    foreach row [devices $text] {
+        lassign $row inst d g s b
+        lappend ends [string index $inst 0]:[join [lsort [list $d $s]] ,]:$b
+    }
+    list $ports [lsort -unique $ends]
+} -result {{da ga db gb s b} {A:da,s:b B:db,s:b D:b,b:b}}
+test array-bulk-s {with bulk s the ring, the bodies and the dummies are on s, and there is no port b} -body {
+    tiles::array {name bulk_sa type p w 1 l 1 rows 2 columns 6 style centroid pattern "DABBAD DBAABD" common 1 bulk s}
+    set rows [devices [netlist bulk_sa]]
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist bulk_sa] -> cell ports
+    set dummies {}
+    foreach row $rows {
+        if {[string match D* [lindex $row 0]]} {
+            lappend dummies [lrange $row 1 4]
+        }
+    }
+    set dummies [lsort -unique $dummies]
+    list $ports $dummies {*}[extracted bulk_sa]
+} -result {{da ga db gb s} {{s s s s}} {da db ga gb s} s}
+test array-bulk-s-dnwell {a follower in a deep n-well with its body on its source: ports s and w} -body {
+    tiles::array {name bulk_dnw type n w 1 l 1 rows 1 columns 6 style centroid pattern DAAAAD common 1 bulk s dnwell 1}
+    regexp -line {^\.subckt (\S+) (.*)$} [netlist bulk_dnw] -> cell ports
+    set ports
+} -result {da ga s w}
+
+# Point-symmetric centroid patterns
+puts "generators-magic.test: point-symmetric centroid patterns"
+
+# First moment of each device letter about the array centre, x and y, in
+# half pitches; a centred letter has {0 0}
+proc moments {pattern} {
+    set rows [llength $pattern]
+    set columns [string length [lindex $pattern 0]]
+    set moments {}
+    set row 0
+    foreach line $pattern {
+        set column 0
+        foreach letter [split $line {}] {
+            if {$letter ne "D"} {
+                if {![dict exists $moments $letter]} {
+                    dict set moments $letter {0 0}
+                }
+                lassign [dict get $moments $letter] x y
+                dict set moments $letter [list [expr {$x + 2 * $column - $columns + 1}] [expr {$y + 2 * $row - $rows + 1}]]
+            }
+            incr column
+        }
+        incr row
+    }
+    return [lsort -stride 2 $moments]
+}
+# Row lengths, whether every row has a dummy at each end, and the letter counts
+proc shape {pattern} {
+    set counts {}
+    foreach letter [split [join $pattern {}] {}] {
+        dict incr counts $letter
+    }
+    set ends [lsearch -all -inline -not -regexp $pattern {^D.*D$}]
+    return [list [lsort -unique [lmap line $pattern {string length $line}]] [expr {![llength $ends]}] [lsort -stride 2 $counts]]
+}
+proc symmetric {args} {
+    set code [catch {tiles::array::symmetric {*}$args} result]
+    return [list $code $result]
+}
+
+test array-symmetric-few-many {A 2 and C 14 in 2 rows: every letter centred} -body {
+    set pattern [tiles::array::symmetric {A 2 C 14} 2 1]
+    list [shape $pattern] [moments $pattern]
+} -result {{10 1 {A 2 C 14 D 4}} {A {0 0} C {0 0}}}
+test array-symmetric-many-few {A 14 and C 2 in 2 rows: every letter centred} -body {
+    set pattern [tiles::array::symmetric {A 14 C 2} 2 1]
+    list [shape $pattern] [moments $pattern]
+} -result {{10 1 {A 14 C 2 D 4}} {A {0 0} C {0 0}}}
+test array-symmetric-three {three letters in 3 rows without dummies: every letter centred} -body {
+    set pattern [tiles::array::symmetric {A 2 B 4 C 6} 3 0]
+    list [shape $pattern] [moments $pattern]
+} -result {{4 0 {A 2 B 4 C 6}} {A {0 0} B {0 0} C {0 0}}}
+test array-symmetric-odd {an odd count} {
+    symmetric {A 3 C 3} 1 0
+} {1 {tiles::array: symmetric pattern needs an even count of each letter, not A = 3}}
+test array-symmetric-zero {a letter with no units} {
+    symmetric {A 2 C 0} 1 0
+} {1 {tiles::array: symmetric pattern needs an even count of each letter, not C = 0}}
+test array-symmetric-garbled {a garbled count} {
+    symmetric {A 2 C 2x} 1 0
+} {1 {tiles::array: symmetric pattern needs an even count of each letter, not C = 2x}}
+test array-symmetric-rows {16 units do not fill 3 rows} {
+    symmetric {A 2 C 14} 3 1
+} {1 {tiles::array: symmetric pattern of 16 units does not fill 3 rows}}
+test array-symmetric-dummy-letter {D is the dummies' letter} {
+    symmetric {A 2 D 2} 1 0
+} {1 {tiles::array: symmetric pattern letter 'D' is not a device letter}}
+test array-symmetric-lower-case {a lower-case letter} {
+    symmetric {a 2} 1 0
+} {1 {tiles::array: symmetric pattern letter 'a' is not a device letter}}
+test array-symmetric-dummies-garbled {a garbled dummy count} {
+    symmetric {A 2} 1 x
+} {1 {tiles::array: symmetric pattern needs a whole number of dummies, not 'x'}}
+test array-symmetric-dummies-negative {a negative dummy count} {
+    symmetric {A 2} 1 -1
+} {1 {tiles::array: symmetric pattern needs a whole number of dummies, not '-1'}}
+test array-symmetric-counts-odd-list {a letter without its count} {
+    symmetric {A 2 B} 1 0
+} {1 {tiles::array: symmetric pattern counts 'A 2 B' are not pairs of a letter and a count}}
+
+# Tail patterns of the NV cell
+test array-symmetric-tail-halves {2 x 15 tail units cannot be placed point-symmetric} {
+    symmetric {A 15 B 15} 2 1
+} {1 {tiles::array: symmetric pattern needs an even count of each letter, not A = 15}}
+test array-symmetric-tail {the chosen tail pattern, 30 units of each side in 4 rows, one dummy at each end: both centred} -body {
+    set tail [tiles::array::symmetric {A 30 B 30} 4 1]
+    list [shape $tail] [moments $tail]
+} -result {{17 1 {A 30 B 30 D 8}} {A {0 0} B {0 0}}}
+test array-symmetric-tail-moved {the tail pattern with one A moved one pitch along the bottom row is off-centre} -body {
+    set tail [tiles::array::symmetric {A 30 B 30} 4 1]
+    set bottom [lindex $tail 0]
+    set at [string first AB $bottom]
+    lset tail 0 [string replace $bottom $at [expr {$at + 1}] BA]
+    moments $tail
+} -result {A {2 0} B {-2 0}}
+test array-symmetric-tail-drawn {the array generator takes the tail pattern as it is} -body {
+    set tail [tiles::array::symmetric {A 30 B 30} 4 1]
+    tiles::array [list name tail type p w 1 l 1 rows 4 columns 17 style centroid pattern $tail common 1 bulk s]
+    set handle [open [file join $out tail.mag]]
+    set text [read $handle]
+    close $handle
+    regexp -line {^string tile_pattern (.*)$} $text -> drawn
+    list [expr {$drawn eq $tail}] [llength [devices [netlist tail]]]
+} -result {1 68}
+
+# Latch-up reach of the tap rings
+puts "generators-magic.test: latch-up reach of the tap rings"
+
+test reach-farthest-inside {a rectangle around the box centre is as far in as the nearer pair of sides allows} {
+    tiles::reach::farthest {1000 1000 9000 3000} {0 0 10000 4000}
+} 2000
+test reach-farthest-corner {a rectangle in a corner reaches in to its own far corner} {
+    tiles::reach::farthest {0 0 2000 3000} {0 0 10000 10000}
+} 2000
+test reach-farthest-wide {a wide box: the vertical half sets the distance} {
+    tiles::reach::farthest {0 0 20000 6000} {0 0 20000 6000}
+} 3000
+test reach-farthest-tall {a tall box: the horizontal half sets the distance} {
+    tiles::reach::farthest {0 0 6000 20000} {0 0 6000 20000}
+} 3000
+test reach-farthest-offset {unequal extents in a box away from the origin} {
+    list [tiles::reach::farthest {-500 200 4500 700} {-1000 0 9000 1000}] \
+        [tiles::reach::farthest {200 -500 700 4500} {0 -1000 1000 9000}]
+} {500 500}
+test reach-farthest-outside {a rectangle 10 nm out of its box} -body {
+    tiles::reach::farthest {-10 0 100 100} {0 0 1000 1000}
+} -returnCodes error -result {reach: rectangle -10 0 100 100 lies outside the box 0 0 1000 1000}
+test reach-allowed {a ring's reach shrinks by half of the width it adds} {
+    list [tiles::reach::allowed 340] [tiles::reach::allowed 540] [tiles::reach::allowed 1340]
+} {14820 14720 14320}
+test reach-check-limit {diffusion exactly at the reach passes and gives its distance} {
+    tiles::reach::check tiles::pair w 29.64 p {0 0 29640 29640} {0 0 29640 29640} 340
+} 14820
+test reach-check-p {p-diffusion 5 nm past the reach of an n-tap ring} -body {
+    tiles::reach::check tiles::pair w 29.65 p {0 0 29650 29650} {0 0 29650 29650} 340
+} -returnCodes error -result {tiles::pair: parameter w = 29.65 um puts p-diffusion 14.825 um inside the n-tap ring, past its 14.820 um reach (rule LU.3); use fingers or less width}
+test reach-check-n {n-diffusion 5 nm past the reach of a p-tap ring} -body {
+    tiles::reach::check tiles::array w 29.65 n {0 0 29650 29650} {0 0 29650 29650} 340
+} -returnCodes error -result {tiles::array: parameter w = 29.65 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width}
+test reach-check-wide-ring {diffusion at the reach of a 0.34 um ring is past that of a 1.34 um ring} -body {
+    tiles::reach::check tiles::mirror cw 29.64 n {0 0 29640 29640} {0 0 29640 29640} 1340
+} -returnCodes error -result {tiles::mirror: parameter cw = 29.64 um puts n-diffusion 14.820 um inside the p-tap ring, past its 14.320 um reach (rule LU.2); use fingers or less width}
+
+# A refusal, and whether Magic still holds a cell of its name
+proc refused_held {generator spec} {
+    set result [refused $generator $spec]
+    lappend result [expr {[dict get $spec name] in [cellname list allcells]}]
+}
+set reach_pair {type p style centroid fingers 12 l 1}
+set reach_array {l 1 fingers 4 rows 2 columns 6 style centroid pattern "DABBAD DBAABD"}
+set reach_mirror {style cascode l 1 cw 1 cl 0.5 ratio 4 fingers 4}
+
+test reach-pair-p-inside {a PMOS pair at 25.87 um is drawn} -body {
+    tiles::pair [dict merge $reach_pair {name reach_pp w 25.87}]
+    llength [left reach_pp]
+} -result 3
+test reach-pair-p-outside {10 nm wider, its p-diffusion is past the n-tap ring's reach} {
+    refused_held pair [dict merge $reach_pair {name reach_pp w 25.88}]
+} {1 {tiles::pair: parameter w = 25.88 um puts p-diffusion 14.825 um inside the n-tap ring, past its 14.820 um reach (rule LU.3); use fingers or less width} {} 0}
+test reach-pair-n-inside {an NMOS pair at 25.87 um is drawn} -body {
+    tiles::pair [dict merge $reach_pair {name reach_pn type n w 25.87}]
+    llength [left reach_pn]
+} -result 3
+test reach-pair-n-outside {10 nm wider, its n-diffusion is past the p-tap ring's reach} {
+    refused_held pair [dict merge $reach_pair {name reach_pn type n w 25.88}]
+} {1 {tiles::pair: parameter w = 25.88 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
+test reach-pair-wide-ring {a 0.54 um ring takes 0.2 um off the widest pair} -body {
+    tiles::pair [dict merge $reach_pair {name reach_pw w 25.67 ring_width 0.54}]
+    list [llength [left reach_pw]] {*}[refused_held pair [dict merge $reach_pair {name reach_pw w 25.68 ring_width 0.54}]]
+} -result {3 1 {tiles::pair: parameter w = 25.68 um puts p-diffusion 14.725 um inside the n-tap ring, past its 14.720 um reach (rule LU.3); use fingers or less width} {} 0}
+test reach-array-n-inside {an NMOS array at 11.22 um is drawn} -body {
+    tiles::array [dict merge $reach_array {name reach_an type n w 11.22}]
+    llength [left reach_an]
+} -result 3
+test reach-array-n-outside {10 nm wider, past the p-tap ring's reach} {
+    refused_held array [dict merge $reach_array {name reach_an type n w 11.23}]
+} {1 {tiles::array: parameter w = 11.23 um puts n-diffusion 14.830 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
+test reach-array-p-inside {a PMOS array at 11.22 um is drawn} -body {
+    tiles::array [dict merge $reach_array {name reach_ap type p w 11.22}]
+    llength [left reach_ap]
+} -result 3
+test reach-array-p-outside {10 nm wider, past the n-tap ring's reach} {
+    refused_held array [dict merge $reach_array {name reach_ap type p w 11.23}]
+} {1 {tiles::array: parameter w = 11.23 um puts p-diffusion 14.830 um inside the n-tap ring, past its 14.820 um reach (rule LU.3); use fingers or less width} {} 0}
+test reach-mirror-n-inside {an NMOS mirror at w 19.4 um is drawn} -body {
+    tiles::mirror [dict merge $reach_mirror {name reach_mn type n w 19.4}]
+    llength [left reach_mn]
+} -result 3
+test reach-mirror-n-outside {10 nm wider, past the p-tap ring's reach} {
+    refused_held mirror [dict merge $reach_mirror {name reach_mn type n w 19.41}]
+} {1 {tiles::mirror: parameter w = 19.41 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
+test reach-mirror-p-inside {a PMOS mirror at w 19.4 um is drawn} -body {
+    tiles::mirror [dict merge $reach_mirror {name reach_mp type p w 19.4}]
+    llength [left reach_mp]
+} -result 3
+test reach-mirror-p-outside {10 nm wider, past the n-tap ring's reach} {
+    refused_held mirror [dict merge $reach_mirror {name reach_mp type p w 19.41}]
+} {1 {tiles::mirror: parameter w = 19.41 um puts p-diffusion 14.825 um inside the n-tap ring, past its 14.820 um reach (rule LU.3); use fingers or less width} {} 0}
+test reach-mirror-cw {the cascode row names cw: 19.4 um drawn, 19.41 um refused} -body {
+    tiles::mirror [dict merge $reach_mirror {name reach_mc type n w 1 cw 19.4}]
+    list [llength [left reach_mc]] {*}[refused_held mirror [dict merge $reach_mirror {name reach_mc type n w 1 cw 19.41}]]
+} -result {3 1 {tiles::mirror: parameter cw = 19.41 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
+test reach-mirror-jw {the input cascode's own row names jw: 15.93 um drawn, 15.94 um refused} -body {
+    tiles::mirror [dict merge $reach_mirror {name reach_mj type n w 1 jw 15.93}]
+    list [llength [left reach_mj]] {*}[refused_held mirror [dict merge $reach_mirror {name reach_mj type n w 1 jw 15.94}]]
+} -result {3 1 {tiles::mirror: parameter jw = 15.94 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
+test reach-mirror-lw {an rgc load row names lw: 13.64 um drawn, 13.65 um refused} -body {
+    set spec [dict merge $reach_mirror {name reach_ml type n style rgc w 1 ratio 8}]
+    tiles::mirror [dict merge $spec {lw 13.64}]
+    list [llength [left reach_ml]] {*}[refused_held mirror [dict merge $spec {lw 13.65}]]
+} -result {3 1 {tiles::mirror: parameter lw = 13.65 um puts n-diffusion 14.825 um inside the p-tap ring, past its 14.820 um reach (rule LU.2); use fingers or less width} {} 0}
 
 cleanupTests

@@ -89,7 +89,8 @@ proc simulate {path} {
     return $figures
 }
 
-# Drawn ratios and design input of each cell, from the sweep
+# Drawn ratios and design input of each cell, from the sweep; a cell of the
+# block takes its input from the sweep's design dict
 proc design {index} {
     set spec [lindex $::sweep $index]
     set ratio [expr {[dict exists $spec ratio] ? [dict get $spec ratio] : 1}]
@@ -97,7 +98,30 @@ proc design {index} {
     set fingers [expr {[dict exists $spec fingers] ? [dict get $spec fingers] : 1}]
     set density [dict get {n 1e-6 p 0.4e-6} [dict get $spec type]]
     set input [expr {2 * $fingers * double([dict get $spec w]) / [dict get $spec l] * $density}]
+    if {[dict exists $::design [dict get $spec name]]} {
+        set input [dict get $::design [dict get $spec name] input]
+    }
     return [list $ratio $input $ratio2]
+}
+
+# Place of an rgc output in the printed resistances: every first output in
+# sweep order, then every second one
+proc rout_index {cell port} {
+    set firsts {}
+    set seconds {}
+    foreach spec $::sweep {
+        if {[dict get $spec style] ne "rgc"} {
+            continue
+        }
+        lappend firsts [dict get $spec name]
+        if {[dict exists $spec ratio2] && [dict get $spec ratio2]} {
+            lappend seconds [dict get $spec name]
+        }
+    }
+    if {$port eq "out"} {
+        return [lsearch -exact $firsts $cell]
+    }
+    return [expr {[llength $firsts] + [lsearch -exact $seconds $cell]}]
 }
 
 # Sweep index of a cell
@@ -115,6 +139,7 @@ proc position {cell} {
 set clean [simulate [deck clean {}]]
 set two [position mirror_n_rgc51]
 set two_node [expr {$two + 1}]
+set two_rout [rout_index mirror_n_rgc51 out2]
 
 test mirror-hand {each output's copy error equals abs(100 (Iout / (ratio Iin) - 1)) from its drawn ratio, within 0.001} -body {
     set wrong {}
@@ -136,7 +161,7 @@ test mirror-hand {each output's copy error equals abs(100 (Iout / (ratio Iin) - 
         }
     }
     list $checked $wrong
-} -result {10 {}}
+} -result {15 {}}
 test mirror-worst {each cell's error_pct is the larger of its outputs' copy errors} -body {
     set wrong {}
     foreach spec $::sweep value [dict get $clean error_pct] {
@@ -150,7 +175,7 @@ test mirror-worst {each cell's error_pct is the larger of its outputs' copy erro
         }
     }
     list [llength [dict get $clean error_pct]] $wrong
-} -result {8 {}}
+} -result {12 {}}
 test mirror-current {the ratio-8 cell's output is 8 times its input within 1%, not an eighth or twice} -body {
     lassign [design 4] ratio input
     set current [dict get $clean current_mirror_n_rgc8_out]
@@ -200,9 +225,9 @@ test mirror-negative-rout {an rgc output whose resistance reads negative fails h
 } -result {1 1 1}
 test mirror-negative-rout-out2 {a negative resistance on a second output fails its cell} -body {
     set figures [simulate [deck negative2 [list "Gneg outb$two_node 0 outb$two_node 0 -2e-9"]]]
-    list [expr {[lindex [dict get $figures rout_mohm] end] < 0}] \
+    list [expr {[lindex [dict get $figures rout_mohm] $two_rout] < 0}] \
         [expr {[lindex [dict get $figures error_pct] $two] > 100}] \
-        [expr {[lindex [dict get $clean rout_mohm] end] > 0}]
+        [expr {[lindex [dict get $clean rout_mohm] $two_rout] > 0}]
 } -result {1 1 1}
 test mirror-rout {each rgc output prints a positive output resistance} -body {
     set values [dict get $clean rout_mohm]
@@ -211,7 +236,7 @@ test mirror-rout {each rgc output prints a positive output resistance} -body {
         set positive [expr {$positive && $value > 0}]
     }
     list [llength $values] $positive
-} -result {4 1}
+} -result {6 1}
 
 # Second simulation of out2's resistance: the test source is on out2 from the
 # start, and the resistance is read in the first ac run instead of after alter
@@ -237,7 +262,7 @@ proc direct_rout2 {} {
 }
 test mirror-rout2-direct {out2's resistance after alter agrees with a direct run within 1%} -body {
     set direct [direct_rout2]
-    set altered [lindex [dict get $clean rout_mohm] end]
+    set altered [lindex [dict get $clean rout_mohm] $two_rout]
     list [expr {$direct > 0}] [expr {abs($altered / $direct - 1) < 0.01}]
 } -result {1 1}
 

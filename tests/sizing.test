@@ -79,6 +79,84 @@ test sizes-round-trip {a written sizes file reads back equal} -body {
     expr {[sizes::read $path] eq $sizes}
 } -result 1
 
+# Even unit counts: the test sizes have 9 tail and 3 sink units
+proc even {changes} {
+    set trial $::sizes
+    foreach {key value} $changes {
+        dict set trial {*}$key $value
+    }
+    return [sizes::even_units $trial]
+}
+proc counts {trial} {
+    set result {}
+    foreach key {{bias p_w} {nv tail_units} {bias pdiode_units} {bias vcn_units} {nmirror amp_tail_units}
+                 {bias n_w} {follower sink_units} {bias reference_units} {bias pfeed_units} {bias vcp_units}} {
+        lappend result [dict get $trial {*}$key]
+    }
+    return $result
+}
+test even-both-odd {odd tails and sinks halve both units and double every count} -body {
+    lassign [even {}] trial split
+    list $split [counts $trial]
+} -result {{p n} {2.5 18 4 2 2 2.5 6 8 4 2}}
+test even-both-even {even tails and sinks leave the sizes alone} -body {
+    lassign [even {{nv tail_units} 10 {follower sink_units} 4}] trial split
+    list $split [counts $trial]
+} -result {{} {5 10 2 1 1 5 4 4 2 1}}
+test even-p-only {odd tails with even sinks split the PMOS unit alone} -body {
+    lassign [even {{follower sink_units} 4}] trial split
+    list $split [counts $trial]
+} -result {p {2.5 18 4 2 2 5 4 4 2 1}}
+test even-n-only {odd sinks with even tails split the NMOS unit alone} -body {
+    lassign [even {{nv tail_units} 10}] trial split
+    list $split [counts $trial]
+} -result {n {5 10 2 1 1 2.5 6 8 4 2}}
+test even-currents {every branch keeps its current} -body {
+    lassign [even {}] trial
+    set before [sizes::budget $sizes]
+    set after [sizes::budget $trial]
+    set moved {}
+    dict for {name value} $before {
+        if {abs([dict get $after $name] - $value) > 1e-15} {
+            lappend moved $name
+        }
+    }
+    list $moved [format %.3f [expr {[dict get $after tails] * 1e6}]]
+} -result {{} 9.000}
+test even-min-width {a unit of W 0.84 um halves to the kit's 0.42 um} -body {
+    lindex [counts [lindex [even {{bias p_w} 0.84}] 0]] 0
+} -result 0.42
+test even-under-min {a unit of W 0.83 um cannot be halved} -body {
+    even {{bias p_w} 0.83}
+} -returnCodes error -match glob -result {*p bias unit of W 0.83 um cannot be halved*under the kit's 0.42 um*}
+test even-on-grid {a unit of W 0.86 um halves to 0.43 um} -body {
+    lindex [counts [lindex [even {{bias n_w} 0.86}] 0]] 5
+} -result 0.43
+test even-off-grid {a unit of W 0.85 um would halve off the 10 nm grid} -body {
+    even {{bias n_w} 0.85}
+} -returnCodes error -match glob -result {*n bias unit of W 0.85 um*off the 10 nm grid*}
+test even-one-unit {a count of one unit is doubled} -body {
+    lassign [even {}] trial
+    dict get $trial bias vcp_units
+} -result 2
+test even-no-unit {a count of no unit fails} -body {
+    even {{bias vcp_units} 0}
+} -returnCodes error -match glob -result {*bias vcp_units is '0', not a count of one unit or more*}
+test even-fraction {a count of 7.5 units fails} -body {
+    even {{nv tail_units} 7.5}
+} -returnCodes error -match glob -result {*nv tail_units is '7.5', not a count*}
+test even-garbled {a garbled sink count fails} -body {
+    even {{follower sink_units} three}
+} -returnCodes error -match glob -result {*follower sink_units is 'three'*}
+test even-garbled-width {a garbled unit width fails} -body {
+    even {{bias p_w} 2.5x}
+} -returnCodes error -match glob -result {*bias p_w is '2.5x', not a positive width*}
+test even-missing {sizes without the PMOS diode count fail} -body {
+    set trial $sizes
+    dict unset trial bias pdiode_units
+    sizes::even_units $trial
+} -returnCodes error -match glob -result {*no bias pdiode_units*}
+
 # Operating-point reader
 test parse-good {a full output parses with every device} -body {
     set points [block::parse [op_output [file join $run good.out] {{} {}}]]

@@ -12,8 +12,17 @@ namespace eval tiles::mirror {
         ratio      count  1                 1
         ratio2     count  0                 0
         fingers    count  1                 1
+        jw         um     0.42              =cw
+        jl         um     0.15              =cl
         aw         um     0.42              1
         al         um     0.15              2
+        tw         um     0.42              =aw
+        tl         um     0.15              =al
+        tail_units count  2                 2
+        lw         um     0.42              =aw
+        ll         um     0.15              =al
+        comp       count  0                 0
+        bulk       choice {b s}             b
         dummies    count  0                 1
         ring       flag   {}                1
         ring_width um     0.34              0.34
@@ -40,9 +49,9 @@ proc tiles::mirror::unit {letter table fingers} {
     return [dict create name $name gate $gate drain $drain source $source fingers $fingers]
 }
 
-# A row of units from a string of letters
-proc tiles::mirror::row {w l letters table fingers} {
-    return [dict create w $w l $l units [lmap letter $letters {unit $letter $table $fingers}]]
+# A row of units from a string of letters; parameter names the row's width
+proc tiles::mirror::row {w l letters table fingers parameter} {
+    return [dict create w $w l $l parameter $parameter units [lmap letter $letters {unit $letter $table $fingers}]]
 }
 
 proc tiles::mirror {spec} {
@@ -53,41 +62,64 @@ proc tiles::mirror {spec} {
             fail "tiles::mirror: parameter $key = $value is above the largest, $mirror::largest"
         }
     }
+    foreach {key value} [list tail_units $tail_units comp $comp] {
+        if {$value % 2} {
+            fail "tiles::mirror: parameter $key = $value must be even, half on each side"
+        }
+    }
+    if {$comp && ($style ne "rgc" || !$ratio2)} {
+        fail "tiles::mirror: parameter comp needs the rgc style and a second output (ratio2)"
+    }
     set other [expr {$type eq "n" ? "p" : "n"}]
     set outputs [expr {$ratio2 ? {out out2} : {out}}]
     set ports [list in {*}$outputs vc]
     if {$style eq "rgc"} {
         lappend ports vb va
     }
-    lappend ports s b
+    lappend ports s
+    if {$bulk eq "b"} {
+        lappend ports b
+    }
 
-    # mirror and cascode rows, the input in the middle
+    # mirror and cascode rows, the input in the middle; the input cascode
+    # takes a row of its own when its size differs from the outputs'
     set gate [expr {$style eq "rgc" ? "g" : "vc"}]
     set gate2 [expr {$style eq "rgc" ? "g2" : "vc"}]
-    set bottom {I {I in xin s} O {O in xout s} Q {Q in xout2 s} D {D b b b}}
-    set top [dict create I {J vc in xin} O [list P $gate out xout] Q [list R $gate2 out2 xout2] D {D b b b}]
+    set dummy [list D $bulk $bulk $bulk]
+    set bottom [dict create I {I in xin s} O {O in xout s} Q {Q in xout2 s} D $dummy]
+    set top [dict create I {J vc in xin} O [list P $gate out xout] Q [list R $gate2 out2 xout2] D $dummy \
+        C [list C $gate2 s s]]
     set letters [mirror::order $ratio $ratio2 $dummies]
-    set rows [list [mirror::row $w $l $letters $bottom $fingers] [mirror::row $cw $cl $letters $top $fingers]]
-    set groups [list [dict create type $type bulk b rows $rows]]
+    set own [expr {$jw != $cw || $jl != $cl}]
+    set cascodes [expr {$own ? [lsearch -all -inline -not -exact $letters I] : $letters}]
+    set cascodes [concat [lrepeat [expr {$comp / 2}] C] $cascodes [lrepeat [expr {$comp / 2}] C]]
+    set rows [list [mirror::row $w $l $letters $bottom $fingers w] [mirror::row $cw $cl $cascodes $top $fingers cw]]
+    if {$own} {
+        set ends [lrepeat $dummies D]
+        lappend rows [mirror::row $jw $jl [concat $ends {I I} $ends] $top $fingers jw]
+    }
+    set groups [list [dict create type $type bulk $bulk tie [expr {$bulk eq "s"}] rows $rows]]
 
     # auxiliary amplifiers, one an output: loads in the mirror's group,
     # input pairs and tails in a group of the other type
     if {$style eq "rgc"} {
-        set load {K {K m m s} L {L m g s} M {M m2 m2 s} N {N m2 g2 s} D {D b b b}}
+        set load [dict create K {K m m s} L {L m g s} M {M m2 m2 s} N {N m2 g2 s} D $dummy]
         set pair {A {A xin m t} B {B xout g t} T {T vb t va}
                   F {F xin m2 t2} G {G xout2 g2 t2} U {U vb t2 va} E {E va va va}}
-        lappend rows [mirror::row $aw $al {D K L L K D} $load 1]
-        set amps [list [mirror::row $aw $al {E A B T T B A E} $pair 1]]
+        set tails [lrepeat [expr {$tail_units / 2}] T]
+        lappend rows [mirror::row $lw $ll {D K L L K D} $load 1 lw]
+        set amps [list [mirror::row $aw $al {E A B B A E} $pair 1 aw] [mirror::row $tw $tl [concat E $tails $tails E] $pair 1 tw]]
         if {$ratio2} {
-            lappend rows [mirror::row $aw $al {D M N N M D} $load 1]
-            lappend amps [mirror::row $aw $al {E F G U U G F E} $pair 1]
+            lappend rows [mirror::row $lw $ll {D M N N M D} $load 1 lw]
+            set tails [lrepeat [expr {$tail_units / 2}] U]
+            lappend amps [mirror::row $aw $al {E F G G F E} $pair 1 aw] [mirror::row $tw $tl [concat E $tails $tails E] $pair 1 tw]
         }
-        set groups [list [dict create type $type bulk b rows $rows] \
+        set groups [list [dict create type $type bulk $bulk tie [expr {$bulk eq "s"}] rows $rows] \
             [dict create type $other bulk va rows $amps]]
     }
 
     build $name mirror $ports {
-        set drawn [units::draw $groups $ports [expr {$ring ? $ring_width : 0}]]
+        set drawn [units::draw $groups $ports [expr {$ring ? $ring_width : 0}] tiles::mirror]
         property tile_style $style
         property tile_ratio $ratio
         property tile_ratio2 $ratio2

@@ -123,6 +123,7 @@ proc tiles::pair {spec} {
             [expr {$x2 + $pair::clearance}] [expr {$y2 + $pair::clearance}]]
         if {$ring} {
             ring::draw [expr {$type eq "n" ? "p" : "n"}] $inner $ring_width m1 b
+            reach::check tiles::pair w [um $w] $type [list $x1 0 $x2 $w] $inner $ring_width
         } elseif {$type eq "p"} {
             paint nwell {*}$inner
         }

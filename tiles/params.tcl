@@ -1,8 +1,9 @@
 # Parameter checks
 
 # Check a parameter dict against a schema of {key kind limit default}.
-# A default of "-" makes the key required. Kinds: um (with a minimum), count
-# (whole number, with a minimum), choice (a list), flag, name, box.
+# A default of "-" makes the key required, and "=key" takes the value that
+# an earlier key got. Kinds: um (with a minimum), count (whole number, with
+# a minimum), choice (a list), flag, name, box.
 proc tiles::params {generator given schema} {
     # Every generator checks its parameters first, so this is where the old
     # files of the cell go: a run that fails at any later point leaves none.
@@ -26,6 +27,9 @@ proc tiles::check_params {generator given schema} {
             set value [dict get $given $key]
         } elseif {$default eq "-"} {
             fail "$generator: parameter $key is missing"
+        } elseif {[string index $default 0] eq "="} {
+            dict set result $key [dict get $result [string range $default 1 end]]
+            continue
         } else {
             set value $default
         }

@@ -19,9 +19,10 @@ namespace eval tiles::ring {
 }
 
 # Draw a tap ring around an inner box (nm) into the open cell, and label
-# its strap as net. An n-tap ring gets its n-well over the whole ring and
-# its inside, unless well is 0 and the caller draws the well.
-proc tiles::ring::draw {tap box width strap net {well 1}} {
+# its strap as net unless label is 0. An n-tap ring gets its n-well over
+# the whole ring and its inside, unless well is 0 and the caller draws the
+# well.
+proc tiles::ring::draw {tap box width strap net {well 1} {label 1}} {
     lassign $box x1 y1 x2 y2
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
@@ -70,8 +71,9 @@ proc tiles::ring::draw {tap box width strap net {well 1}} {
         tiles::paint via1 [expr {$ox1 + $vinner}] [expr {$oy2 - $vinner - 260}] [expr {$ox2 - $vinner}] [expr {$oy2 - $vinner}]
     }
 
-    set layer [dict get {m1 metal1 m2 metal2} $strap]
-    tiles::port $net $layer {*}[lindex $sides 0]
+    if {$label} {
+        tiles::port $net [dict get {m1 metal1 m2 metal2} $strap] {*}[lindex $sides 0]
+    }
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 

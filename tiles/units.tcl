@@ -53,6 +53,7 @@ proc tiles::units::draw_row {type row x0 y0} {
 
     set x $x0
     set fingers {}
+    set diffusions {}
     foreach unit [dict get $row units] {
         set count [dict get $unit fingers]
         set columns {}
@@ -65,6 +66,8 @@ proc tiles::units::draw_row {type row x0 y0} {
         }
         set drawn [tiles::mos::row $type $w $l $x $list $columns $rails $gates]
         set pitch [dict get $drawn pitch]
+        lassign [dict get $drawn box] ux1 - ux2
+        lappend diffusions [list $ux1 $y0 $ux2 [expr {$y0 + $w}]]
         set index 0
         foreach device [dict get $drawn devices] {
             lassign $device left gate right
@@ -92,13 +95,13 @@ proc tiles::units::draw_row {type row x0 y0} {
             box [list $x0 [expr {$y0 + $py - 145}] $x2 [expr {$y0 + $py + 145}]]]
     }
     tiles::origin 0 0
-    return [dict create fingers $fingers points $points x1 $x0 x2 $x2]
+    return [dict create fingers $fingers points $points x1 $x0 x2 $x2 diffusions $diffusions]
 }
 
 # Draw the groups; returns fingers (with their group's type and bulk) and
 # the outline. Ports are labelled on their trunk, or on their rail or gate
 # row when they lie in one row, or on the ring for a group's bulk.
-proc tiles::units::draw {groups ports ring_width} {
+proc tiles::units::draw {groups ports ring_width {generator tiles::units}} {
     variable row_gap
     variable group_gap
     variable clearance
@@ -108,6 +111,7 @@ proc tiles::units::draw {groups ports ring_width} {
 
     # rows bottom to top
     set y 0
+    set diffusions {}
     set fingers {}
     set points {}
     set frames {}
@@ -129,6 +133,7 @@ proc tiles::units::draw {groups ports ring_width} {
                 set y [expr {$y + $row_gap + $below}]
             }
             set drawn [draw_row $type $row 0 $y]
+            lappend diffusions [list [llength $frames] $type $row [dict get $drawn diffusions]]
             foreach finger [dict get $drawn fingers] {
                 lappend fingers [dict merge $finger [dict create type $type bulk $bulk w [dict get $row w] l [dict get $row l]]]
             }
@@ -146,11 +151,18 @@ proc tiles::units::draw {groups ports ring_width} {
         lappend frames [dict create type $type bulk $bulk low $low high $high]
     }
 
-    # trunks for nets in more than one row
+    # trunks for nets in more than one row; a tied group's bulk net gets a
+    # trunk of its own, tied to its ring at one point
+    set tied {}
+    foreach group $groups {
+        if {[dict exists $group tie] && [dict get $group tie]} {
+            lappend tied [dict get $group bulk]
+        }
+    }
     set rows_of {}
     foreach point $points {
         set net [dict get $point net]
-        if {$net eq [dict get $point bulk]} {
+        if {$net eq [dict get $point bulk] && $net ni $tied} {
             continue
         }
         if {![dict exists $rows_of $net] || [dict get $point row] ni [dict get $rows_of $net]} {
@@ -172,16 +184,28 @@ proc tiles::units::draw {groups ports ring_width} {
             [expr {$edge + $clearance}] [expr {[dict get $frame high] + $clearance}]]
         set tap [expr {[dict get $frame type] eq "n" ? "p" : "n"}]
         if {$ring_width} {
-            tiles::ring::draw $tap $inner $ring_width m1 [dict get $frame bulk]
+            tiles::ring::draw $tap $inner $ring_width m1 [dict get $frame bulk] 1 [expr {![dict exists $trunks [dict get $frame bulk]]}]
             lappend rings [dict create bulk [dict get $frame bulk] inner $inner]
         } elseif {$tap eq "n"} {
             tiles::paint nwell {*}$inner
         }
     }
 
+    # latch-up reach of each row's diffusion from its ring
+    if {$ring_width} {
+        foreach entry $diffusions {
+            lassign $entry group type row rects
+            set inner [dict get [lindex $rings $group] inner]
+            set parameter [expr {[dict exists $row parameter] ? [dict get $row parameter] : "w"}]
+            foreach rect $rects {
+                tiles::reach::check $generator $parameter [tiles::um [dict get $row w]] $type $rect $inner $ring_width
+            }
+        }
+    }
+
     # bulk rails and gate rows to their ring's left side
     foreach point $points {
-        if {[dict get $point net] ne [dict get $point bulk]} {
+        if {[dict get $point net] ne [dict get $point bulk] || [dict exists $trunks [dict get $point net]]} {
             continue
         }
         set ringx ""
@@ -226,6 +250,19 @@ proc tiles::units::draw {groups ports ring_width} {
         }
         set ylow [expr {[tcl::mathfunc::min {*}$ys] - 200}]
         set yhigh [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+
+        # tie a bulk trunk to the bottom side of its ring
+        foreach ring $rings {
+            if {[dict get $ring bulk] eq $net} {
+                set yc [expr {[lindex [dict get $ring inner] 1] - $ring_width / 2 / 5 * 5}]
+                tiles::paint m1 [expr {$tx - 160}] [expr {$yc - 160}] [expr {$tx + 160}] [expr {$yc + 160}]
+                tiles::paint via1 [expr {$tx - 130}] [expr {$yc - 130}] [expr {$tx + 130}] [expr {$yc + 130}]
+                tiles::paint m2 [expr {$tx - 200}] [expr {$yc - 200}] [expr {$tx + 200}] [expr {$yc + 200}]
+                tiles::paint via2 [expr {$tx - 140}] [expr {$yc - 140}] [expr {$tx + 140}] [expr {$yc + 140}]
+                set ylow [expr {min($ylow, $yc - 200)}]
+                break
+            }
+        }
         tiles::paint m3 [expr {$tx - $trunk_width / 2}] $ylow [expr {$tx + $trunk_width / 2}] $yhigh
         dict set trunks $net [list $tx $ylow $yhigh]
     }
@@ -236,7 +273,7 @@ proc tiles::units::draw {groups ports ring_width} {
         lappend bulks [dict get $ring bulk]
     }
     foreach net $ports {
-        if {$net in $bulks} {
+        if {$net in $bulks && ![dict exists $trunks $net]} {
             continue
         }
         if {[dict exists $trunks $net]} {

@@ -353,9 +353,9 @@ C {lab_pin.sym} 560 780 0 1 {name=lCout_12_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 520 810 0 0 {name=lCout_12_G sig_type=std_logic lab=g}
 C {lab_pin.sym} 560 840 0 1 {name=lCout_12_S sig_type=std_logic lab=xout}
 C {lab_pin.sym} 560 810 0 1 {name=lCout_12_B sig_type=std_logic lab=s}
-T {MTa: 2 x W 2.5 L 2} 0 900 0 0 0.3 0.3 {}
+T {MTa: 4 x W 1.25 L 2} 0 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 980 0 0 {name=MTa_1
-W=2.5
+W=1.25
 L=2
 nf=1
 mult=1
@@ -367,7 +367,7 @@ C {lab_pin.sym} 40 980 0 0 {name=lTa_1_G sig_type=std_logic lab=vb}
 C {lab_pin.sym} 80 950 0 1 {name=lTa_1_S sig_type=std_logic lab=va}
 C {lab_pin.sym} 80 980 0 1 {name=lTa_1_B sig_type=std_logic lab=va}
 C {sky130_fd_pr/pfet_01v8.sym} 220 980 0 0 {name=MTa_2
-W=2.5
+W=1.25
 L=2
 nf=1
 mult=1
@@ -378,6 +378,30 @@ C {lab_pin.sym} 240 1010 0 1 {name=lTa_2_D sig_type=std_logic lab=ta}
 C {lab_pin.sym} 200 980 0 0 {name=lTa_2_G sig_type=std_logic lab=vb}
 C {lab_pin.sym} 240 950 0 1 {name=lTa_2_S sig_type=std_logic lab=va}
 C {lab_pin.sym} 240 980 0 1 {name=lTa_2_B sig_type=std_logic lab=va}
+C {sky130_fd_pr/pfet_01v8.sym} 380 980 0 0 {name=MTa_3
+W=1.25
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 400 1010 0 1 {name=lTa_3_D sig_type=std_logic lab=ta}
+C {lab_pin.sym} 360 980 0 0 {name=lTa_3_G sig_type=std_logic lab=vb}
+C {lab_pin.sym} 400 950 0 1 {name=lTa_3_S sig_type=std_logic lab=va}
+C {lab_pin.sym} 400 980 0 1 {name=lTa_3_B sig_type=std_logic lab=va}
+C {sky130_fd_pr/pfet_01v8.sym} 540 980 0 0 {name=MTa_4
+W=1.25
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 560 1010 0 1 {name=lTa_4_D sig_type=std_logic lab=ta}
+C {lab_pin.sym} 520 980 0 0 {name=lTa_4_G sig_type=std_logic lab=vb}
+C {lab_pin.sym} 560 950 0 1 {name=lTa_4_S sig_type=std_logic lab=va}
+C {lab_pin.sym} 560 980 0 1 {name=lTa_4_B sig_type=std_logic lab=va}
 T {MAa: 2 x W 1 L 2} 0 1070 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1150 0 0 {name=MAa_1
 W=1
@@ -528,9 +552,9 @@ C {lab_pin.sym} 240 1970 0 1 {name=lCout2_2_D sig_type=std_logic lab=out2}
 C {lab_pin.sym} 200 2000 0 0 {name=lCout2_2_G sig_type=std_logic lab=g2}
 C {lab_pin.sym} 240 2030 0 1 {name=lCout2_2_S sig_type=std_logic lab=xout2}
 C {lab_pin.sym} 240 2000 0 1 {name=lCout2_2_B sig_type=std_logic lab=s}
-T {MTb: 2 x W 2.5 L 2} 0 2090 0 0 0.3 0.3 {}
+T {MTb: 4 x W 1.25 L 2} 0 2090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2170 0 0 {name=MTb_1
-W=2.5
+W=1.25
 L=2
 nf=1
 mult=1
@@ -542,7 +566,7 @@ C {lab_pin.sym} 40 2170 0 0 {name=lTb_1_G sig_type=std_logic lab=vb}
 C {lab_pin.sym} 80 2140 0 1 {name=lTb_1_S sig_type=std_logic lab=va}
 C {lab_pin.sym} 80 2170 0 1 {name=lTb_1_B sig_type=std_logic lab=va}
 C {sky130_fd_pr/pfet_01v8.sym} 220 2170 0 0 {name=MTb_2
-W=2.5
+W=1.25
 L=2
 nf=1
 mult=1
@@ -553,6 +577,30 @@ C {lab_pin.sym} 240 2200 0 1 {name=lTb_2_D sig_type=std_logic lab=tb}
 C {lab_pin.sym} 200 2170 0 0 {name=lTb_2_G sig_type=std_logic lab=vb}
 C {lab_pin.sym} 240 2140 0 1 {name=lTb_2_S sig_type=std_logic lab=va}
 C {lab_pin.sym} 240 2170 0 1 {name=lTb_2_B sig_type=std_logic lab=va}
+C {sky130_fd_pr/pfet_01v8.sym} 380 2170 0 0 {name=MTb_3
+W=1.25
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 400 2200 0 1 {name=lTb_3_D sig_type=std_logic lab=tb}
+C {lab_pin.sym} 360 2170 0 0 {name=lTb_3_G sig_type=std_logic lab=vb}
+C {lab_pin.sym} 400 2140 0 1 {name=lTb_3_S sig_type=std_logic lab=va}
+C {lab_pin.sym} 400 2170 0 1 {name=lTb_3_B sig_type=std_logic lab=va}
+C {sky130_fd_pr/pfet_01v8.sym} 540 2170 0 0 {name=MTb_4
+W=1.25
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 560 2200 0 1 {name=lTb_4_D sig_type=std_logic lab=tb}
+C {lab_pin.sym} 520 2170 0 0 {name=lTb_4_G sig_type=std_logic lab=vb}
+C {lab_pin.sym} 560 2140 0 1 {name=lTb_4_S sig_type=std_logic lab=va}
+C {lab_pin.sym} 560 2170 0 1 {name=lTb_4_B sig_type=std_logic lab=va}
 T {MAb: 2 x W 1 L 2} 0 2260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2340 0 0 {name=MAb_1
 W=1

@@ -81,11 +81,17 @@ A bare ring has the one port b.
 | ratio | output units over input units, 1 to 8 | 1 |
 | ratio2 | units of a second output, out2, over input units, 0 (none) to 8 | 0 |
 | fingers | fingers of each unit | 1 |
-| aw, al | unit size of the amplifier's devices (rgc) | 1, 2 |
+| jw, jl | unit size of the input cascode, in a row of its own when it differs from cw, cl | cw, cl |
+| aw, al | unit size of the amplifier's input pair (rgc) | 1, 2 |
+| tw, tl | unit size of the amplifier's tail (rgc) | aw, al |
+| tail_units | units of each amplifier's tail, even (rgc) | 2 |
+| lw, ll | unit size of the amplifier's mirror load (rgc) | aw, al |
+| comp | units of the cascode's size on out2's amplifier output, drain, source and body on s, even (rgc with ratio2) | 0 |
+| bulk | b (the ring is a port of its own) or s (the ring is tied to s) | b |
 | dummies | dummy units at each end of a row | 1 |
 | ring, ring_width | as for the pair | 1, 0.34 |
 
-The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s and b. With ratio2 above 0, out2 follows out. Its units are interleaved with the first output's and the input's in one row, so both outputs share the input's centroid, and it has its own cascode and, in the rgc style, its own amplifier. doc/tiles.rst describes the ports.
+The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s and b. With bulk s there is no b. With ratio2 above 0, out2 follows out. Its units are interleaved with the first output's and the input's in one row, so both outputs share the input's centroid, and it has its own cascode and, in the rgc style, its own amplifier. doc/tiles.rst describes the ports.
 
 ### tiles::array
 
@@ -98,12 +104,20 @@ The ports are in, out, vc, s and b, and for the rgc style in, out, vc, vb, va, s
 | style | plain, or centroid (every device count even, checked by `make check-centroid`) | plain |
 | ring, ring_width | as for the pair | 1, 0.34 |
 | dnwell | 1 puts an NMOS array in its own p-well over a deep n-well | 0 |
+| common | 1 puts every letter's source on one port s | 0 |
+| bulk | b, or s (needs common) to tie the ring to s | b |
 
-Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b, and by w (the n-well ring over the deep n-well) when dnwell is 1.
+Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b, and by w (the n-well ring over the deep n-well) when dnwell is 1. With common = 1 the letters have dX and gX, and s follows them. With bulk = s there is no b.
+
+`tiles::array::symmetric {A 30 B 30} 4 1` returns a centroid pattern of even counts in 4 rows, with one dummy at each end of a row. Each letter is placed point-symmetric about the array's centre, so every device's centroid is the array's.
+
+### Latch-up reach
+
+Every diffusion must lie within 15 um of a tap of the other type (rules LU.2 and LU.3 of the kit's full deck). Each generator refuses a size that puts a row's diffusion past its ring's reach, and the message names the parameter to change. Split wide units into fingers instead. The sweep cells named _reach are drawn at the widest size that their generator accepts, and `make reach` draws cells at and past that edge for Magic's full deck.
 
 ## Sweeps and sign-off
 
-sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error (the worst of its outputs). The bare rings of the ring sweep (bare_*) are test cells for `make check-ring-nets` and are not signed off. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
+sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make tiles` builds, covering each parameter's extremes. signoff/tiles.toml signs them off against the locked tile limits: DRC, LVS, RC extraction, the pair bench, which prints each pair's systematic input offset, and the mirror bench, which prints each mirror's copy error (the worst of its outputs). The bare rings of the ring sweep (bare_*) are test cells for `make check-ring-nets` and are not signed off. The _block cells are the DO-OTA's own mirrors and arrays, drawn from sizing/dota_nv.sizes, and the _reach cells sit at the latch-up reach. signoff/dota.toml holds the block's table. See doc/tiles.rst for the design currents and measured figures, and doc/design_review.rst for the review findings and what covers each one.
 
 | Target | What it does |
 |---|---|
@@ -112,6 +126,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | `make check-rings` | checks that every pair, mirror, array and ring cell with a device is inside a closed tap ring of its kind |
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid, and every mirror output on its input's |
 | `make check-ring-nets` | checks that each bare ring of the ring sweep (bare_*) extracts to the one net b with no device |
+| `make reach` | draws cells at and past the latch-up reach with the check stubbed out and runs signoff's drc on them (not part of CI) |
 | `make signoff` | runs `signoff run` on every configuration |
 
 ## Sizing

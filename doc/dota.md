@@ -5,10 +5,10 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 | Cell | Contents |
 |---|---|
 | dota_nv | bias branches from ibias (reference diode, PMOS bias diode, cascode gate diodes vcn and vcp) and the four cells below |
-| dota_nv_input | the two NMOS followers with their sinks, the NV cell (M1 and M2 of 2 units, M3 and M4 of 14 units, W 1 um L 1 um) and its two tails of 15 units |
-| dota_nrgc | NMOS low-voltage cascode mirror of W 2 um L 1 um units with W 4 um L 0.5 um cascodes, input of 2 units, a regulated output of 12 units (ratio B = 6) and a regulated 1:1 output of 2 units, each with its own PMOS-input amplifier |
-| dota_pcas | PMOS low-voltage cascode pull-up of W 4 um L 1 um units with W 8 um L 0.5 um cascodes, input of 2 units and output of 12 units |
-| dota_conv_input | the same followers and sinks, one PMOS pair (W 1.37 um L 1 um each) on one tail of 30 units |
+| dota_nv_input | the two NMOS followers with their sinks of 6 units, the NV cell (M1 and M2 of 2 units, M3 and M4 of 14 units, W 1 um L 1 um) and its two tails of 30 units |
+| dota_nrgc | NMOS low-voltage cascode mirror of W 2 um L 1 um units with W 4 um L 0.5 um cascodes, input of 2 units, a regulated output of 12 units (ratio B = 6) and a regulated 1:1 output of 2 units, each with its own PMOS-input amplifier, and 2 cascode-size units of gate capacitance on the 1:1 output's amplifier |
+| dota_pcas | PMOS low-voltage cascode pull-up of W 4 um L 1 um units, input of 2 units under input cascodes of W 12.28 um L 1 um, and output of 12 units under output cascodes of W 32 um L 2 um |
+| dota_conv_input | the same followers and sinks, one PMOS pair (W 1.37 um L 1 um each) on one tail of 60 units |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -19,7 +19,7 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 
 ## Reference block
 
-dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. Each trial width is typed out as a schematic by xschem/schematic.tcl and netlisted by xschem, and the Gm is taken as the gm bench takes it, from an ac run at 1 kHz with the outputs held at vref. The result is W 1.37 um, 149.6 uA/V against dota_nv's 149.5 uA/V (`make reference` on 2026-12-25). The first sizing ran on the sizing study's netlist, whose devices are one instance of nf fingers without the kit symbol's junction and series-resistance parameters. In an ac run at 1 kHz of both netlists at tt on 2026-12-25, the block's Gm at W 1.35 um was 0.6% lower on the netlisted schematic than on the study netlist, against 0.13% for dota_nv, so the reference read 148.7 uA/V in the gm bench against dota_nv's 149.6 uA/V. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
+dota_conv keeps the followers, the mirrors, the output stages, the bias and the tail current of dota_nv, so each side carries I_T = 3.75 uA at rest, and replaces the NV cell with one PMOS pair. `make reference` sizes the pair device by bisection on its width at L 1 um until the block's Gm at tt, 27 C is within 0.2% of dota_nv's, and writes sizing/dota_conv.sizes. Each trial width is typed out as a schematic by xschem/schematic.tcl and netlisted by xschem, and the Gm is taken as the gm bench takes it, from an ac run at 1 kHz with the outputs held at vref. The result is W 1.37 um, 149.6 uA/V against dota_nv's 149.5 uA/V (`make reference` on 2026-12-25). With the even unit counts of the tails and sinks it reads 150.0 uA/V against 149.9 uA/V (`make compare`), so it was not sized again. The first sizing ran on the sizing study's netlist, whose devices are one instance of nf fingers without the kit symbol's junction and series-resistance parameters. In an ac run at 1 kHz of both netlists at tt on 2026-12-25, the block's Gm at W 1.35 um was 0.6% lower on the netlisted schematic than on the study netlist, against 0.13% for dota_nv, so the reference read 148.7 uA/V in the gm bench against dota_nv's 149.6 uA/V. At this current the pair runs at a gm/Id of about 7 /V, in strong inversion, so its balanced range at tt is close to the NV block's, but its Vsg leaves no headroom at the cold corners. With one input driven it keeps only 56 mVpp at sf, -40 C, where its tail leaves saturation and the block draws 44 uA (tables below). The reference runs as the variant block=conv of signoff/dota.toml, and no row of the specification is about it.
 
 ## Benches
 
@@ -29,15 +29,15 @@ dota_conv keeps the followers, the mirrors, the output stages, the bias and the 
 | gm (xschem/tb_gm_nv.sch) | one block with outputs held at vref, and a second with its own supply and bias sources, 0.5 pF on each output and 1 MH back to vref; ac from 100 Hz to 1 GHz | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
 | rout (xschem/tb_rout_nv.sch) | two blocks with their own supply and bias, inputs at vref; the first has 1 V ac at 10 Hz on outp and outn held at vref, the second the other way round | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two |
 
-The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 542 mVpp balanced and 516 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single. benches/rout_post.tcl turns each output's conductance into MOhm, and a conductance of zero or below reads as zero or a negative resistance, so the row fails rather than reading its magnitude. Two more rows of the project's own, rout_p_grid and rout_n_grid, hold 100 MOhm at every supply (1.62 V, 1.8 V, 1.98 V) and temperature (-40 C, 27 C, 125 C) at each corner's process, which covers the specification's crossings for this bench.
+The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 541 mVpp balanced and 517 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single. benches/rout_post.tcl turns each output's conductance into MOhm, and a conductance of zero or below reads as zero or a negative resistance, so the row fails rather than reading its magnitude. Two more rows of the project's own, rout_p_grid and rout_n_grid, hold 100 MOhm at every supply (1.62 V, 1.8 V, 1.98 V) and temperature (-40 C, 27 C, 125 C) at each corner's process, which covers the specification's crossings for this bench.
 
 The ratio-one fault (tests/faults/nv_ratio_one.patch) sets n to 1 in the sizes file, so the wide devices have the narrow devices' two units. signoff's faults check rebuilds the netlists from the patched copy, and both entries are caught by the range rows, with 162.5 mVpp to 242 mVpp balanced at the six corners.
 
-tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25). Gm (149.5 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.09 uA) equals the sum of the operating point's branch currents. The bandwidth (17.2 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.1 MHz), the PMOS pull-up input (29.7 MHz) and the pull-up cascode's source (37.9 MHz). They give 21.8 MHz, 27% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 316.6 MOhm against 315.5 MOhm from the formula, the pull-down 1190 MOhm against 1192 MOhm, and Rout (250.1 MOhm) equals the two halves in parallel. Each must agree within 25%.
+tests/dota-hand.test compares each bench figure kind once with a second calculation at tt, 27 C (figures from its run on 2026-12-25, with the even unit counts). Gm (149.9 uA/V) is within 0.4% of A_f B 4 g1 g3 / (g1 + g3) from the operating point's gm of M1 and M3 and the follower's gain (0.986). idd (70.31 uA) equals the sum of the operating point's branch currents. The bandwidth (17.2 MHz) is compared with three poles, each gm over the capacitance on its node, combined as 1 / sqrt(sum 1 / p^2): the NMOS mirror input (61.2 MHz), the PMOS pull-up input (29.8 MHz) and the pull-up cascode's source (38.0 MHz). They give 21.9 MHz, 27% above the bench, and the test allows 30%. The balanced range of the post script is within 3 mV of the first 5% step found by walking the data point by point. Each half of outp's output resistance, from a run that splits the output with a 0 V source in each half, is compared with the cascode formula ro_b + ro_c + (gm_c (1 + A) + gmb_c) ro_c ro_b over the units, from the operating point of its bottom and cascode devices, with A = 0 for the pull-up and A the RGC amplifier's gm over the sum of its output conductances for the pull-down (96.9). The pull-up reads 314.6 MOhm against 313.4 MOhm from the formula, the pull-down 1188 MOhm against 1189 MOhm, and Rout (248.7 MOhm) equals the two halves in parallel. Each must agree within 25%.
 
 ### Bandwidth
 
-The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block then reached 21.3 MHz to 25.6 MHz, at a cost of 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C. The pull-up cascode of 2 um that the output resistance needs (below) adds a pole at its own source, X_out, and the block reached 15.9 MHz to 18.6 MHz. With the compensation of the 1:1 copy's loop (below) it reaches 15.5 MHz to 18.2 MHz (`make compare` on 2026-12-25).
+The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um (PMOS). Its Gm bandwidth was 5.3 MHz to 6.8 MHz over the six corners (`signoff run signoff/dota.toml` on that schematic), against the specification's 10 MHz. The PMOS pull-up input, with the gates of 14 units of 16 um2 on its node, set a pole near 7.6 MHz, and the NMOS mirror input a second one near 15 MHz. Halving the length of both mirrors' units at the same W/L keeps their gate voltages and cuts their gate area by four. The sizing study was run again with those units (`make sizing`), and it kept every other choice. The block then reached 21.3 MHz to 25.6 MHz, at a cost of 4 mV to 5 mV less margin on the NMOS mirror bottoms at -40 C. The pull-up cascode of 2 um that the output resistance needs (below) adds a pole at its own source, X_out, and the block reached 15.9 MHz to 18.6 MHz. With the compensation of the 1:1 copy's loop (below) it reached 15.5 MHz to 18.2 MHz, and with the even unit counts of the tails and sinks it reaches 15.6 MHz to 18.3 MHz (`make compare` on 2026-12-25).
 
 ## Study
 
@@ -49,9 +49,9 @@ Every operating point is taken at rest and with +-150 mV of differential input i
 
 ## Results
 
-The range row is met on the schematic in both drives at every corner. The worst figure is 379 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.5 uA/V at tt, 27 C and 123.5 uA/V to 175.7 uA/V over the six corners. Rout is 168.8 MOhm or more at every supply and temperature of every process (below). THD at 200 mVpp and 10 kHz is -56.9 dB or better in every drive at every corner, every regulated-cascode loop keeps 65.5 degrees or more, and the input offset has a sigma of 10.4 mV on outp over 30 mismatch samples at tt (sections below). The block draws 65.4 uA to 73.6 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
+The range row is met on the schematic in both drives at every corner. The worst figure is 379 mVpp at fs, -40 C, 1.62 V, with one input driven, against the specification's 300 mVpp. Gm is 149.9 uA/V at tt, 27 C and 124.0 uA/V to 176.7 uA/V over the six corners. Rout is 167.2 MOhm or more at every supply and temperature of every process (below). THD at 200 mVpp and 10 kHz is -56.9 dB or better in every drive at every corner, every regulated-cascode loop keeps 65.5 degrees or more, and the input offset has a sigma of 9.1 mV on outp over 30 mismatch samples at tt (sections below). The block draws 65.9 uA to 73.7 uA, the most at ff, 125 C, 1.98 V, which is 92% of the specification's 80 uA. The reference current is included. Every branch current is back within 0.001% of its operating point 200 us after the supply ramp at each corner, so no loop keeps a state with zero current. Because the range row is met in both drives, no headroom lever was tried on the schematic. The sizing guide records the six attempts of the sizing study.
 
-Eight margins are under 50 mV. Six come with one input moved by 150 mV at -40 C, 1.62 V. The tail of the pair on the moved input keeps 17 mV of Vsd over its Vsdsat at sf, -40 C, and the follower sink on the falling input keeps 28 mV at fs, -40 C. These are the same limits that the sizing study left 6 mV short of their budgets (finding C1). The range still holds there, but the margins leave little room for mismatch and wiring, so finding C1 stays open for the layout's extracted dc bench. X_in sits at 0.150 V at sf, -40 C and 0.161 V at tt, -40 C rather than the plan's 0.2 V, because the vcn diode is drawn at the kit's minimum width, so the NMOS mirror bottoms keep 37 mV to 48 mV there. Their drain voltages are held equal by the RGC amplifiers (X_out within 4 mV of X_in in the windows table).
+Eight margins are under 50 mV. Six come with one input moved by 150 mV at -40 C, 1.62 V. The tail of the pair on the moved input keeps 16 mV of Vsd over its Vsdsat at sf, -40 C, and the follower sink on the falling input keeps 29 mV at fs, -40 C. These are the same limits that the sizing study left 6 mV short of their budgets (finding C1). The range still holds there, but the margins leave little room for mismatch and wiring, so finding C1 stays open for the layout's extracted dc bench. X_in sits at 0.150 V at sf, -40 C and 0.162 V at tt, -40 C rather than the plan's 0.2 V, because the vcn diode is drawn at the kit's minimum width, so the NMOS mirror bottoms keep 37 mV to 48 mV there. Their drain voltages are held equal by the RGC amplifiers (X_out within 4 mV of X_in in the windows table).
 
 The tables below are written by `make op` and `make compare` between their markers, and must not be edited by hand. A margin is Vds - Vdsat (Vsd - Vsdsat for PMOS) in mV, the smallest over the seven points of the three drives, and a bold figure is under 50 mV. The RGC room is the smallest distance from an amplifier's output to its ceiling, the tail node less the driving device's Vsdsat. The lowest and highest output are the output voltages at which the NMOS cascode and the PMOS cascode leave saturation, and the integrator bench needs vref +- 0.24 V between them. The bench table gives outp's figures. outn's agree with them within 0.1 mVpp, 0.1 uA/V and 0.01 MHz at every corner on the schematic.
 
@@ -62,20 +62,20 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | followers | sinks | nv_pair | tails | mirror_in | amplifiers | out_bottom | out_cascode | copy_bottom | copy_cascode | pullup_in | pullup_bottom | pullup_cascode | bias |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1303 | 98 | 359 | 311 | 65 | 349 | 62 | 553 | 62 | 428 | 91 | 87 | 628 | 385 |
-| ss_cold | 1205 | **39** | 376 | 94 | 66 | 162 | 64 | 581 | 64 | 171 | 68 | 64 | 501 | 147 |
-| sf_cold | 1161 | 83 | 508 | **17** | **39** | 154 | **37** | 606 | **37** | 167 | 67 | 65 | 499 | 120 |
-| fs_cold | 1218 | **28** | 287 | 173 | 58 | 218 | 55 | 590 | 55 | 237 | 61 | 52 | 513 | 212 |
-| ff_hot | 1015 | 174 | 315 | 204 | 62 | 236 | 58 | 512 | 58 | 369 | 110 | 108 | 390 | 312 |
-| ss_hot | 1406 | 143 | 271 | 557 | 105 | 259 | 101 | 465 | 101 | 650 | 129 | 130 | 723 | 418 |
-| ff_hot_1v98 | 1373 | 176 | 316 | 556 | 65 | 295 | 61 | 507 | 61 | 720 | 113 | 111 | 743 | 386 |
-| ss_hot_1v62 | 1048 | 140 | 270 | 205 | 101 | 200 | 97 | 471 | 97 | 299 | 125 | 126 | 371 | 266 |
-| sf_hot_1v62 | 1003 | 186 | 405 | 124 | 70 | 273 | 67 | 503 | 67 | 301 | 120 | 122 | 374 | 243 |
-| sf_hot_1v98 | 1361 | 188 | 406 | 476 | 73 | 352 | 69 | 498 | 69 | 652 | 123 | 126 | 727 | 374 |
-| fs_hot_1v62 | 1060 | 129 | 182 | 284 | 90 | 145 | 86 | 483 | 86 | 370 | 114 | 111 | 386 | 336 |
-| fs_hot_1v98 | 1418 | 131 | 182 | 636 | 93 | 203 | 89 | 478 | 89 | 720 | 117 | 114 | 740 | 430 |
-| tt_cold | 1368 | 56 | 397 | 268 | 50 | 332 | **48** | 596 | **48** | 377 | 66 | 61 | 683 | 339 |
-| tt_hot | 1210 | 158 | 294 | 380 | 82 | 250 | 78 | 490 | 78 | 511 | 119 | 118 | 557 | 402 |
+| tt | 1303 | 100 | 359 | 310 | 65 | 349 | 62 | 553 | 62 | 427 | 90 | 86 | 628 | 387 |
+| ss_cold | 1206 | **40** | 376 | 93 | 67 | 160 | 64 | 580 | 64 | 170 | 68 | 64 | 501 | 148 |
+| sf_cold | 1161 | 84 | 508 | **16** | **40** | 153 | **37** | 605 | **37** | 166 | 67 | 64 | 499 | 121 |
+| fs_cold | 1218 | **29** | 287 | 171 | 58 | 217 | 56 | 589 | 56 | 236 | 60 | 52 | 513 | 213 |
+| ff_hot | 1015 | 177 | 315 | 203 | 62 | 236 | 58 | 512 | 58 | 368 | 109 | 107 | 390 | 316 |
+| ss_hot | 1406 | 146 | 271 | 555 | 105 | 259 | 101 | 465 | 101 | 650 | 128 | 130 | 724 | 428 |
+| ff_hot_1v98 | 1373 | 179 | 316 | 555 | 65 | 295 | 61 | 507 | 61 | 720 | 112 | 111 | 743 | 393 |
+| ss_hot_1v62 | 1048 | 143 | 270 | 203 | 101 | 200 | 97 | 471 | 97 | 299 | 125 | 125 | 371 | 269 |
+| sf_hot_1v62 | 1003 | 189 | 405 | 123 | 70 | 272 | 67 | 502 | 67 | 300 | 119 | 122 | 375 | 246 |
+| sf_hot_1v98 | 1361 | 191 | 406 | 475 | 73 | 352 | 69 | 498 | 69 | 651 | 123 | 126 | 728 | 381 |
+| fs_hot_1v62 | 1060 | 132 | 181 | 283 | 91 | 145 | 86 | 483 | 86 | 369 | 114 | 110 | 387 | 339 |
+| fs_hot_1v98 | 1418 | 134 | 182 | 635 | 93 | 203 | 89 | 478 | 89 | 720 | 117 | 114 | 740 | 440 |
+| tt_cold | 1368 | 57 | 397 | 267 | 50 | 331 | **48** | 596 | **48** | 377 | 66 | 61 | 683 | 340 |
+| tt_hot | 1210 | 161 | 293 | 379 | 82 | 249 | 78 | 490 | 78 | 510 | 118 | 118 | 557 | 411 |
 <!-- end margins -->
 
 ## Marked margins
@@ -85,12 +85,12 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | group | corner | device | point | margin (mV) |
 |---|---|---|---|---|
-| sinks | ss_cold | xcell.xmsn | inn alone, moved by -150 mV | **39** |
-| tails | sf_cold | xcell.xmtb | inp alone, moved by +150 mV | **17** |
-| mirror_in | sf_cold | xn2.xmi | inn alone, moved by -150 mV | **39** |
+| sinks | ss_cold | xcell.xmsn | inn alone, moved by -150 mV | **40** |
+| tails | sf_cold | xcell.xmtb | inp alone, moved by +150 mV | **16** |
+| mirror_in | sf_cold | xn2.xmi | inn alone, moved by -150 mV | **40** |
 | out_bottom | sf_cold | xn2.xmoout | inn alone, moved by -150 mV | **37** |
 | copy_bottom | sf_cold | xn2.xmoout2 | inn alone, moved by -150 mV | **37** |
-| sinks | fs_cold | xcell.xmsn | inn alone, moved by -150 mV | **28** |
+| sinks | fs_cold | xcell.xmsn | inn alone, moved by -150 mV | **29** |
 | out_bottom | tt_cold | xn2.xmoout | balanced, +150 mV differential | **48** |
 | copy_bottom | tt_cold | xn2.xmoout2 | balanced, +150 mV differential | **48** |
 <!-- end marked -->
@@ -102,20 +102,20 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | X_in (V) | X_out (V) | RGC gate (V) | RGC room (mV) | lowest output (V) | highest output (V) | vref +- 0.24 V |
 |---|---|---|---|---|---|---|---|
-| tt | 0.196 | 0.193 | 0.848 | 349 | 0.272 | 1.453 | holds |
-| ss_cold | 0.177 | 0.174 | 0.891 | 367 | 0.244 | 1.326 | holds |
-| sf_cold | 0.150 | 0.148 | 0.808 | 457 | 0.219 | 1.324 | holds |
-| fs_cold | 0.168 | 0.165 | 0.894 | 310 | 0.235 | 1.338 | holds |
+| tt | 0.196 | 0.193 | 0.849 | 349 | 0.272 | 1.453 | holds |
+| ss_cold | 0.177 | 0.175 | 0.892 | 366 | 0.245 | 1.326 | holds |
+| sf_cold | 0.150 | 0.148 | 0.809 | 457 | 0.220 | 1.324 | holds |
+| fs_cold | 0.168 | 0.166 | 0.895 | 309 | 0.236 | 1.338 | holds |
 | ff_hot | 0.220 | 0.217 | 0.794 | 236 | 0.313 | 1.215 | holds |
-| ss_hot | 0.266 | 0.262 | 0.889 | 260 | 0.359 | 1.548 | holds |
+| ss_hot | 0.266 | 0.262 | 0.889 | 259 | 0.360 | 1.549 | holds |
 | ff_hot_1v98 | 0.225 | 0.221 | 0.802 | 295 | 0.318 | 1.568 | holds |
-| ss_hot_1v62 | 0.261 | 0.257 | 0.880 | 201 | 0.354 | 1.196 | holds |
-| sf_hot_1v62 | 0.229 | 0.226 | 0.791 | 293 | 0.322 | 1.199 | holds |
-| sf_hot_1v98 | 0.234 | 0.230 | 0.800 | 353 | 0.327 | 1.552 | holds |
-| fs_hot_1v62 | 0.249 | 0.245 | 0.879 | 145 | 0.342 | 1.211 | holds |
+| ss_hot_1v62 | 0.261 | 0.257 | 0.880 | 200 | 0.354 | 1.196 | holds |
+| sf_hot_1v62 | 0.229 | 0.226 | 0.792 | 293 | 0.322 | 1.200 | holds |
+| sf_hot_1v98 | 0.234 | 0.230 | 0.800 | 353 | 0.327 | 1.553 | holds |
+| fs_hot_1v62 | 0.249 | 0.245 | 0.879 | 145 | 0.342 | 1.212 | holds |
 | fs_hot_1v98 | 0.254 | 0.250 | 0.888 | 203 | 0.347 | 1.565 | holds |
-| tt_cold | 0.161 | 0.159 | 0.856 | 413 | 0.229 | 1.508 | holds |
-| tt_hot | 0.242 | 0.238 | 0.839 | 250 | 0.335 | 1.382 | holds |
+| tt_cold | 0.162 | 0.159 | 0.856 | 412 | 0.229 | 1.508 | holds |
+| tt_hot | 0.242 | 0.238 | 0.840 | 250 | 0.335 | 1.382 | holds |
 <!-- end windows -->
 
 ## Currents
@@ -125,49 +125,49 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | reference | bias | followers | tails | RGC amplifiers | copies | outputs | sum (uA) | supply (uA) | of 80 uA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.00 | 2.04 | 2.88 | 7.65 | 2.04 | 7.64 | 45.83 | 70.09 | 70.09 | 88% |
-| ss_cold | 2.00 | 1.91 | 2.78 | 7.15 | 1.90 | 7.14 | 42.78 | 65.66 | 65.66 | 82% |
-| sf_cold | 2.00 | 1.92 | 2.83 | 7.10 | 1.91 | 7.09 | 42.53 | 65.38 | 65.38 | 82% |
-| fs_cold | 2.00 | 1.93 | 2.77 | 7.23 | 1.93 | 7.22 | 43.24 | 66.31 | 66.31 | 83% |
-| ff_hot | 2.00 | 2.05 | 2.97 | 7.69 | 2.05 | 7.68 | 46.07 | 70.52 | 70.54 | 88% |
-| ss_hot | 2.00 | 2.11 | 2.95 | 7.99 | 2.13 | 7.98 | 47.88 | 73.04 | 73.06 | 91% |
-| ff_hot_1v98 | 2.00 | 2.13 | 2.98 | 8.05 | 2.15 | 8.04 | 48.22 | 73.56 | 73.58 | 92% |
-| ss_hot_1v62 | 2.00 | 2.03 | 2.95 | 7.64 | 2.03 | 7.63 | 45.77 | 70.05 | 70.06 | 88% |
-| sf_hot_1v62 | 2.00 | 2.04 | 2.98 | 7.63 | 2.04 | 7.62 | 45.71 | 70.01 | 70.03 | 88% |
-| sf_hot_1v98 | 2.00 | 2.12 | 2.98 | 8.00 | 2.13 | 7.99 | 47.93 | 73.15 | 73.17 | 91% |
-| fs_hot_1v62 | 2.00 | 2.04 | 2.94 | 7.70 | 2.05 | 7.69 | 46.09 | 70.50 | 70.52 | 88% |
-| fs_hot_1v98 | 2.00 | 2.12 | 2.94 | 8.04 | 2.14 | 8.03 | 48.16 | 73.44 | 73.46 | 92% |
-| tt_cold | 2.00 | 1.99 | 2.80 | 7.46 | 1.99 | 7.45 | 44.66 | 68.36 | 68.36 | 85% |
-| tt_hot | 2.00 | 2.08 | 2.96 | 7.85 | 2.09 | 7.84 | 47.02 | 71.84 | 71.86 | 90% |
+| tt | 2.00 | 2.04 | 2.88 | 7.68 | 2.05 | 7.67 | 45.99 | 70.31 | 70.31 | 88% |
+| ss_cold | 2.00 | 1.92 | 2.79 | 7.20 | 1.92 | 7.19 | 43.10 | 66.12 | 66.12 | 83% |
+| sf_cold | 2.00 | 1.93 | 2.83 | 7.16 | 1.92 | 7.15 | 42.87 | 65.86 | 65.86 | 82% |
+| fs_cold | 2.00 | 1.94 | 2.77 | 7.28 | 1.94 | 7.27 | 43.55 | 66.76 | 66.76 | 83% |
+| ff_hot | 2.00 | 2.05 | 2.97 | 7.72 | 2.06 | 7.71 | 46.23 | 70.74 | 70.75 | 88% |
+| ss_hot | 2.00 | 2.11 | 2.95 | 8.00 | 2.13 | 7.99 | 47.93 | 73.10 | 73.12 | 91% |
+| ff_hot_1v98 | 2.00 | 2.13 | 2.97 | 8.06 | 2.15 | 8.05 | 48.28 | 73.64 | 73.66 | 92% |
+| ss_hot_1v62 | 2.00 | 2.03 | 2.95 | 7.66 | 2.04 | 7.65 | 45.91 | 70.25 | 70.26 | 88% |
+| sf_hot_1v62 | 2.00 | 2.04 | 2.98 | 7.66 | 2.05 | 7.64 | 45.88 | 70.24 | 70.26 | 88% |
+| sf_hot_1v98 | 2.00 | 2.12 | 2.98 | 8.01 | 2.13 | 8.00 | 47.99 | 73.23 | 73.24 | 92% |
+| fs_hot_1v62 | 2.00 | 2.04 | 2.94 | 7.72 | 2.06 | 7.71 | 46.23 | 70.70 | 70.71 | 88% |
+| fs_hot_1v98 | 2.00 | 2.12 | 2.94 | 8.05 | 2.14 | 8.04 | 48.21 | 73.51 | 73.52 | 92% |
+| tt_cold | 2.00 | 2.00 | 2.80 | 7.50 | 2.00 | 7.49 | 44.90 | 68.69 | 68.69 | 86% |
+| tt_hot | 2.00 | 2.08 | 2.96 | 7.86 | 2.10 | 7.85 | 47.12 | 71.98 | 71.99 | 90% |
 <!-- end currents -->
 
 ## Systematic offset
 
-At zero input, with both outputs held at vref, each output of dota_nv leaves a few tens of nA: -15.2 nA at tt, 27 C, and from -45.0 nA (fs, -40 C, 1.62 V) to +9.6 nA (sf, 125 C, 1.98 V) over the corners and crossings. Referred to the input as -I / Gm, the differential input that brings the current to zero, that is 101.7 uV at tt and at most 256 uV (fs, -40 C). The two outputs are mirror images, so outn's figure has the opposite sign. The table below is written by `make op` from the rest point of each run, with Gm from an ac run at 1 kHz on the same point.
+At zero input, with both outputs held at vref, each output of dota_nv leaves a few tens of nA: -15.3 nA at tt, 27 C, and from -45.5 nA (fs, -40 C, 1.62 V) to +9.6 nA (sf, 125 C, 1.98 V) over the corners and crossings. Referred to the input as -I / Gm, the differential input that brings the current to zero, that is 102.0 uV at tt and at most 257 uV (fs, -40 C). The two outputs are mirror images, so outn's figure has the opposite sign. The table below is written by `make op` from the rest point of each run, with Gm from an ac run at 1 kHz on the same point.
 
-The current is the difference between the NMOS pull-down and the PMOS pull-up of each output. The pull-down, the regulated mirror's first output, runs 0.12% to 0.15% under B times its input, because its RGC amplifier holds X_out 2.2 mV to 4.1 mV under X_in (its own systematic offset), and the short mirror bottoms (gds/Id about 0.45 /V at tt) turn that into current. The 1:1 copy that feeds the pull-up has its own amplifier and the same error within 0.003%, so the two cancel. What remains is the copy error of the unregulated PMOS pull-up mirror, -0.21% to +0.01%. Its input cascode (W 12.28 um L 1 um) is matched to the output cascode (W 32 um L 2 um) at tt from the single-device sweeps, and in the block the output bottom's Vsd sits 9.3 mV under the input diode's at fs, -40 C, 4.5 mV at tt and 1.0 mV over at ss, 125 C. At 125 C about 4.7 nA more comes from junction leakage on the output node. These figures come from the operating points of the same `make op` runs, read device by device at tt, at the four cold corners and at five of the hot ones.
+The current is the difference between the NMOS pull-down and the PMOS pull-up of each output. The pull-down, the regulated mirror's first output, runs 0.12% to 0.15% under B times its input, because its RGC amplifier holds X_out 2.2 mV to 4.1 mV under X_in (its own systematic offset), and the short mirror bottoms (gds/Id about 0.45 /V at tt) turn that into current. The 1:1 copy that feeds the pull-up has its own amplifier and the same error within 0.003%, so the two cancel. What remains is the copy error of the unregulated PMOS pull-up mirror, -0.21% to +0.01%. Its input cascode (W 12.28 um L 1 um) is matched to the output cascode (W 32 um L 2 um) at tt from the single-device sweeps, and in the block the output bottom's Vsd sits 9.3 mV under the input diode's at fs, -40 C, 4.5 mV at tt and 1.0 mV over at ss, 125 C. At 125 C about 4.7 nA more comes from junction leakage on the output node. These figures come from the operating points of the `make op` runs before the even unit counts, read device by device at tt, at the four cold corners and at five of the hot ones. The even counts moved every rest current by 0.5 nA or less.
 
-tests/dota.test compares the input-referred value at tt with a second simulation, the zero crossing of the output current in a dc sweep of +-10 mV in 2 mV steps: 101.69 uV from the rest point and 101.69 uV from the sweep, for both outputs (its run on 2026-12-25). An earlier note read up to 0.51 uA of rest current, about 3.4 mV at the input, from the block runs of the sizing study's last pass. The sizing study's netlist, whose devices are one instance of nf fingers, still reads up to 1.1 uA at the cold corners where the schematic reads under 50 nA, so that figure belongs to the study netlist and not to the block.
+tests/dota.test compares the input-referred value at tt with a second simulation, the zero crossing of the output current in a dc sweep of +-10 mV in 2 mV steps: 101.98 uV from the rest point and 101.98 uV from the sweep, for both outputs (its run on 2026-12-25). An earlier note read up to 0.51 uA of rest current, about 3.4 mV at the input, from the block runs of the sizing study's last pass. The sizing study's netlist, whose devices are one instance of nf fingers, still reads up to 1.1 uA at the cold corners where the schematic reads under 50 nA, so that figure belongs to the study netlist and not to the block.
 
 <!-- begin offset -->
 Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
 
 | corner | outp at rest (nA) | outp Gm (uA/V) | outp input-referred (uV) | outn at rest (nA) | outn Gm (uA/V) | outn input-referred (uV) |
 |---|---|---|---|---|---|---|
-| tt | -15.20 | 149.5 | 101.7 | -15.20 | -149.5 | -101.7 |
-| ss_cold | -20.30 | 172.5 | 117.7 | -20.30 | -172.5 | -117.7 |
-| sf_cold | -13.41 | 174.4 | 76.9 | -13.41 | -174.4 | -76.9 |
-| fs_cold | -44.99 | 175.7 | 256.1 | -44.99 | -175.7 | -256.1 |
-| ff_hot | -4.16 | 123.7 | 33.7 | -4.16 | -123.7 | -33.7 |
-| ss_hot | 6.03 | 124.8 | -48.3 | 6.03 | -124.8 | 48.3 |
-| ff_hot_1v98 | -2.46 | 128.4 | 19.2 | -2.46 | -128.4 | -19.2 |
-| ss_hot_1v62 | 4.43 | 120.4 | -36.8 | 4.43 | -120.4 | 36.8 |
-| sf_hot_1v62 | 7.77 | 121.8 | -63.8 | 7.77 | -121.8 | 63.8 |
-| sf_hot_1v98 | 9.56 | 126.4 | -75.6 | 9.56 | -126.4 | 75.6 |
-| fs_hot_1v62 | -7.42 | 122.3 | 60.7 | -7.42 | -122.3 | -60.7 |
-| fs_hot_1v98 | -5.88 | 126.8 | 46.4 | -5.88 | -126.8 | -46.4 |
-| tt_cold | -27.15 | 180.4 | 150.5 | -27.15 | -180.4 | -150.5 |
-| tt_hot | 1.33 | 124.4 | -10.7 | 1.33 | -124.4 | 10.7 |
+| tt | -15.29 | 149.9 | 102.0 | -15.29 | -149.9 | -102.0 |
+| ss_cold | -20.47 | 173.5 | 118.0 | -20.47 | -173.5 | -118.0 |
+| sf_cold | -13.51 | 175.5 | 77.0 | -13.51 | -175.5 | -77.0 |
+| fs_cold | -45.46 | 176.7 | 257.2 | -45.46 | -176.7 | -257.2 |
+| ff_hot | -4.21 | 124.0 | 33.9 | -4.21 | -124.0 | -33.9 |
+| ss_hot | 6.04 | 124.9 | -48.3 | 6.04 | -124.9 | 48.3 |
+| ff_hot_1v98 | -2.48 | 128.5 | 19.3 | -2.48 | -128.5 | -19.3 |
+| ss_hot_1v62 | 4.45 | 120.7 | -36.8 | 4.45 | -120.7 | 36.8 |
+| sf_hot_1v62 | 7.81 | 122.1 | -63.9 | 7.81 | -122.1 | 63.9 |
+| sf_hot_1v98 | 9.58 | 126.5 | -75.7 | 9.58 | -126.5 | 75.7 |
+| fs_hot_1v62 | -7.48 | 122.6 | 61.0 | -7.48 | -122.6 | -61.0 |
+| fs_hot_1v98 | -5.92 | 126.9 | 46.6 | -5.92 | -126.9 | -46.6 |
+| tt_cold | -27.35 | 181.2 | 150.9 | -27.35 | -181.2 | -150.9 |
+| tt_hot | 1.33 | 124.6 | -10.6 | 1.33 | -124.6 | 10.6 |
 <!-- end offset -->
 
 ## Linear range
@@ -177,18 +177,18 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | block | corner | balanced | inp alone | inn alone | Gm (uA/V) |
 |---|---|---|---|---|---|
-| dota_nv | tt | 541 | 516 | 516 | 149.5 |
-| dota_nv | ss_cold | 426 | 393 | 393 | 172.6 |
-| dota_nv | sf_cold | 421 | 389 | 389 | 174.4 |
-| dota_nv | fs_cold | 424 | 379 | 379 | 175.7 |
-| dota_nv | ff_hot | 677 | 660 | 660 | 123.5 |
-| dota_nv | ss_hot | 687 | 639 | 639 | 125.1 |
-| dota_conv | tt | 351 | 341 | 341 | 149.6 |
-| dota_conv | ss_cold | 340 | 112 | 112 | 152.9 |
-| dota_conv | sf_cold | 373 | 56 | 56 | 129.5 |
-| dota_conv | fs_cold | 305 | 240 | 240 | 164.1 |
-| dota_conv | ff_hot | 400 | 207 | 207 | 129.9 |
-| dota_conv | ss_hot | 419 | 404 | 404 | 129.6 |
+| dota_nv | tt | 541 | 517 | 517 | 149.9 |
+| dota_nv | ss_cold | 426 | 393 | 393 | 173.6 |
+| dota_nv | sf_cold | 421 | 390 | 390 | 175.5 |
+| dota_nv | fs_cold | 424 | 379 | 379 | 176.7 |
+| dota_nv | ff_hot | 677 | 660 | 660 | 123.8 |
+| dota_nv | ss_hot | 687 | 640 | 640 | 125.2 |
+| dota_conv | tt | 352 | 343 | 343 | 150.0 |
+| dota_conv | ss_cold | 343 | 111 | 111 | 153.3 |
+| dota_conv | sf_cold | 375 | 56 | 56 | 129.7 |
+| dota_conv | fs_cold | 306 | 239 | 239 | 164.8 |
+| dota_conv | ff_hot | 401 | 207 | 207 | 130.3 |
+| dota_conv | ss_hot | 419 | 404 | 404 | 129.7 |
 <!-- end ranges -->
 
 ## Benches
@@ -198,70 +198,70 @@ Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml`
 
 | corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv | Rout nv (MOhm) | Rout conv | THD nv (dB) | THD conv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 149.5 | 149.6 | 541.3 | 351.2 | 516.1 | 341.4 | 70.1 | 69.5 | 17.1 | 17.3 | 247.1 | 251.4 | -57.5 | -57.0 |
-| ss_cold | 172.5 | 152.9 | 427.2 | 340.1 | 393.5 | 112.7 | 65.7 | 59.6 | 18.1 | 17.2 | 216.0 | 262.6 | -60.8 | -35.7 |
-| sf_cold | 174.4 | 129.5 | 420.5 | 373.1 | 389.2 | 55.9 | 65.4 | 44.6 | 18.2 | 13.8 | 201.8 | 422.4 | -59.3 | -27.4 |
-| fs_cold | 175.7 | 164.1 | 424.4 | 304.8 | 379.0 | 239.5 | 66.3 | 65.0 | 17.9 | 18.1 | 182.0 | 190.2 | -59.1 | -50.0 |
-| ff_hot | 123.7 | 130.0 | 676.5 | 399.6 | 659.6 | 208.2 | 70.5 | 67.8 | 15.5 | 15.3 | 179.0 | 194.0 | -56.9 | -44.1 |
-| ss_hot | 124.8 | 129.6 | 687.8 | 418.8 | 638.6 | 404.4 | 73.1 | 72.7 | 15.6 | 15.9 | 313.4 | 316.6 | -59.8 | -59.9 |
+| tt | 149.9 | 150.0 | 541.5 | 351.9 | 516.7 | 343.2 | 70.3 | 69.8 | 17.2 | 17.4 | 245.7 | 249.6 | -57.5 | -57.0 |
+| ss_cold | 173.5 | 153.3 | 427.4 | 343.1 | 393.6 | 111.1 | 66.1 | 59.9 | 18.2 | 17.2 | 213.9 | 261.6 | -61.1 | -35.5 |
+| sf_cold | 175.5 | 129.7 | 420.8 | 374.9 | 389.5 | 55.8 | 65.9 | 44.7 | 18.3 | 13.9 | 199.9 | 422.6 | -59.3 | -27.4 |
+| fs_cold | 176.7 | 164.8 | 424.6 | 306.2 | 379.3 | 238.8 | 66.8 | 65.5 | 18.0 | 18.2 | 180.1 | 188.0 | -59.1 | -49.9 |
+| ff_hot | 124.0 | 130.4 | 676.9 | 400.9 | 660.3 | 207.6 | 70.8 | 68.1 | 15.6 | 15.4 | 178.0 | 192.1 | -56.9 | -44.1 |
+| ss_hot | 124.9 | 129.7 | 687.9 | 419.0 | 639.8 | 404.0 | 73.1 | 72.8 | 15.7 | 15.9 | 312.6 | 315.4 | -59.8 | -59.9 |
 <!-- end compare -->
 
 ## Output resistance
 
-Each output's resistance is the pull-down and the pull-up in parallel, and the pull-up sets it. The NMOS regulated cascode reads 806 MOhm to 1.44 GOhm over the grid, and the PMOS pull-up 165 MOhm to 404 MOhm with its output cascodes of W 32 um L 2 um (sizing guide, step 7). With the first design's 0.5 um cascodes the outputs read 40 MOhm to 70 MOhm (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25, before the change), against the specification's 100 MOhm. The rout bench now gives 168.8 MOhm at its worst point, ff, -40 C, 1.62 V, and 179 MOhm at its worst corner, ff, 125 C (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25). That meets the row by 69% but misses the design target of 200 MOhm at the worst point. A 4 um cascode gives 250 MOhm there and 7.4 MHz of Gm bandwidth, under the specification's 10 MHz, and a regulated pull-up, the route to the paper's 1 GOhm, needs an amplifier whose output reaches below its own input pair's source at -40 C (the plan's output stage), so it was not built.
+Each output's resistance is the pull-down and the pull-up in parallel, and the pull-up sets it. The NMOS regulated cascode reads 740 MOhm to 1.53 GOhm over the grid, and the PMOS pull-up 217 MOhm to 403 MOhm with its output cascodes of W 32 um L 2 um (table below). With the first design's 0.5 um cascodes the outputs read 40 MOhm to 70 MOhm (`signoff sim signoff/dota.toml rout --schematic` on 2026-12-25, before the change), against the specification's 100 MOhm. The rout bench now gives 167.2 MOhm at its worst point, ff, -40 C, 1.62 V, and 178 MOhm at its worst corner, ff, 125 C (`signoff run signoff/dota.toml` on 2026-12-25, with the even unit counts). That meets the row by 67% but misses the design target of 200 MOhm at the worst point. A 4 um cascode gives 250 MOhm there and 7.4 MHz of Gm bandwidth, under the specification's 10 MHz, and a regulated pull-up, the route to the paper's 1 GOhm, needs an amplifier whose output reaches below its own input pair's source at -40 C (the plan's output stage), so it was not built.
 
-The table below comes from a run of its own that splits each output into its halves with a 0 V source in each, 1 V at 10 Hz on one output with the other at vref, over the grid of supplies and temperatures at each process. Its worst point, ff, -40 C, 1.62 V, reads 170 MOhm against the bench's 168.8 MOhm. Rout falls toward the top of the swing, where the pull-up cascode's Vsd shrinks. At vref + 0.24 V, 1.62 V and 125 C every process reads 75 MOhm to 77 MOhm, under the 100 MOhm that the row asks at vref. The specification's row is taken at vref, so this is not a miss of the table, but the integrator bench of the next issue sees it at the peaks of its swing.
+The table below comes from a run of its own that splits each output into its halves with a 0 V source in each, 1 V at 10 Hz on one output with the other at vref, over the grid of supplies and temperatures at each process. Its worst point, ff, -40 C, 1.62 V, reads 169 MOhm against the bench's 167.2 MOhm. Rout falls toward the top of the swing, where the pull-up cascode's Vsd shrinks. At vref + 0.24 V, 1.62 V and 125 C every process reads 75 MOhm to 77 MOhm, under the 100 MOhm that the row asks at vref. The specification's row is taken at vref, so this is not a miss of the table, but the integrator bench of the next issue sees it at the peaks of its swing.
 
 <!-- begin rout -->
 Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota_conv.sch.
 
 | process | vdd (V) | temp (C) | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.62 | -40 | 194 | 1029 | 240 | 194 | 1029 | 240 |
-| tt | 1.62 | 27 | 212 | 1184 | 258 | 212 | 1184 | 258 |
-| tt | 1.62 | 125 | 198 | 1162 | 238 | 198 | 1162 | 238 |
-| tt | 1.8 | -40 | 222 | 1026 | 283 | 222 | 1026 | 283 |
-| tt | 1.8 | 27 | 250 | 1190 | 317 | 250 | 1190 | 317 |
-| tt | 1.8 | 125 | 250 | 1194 | 316 | 250 | 1194 | 316 |
-| tt | 1.98 | -40 | 242 | 1026 | 317 | 242 | 1026 | 317 |
-| tt | 1.98 | 27 | 278 | 1196 | 362 | 278 | 1196 | 362 |
-| tt | 1.98 | 125 | 288 | 1217 | 377 | 288 | 1217 | 377 |
-| ss | 1.62 | -40 | 218 | 1364 | 260 | 218 | 1364 | 260 |
-| ss | 1.62 | 27 | 234 | 1514 | 277 | 234 | 1514 | 277 |
-| ss | 1.62 | 125 | 214 | 1411 | 252 | 214 | 1411 | 252 |
-| ss | 1.8 | -40 | 252 | 1359 | 309 | 252 | 1359 | 309 |
-| ss | 1.8 | 27 | 280 | 1523 | 342 | 280 | 1523 | 342 |
-| ss | 1.8 | 125 | 274 | 1460 | 338 | 274 | 1460 | 338 |
-| ss | 1.98 | -40 | 276 | 1355 | 346 | 276 | 1355 | 346 |
-| ss | 1.98 | 27 | 312 | 1529 | 392 | 312 | 1529 | 392 |
-| ss | 1.98 | 125 | 318 | 1494 | 404 | 318 | 1494 | 404 |
-| sf | 1.62 | -40 | 204 | 933 | 261 | 204 | 933 | 261 |
-| sf | 1.62 | 27 | 219 | 1104 | 273 | 219 | 1104 | 273 |
-| sf | 1.62 | 125 | 203 | 1147 | 246 | 203 | 1147 | 246 |
-| sf | 1.8 | -40 | 231 | 923 | 307 | 231 | 923 | 307 |
-| sf | 1.8 | 27 | 257 | 1102 | 336 | 257 | 1102 | 336 |
-| sf | 1.8 | 125 | 256 | 1157 | 328 | 256 | 1157 | 328 |
-| sf | 1.98 | -40 | 250 | 922 | 344 | 250 | 922 | 344 |
-| sf | 1.98 | 27 | 285 | 1104 | 384 | 285 | 1104 | 384 |
-| sf | 1.98 | 125 | 293 | 1166 | 392 | 293 | 1166 | 392 |
-| fs | 1.62 | -40 | 184 | 1114 | 220 | 184 | 1114 | 220 |
-| fs | 1.62 | 27 | 203 | 1231 | 243 | 203 | 1231 | 243 |
-| fs | 1.62 | 125 | 189 | 1057 | 230 | 189 | 1057 | 230 |
-| fs | 1.8 | -40 | 211 | 1117 | 260 | 211 | 1117 | 260 |
-| fs | 1.8 | 27 | 241 | 1251 | 298 | 241 | 1251 | 298 |
-| fs | 1.8 | 125 | 241 | 1145 | 305 | 241 | 1145 | 305 |
-| fs | 1.98 | -40 | 231 | 1119 | 291 | 231 | 1119 | 291 |
-| fs | 1.98 | 27 | 268 | 1265 | 341 | 268 | 1265 | 341 |
-| fs | 1.98 | 125 | 279 | 1204 | 363 | 279 | 1204 | 363 |
-| ff | 1.62 | -40 | 170 | 743 | 221 | 170 | 743 | 221 |
-| ff | 1.62 | 27 | 189 | 890 | 239 | 189 | 890 | 239 |
-| ff | 1.62 | 125 | 181 | 921 | 225 | 181 | 921 | 225 |
-| ff | 1.8 | -40 | 193 | 742 | 260 | 193 | 742 | 260 |
-| ff | 1.8 | 27 | 220 | 895 | 292 | 220 | 895 | 292 |
-| ff | 1.8 | 125 | 225 | 942 | 296 | 225 | 942 | 296 |
-| ff | 1.98 | -40 | 209 | 743 | 291 | 209 | 743 | 291 |
-| ff | 1.98 | 27 | 243 | 900 | 334 | 243 | 900 | 334 |
-| ff | 1.98 | 125 | 257 | 957 | 351 | 257 | 957 | 351 |
+| tt | 1.62 | -40 | 193 | 1025 | 237 | 193 | 1025 | 237 |
+| tt | 1.62 | 27 | 210 | 1180 | 256 | 210 | 1180 | 256 |
+| tt | 1.62 | 125 | 196 | 1159 | 237 | 196 | 1159 | 237 |
+| tt | 1.8 | -40 | 220 | 1024 | 281 | 220 | 1024 | 281 |
+| tt | 1.8 | 27 | 249 | 1188 | 315 | 249 | 1188 | 315 |
+| tt | 1.8 | 125 | 249 | 1192 | 315 | 249 | 1192 | 315 |
+| tt | 1.98 | -40 | 241 | 1024 | 315 | 241 | 1024 | 315 |
+| tt | 1.98 | 27 | 277 | 1194 | 360 | 277 | 1194 | 360 |
+| tt | 1.98 | 125 | 287 | 1216 | 376 | 287 | 1216 | 376 |
+| ss | 1.62 | -40 | 216 | 1358 | 257 | 216 | 1358 | 257 |
+| ss | 1.62 | 27 | 233 | 1509 | 275 | 233 | 1509 | 275 |
+| ss | 1.62 | 125 | 212 | 1407 | 250 | 212 | 1407 | 250 |
+| ss | 1.8 | -40 | 250 | 1355 | 306 | 250 | 1355 | 306 |
+| ss | 1.8 | 27 | 278 | 1520 | 340 | 278 | 1520 | 340 |
+| ss | 1.8 | 125 | 273 | 1458 | 336 | 273 | 1458 | 336 |
+| ss | 1.98 | -40 | 274 | 1353 | 344 | 274 | 1353 | 344 |
+| ss | 1.98 | 27 | 311 | 1527 | 391 | 311 | 1527 | 391 |
+| ss | 1.98 | 125 | 318 | 1493 | 403 | 318 | 1493 | 403 |
+| sf | 1.62 | -40 | 202 | 929 | 258 | 202 | 929 | 258 |
+| sf | 1.62 | 27 | 217 | 1100 | 271 | 217 | 1100 | 271 |
+| sf | 1.62 | 125 | 201 | 1143 | 244 | 201 | 1143 | 244 |
+| sf | 1.8 | -40 | 229 | 921 | 305 | 229 | 921 | 305 |
+| sf | 1.8 | 27 | 256 | 1099 | 334 | 256 | 1099 | 334 |
+| sf | 1.8 | 125 | 255 | 1155 | 327 | 255 | 1155 | 327 |
+| sf | 1.98 | -40 | 249 | 921 | 341 | 249 | 921 | 341 |
+| sf | 1.98 | 27 | 284 | 1102 | 382 | 284 | 1102 | 382 |
+| sf | 1.98 | 125 | 292 | 1165 | 390 | 292 | 1165 | 390 |
+| fs | 1.62 | -40 | 182 | 1110 | 217 | 182 | 1110 | 217 |
+| fs | 1.62 | 27 | 201 | 1227 | 241 | 201 | 1227 | 241 |
+| fs | 1.62 | 125 | 188 | 1054 | 229 | 188 | 1054 | 229 |
+| fs | 1.8 | -40 | 209 | 1114 | 258 | 209 | 1114 | 258 |
+| fs | 1.8 | 27 | 239 | 1249 | 296 | 239 | 1249 | 296 |
+| fs | 1.8 | 125 | 240 | 1143 | 303 | 240 | 1143 | 303 |
+| fs | 1.98 | -40 | 230 | 1117 | 289 | 230 | 1117 | 289 |
+| fs | 1.98 | 27 | 267 | 1264 | 339 | 267 | 1264 | 339 |
+| fs | 1.98 | 125 | 278 | 1203 | 362 | 278 | 1203 | 362 |
+| ff | 1.62 | -40 | 169 | 740 | 218 | 169 | 740 | 218 |
+| ff | 1.62 | 27 | 187 | 887 | 237 | 187 | 887 | 237 |
+| ff | 1.62 | 125 | 180 | 918 | 223 | 180 | 918 | 223 |
+| ff | 1.8 | -40 | 191 | 740 | 258 | 191 | 740 | 258 |
+| ff | 1.8 | 27 | 219 | 893 | 290 | 219 | 893 | 290 |
+| ff | 1.8 | 125 | 224 | 940 | 294 | 224 | 940 | 294 |
+| ff | 1.98 | -40 | 208 | 742 | 288 | 208 | 742 | 288 |
+| ff | 1.98 | 27 | 242 | 899 | 332 | 242 | 899 | 332 |
+| ff | 1.98 | 125 | 256 | 956 | 350 | 256 | 956 | 350 |
 <!-- end rout -->
 
 At the ends of the integrator's swing, with the tested output at vref +- 0.24 V and the other at vref, at 1.62 V:
@@ -271,44 +271,44 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | process | vdd (V) | temp (C) | tested output at | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.62 | -40 | vref -0.24 V | 222 | 861 | 299 | 222 | 861 | 299 |
-| tt | 1.62 | -40 | vref +0.24 V | 130 | 1095 | 148 | 130 | 1095 | 148 |
-| tt | 1.62 | 125 | vref -0.24 V | 244 | 836 | 345 | 244 | 836 | 345 |
-| tt | 1.62 | 125 | vref +0.24 V | 76 | 1346 | 81 | 76 | 1346 | 81 |
-| ss | 1.62 | -40 | vref -0.24 V | 252 | 1114 | 325 | 252 | 1114 | 325 |
-| ss | 1.62 | -40 | vref +0.24 V | 143 | 1472 | 158 | 143 | 1472 | 158 |
-| ss | 1.62 | 125 | vref -0.24 V | 267 | 963 | 369 | 267 | 963 | 369 |
-| ss | 1.62 | 125 | vref +0.24 V | 76 | 1668 | 79 | 76 | 1668 | 79 |
-| sf | 1.62 | -40 | vref -0.24 V | 230 | 785 | 326 | 230 | 785 | 326 |
-| sf | 1.62 | -40 | vref +0.24 V | 137 | 989 | 159 | 137 | 989 | 159 |
-| sf | 1.62 | 125 | vref -0.24 V | 251 | 837 | 359 | 251 | 837 | 359 |
-| sf | 1.62 | 125 | vref +0.24 V | 76 | 1320 | 80 | 76 | 1320 | 80 |
-| fs | 1.62 | -40 | vref -0.24 V | 211 | 927 | 273 | 211 | 927 | 273 |
-| fs | 1.62 | -40 | vref +0.24 V | 123 | 1191 | 137 | 123 | 1191 | 137 |
-| fs | 1.62 | 125 | vref -0.24 V | 229 | 745 | 332 | 229 | 745 | 332 |
-| fs | 1.62 | 125 | vref +0.24 V | 77 | 1236 | 82 | 77 | 1236 | 82 |
-| ff | 1.62 | -40 | vref -0.24 V | 192 | 636 | 274 | 192 | 636 | 274 |
-| ff | 1.62 | -40 | vref +0.24 V | 117 | 782 | 138 | 117 | 782 | 138 |
-| ff | 1.62 | 125 | vref -0.24 V | 220 | 692 | 322 | 220 | 692 | 322 |
-| ff | 1.62 | 125 | vref +0.24 V | 76 | 1046 | 82 | 76 | 1046 | 82 |
+| tt | 1.62 | -40 | vref -0.24 V | 220 | 857 | 296 | 220 | 857 | 296 |
+| tt | 1.62 | -40 | vref +0.24 V | 129 | 1091 | 146 | 129 | 1091 | 146 |
+| tt | 1.62 | 125 | vref -0.24 V | 243 | 833 | 343 | 243 | 833 | 343 |
+| tt | 1.62 | 125 | vref +0.24 V | 76 | 1342 | 81 | 76 | 1342 | 81 |
+| ss | 1.62 | -40 | vref -0.24 V | 249 | 1109 | 322 | 249 | 1109 | 322 |
+| ss | 1.62 | -40 | vref +0.24 V | 141 | 1467 | 156 | 141 | 1467 | 156 |
+| ss | 1.62 | 125 | vref -0.24 V | 265 | 960 | 367 | 265 | 960 | 367 |
+| ss | 1.62 | 125 | vref +0.24 V | 75 | 1664 | 79 | 75 | 1664 | 79 |
+| sf | 1.62 | -40 | vref -0.24 V | 228 | 781 | 323 | 228 | 781 | 323 |
+| sf | 1.62 | -40 | vref +0.24 V | 136 | 985 | 157 | 136 | 985 | 157 |
+| sf | 1.62 | 125 | vref -0.24 V | 250 | 834 | 356 | 250 | 834 | 356 |
+| sf | 1.62 | 125 | vref +0.24 V | 75 | 1316 | 80 | 75 | 1316 | 80 |
+| fs | 1.62 | -40 | vref -0.24 V | 209 | 923 | 270 | 209 | 923 | 270 |
+| fs | 1.62 | -40 | vref +0.24 V | 122 | 1187 | 136 | 122 | 1187 | 136 |
+| fs | 1.62 | 125 | vref -0.24 V | 228 | 743 | 330 | 228 | 743 | 330 |
+| fs | 1.62 | 125 | vref +0.24 V | 76 | 1233 | 81 | 76 | 1233 | 81 |
+| ff | 1.62 | -40 | vref -0.24 V | 190 | 633 | 271 | 190 | 633 | 271 |
+| ff | 1.62 | -40 | vref +0.24 V | 116 | 779 | 136 | 116 | 779 | 136 |
+| ff | 1.62 | 125 | vref -0.24 V | 219 | 690 | 320 | 219 | 690 | 320 |
+| ff | 1.62 | 125 | vref +0.24 V | 75 | 1043 | 81 | 75 | 1043 | 81 |
 <!-- end rout_swing -->
 
 ## THD
 
 The thd bench (xschem/tb_thd_nv.sch) is the paper's integrator test circuit: 1 nF from each output to vref, here with 100 kOhm in parallel as the DC path that the block's offset current needs. At 10 kHz the resistor is 6.3 times the capacitor's impedance, so it lowers the output by 1.2%, and 200 mVpp at the input gives about 0.24 V peak at each output, near the top of the output window. Three blocks run in one transient, one in each drive: balanced, inp alone with inn at vref (the paper's drive and the shaper's), and inn alone. benches/thd_post.tcl takes harmonics 2 to 9 from a discrete Fourier sum over the last 5 periods, after 10 periods of settling (the output's time constant is one period), on a fixed step of 200 ns. thd_p_db and thd_n_db are the worst of the three drives. A convergence run at tt with 20 periods of settling and a 100 ns step moved every figure by less than 0.01 dB.
 
-tests/dota-hand.test compares the post script's THD with ngspice's fourier over the last period of the same waveform at tt, inp alone: -57.61 dB and -57.61 dB on outp. The worst figure over the six corners is -56.9 dB at ff, 125 C, 16.9 dB inside the specification's -40 dB (`signoff sim signoff/dota.toml thd --schematic` on 2026-12-25). The table below gives every drive of both blocks from `make compare`.
+tests/dota-hand.test compares the post script's THD with ngspice's fourier over the last period of the same waveform at tt, inp alone: -57.66 dB and -57.66 dB on outp. The worst figure over the six corners is -56.9 dB at ff, 125 C, 16.9 dB inside the specification's -40 dB (`signoff run signoff/dota.toml` on 2026-12-25). The table below gives every drive of both blocks from `make compare`.
 
 <!-- begin thd_drives -->
 Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv for the reference).
 
 | corner | outp balanced nv (dB) | conv | outp inp alone nv | conv | outp inn alone nv | conv | outn balanced nv | conv | outn inp alone nv | conv | outn inn alone nv | conv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -57.5 | -57.4 | -57.6 | -57.0 | -57.6 | -57.0 | -57.5 | -57.4 | -57.6 | -57.0 | -57.6 | -57.0 |
-| ss_cold | -60.8 | -57.0 | -61.3 | -35.7 | -61.1 | -35.7 | -60.8 | -57.0 | -61.1 | -35.7 | -61.3 | -35.7 |
-| sf_cold | -60.0 | -58.5 | -59.4 | -27.4 | -59.3 | -27.4 | -60.0 | -58.5 | -59.4 | -27.4 | -59.4 | -27.4 |
-| fs_cold | -59.3 | -55.0 | -59.9 | -50.0 | -59.1 | -50.4 | -59.3 | -55.0 | -59.1 | -50.4 | -59.9 | -50.0 |
-| ff_hot | -56.9 | -59.7 | -57.0 | -44.1 | -57.0 | -44.1 | -56.9 | -59.7 | -57.0 | -44.1 | -57.0 | -44.1 |
+| tt | -57.5 | -57.4 | -57.7 | -57.0 | -57.6 | -57.0 | -57.5 | -57.4 | -57.6 | -57.0 | -57.7 | -57.0 |
+| ss_cold | -61.1 | -57.2 | -61.5 | -35.5 | -61.2 | -35.5 | -61.1 | -57.2 | -61.2 | -35.5 | -61.5 | -35.5 |
+| sf_cold | -60.3 | -58.5 | -59.4 | -27.4 | -59.3 | -27.4 | -60.3 | -58.5 | -59.3 | -27.4 | -59.4 | -27.4 |
+| fs_cold | -59.5 | -55.0 | -60.1 | -49.9 | -59.1 | -50.3 | -59.5 | -55.0 | -59.1 | -50.3 | -60.1 | -49.9 |
+| ff_hot | -56.9 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 | -56.9 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 |
 | ss_hot | -59.8 | -60.5 | -59.8 | -59.9 | -59.8 | -60.0 | -59.8 | -60.5 | -59.8 | -60.0 | -59.8 | -59.9 |
 <!-- end thd_drives -->
 
@@ -321,15 +321,15 @@ Made by `make thd` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dot
 
 | input (Vpp) | dota_nv (dB) | dota_conv (dB) |
 |---|---|---|
-| 0.05 | -78.7 | -81.0 |
-| 0.1 | -67.2 | -69.2 |
-| 0.2 | -57.6 | -57.0 |
-| 0.3 | -56.5 | -49.6 |
+| 0.05 | -78.8 | -81.3 |
+| 0.1 | -67.3 | -69.3 |
+| 0.2 | -57.7 | -57.1 |
+| 0.3 | -56.5 | -49.7 |
 | 0.4 | -58.9 | -44.2 |
-| 0.5 | -43.8 | -39.4 |
-| 0.6 | -35.7 | -34.8 |
+| 0.5 | -43.8 | -39.5 |
+| 0.6 | -35.8 | -34.8 |
 | 0.8 | -28.3 | -28.1 |
-| 1 | -25.6 | -24.9 |
+| 1 | -25.7 | -24.9 |
 <!-- end thd_amplitude -->
 
 ## Regulated-cascode loops
@@ -345,19 +345,19 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 |---|---|---|---|---|---|---|---|---|---|
 | tt | none | 9.6 | 71.4 | 11.2 | 69.6 | 9.6 | 71.4 | 11.2 | 69.6 |
 | tt | wiring | 5.0 | 80.2 | 5.4 | 78.7 | 5.0 | 80.2 | 5.4 | 78.7 |
-| tt | regulated | 9.5 | 70.6 | 11.2 | 66.9 | 9.5 | 70.6 | 11.2 | 66.9 |
-| ss_cold | none | 10.6 | 69.9 | 12.2 | 68.5 | 10.6 | 69.9 | 12.2 | 68.5 |
-| ss_cold | wiring | 5.6 | 79.3 | 6.0 | 77.8 | 5.6 | 79.3 | 6.0 | 77.8 |
+| tt | regulated | 9.6 | 70.6 | 11.2 | 66.9 | 9.6 | 70.6 | 11.2 | 66.9 |
+| ss_cold | none | 10.6 | 69.9 | 12.3 | 68.5 | 10.6 | 69.9 | 12.3 | 68.5 |
+| ss_cold | wiring | 5.7 | 79.3 | 6.1 | 77.8 | 5.7 | 79.3 | 6.1 | 77.8 |
 | ss_cold | regulated | 10.6 | 69.1 | 12.2 | 65.7 | 10.6 | 69.1 | 12.2 | 65.7 |
-| sf_cold | none | 10.4 | 70.4 | 12.3 | 68.8 | 10.4 | 70.4 | 12.3 | 68.8 |
+| sf_cold | none | 10.5 | 70.4 | 12.4 | 68.8 | 10.5 | 70.4 | 12.4 | 68.8 |
 | sf_cold | wiring | 5.6 | 79.5 | 6.1 | 78.0 | 5.6 | 79.5 | 6.1 | 78.0 |
-| sf_cold | regulated | 10.4 | 69.7 | 12.3 | 65.9 | 10.4 | 69.7 | 12.3 | 65.9 |
-| fs_cold | none | 10.7 | 69.9 | 12.5 | 68.4 | 10.7 | 69.9 | 12.5 | 68.4 |
+| sf_cold | regulated | 10.5 | 69.7 | 12.3 | 65.9 | 10.5 | 69.7 | 12.3 | 65.9 |
+| fs_cold | none | 10.8 | 69.9 | 12.6 | 68.4 | 10.8 | 69.9 | 12.6 | 68.4 |
 | fs_cold | wiring | 5.7 | 79.3 | 6.2 | 77.7 | 5.7 | 79.3 | 6.2 | 77.7 |
-| fs_cold | regulated | 10.7 | 69.1 | 12.5 | 65.5 | 10.7 | 69.1 | 12.5 | 65.5 |
+| fs_cold | regulated | 10.8 | 69.1 | 12.5 | 65.5 | 10.8 | 69.1 | 12.5 | 65.5 |
 | ff_hot | none | 7.9 | 72.6 | 9.4 | 70.7 | 7.9 | 72.6 | 9.4 | 70.7 |
 | ff_hot | wiring | 4.1 | 81.0 | 4.5 | 79.4 | 4.1 | 81.0 | 4.5 | 79.4 |
-| ff_hot | regulated | 7.9 | 71.8 | 9.3 | 67.9 | 7.9 | 71.8 | 9.3 | 67.9 |
+| ff_hot | regulated | 7.9 | 71.8 | 9.4 | 67.9 | 7.9 | 71.8 | 9.4 | 67.9 |
 | ss_hot | none | 8.3 | 71.8 | 9.6 | 70.3 | 8.3 | 71.8 | 9.6 | 70.3 |
 | ss_hot | wiring | 4.3 | 80.6 | 4.6 | 79.2 | 4.3 | 80.6 | 4.6 | 79.2 |
 | ss_hot | regulated | 8.3 | 71.0 | 9.5 | 67.5 | 8.3 | 71.0 | 9.5 | 67.5 |
@@ -365,16 +365,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 ## Mismatch
 
-The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs at vref. An ac run at 1 kHz gives each output's Gm, and a balanced ramp of the differential input from -100 mV to +100 mV at 2 mV/us gives the input at which each output's current crosses zero. benches/mismatch_post.tcl prints both outputs' offsets, offset_mv (the larger in magnitude, with its sign) and gm_ratio_pct, 100 (Gm_p / Gm_n - 1). signoff runs it for 30 samples at tt with seeds 1 to 30 (`signoff sim signoff/dota.toml mismatch --schematic` on 2026-12-25):
+The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs at vref. An ac run at 1 kHz gives each output's Gm, and a balanced ramp of the differential input from -100 mV to +100 mV at 2 mV/us gives the input at which each output's current crosses zero. benches/mismatch_post.tcl prints both outputs' offsets, offset_mv (the larger in magnitude, with its sign) and gm_ratio_pct, 100 (Gm_p / Gm_n - 1). signoff runs it for 30 samples at tt with seeds 1 to 30 (`signoff run signoff/dota.toml` on 2026-12-25):
 
 | Figure | Mean | Sigma | Least | Greatest | Specification (stretch) |
 |---|---|---|---|---|---|
-| offset of outp (mV) | -4.87 | 10.36 | -20.15 | 19.78 |  |
-| offset of outn (mV) | -2.62 | 11.55 | -22.27 | 19.99 |  |
-| offset_mv, the worse output (mV) | -3.96 | 13.79 | -22.27 | 19.99 | sigma at most 3 mV |
-| gm_ratio_pct (%) | 1.05 | 2.94 | -4.34 | 6.58 | sigma at most 1% |
+| offset of outp (mV) | 2.01 | 9.11 | -19.75 | 20.44 |  |
+| offset of outn (mV) | -0.60 | 11.08 | -24.74 | 20.06 |  |
+| offset_mv, the worse output (mV) | -0.17 | 12.60 | -24.74 | 20.44 | sigma at most 3 mV |
+| gm_ratio_pct (%) | 0.17 | 2.55 | -5.56 | 7.83 | sigma at most 1% |
 
-Without mismatch the same bench reads 0.104 mV on outp at tt, the systematic offset of the table above (101.7 uV from the rest point). Both stretch rows are missed, by 4.6 times and 2.9 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 10.36 mV in its own run, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.34 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
+The samples come from the schematic with the even unit counts of the tails and sinks, whose extra devices draw their own random values, so they differ from the earlier run's (13.79 mV and 2.94% on the schematic before the change). Beside these, the systematic offset at tt is 102.0 uV (table above). Both stretch rows are missed, by 4.2 times and 2.6 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 9.11 mV in its own run, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.33 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
 
 ## Datasheet
 
@@ -386,7 +386,7 @@ The templates in cace/templates are the testbenches of xschem/, typed out by xsc
 
 Where CACE reports a parameter as an error, gives it no status, or leaves no data for it, `make datasheet` runs that parameter as an ngspice control script: the netlisted testbench of build/xschem under a head with the same conditions, and the same post scripts. The Path column of the datasheet names the path that ran each row, and a row that no path ran is marked as not run with its reason. Before the document is written, the status that CACE gives each row is compared with the row judged on CACE's own data, and a disagreement stops the run.
 
-In the run of `make datasheet` on 2026-12-25, CACE ran every parameter, and no row needed the ngspice path. Every binding row and every row of the project's own is met, with the same worst figures as signoff's tables above. The Gm spread is met (120.4 uA/V to 188.1 uA/V), and both sigma rows are missed (13.79 mV and 2.94%). Each row's figure at tt equals the figure of `signoff sim --schematic --corner tt` from the same bench to the four digits that the post scripts print, so no difference above 1% needs explaining. Both tools run the same decks, with the same model sections, seeds, ngspice options and ngspice settings (one thread, hsa mode).
+In the run of `make datasheet` on 2026-12-25, on the schematic with the even unit counts, CACE ran every parameter, and no row needed the ngspice path. Every binding row and every row of the project's own is met, with the same worst figures as signoff's tables above. The Gm spread is met (120.7 uA/V to 188.6 uA/V), and both sigma rows are missed (12.6 mV and 2.55%). Each row's figure at tt equals the figure of `signoff sim --schematic --corner tt` from the same bench to the four digits that the post scripts print, so no difference above 1% needs explaining. Both tools run the same decks, with the same model sections, seeds, ngspice options and ngspice settings (one thread, hsa mode).
 
 A few behaviours of CACE 2.13 shape the run:
 
@@ -404,10 +404,10 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 
 | corner | worst departure (%) | device | verdict |
 |---|---|---|---|
-| tt | 0.000 | xn1.xmbb | holds |
-| ss_cold | 0.000 | xn1.xmcout2 | holds |
-| sf_cold | 0.001 | xn1.xmcout2 | holds |
-| fs_cold | 0.001 | xn1.xmaa | holds |
-| ff_hot | 0.000 | xn1.xmkb | holds |
+| tt | 0.001 | xn1.xmcout2 | holds |
+| ss_cold | 0.001 | xn1.xmcout2 | holds |
+| sf_cold | 0.000 | xn1.xmcout2 | holds |
+| fs_cold | 0.001 | xn1.xmcout2 | holds |
+| ff_hot | 0.001 | xn1.xmcout2 | holds |
 | ss_hot | 0.001 | xn1.xmcout2 | holds |
 <!-- end startup -->

@@ -55,7 +55,7 @@ The sizing works from gm/Id of the kit's devices, not from the square law. The N
 
     Gm = A_f x B x 4n/(n+1)^2 x I_T x gm/Id
 
-The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. The 1:1 copy's RGC amplifier drives a cascode B times smaller than the output's, so its amplifier output carries gate capacitance of its own (2 units of the cascode's device), which holds its loop at 65 degrees or more. The tile library's rgc mirror does not draw that capacitance yet, so the block's layout needs it added to the mirror generator before LVS can match the schematic. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
+The sizing study (the sizing guide, `make sizing`) chose n = 7 and a unit of W 1 um L 1 um, whose narrow device runs at gm/Id of about 15 /V at tt, 27 C, and then B = 6 and I_T = 3.75 uA, for a cell Gm of 25.0 uA/V and a block Gm of 150 uA/V at tt, 27 C. The two output branches carry 45 uA. Each rgc mirror has an amplifier for each output, four in all. The mirrors' units are W 2 um L 1 um (NMOS) and W 4 um L 1 um (PMOS). The NMOS cascodes are 0.5 um long, the PMOS pull-up's output cascodes W 32 um L 2 um and its input cascodes W 12.28 um L 1 um. The 1:1 copy's RGC amplifier drives a cascode B times smaller than the output's, so its amplifier output carries gate capacitance of its own (2 units of the cascode's device), which holds its loop at 65 degrees or more. The mirror generator draws those units (its comp parameter) at the row ends of the cascodes. Units of twice that length put the PMOS pull-up input's pole near 7.6 MHz and left the Gm bandwidth at 5.3 MHz, so the length was halved at the same W/L, which gives 21 MHz or more at every corner.
 
 | Branch | Current (uA) |
 |---|---|
@@ -87,8 +87,8 @@ The library is the Tcl package `tiles`, loaded into Magic with `package require 
 | Generator | Parameters | Ports |
 |---|---|---|
 | `tiles::pair` | type (n or p), w, l, fingers, style (interdigitated or centroid), dummies, ring | da db ga gb s b |
-| `tiles::mirror` | type, w, l, cascode w and l, ratio (1:1 to 1:8), second ratio (0 to 8), style (cascode or rgc), amplifier w and l, ring | cascode: in out vc s b; rgc: in out vc vb va s b; out2 after out with a second ratio |
-| `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), b, and w with a deep n-well |
+| `tiles::mirror` | type, w, l, cascode w and l, input cascode w and l (jw, jl), ratio (1:1 to 1:8), second ratio (0 to 8), style (cascode or rgc), amplifier input, tail and load w and l, tail units, compensation units on out2's amplifier output, bulk (b or s), ring | cascode: in out vc s b; rgc: in out vc vb va s b; out2 after out with a second ratio; no b with bulk s |
+| `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), common source, bulk (b or s), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), or dX gX and one s with a common source, b unless bulk is s, and w with a deep n-well |
 | `tiles::ring` | tap (n or p), inner box, width, metal strap, and optionally w, l and fingers of one enclosed transistor | b; d g s b with a transistor |
 | `tiles::route` | wires, via stacks and straps between named pins | none |
 
@@ -97,6 +97,10 @@ Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist i
 Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". A cell without a MOS would keep "c", because Magic's resistance extraction can fail on it. signoff's lvs refuses a schematic with no device, so the signed-off ring cells each enclose one transistor, and bare rings are test cells for the project's own ring-net check.
 
 In both mirror styles the input branch is a low-voltage cascode: the bottom devices' gates sit on in, and the input cascode's gate is vc. In the cascode style the output cascode's gate is vc too. In the rgc style it is driven by the auxiliary amplifier drawn in the cell, a differential stage whose inputs are the two bottom drains X_in and X_out, with a tail device biased from vb and supplied from va (vdd for an NMOS mirror, whose amplifier has a PMOS input pair; vss for a PMOS mirror). The unit devices of input and output are interleaved in one row, so the ratio holds under a gradient. In a PMOS rgc mirror the amplifier's NMOS input pair must have a Vgs above the PMOS cascode's Vsg by a saturation voltage, so the pair is narrow and long and the cascode wide. Each side of the block needs a ratio-B copy and a 1:1 copy from one input, so a mirror can have a second output (out2) with its own ratio, interleaved with the first output and the input in one row, with its own cascode and, in the rgc style, its own amplifier. The mirror bench judges the worst output of each cell, and the centroid check holds each output's centroid on the input's.
+
+A tile's ports follow the schematic's subcircuit it stands for. The block's mirrors and arrays have their body on their source (dota_nrgc and dota_pcas on s, each NV pair on its tail, each follower on its output, tails and sinks on their rail), so their tiles take bulk = s. The ring is then tied to the source net at one point and the tile has no b port, so the tile's port list is the subcircuit's. The generator is the one place where this is decided, and LVS of the block's cells holds the two together.
+
+Every p-diffusion must lie within 15 um of an n-tap (rule LU.3 of the kit's full deck), and every n-diffusion within 15 um of a p-tap (LU.2). Each generator computes, for every row of diffusion, its largest distance from the nearest side of its ring, and refuses a size that puts it past the ring contacts' reach, with a message that names the parameter. Wide devices are therefore split into fingers (the block's pull-up takes four). The computed edge was compared with Magic's full deck on PMOS cells at and past it (`make reach`, which stubs the check out to draw the wider cells). A pair, an array and a mirror's bottom and cascode rows are clean at the last accepted width, and 0.1 um more (0.08 um for the array) gives LU.3 errors. The sweep cells named _reach sit at that edge for both device types.
 
 An array gives each letter its own source port, and diffusion is shared only between neighbouring units whose sources are on one net. The NV cell's M1 and M3 share one tail and M2 and M4 another, so a single source port would join the tails and turn the cell into one balanced pair. With the deep n-well option an NMOS array sits in its own p-well, with b as the p-well's tap ring and w as the n-well ring over the deep n-well; the input followers use this.
 
@@ -129,6 +133,7 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 | `make test` | installs what is missing and runs the unit tests, printing `N passed, N failed` |
 | `make netlists` | writes the schematics and testbenches from the sizes files if they changed, and netlists them with xschem |
 | `make op` | operating points, ranges and start-up of both netlists at the corners and crossings, outside CI |
+| `make reach` | draws PMOS cells at and past the generators' latch-up reach, with the check stubbed out, and runs signoff's drc on them, outside CI |
 | `make datasheet` | runs the CACE datasheet (cace/dota_nv.yaml, written from the locked limits) on the schematic, or the ngspice control scripts for a parameter that CACE will not run, and says for each row which ran |
 | `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
 
@@ -175,6 +180,51 @@ signoff/pending is the one list of unmet figures. Rows for the command's own ite
 ngspice puts no gmin on a MOS gate, so a floating gate makes the matrix singular and voids the run, which is no catch. The block's configuration therefore sets `rshunt=1e12` in its ngspice options, which ties the cut gate to ground and moves a 1 GOhm output by 0.1%. The cut amplifier then drives the cascode gate to its output ceiling, and the output is a plain cascode, about 100 MOhm to 350 MOhm depending on L and temperature. Whether that fails the 100 MOhm row depends on the clean design, which is sized for its own figures only. If the fault state still meets the row at every corner, the Rout part of the fault is a listed miss, and LVS must still catch it.
 
 The centroid check compares the centroids of the devices of an array exactly, on Magic's grid. It works because every device of a centroid array has an even unit count. It must fail when one unit of any device moves by one pitch, and when two units are swapped.
+
+## Layout
+
+layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles, routes between their ports with `tiles::route`, draws the block's power straps and port labels, and draws no device of its own. Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
+
+### Cells
+
+The block is five kinds of cell. Each is a Magic cell of its own and a subcircuit of its own in the schematic, so each is checked alone in DRC and LVS before the top level is routed. The bias branches, now drawn in the top schematic, move into a subcircuit dota_bias.
+
+| Cell | Instances | Tiles | Notes |
+|---|---|---|---|
+| dota_nv_input | 1 | the NV array (2 + 14 units of W 1 um L 1 um in an n-well on its tail, sweep cell array_block_nv) placed twice, M1 and M3 on ta, M4 and M2 on tb; the tail array (30 + 30 units) in a vdd well; the follower array (4 NMOS units in a p-well over a deep n-well, body on the follower's output) placed twice; the sink array (6 + 6 units) | the second NV array and the second follower are mirror images of the first about the block's axis |
+| dota_nrgc | 2, the second mirrored | tiles::mirror, style rgc, ratio 6 and ratio2 1, bulk s, with the compensation units of out2's amplifier and the amplifiers' tail and load sizes of the sizes file (sweep cell mirror_block_nrgc) | |
+| dota_pcas | 2, the second mirrored | tiles::mirror, style cascode, type p, ratio 6, bulk s, output cascodes W 32 um L 2 um and input cascodes W 12.28 um L 1 um, each unit in four fingers (sweep cell mirror_block_pcas) | at two fingers the cascode row lies 15.7 um inside the ring, past the 15 um reach of latch-up rule LU.3 |
+| dota_bias | 1 | arrays of the reference diode, the PMOS bias diode and mirrors, and the vcn and vcp diodes (L 8 um) | one ring a device type |
+| dota_nv | 1 | the cells above and the routes | ports on metal at the cell's edge |
+
+Every pair, array and mirror tile has its own tap ring, so the project's ring rule holds at the top level too. Every matched group has an even unit count a device, so the centroid rule compares exact centroids. The sizing study's last step gives the NV tails and the follower sinks even counts at the same currents: where a matched count is odd, it halves that type's bias unit (PMOS W 1.25 um, NMOS W 2.5 um, both L 2 um) and doubles every count of the type, so the tails become 30 + 30 units of I_T / 30 and the sinks 6 + 6, each branch at its current and density. A tail mismatch unbalances the two sides by (n - 1) / (n + 1) of its current, about 1.1 mV of offset for each 1% of mismatch, so the tails are the NV cell's largest offset term after the mirrors.
+
+### Floorplan
+
+The block is mirror-symmetric about a vertical axis. dota_nv_input sits on the axis at the bottom, with the bias cell above it. xn1 (side 1) is on the left and xn2 on the right. Each pull-up is placed above the mirror whose 1:1 copy feeds it: xp2 (input copy1, outn's pull-up) on the left above xn1, and xp1 (input copy2, outp's pull-up) on the right above xn2. copy1 and copy2 therefore stay short and on their own side, because each is the input node of a pull-up, the node that sets the Gm bandwidth. outp and outn cross the axis instead, as a pair of equal length, where the 0.5 pF load already dominates.
+
+Inside the tiles, metal1 and metal2 carry rails and gates, and metal3 the vertical trunks. The top level routes on metal3 (vertical) and metal4 (horizontal), and carries vdd and vss on metal4 and metal5 straps. Each mirror's source port is joined to its supply strap at one point, so no other branch's current flows through a mirror's own source rail.
+
+### Budgets after extraction
+
+| Net or figure | Schematic | Budget after extraction |
+|---|---|---|
+| wiring capacitance of copy1 and copy2, coupling between them counted twice | none | 40 fF each, equal within 5% |
+| wiring capacitance of side1 and side2 | none | 25 fF each, equal within 5% |
+| wiring capacitance of each follower output (16 NV gates and the p-well) | none | 50 fF each, equal within 5% |
+| X_out and X_out2 of each mirror | none | the loop table's 50 fF allowance |
+| Gm bandwidth | 15.6 MHz at worst | 12.5 MHz at worst (the specification's 10 MHz with 25% margin) |
+| systematic Gm_p / Gm_n - 1 at tt | under 0.1% | 0.3% |
+| systematic input offset at tt | 0.10 mV | 0.5 mV |
+| area | none | 0.02 mm2 (the specification's stretch row) |
+
+The schematic's column is from the schematic with the even counts (`signoff run signoff/dota.toml` and `make op` on 2026-12-25). With 40 fF added on copy1, copy2, side1 and side2 of the schematic, the gm bench gave 14.0 MHz at ff_hot, and with 100 fF on each 12.2 MHz (review runs on the netlist of 5f87d93, before the even counts). The wiring budget is therefore tight, and the extracted capacitance of each budgeted net is summed and tabled from the extracted netlist.
+
+signoff extracts the block with parasitics = "rc" and runs every bench of the table on that netlist. That is the largest cost of CI. On the schematic one run takes, on one core: thd 39 s (6 runs), dc 5.5 s (6), mismatch 3.5 s (30), gm 2.6 s (60), rout 1.75 s (60), about 630 s in all, or the 318 s of the spec stage on two cores. An RC-extracted tile netlist (mirror_n_rgc51: 60 devices, 2,070 resistors, 420 capacitors) ran its op and ac deck 4.5 times slower than its schematic, and KLU (`.option klu`) was slower still for that deck. At five times, the block's spec stage takes about 26 minutes on two cores, so the thd bench (settling periods, time step) and the number of grid points are the first levers, measured before and after, with no figure allowed to move by more than its convergence check. The loop table, the rest-current table and the swing table of the DO-OTA guide are run again on the extracted netlist, outside CI.
+
+### Faults in the layout
+
+The RGC gate fault is a patch to a copy of the mirror generator that cuts the net from X_out to the gate of the RGC amplifier's input device in the block's outp mirror. With the cut gate on rshunt to ground, that device is fully on, the amplifier's load mirror sinks almost nothing, and the amplifier's output rises to about vdd. The output cascode's bottom devices then run in triode, and rout_p falls to about 0.4 MOhm, which fails the rout rows. The cut gate is a net of its own, which fails LVS. If both mirrors are one cell, the patch cuts both outputs, which is also a fault of the block.
 
 ## Hand-over views
 

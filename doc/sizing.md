@@ -8,7 +8,7 @@ The study works on a netlist of its own (sizing/block.tcl), with each group of u
 
 The chosen cell has n = 7, a unit of W 1 um L 1 um, I_T = 3.75 uA, B = 6, vref = 0.825 V and each pair's n-well on its tail. Its worst range is 352 mVpp with one input driven and 381 mVpp balanced, both at fs, -40 C, 1.62 V, against the specification's 300 mVpp. The cell's ngspice Gm times B gives 150 uA/V at tt, 27 C. The block's study netlist draws at most 73.0 uA, at ss, 125 C, 1.98 V, against 80 uA.
 
-Two budgets are not met. At the single drive's extremes the follower sink keeps 74 mV (fs, -40 C) against the plan's 80 mV, and the tail keeps 96 mV of Vsd (sf, -40 C) against 100 mV, after the six attempts of the headroom table. The levers that close the gap (a lower I_T with a larger B, a shorter or wider unit) cost the range more than 300 mVpp allows. Both stay open for the schematic's operating points and dc bench, under finding C1. The pull-up's bottom device keeps 0.30 V at ff, 125 C and 0.20 V at fs, -40 C, against the 0.4 V that finding C3 asked for its Rout, and the pull-up cascode's length (2 um, step 7) carries the output resistance instead. Its worst Rout, 175 MOhm on the study netlist, meets the specification's 100 MOhm but not the study's own target of 200 MOhm, which no length reaches while the Gm bandwidth keeps 12.5 MHz.
+Two budgets are not met. At the single drive's extremes the follower sink keeps 74 mV (fs, -40 C) against the plan's 80 mV, and the tail keeps 96 mV of Vsd (sf, -40 C) against 100 mV, after the six attempts of the headroom table. The levers that close the gap (a lower I_T with a larger B, a shorter or wider unit) cost the range more than 300 mVpp allows. Both stay open for the schematic's operating points and dc bench, under finding C1. The pull-up's bottom device keeps 0.30 V at ff, 125 C and 0.20 V at fs, -40 C, against the 0.4 V that finding C3 asked for its Rout, and the pull-up cascode's length (2 um, step 7) carries the output resistance instead. Its worst Rout, 174 MOhm on the study netlist, meets the specification's 100 MOhm but not the study's own target of 200 MOhm, which no length reaches while the Gm bandwidth keeps 12.5 MHz.
 
 ## Choices
 
@@ -26,13 +26,14 @@ Made by `make sizing` on 2026-12-25.
 - vcp diode: W 0.89 um L 8 um, Vsg 1.257 V at ff, 125 C for 0.4 V on the pull-up's bottom device
 - n-wells on tail: the wide devices' Vsg at sf, -40 C, 1.62 V is 1.188 V with the wells on vdd and 1.158 V on the tails
 - headroom: no attempt holds every budget; the levers kept up to 'lower-current tails: B up one, I_T down by B / (B + 1), n chosen again' leave the input stage 6 mV short of its tightest budget at vref 0.825 V, while the range holds in both drives
+- even counts: NV tails 15 and follower sinks 3 units; an odd count cannot share one exact centroid, so the bias unit is halved (PMOS W 1.25 um L 2 um, NMOS W 2.5 um L 2 um) and every count of a halved type doubled (tails 30, sinks 6, reference 8, feed 4, PMOS diode 8, vcn 4, vcp 2, RGC amplifier tails 4), each branch at its current and density
 - chosen: n = 7, unit W 1 um L 1 um, I_T = 3.75 uA, B = 6, vref = 0.825 V, n-wells on tail, design total 69.00 uA
-- pull-up cascode: W 32 um L 2 um at the same W/L, no length that keeps 12.5 MHz of bandwidth reaches 200.0 MOhm; the one whose worst Rout over the rout points is largest (175 MOhm), vcp diode W 0.7 um
+- pull-up cascode: W 32 um L 2 um at the same W/L, no length that keeps 12.5 MHz of bandwidth reaches 200.0 MOhm; the one whose worst Rout over the rout points is largest (174 MOhm), vcp diode W 0.7 um
 - pull-up input cascode: W 12.28 um L 1 um, the shortest kit length whose Vsg, matched at tt, stays within 6.7 mV of the output cascode's at every corner
 - out2 compensation: 2 units of the cascode's size on out2's amplifier output, the fewest whose worst phase margin over every loop and corner, with and without 50 fF on each regulated node, is at least 60.0 degrees (65.1 degrees)
 - y(x): the ngspice cell at tt, 27 C gives an effective Vb of 131.7 mV, from its slope at 0 V
 - plot written to doc/nv_transfer.png
-- Gm at tt, 27 C from the cell and B: 150.1 uA/V
+- Gm at tt, 27 C from the cell and B: 150.5 uA/V
 <!-- end notes -->
 
 ## The NV transfer
@@ -180,9 +181,13 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/attempt*.
 | 6 | NV unit 1.5 times as wide, n chosen again | undone | 0.830 | 79 | 80 | 95 | 299 | 1151 | -5 | 303 | 295 | 69.0 |
 <!-- end attempts -->
 
+### Even unit counts
+
+The layout matches each pair of groups that share one centroid, the two NV tails and the two follower sinks, and an odd count cannot put two groups on one exact centroid. This step therefore looks at the matched counts after the headroom levers, because the ratio lever scales the tail count. Where a type's matched count is odd, it halves that type's bias unit and doubles every count of the type, so each branch keeps its current at the same current density. With 15 tail units and 3 sink units both types are split: the PMOS unit becomes W 1.25 um L 2 um (tails 30 + 30, PMOS bias diode 8, vcn feed 4, RGC amplifier tails 4) and the NMOS unit W 2.5 um L 2 um (sinks 6 + 6, reference 8, feed 4, vcp feed 2). The step refuses a unit that would fall under the kit's 0.42 um or off the 10 nm grid, and the study stops if any design current moves. The pull-up cascode and the loop compensation below are chosen after it, on the even sizes.
+
 ## Pull-up cascode
 
-The pull-up of each output is a PMOS low-voltage cascode, and it sets the output resistance, because the NMOS regulated cascode of the pull-down is ten times higher. The step chooses the output cascode's length at the W/L of the first design (16), from ac runs of the block's netlist at tt and at both supplies and both temperature ends of every process, with 1 V at 10 Hz on each output in turn and both halves of the output measured apart. It keeps only lengths whose Gm bandwidth into 0.5 pF stays at 12.5 MHz or more at the six corners, and among them takes the shortest whose worst Rout reaches 200 MOhm, twice the specification's 100 MOhm. No length does. L 4 um reaches 262 MOhm but leaves 7.5 MHz in the step's gm runs. The pole was taken to be the cascode's gate capacitance at its source, X_out, but a later review found no such pole in a pull-up of its own sizing, so the cause is not isolated (finding E6 of the design review). The step therefore takes L 2 um, W 32 um, with 175 MOhm at its worst point (ff, -40 C, 1.62 V) and 16.3 MHz at its worst corner. The vcp diode is sized again for the chosen cascode by the rule of step 4.
+The pull-up of each output is a PMOS low-voltage cascode, and it sets the output resistance, because the NMOS regulated cascode of the pull-down is ten times higher. The step chooses the output cascode's length at the W/L of the first design (16), from ac runs of the block's netlist at tt and at both supplies and both temperature ends of every process, with 1 V at 10 Hz on each output in turn and both halves of the output measured apart. It keeps only lengths whose Gm bandwidth into 0.5 pF stays at 12.5 MHz or more at the six corners, and among them takes the shortest whose worst Rout reaches 200 MOhm, twice the specification's 100 MOhm. No length does. L 4 um reaches 259 MOhm but leaves 7.5 MHz in the step's gm runs. The pole was taken to be the cascode's gate capacitance at its source, X_out, but a later review found no such pole in a pull-up of its own sizing, so the cause is not isolated (finding E6 of the design review). The step therefore takes L 2 um, W 32 um, with 174 MOhm at its worst point (ff, -40 C, 1.62 V) and 16.3 MHz at its worst corner. The vcp diode is sized again for the chosen cascode by the rule of step 4.
 
 The input branch's cascode carries the same current a unit and must match the output cascode's Vsg, or X_in and X_out part and the copy errs. At the output cascode's own size its gate area at X_in puts a pole under the unity gain of the mirror input's local loop (the input node drives the bottom devices, whose drain X_in drives the input cascode back into the input node). With a 4 um input cascode that loop oscillated, with 60 uA to 130 uA peak to peak on the outputs in a transient at every corner, while the ac runs still gave a finite Rout. The input cascode is therefore drawn at the shortest kit length whose width, matched at tt from the single-device sweeps, keeps its Vsg within 10 mV of the output cascode's at every corner: L 1 um, W 12.28 um, within 6.7 mV.
 
@@ -192,9 +197,9 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/pullup_*.
 | Cascode L (um) | Cascode W (um) | Input cascode W / L (um) | vcp diode W (um) | Worst Rout (MOhm) | At | Worst pull-up half (MOhm) | Worst Gm bandwidth (MHz) | At |
 |---|---|---|---|---|---|---|---|---|
 | 0.5 | 8 | 8 / 0.5 | 0.97 | 36 | ss_1v98_-40 outp | 37 | 21.9 | ff_hot |
-| 1 | 16 | 16 / 1 | 0.76 | 92 | ff_1v62_-40 outp | 102 | 23.0 | ff_hot |
-| 2 | 32 | 12.28 / 1 | 0.7 | 175 | ff_1v62_-40 outp | 224 | 16.3 | ff_hot |
-| 4 | 64 | 11.38 / 1 | 0.69 | 262 | ff_1v62_-40 outp | 373 | 7.5 | ff_hot |
+| 1 | 16 | 16 / 1 | 0.76 | 91 | ff_1v62_-40 outp | 102 | 23.0 | ff_hot |
+| 2 | 32 | 12.28 / 1 | 0.7 | 174 | ff_1v62_-40 outp | 222 | 16.3 | ff_hot |
+| 4 | 64 | 11.38 / 1 | 0.69 | 259 | ff_1v62_-40 outp | 369 | 7.5 | ff_hot |
 <!-- end pullup -->
 
 ## Loop compensation
@@ -206,13 +211,13 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/loop_*.
 
 | Capacitor units | Worst phase margin (degrees) | At | Its unity-gain frequency (MHz) |
 |---|---|---|---|
-| 0 | 28.6 | n1.out2, regulated, fs_cold | 37.7 |
-| 1 | 54.6 | n1.out2, regulated, fs_cold | 19.3 |
-| 2 | 65.1 | n1.out2, regulated, fs_cold | 13.0 |
-| 3 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
-| 4 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
-| 6 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
-| 8 | 69.2 | n1.out, regulated, ss_cold | 10.8 |
+| 0 | 28.5 | n1.out2, regulated, fs_cold | 37.9 |
+| 1 | 54.6 | n1.out2, regulated, fs_cold | 19.4 |
+| 2 | 65.1 | n1.out2, regulated, fs_cold | 13.1 |
+| 3 | 69.2 | n1.out, regulated, ss_cold | 10.9 |
+| 4 | 69.2 | n1.out, regulated, ss_cold | 10.9 |
+| 6 | 69.2 | n1.out, regulated, ss_cold | 10.9 |
+| 8 | 69.2 | n1.out, regulated, ss_cold | 10.9 |
 <!-- end loops -->
 
 ## Operating point and budgets
@@ -224,14 +229,14 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/block_*.
 
 | Corner | Follower out | Sink Vds | Tail Vsd | NV Vsg | NV drain | X_in | Copy node - X_in | RGC amp out | RGC amp ceiling | Pull-up bottom Vsd | Output low | Output high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.303 | 0.303 | 0.509 | 0.987 | 0.661 | 0.196 | 0.510 | 0.848 | 1.212 | 0.253 | 0.254 | 1.473 |
-| ss_cold | 0.232 | 0.232 | 0.275 | 1.114 | 0.715 | 0.176 | 0.241 | 0.889 | 1.274 | 0.210 | 0.221 | 1.350 |
-| sf_cold | 0.274 | 0.274 | 0.200 | 1.146 | 0.670 | 0.147 | 0.238 | 0.807 | 1.278 | 0.215 | 0.191 | 1.344 |
-| fs_cold | 0.220 | 0.220 | 0.342 | 1.058 | 0.727 | 0.170 | 0.303 | 0.895 | 1.227 | 0.197 | 0.214 | 1.364 |
-| ff_hot | 0.396 | 0.396 | 0.421 | 0.803 | 0.594 | 0.220 | 0.469 | 0.795 | 1.047 | 0.298 | 0.296 | 1.233 |
-| ss_hot | 0.367 | 0.367 | 0.781 | 0.832 | 0.632 | 0.266 | 0.752 | 0.887 | 1.161 | 0.319 | 0.344 | 1.569 |
+| tt | 0.303 | 0.303 | 0.509 | 0.987 | 0.661 | 0.196 | 0.510 | 0.849 | 1.213 | 0.253 | 0.254 | 1.473 |
+| ss_cold | 0.231 | 0.231 | 0.274 | 1.114 | 0.716 | 0.177 | 0.240 | 0.890 | 1.274 | 0.210 | 0.222 | 1.350 |
+| sf_cold | 0.274 | 0.274 | 0.200 | 1.146 | 0.670 | 0.148 | 0.237 | 0.808 | 1.279 | 0.215 | 0.192 | 1.344 |
+| fs_cold | 0.220 | 0.220 | 0.341 | 1.058 | 0.727 | 0.171 | 0.302 | 0.896 | 1.227 | 0.197 | 0.215 | 1.363 |
+| ff_hot | 0.396 | 0.396 | 0.421 | 0.803 | 0.595 | 0.221 | 0.468 | 0.795 | 1.047 | 0.297 | 0.296 | 1.233 |
+| ss_hot | 0.367 | 0.367 | 0.781 | 0.832 | 0.632 | 0.266 | 0.752 | 0.888 | 1.161 | 0.319 | 0.344 | 1.570 |
 | fs_hot | 0.353 | 0.353 | 0.495 | 0.772 | 0.640 | 0.252 | 0.468 | 0.880 | 1.045 | 0.297 | 0.328 | 1.234 |
-| sf_hot | 0.408 | 0.408 | 0.353 | 0.859 | 0.583 | 0.227 | 0.405 | 0.790 | 1.095 | 0.313 | 0.303 | 1.216 |
+| sf_hot | 0.408 | 0.408 | 0.353 | 0.859 | 0.583 | 0.227 | 0.404 | 0.791 | 1.095 | 0.313 | 0.303 | 1.216 |
 <!-- end stacks -->
 
 Branch currents in uA, drawn from vdd, against the specification's 80 uA. The design row is the hand sum of unit counts times unit currents (sizes::budget). The supply column is ngspice's current from vdd, the bias reference included, and it must equal the sum of the branches.
@@ -241,14 +246,14 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/block_*.
 
 | Corner | Reference | Bias | Followers | Tails | RGC amplifiers | 1:1 copies | Outputs | Sum of branches | Supply (ngspice) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.00 | 2.04 | 2.88 | 7.65 | 2.04 | 7.64 | 45.83 | 70.09 | 70.09 |
-| ss_cold | 2.00 | 1.90 | 2.78 | 7.13 | 1.89 | 7.12 | 42.87 | 65.68 | 65.68 |
-| sf_cold | 2.00 | 1.94 | 2.84 | 7.27 | 1.90 | 7.26 | 44.23 | 67.44 | 67.44 |
-| fs_cold | 2.00 | 1.91 | 2.76 | 7.07 | 1.94 | 7.06 | 41.60 | 64.33 | 64.33 |
-| ff_hot | 2.00 | 2.06 | 2.98 | 7.70 | 2.07 | 7.69 | 46.00 | 70.50 | 70.50 |
-| ss_hot | 2.00 | 2.10 | 2.95 | 7.98 | 2.11 | 7.97 | 47.97 | 73.08 | 73.08 |
-| fs_hot | 2.00 | 2.03 | 2.94 | 7.59 | 2.06 | 7.58 | 44.94 | 69.12 | 69.12 |
-| sf_hot | 2.00 | 2.05 | 2.99 | 7.74 | 2.03 | 7.73 | 46.90 | 71.44 | 71.44 |
+| tt | 2.00 | 2.04 | 2.88 | 7.68 | 2.05 | 7.67 | 45.99 | 70.31 | 70.31 |
+| ss_cold | 2.00 | 1.91 | 2.78 | 7.19 | 1.90 | 7.18 | 43.21 | 66.16 | 66.16 |
+| sf_cold | 2.00 | 1.95 | 2.84 | 7.33 | 1.91 | 7.32 | 44.58 | 67.92 | 67.92 |
+| fs_cold | 2.00 | 1.92 | 2.76 | 7.12 | 1.95 | 7.11 | 41.90 | 64.77 | 64.77 |
+| ff_hot | 2.00 | 2.06 | 2.98 | 7.73 | 2.07 | 7.72 | 46.15 | 70.70 | 70.70 |
+| ss_hot | 2.00 | 2.10 | 2.95 | 7.99 | 2.12 | 7.98 | 48.02 | 73.15 | 73.15 |
+| fs_hot | 2.00 | 2.03 | 2.93 | 7.61 | 2.06 | 7.60 | 45.07 | 69.30 | 69.30 |
+| sf_hot | 2.00 | 2.05 | 2.99 | 7.77 | 2.04 | 7.76 | 47.08 | 71.69 | 71.69 |
 | design | 2.00 | 2.00 | 3.00 | 7.50 | 2.00 | 7.50 | 45.00 | 69.00 | - |
 <!-- end branches -->
 
@@ -264,8 +269,8 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/ratio1_*.
 | tt | 193 | 192 |
 | ss_cold | 166 | 160 |
 | sf_cold | 166 | 123 |
-| fs_cold | 160 | 159 |
-| ff_hot | 223 | 219 |
+| fs_cold | 161 | 159 |
+| ff_hot | 224 | 220 |
 | ss_hot | 241 | 238 |
 <!-- end ratio_one -->
 
@@ -278,23 +283,23 @@ Made by `make sizing` on 2026-12-25 from build/sizing/runs/final_*.
 
 | Corner | Balanced (mVpp) | inp alone (mVpp) | inn alone (mVpp) | Cell Gm (uA/V) |
 |---|---|---|---|---|
-| tt_-40 | 426 | 409 | 409 | 29.3 |
-| tt_27 | 540 | 517 | 517 | 24.4 |
-| tt_125 | 681 | 652 | 652 | 20.4 |
-| ss_-40 | 441 | 404 | 404 | 28.4 |
-| ss_27 | 555 | 511 | 511 | 23.8 |
-| ss_125 | 696 | 647 | 647 | 19.9 |
-| sf_-40 | 468 | 434 | 434 | 28.3 |
-| sf_27 | 582 | 555 | 555 | 23.7 |
-| sf_125 | 723 | 705 | 705 | 20.0 |
-| fs_-40 | 381 | 351 | 351 | 30.3 |
-| fs_27 | 496 | 460 | 460 | 25.1 |
-| fs_125 | 639 | 595 | 595 | 20.9 |
-| ff_-40 | 412 | 405 | 405 | 30.2 |
-| ff_27 | 526 | 515 | 515 | 25.1 |
-| ff_125 | 667 | 651 | 651 | 20.9 |
-| tt_1v8 | 542 | 517 | 517 | 25.0 |
-| ss_hot | 700 | 649 | 649 | 20.7 |
+| tt_-40 | 427 | 409 | 409 | 29.5 |
+| tt_27 | 540 | 517 | 517 | 24.5 |
+| tt_125 | 682 | 653 | 653 | 20.5 |
+| ss_-40 | 441 | 405 | 405 | 28.6 |
+| ss_27 | 555 | 512 | 512 | 23.9 |
+| ss_125 | 697 | 649 | 649 | 20.0 |
+| sf_-40 | 469 | 434 | 434 | 28.5 |
+| sf_27 | 583 | 556 | 556 | 23.8 |
+| sf_125 | 724 | 706 | 706 | 20.0 |
+| fs_-40 | 381 | 352 | 352 | 30.5 |
+| fs_27 | 496 | 461 | 461 | 25.2 |
+| fs_125 | 639 | 596 | 596 | 20.9 |
+| ff_-40 | 412 | 405 | 405 | 30.4 |
+| ff_27 | 526 | 515 | 515 | 25.2 |
+| ff_125 | 667 | 652 | 652 | 21.0 |
+| tt_1v8 | 543 | 518 | 518 | 25.1 |
+| ss_hot | 700 | 650 | 650 | 20.7 |
 <!-- end final -->
 
 ## Runs
