@@ -5,17 +5,20 @@
 #   make op     runs the operating-point, range and start-up study (doc/dota.md)
 #   make compare runs every bench on dota_nv and the reference (doc/dota.md)
 #   make thd    runs THD against input amplitude on both blocks (doc/dota.md)
+#   make f1     runs the gm bench with the plan's wiring budgets added (doc/dota.md)
+#   make loops-extracted runs the RGC loops with the extracted NMOS mirror (doc/dota.md)
 #   make datasheet runs the CACE datasheet on the schematic (doc/datasheet)
 #   make reach  draws cells at and past the latch-up reach and runs their drc
+#   make layout builds the DO-OTA's layout cells (build/layout)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
-SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl
+SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl sweeps/compose.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op clean
+.PHONY: all install tiles layout benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op loops-extracted f1 clean
 
-all: install tiles benches netlists check signoff
+all: install tiles layout benches netlists check signoff
 
 install:
 	bash scripts/install.sh
@@ -52,11 +55,18 @@ netlists: schematics
 	    echo "netlists: wrote build/xschem/$$cell.spice"; \
 	done
 
+# The DO-OTA's layout cells, from the tiles and routes alone
+LAYOUT_CELLS = build/layout/dota_nv_input.mag build/layout/dota_nrgc.mag build/layout/dota_pcas.mag build/layout/dota_bias.mag
+layout:
+	mkdir -p build
+	$(MAGIC) layout/dota_nv.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -E "^tiles: wrote (dota_nv_input|dota_nrgc|dota_pcas|dota_bias) " build/layout.log | sed 's/^tiles: wrote/layout: wrote/'
+
 # The project's own layout rules
 check: check-rings check-ring-nets check-centroid
 
 check-rings:
-	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag build/tiles/mirror_*.mag build/tiles/array_*.mag build/tiles/ring_*.mag)
+	$(TCLSH) rules/check_rings.tcl $(wildcard build/tiles/pair_*.mag build/tiles/mirror_*.mag build/tiles/array_*.mag build/tiles/ring_*.mag) $(LAYOUT_CELLS)
 
 check-ring-nets:
 	mkdir -p build
@@ -65,7 +75,7 @@ check-ring-nets:
 
 check-centroid:
 	mkdir -p build
-	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag build/tiles/mirror_*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
+	CENTROID_LAYOUTS="$(wildcard build/tiles/array_*.mag build/tiles/mirror_*.mag build/layout/*.mag)" $(MAGIC) rules/check_centroid.tcl 2>&1 | grep "^check-centroid:" | tee build/centroid.log
 	@tail -1 build/centroid.log | grep -q ", 0 failed$$"
 
 # The latch-up reach of the generators against Magic's full deck
@@ -96,6 +106,14 @@ compare: install netlists
 thd: install netlists
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/thd.tcl
 
+# The gm bench with the plan's wiring budgets at the six corners, STUDY_JOBS at a time
+f1: install netlists
+	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/f1.tcl
+
+# The RGC loops with the extracted mirror_block_nrgc in both NMOS mirrors, after make tiles and make netlists
+loops-extracted:
+	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/loop_extracted.tcl
+
 # The CACE datasheet on the schematic, DATASHEET_JOBS runs at a time
 DATASHEET_JOBS ?= 2
 datasheet: install netlists
@@ -104,7 +122,7 @@ datasheet: install netlists
 test: install tiles benches netlists
 	$(TCLSH) tests/run.tcl
 
-signoff: tiles benches netlists
+signoff: tiles layout benches netlists
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -234,7 +234,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Each pull-up sits above the mirror whose 1:1 copy feeds it, so the copy nets stay short and the outputs cross instead. Budgets: 40 fF on each copy net (coupling counted twice), 25 fF on each side net, 50 fF on each follower output.
      - The gm bench on the schematic at six corners with the budgets added as capacitors; after extraction, a table of each budgeted net's summed capacitance against its budget, with tests of the summing.
-     - open: both wait for the block's cells and layout
+     - run on the schematic: with the budgets the bandwidth is 12.86 MHz at worst (ff_hot), 0.36 MHz above 12.5 MHz (``make f1`` on 2026-12-25); the extracted dota_nrgc's X_out carries 52.8 fF, over the loop table's 50 fF, and every loop keeps 72.2 degrees or more (``make loops-extracted``); the table of the budgeted nets after extraction waits for the block's layout
    * - F2
      - DRC of dota_pcas in the kit's full deck. Single-finger cascodes of W 32 um in one row put the centre finger 15.25 um or more from the ring's n-taps, past the 15 um reach of latch-up rule LU.3 (28 errors in signoff's drc).
      - serious
@@ -246,7 +246,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The sizing study's last step halves the bias unit of a type whose matched count is odd and doubles every count of that type: tails 30 + 30, sinks 6 + 6, at the same currents. The schematic's benches were run again.
      - tests/sizing.test (the even-count step); tests/generators-magic.test (a 15 + 15 pattern fails, the 30 + 30 pattern in four rows is centred, the same with one unit moved is not); check-centroid on array_block_tail, array_block_sink and array_block_nv; the tail_unit_moved fault in signoff/tiles.toml; check-centroid on the clean dota_nv_input.
-     - run: the sizes file holds tails of 30 + 30 and sinks of 6 + 6 units, every row of signoff/dota.toml met before is met on the schematic, check-centroid passes on array_block_tail, array_block_sink and array_block_nv, and tail_unit_moved is caught (``signoff run`` of both configurations on 2026-12-25); check-centroid on the clean dota_nv_input waits for the cell
+     - run: the sizes file holds tails of 30 + 30 and sinks of 6 + 6 units, every row of signoff/dota.toml met before is met on the schematic, check-centroid passes on array_block_tail, array_block_sink and array_block_nv, and tail_unit_moved is caught (``signoff run`` of both configurations on 2026-12-25); ``make check`` passes check-rings and check-centroid on the four cells of ``make layout``, dota_nv_input's tail, sink, NV and follower arrays among them
    * - F4
      - RGC gate-open fault. The plan said the output becomes a plain cascode of about 12 MOhm (and, elsewhere, 100 to 350 MOhm). With the cut gate at 0 V through rshunt, the amplifier's output rises to about vdd and the bottom devices run in triode, so rout_p is about 0.4 MOhm. If the two mirrors share one cell, both outputs are cut.
      - minor
@@ -258,4 +258,4 @@ The plan was reviewed before design work by reviewers who had only the request a
      - minor
      - The schematic gets a dota_bias subcircuit, written from the sizes file like the others.
      - LVS of each of the five cells on its own.
-     - open: waits for the block's cells
+     - run for four: dota_bias, with ports vdd vss ibias pb vcn vcp, and dota_nv_input, dota_nrgc and dota_pcas pass drc, lvs against their subcircuits of the schematic's netlist and pex (``signoff run signoff/dota.toml`` on 2026-12-25); dota_nv waits for the block's layout

@@ -1,11 +1,11 @@
 # Study netlist of the DO-OTA
 
-# The block as the plan draws it, from the sizes dict: the input cell, the
-# two NMOS regulated-cascode mirrors that take the NV sides (out: the
-# ratio-B pull-down, out2: the 1:1 copy), the two PMOS low-voltage cascode
-# pull-ups fed by the 1:1 copies, and the bias branches from ibias. Each
-# group is one device line with its units as fingers; the schematic repeats
-# the instances.
+# The block as the plan draws it, from the sizes dict: the bias cell fed
+# from ibias, the input cell, the two NMOS regulated-cascode mirrors that
+# take the NV sides (out: the ratio-B pull-down, out2: the 1:1 copy) and the
+# two PMOS low-voltage cascode pull-ups fed by the 1:1 copies. Each group is
+# one device line with its units as fingers; the schematic repeats the
+# instances.
 
 namespace eval block {}
 
@@ -53,22 +53,12 @@ proc block::pmirror {name sizes} {
     return [join $lines \n]
 }
 
-# Subcircuits nvcell (or convcell, given the conventional pair), nrgc,
-# pcas and dota_study (ports vdd vss inp inn outp outn ibias)
-proc block::netlist {sizes {wide ""} {pair ""}} {
+# Bias cell: the references of cell::bias, and the feed and diode of each
+# cascode gate net vcn and vcp
+proc block::bias {name sizes} {
     set bias [dict get $sizes bias]
     dict with bias {}
-    if {$pair eq ""} {
-        set input [cell::subckt $sizes $wide]
-        set cell nvcell
-    } else {
-        set input [cell::conventional $sizes $pair]
-        set cell convcell
-    }
-    set lines [list $input [block::nmirror nrgc $sizes] [block::pmirror pcas $sizes]]
-    lappend lines ".subckt dota_study vdd vss inp inn outp outn ibias"
-
-    # reference and NMOS bias
+    set lines [list ".subckt $name vdd vss ibias pb vcn vcp"]
     lappend lines {*}[cell::bias $sizes "" ibias pb vss]
 
     # cascode gates
@@ -76,6 +66,24 @@ proc block::netlist {sizes {wide ""} {pair ""}} {
     lappend lines [cell::device V vcn vcn vss vss n $vcn_w $vcn_l 1]
     lappend lines [cell::device W vcp ibias vss vss n $n_w $n_l $vcp_units]
     lappend lines [cell::device Y vcp vcp vdd vdd p $vcp_w $vcp_l 1]
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Subcircuits nvcell (or convcell, given the conventional pair), bias, nrgc,
+# pcas and dota_study (ports vdd vss inp inn outp outn ibias). The input
+# cell's NMOS bias net nb is ibias, the reference diode's gate.
+proc block::netlist {sizes {wide ""} {pair ""}} {
+    if {$pair eq ""} {
+        set input [cell::subckt $sizes $wide]
+        set cell nvcell
+    } else {
+        set input [cell::conventional $sizes $pair]
+        set cell convcell
+    }
+    set lines [list $input [block::bias bias $sizes] [block::nmirror nrgc $sizes] [block::pmirror pcas $sizes]]
+    lappend lines ".subckt dota_study vdd vss inp inn outp outn ibias"
+    lappend lines "Xbias vdd vss ibias pb vcn vcp bias"
 
     # signal path
     lappend lines "Xcell vdd vss inp inn side1 side2 ibias pb $cell"
@@ -91,7 +99,7 @@ proc block::netlist {sizes {wide ""} {pair ""}} {
 proc block::devices {} {
     set devices {}
     foreach {label type} {R n Q n P p U p V n W n Y p} {
-        lappend devices [list $label x1.x[string tolower $label] $type]
+        lappend devices [list $label x1.xbias.x[string tolower $label] $type]
     }
     foreach {label type} {Fp n Fn n Sp n Sn n Ta p Tb p M1 p M2 p M3 p M4 p} {
         lappend devices [list cell.$label x1.xcell.x[string tolower $label] $type]

@@ -17,12 +17,12 @@ namespace eval op {
         pullup_in     {xp?.xmi xp?.xmj}
         pullup_bottom {xp?.xmo}
         pullup_cascode {xp?.xmc}
-        bias          {xm?}
+        bias          {xbias.xm?}
     }
 
     # branches drawn from vdd, by device group base
     variable supply_branches {
-        bias      {xmp xmu xmy}
+        bias      {xbias.xmp xbias.xmu xbias.xmy}
         followers {xcell.xmfp xcell.xmfn}
         tails     {xcell.xmta xcell.xmtb xcell.xmt}
         amplifiers {xn1.xmta xn1.xmtb xn2.xmta xn2.xmtb}

@@ -16,8 +16,9 @@ lappend sweep \
 # The block's arrays at the sizes of the sizing study. Each NV pair sits in
 # an n-well of its own on its tail net (the common source), and the block
 # places the second pair's array as the mirror image of the first; each
-# follower sits in a p-well over a deep n-well with its body on its source;
-# the tails share a vdd well and the sinks the substrate.
+# follower sits in a p-well over a deep n-well with its body on its source,
+# in two rows so that its nets leave on metal3 trunks like the others'; the
+# tails share a vdd well and the sinks the substrate.
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 lappend sweep {*}[apply {{path} {
     set sizes [sizes::read $path]
@@ -31,8 +32,8 @@ lappend sweep {*}[apply {{path} {
             columns [string length [lindex $tails 0]] style centroid pattern $tails common 1 bulk s]
     }
     dict with sizes follower {
-        set pattern [tiles::array::symmetric [dict create A $units] 1 1]
-        lappend cells [list name array_block_follower type n w $w l $l rows 1 columns [string length $pattern] \
+        set pattern [tiles::array::symmetric [dict create A $units] 2 1]
+        lappend cells [list name array_block_follower type n w $w l $l rows 2 columns [string length [lindex $pattern 0]] \
             style centroid pattern $pattern common 1 bulk s dnwell 1]
         set sinks [tiles::array::symmetric [dict create A $sink_units B $sink_units] 2 1]
         lappend cells [list name array_block_sink type n w [dict get $sizes bias n_w] l [dict get $sizes bias n_l] rows 2 \

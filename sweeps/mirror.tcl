@@ -18,9 +18,10 @@ lappend sweep \
 
 # The block's mirrors at the sizes of the sizing study, with the block's
 # amplifier tail current, its cascode-gate diodes (vcn and vcp) and its
-# largest input, both tails' current on one side. The pull-up's units take four fingers, because at two its cascode
-# row lies 15.7 um inside the ring, past the latch-up reach. Ring and source
-# are one net, as in the schematic's dota_nrgc and dota_pcas.
+# largest input, both tails' current on one side. The pull-up's units take
+# four fingers, because at two its cascode row lies 15.7 um inside the ring,
+# past the latch-up reach. Ring and source are one net, as in the
+# schematic's dota_nrgc and dota_pcas.
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 lassign [apply {{path} {
     set sizes [sizes::read $path]

@@ -123,6 +123,23 @@ test netlist-units {the netlisted block holds kit devices only, in the sizes fil
         [expr {[dict get $units xp2.xmo] == 2 * [dict get $sizes ratio]}] \
         [expr {[dict get $units xn2.xmqb] == [dict get $sizes nmirror comp_units]}] [llength $devices]
 } -result {1 1 1 1 1 59}
+test netlist-bias {the bias cell xbias holds the seven bias groups in the sizes file's unit counts, and the block no device of its own} -body {
+    set bias [dict get [sizes::read $root/sizing/dota_nv.sizes] bias]
+    set expected [dict create r [dict get $bias reference_units] q [dict get $bias pfeed_units] p [dict get $bias pdiode_units] \
+        u [dict get $bias vcn_units] v 1 w [dict get $bias vcp_units] y 1]
+    set units {}
+    set own 0
+    foreach device [op::flatten [slurp $root/build/xschem/dota_nv.spice] dota_nv] {
+        lassign $device base type count
+        if {[regexp {^xbias\.xm(.)$} $base -> label]} {
+            dict set units $label $count
+        }
+        if {[string first . $base] < 0} {
+            incr own
+        }
+    }
+    list [expr {[lsort -stride 2 $units] eq [lsort -stride 2 $expected]}] [dict size $units] $own
+} -result {1 7 0}
 
 # Schematics against the sizes files
 test schematic-current {the committed schematics match the sizes files} -body {

@@ -119,6 +119,7 @@ proc tiles::begin {name portlist} {
         cellname delete $name
     }
     load $name -silent
+    route::reset
     set ports $portlist
     property tile_ports $portlist
 }

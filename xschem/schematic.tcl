@@ -29,6 +29,7 @@ namespace eval schematic {
     variable cells {
         nvcell   {dota_nv_input   {vdd io vss io inp in inn in side1 out side2 out nb in pb in}}
         convcell {dota_conv_input {vdd io vss io inp in inn in side1 out side2 out nb in pb in}}
+        bias     {dota_bias       {vdd io vss io ibias in pb out vcn out vcp out}}
         nrgc     {dota_nrgc       {in in out io out2 io vc in vb in va io s io}}
         pcas     {dota_pcas       {in in out io vc in s io}}
     }

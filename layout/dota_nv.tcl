@@ -1,0 +1,226 @@
+# DO-OTA layout cells
+
+# Run in Magic from the project's root (make layout). Every tile takes its
+# parameters from the block's sweep cells, which read sizing/dota_nv.sizes.
+package require tiles
+
+set root [pwd]
+set out [file join build layout]
+file delete -force $out
+file mkdir $out
+tiles::output $out
+
+# Block specs of a sweep file, by name
+proc block_specs {file} {
+    source [file join $::root sweeps $file]
+    set specs {}
+    foreach spec $sweep {
+        dict set specs [dict get $spec name] $spec
+    }
+    return $specs
+}
+set mirrors [block_specs mirror.tcl]
+set arrays [block_specs array.tcl]
+
+# Draw a tile of a sweep spec under a name of its own
+proc tile {generator specs sweep_name name} {
+    puts "layout: drawing $name from $sweep_name"
+    tiles::$generator [dict replace [dict get $specs $sweep_name] name $name]
+}
+
+# Mirrors: each cell is the tile itself
+tile mirror $mirrors mirror_block_nrgc dota_nrgc
+tile mirror $mirrors mirror_block_pcas dota_pcas
+
+# Port shapes of a drawn tile in its own coordinates (um): label centre x
+# and y, and the shape's y range
+proc shapes {cell} {
+    lassign [tiles::route::read_tile [file join $::out $cell.mag]] ports
+    set result {}
+    dict for {port entry} $ports {
+        lassign $entry - x1 y1 x2 y2 shape
+        dict set result $port [list [expr {($x1 + $x2) / 2000.0}] [expr {($y1 + $y2) / 2000.0}] \
+            [expr {[lindex $shape 1] / 1000.0}] [expr {[lindex $shape 3] / 1000.0}]]
+    }
+    return $result
+}
+
+# A y track at a fraction of the overlap of two placed vertical ports, on
+# the 5 nm grid
+proc track {first second fraction} {
+    lassign $first - - low1 high1
+    lassign $second - - low2 high2
+    set low [expr {max($low1, $low2)}]
+    set high [expr {min($high1, $high2)}]
+    if {$high - $low < 1.0} {
+        error "layout: ports overlap by [format %.3f [expr {$high - $low}]] um, too little for a track"
+    }
+    return [format %.3f [expr {round(($low + $fraction * ($high - $low)) * 200) / 200.0}]]
+}
+
+# A port of an instance placed at (x, y), flipped or not: label centre and
+# shape y range in the cell (um)
+proc placed {shapes port x y flip} {
+    lassign [dict get $shapes $port] px py low high
+    return [list [expr {$flip ? $x - $px : $x + $px}] [expr {$y + $py}] [expr {$y + $low}] [expr {$y + $high}]]
+}
+
+# An end that meets a vertical port at track y
+proc at {instance port pin y} {
+    return [list $instance $port [format %.3f [expr {$y - [lindex $pin 1]}]]]
+}
+
+# Input cell: the NV pairs mirrored about the axis with their trunks
+# facing it, the followers beside the sinks below them, the tails above
+tile array $arrays array_block_nv dota_nv_input_nv
+tile array $arrays array_block_tail dota_nv_input_tail
+tile array $arrays array_block_follower dota_nv_input_follower
+tile array $arrays array_block_sink dota_nv_input_sink
+set nv [shapes dota_nv_input_nv]
+set tail [shapes dota_nv_input_tail]
+set follower [shapes dota_nv_input_follower]
+set sink [shapes dota_nv_input_sink]
+lassign [tiles::extent dota_nv_input_nv] nv_x1 nv_y1 nv_x2 nv_y2
+lassign [tiles::extent dota_nv_input_tail] tail_x1 tail_y1 tail_x2 tail_y2
+lassign [tiles::extent dota_nv_input_follower] follower_x1 follower_y1 follower_x2 follower_y2
+lassign [tiles::extent dota_nv_input_sink] sink_x1 sink_y1 sink_x2 sink_y2
+
+# Gaps: the followers' deep n-well keeps 4.5 um from any other n-well
+set axis_gap 1.5
+set side_gap 1.3
+set well_gap 6
+set row_gap 4
+
+# Placement: the sink on the axis, the followers beside it, the pairs and
+# the tails above
+set sink_x [expr {-($sink_x1 + $sink_x2) / 2.0}]
+set follower_x [expr {$sink_x + $sink_x1 - $side_gap - $follower_x2}]
+set nv_x [expr {-$axis_gap - $nv_x2}]
+set nv_y [expr {max($follower_y2, $sink_y2) + $well_gap - $nv_y1}]
+set tail_x [expr {-($tail_x1 + $tail_x2) / 2.0}]
+set tail_y [expr {$nv_y + $nv_y2 + $row_gap - $tail_y1}]
+foreach name {sink_x follower_x nv_x nv_y tail_x tail_y} {
+    set $name [format %.2f [set $name]]
+}
+
+# Ports in the cell
+foreach {instance shapes x y flip} [list \
+    nva $nv $nv_x $nv_y 0 nvb $nv [expr {-$nv_x}] $nv_y 1 tail $tail $tail_x $tail_y 0 \
+    fp $follower $follower_x 0 0 fn $follower [expr {-$follower_x}] 0 1 sink $sink $sink_x 0 0] {
+    foreach port [dict keys $shapes] {
+        set pin($instance.$port) [placed $shapes $port $x $y $flip]
+    }
+}
+
+# Tracks on metal4 between vertical metal3 trunks
+set fp_track [track $pin(nva.ga) $pin(nvb.gc) 0.1]
+set fn_track [track $pin(nva.gc) $pin(nvb.ga) 0.5]
+set side2_track [track $pin(nva.dc) $pin(nvb.da) 0.3]
+set side1_track [track $pin(nva.da) $pin(nvb.dc) 0.85]
+set fp_low [track $pin(fp.s) $pin(sink.da) 0.7]
+set fn_low [track $pin(fn.s) $pin(sink.db) 0.2]
+set vdd_track [track $pin(fp.da) $pin(fn.da) 0.9]
+set nb_track [track $pin(sink.ga) $pin(sink.gb) 0.3]
+set pb_track [track $pin(tail.ga) $pin(tail.gb) 0.4]
+set ta_track [expr {[lindex $pin(tail.da) 3] - 1.6}]
+set tb_track [expr {[lindex $pin(tail.db) 3] - 2.5}]
+set nv_s [expr {[lindex $pin(nva.s) 2] + 1.5}]
+
+set m4 {layer m4 width 0.3}
+set l_vh {layers {m4 m3} width 0.3 order vh}
+set l_hv {layers {m4 m3} width 0.3 order hv}
+puts "layout: composing dota_nv_input"
+tiles::compose [list name dota_nv_input \
+    instances [list \
+        [list nva dota_nv_input_nv $nv_x $nv_y] [list nvb dota_nv_input_nv [expr {-$nv_x}] $nv_y 1] \
+        [list tail dota_nv_input_tail $tail_x $tail_y] \
+        [list fp dota_nv_input_follower $follower_x 0] [list fn dota_nv_input_follower [expr {-$follower_x}] 0 1] \
+        [list sink dota_nv_input_sink $sink_x 0]] \
+    routes [list \
+        [list straight [at nva da $pin(nva.da) $side1_track] [at nvb dc $pin(nvb.dc) $side1_track] $m4 side1] \
+        [list straight [at nva dc $pin(nva.dc) $side2_track] [at nvb da $pin(nvb.da) $side2_track] $m4 side2] \
+        [list straight [at nva ga $pin(nva.ga) $fp_track] [at nvb gc $pin(nvb.gc) $fp_track] $m4 fp] \
+        [list straight [at nva gc $pin(nva.gc) $fn_track] [at nvb ga $pin(nvb.ga) $fn_track] $m4 fn] \
+        [list straight [at fp s $pin(fp.s) $fp_low] [at sink da $pin(sink.da) $fp_low] $m4 fp] \
+        [list straight [at fn s $pin(fn.s) $fn_low] [at sink db $pin(sink.db) $fn_low] $m4 fn] \
+        [list L [at sink da $pin(sink.da) $fp_low] [at nva ga $pin(nva.ga) $fp_track] $l_vh fp] \
+        [list L [at sink db $pin(sink.db) $fn_low] [at nvb ga $pin(nvb.ga) $fn_track] $l_vh fn] \
+        [list straight [at fp da $pin(fp.da) $vdd_track] [at fn da $pin(fn.da) $vdd_track] $m4 vdd] \
+        [list L [at fn da $pin(fn.da) $vdd_track] {tail s} $l_vh vdd] \
+        [list straight {fp w} {fn w} $m4 vdd] \
+        [list L {fn w} [at fn da $pin(fn.da) $vdd_track] $l_vh vdd] \
+        [list straight [at sink ga $pin(sink.ga) $nb_track] [at sink gb $pin(sink.gb) $nb_track] $m4 nb] \
+        [list straight [at tail ga $pin(tail.ga) $pb_track] [at tail gb $pin(tail.gb) $pb_track] $m4 pb] \
+        [list L [at tail da $pin(tail.da) $ta_track] [at nva s $pin(nva.s) $nv_s] $l_hv ta] \
+        [list L [at tail db $pin(tail.db) $tb_track] [at nvb s $pin(nvb.s) $nv_s] $l_hv tb]] \
+    ports {vdd {vss sink s} {inp fp ga} {inn fn ga} side1 side2 nb pb}]
+
+# Bias cell: the NMOS reference, feeds and the PMOS diode with its copy in
+# two centroid arrays, and the two long cascode-gate diodes beside them,
+# each in a row of its own over a row of dummies so that its source leaves
+# on a trunk
+source [file join $root sizing sizes.tcl]
+set sizes [sizes::read [file join $root sizing dota_nv.sizes]]
+dict with sizes bias {
+    set pattern [tiles::array::symmetric [dict create A $reference_units B $pfeed_units C $vcp_units] 2 1]
+    tiles::array [list name dota_bias_n type n w $n_w l $n_l rows 2 columns [string length [lindex $pattern 0]] \
+        style centroid pattern $pattern common 1 bulk s]
+    set pattern [tiles::array::symmetric [dict create A $pdiode_units B $vcn_units] 2 1]
+    tiles::array [list name dota_bias_p type p w $p_w l $p_l rows 2 columns [string length [lindex $pattern 0]] \
+        style centroid pattern $pattern common 1 bulk s]
+    foreach {name type w l} [list dota_bias_vcn n $vcn_w $vcn_l dota_bias_vcp p $vcp_w $vcp_l] {
+        tiles::array [list name $name type $type w $w l $l rows 2 columns 3 style plain pattern "DAD DDD" common 1 bulk s]
+    }
+}
+set bias_n [shapes dota_bias_n]
+set bias_p [shapes dota_bias_p]
+set vcn [shapes dota_bias_vcn]
+set vcp [shapes dota_bias_vcp]
+lassign [tiles::extent dota_bias_n] n_x1 n_y1 n_x2 n_y2
+lassign [tiles::extent dota_bias_p] p_x1 p_y1 p_x2 p_y2
+lassign [tiles::extent dota_bias_vcn] vcn_x1 vcn_y1 vcn_x2 vcn_y2
+lassign [tiles::extent dota_bias_vcp] vcp_x1 vcp_y1 vcp_x2 vcp_y2
+
+# Placement: the arrays on the left, NMOS below PMOS, the diodes to their
+# right with the vcp diode 4 um further out, so that the vcn diode's drop
+# passes beside the vcp diode's own
+set p_y [format %.2f [expr {$n_y2 + 3 - $p_y1}]]
+set vcn_x [format %.2f [expr {$n_x2 + 2 - $vcn_x1}]]
+set vcp_x [format %.2f [expr {$vcn_x + 4}]]
+foreach {instance shapes x y} [list n $bias_n 0 0 p $bias_p 0 $p_y vcn $vcn $vcn_x 0 vcp $vcp $vcp_x $p_y] {
+    foreach port [dict keys $shapes] {
+        set pin($instance.$port) [placed $shapes $port $x $y 0]
+    }
+}
+
+# Tracks on metal4
+set ibias_track [track $pin(n.da) $pin(n.gc) 0.4]
+set pb_track [track $pin(p.da) $pin(p.gb) 0.4]
+set pb_drop [expr {[lindex $pin(n.db) 3] - 1.8}]
+set vss_track [expr {[lindex $pin(n.s) 3] - 0.45}]
+set vdd_track [expr {[lindex $pin(p.s) 2] + 0.1}]
+set vcp_track [expr {[lindex $pin(n.dc) 3] - 0.4}]
+set vcn_track [expr {[lindex $pin(p.db) 3] - 1.2}]
+
+# A drop onto a short trunk takes the trunk's width, so that it leaves no
+# notch where the trunk ends
+set l_trunk {layers {m4 m3} width 0.4 order hv}
+puts "layout: composing dota_bias"
+tiles::compose [list name dota_bias \
+    instances [list [list n dota_bias_n 0 0] [list p dota_bias_p 0 $p_y] \
+        [list vcn dota_bias_vcn $vcn_x 0] [list vcp dota_bias_vcp $vcp_x $p_y]] \
+    routes [list \
+        [list straight [at n da $pin(n.da) $ibias_track] [at n ga $pin(n.ga) $ibias_track] $m4 ibias] \
+        [list straight [at n ga $pin(n.ga) $ibias_track] [at n gb $pin(n.gb) $ibias_track] $m4 ibias] \
+        [list straight [at n gb $pin(n.gb) $ibias_track] [at n gc $pin(n.gc) $ibias_track] $m4 ibias] \
+        [list straight [at p da $pin(p.da) $pb_track] [at p ga $pin(p.ga) $pb_track] $m4 pb] \
+        [list straight [at p ga $pin(p.ga) $pb_track] [at p gb $pin(p.gb) $pb_track] $m4 pb] \
+        [list L [at n db $pin(n.db) $pb_drop] [at p gb $pin(p.gb) $pb_track] $l_vh pb] \
+        [list L [at p db $pin(p.db) $vcn_track] {vcn da} $l_hv vcn] \
+        [list straight {vcn ga} {vcn da} {layer m3 width 0.3} vcn] \
+        [list L [at n dc $pin(n.dc) $vcp_track] {vcp da} $l_hv vcp] \
+        [list straight {vcp ga} {vcp da} {layer m3 width 0.3} vcp] \
+        [list L [at n s $pin(n.s) $vss_track] {vcn s} $l_trunk vss] \
+        [list L [at p s $pin(p.s) $vdd_track] {vcp s} $l_trunk vdd]] \
+    ports {vdd vss ibias pb vcn vcp}]
+exit 0

@@ -1,0 +1,282 @@
+# Extracted mirror in the loop decks
+
+namespace eval extracted {
+    # each loop's gate net, the nets on either side of its cascodes and
+    # the name of the links that carry the break
+    variable gates {
+        g  {ends {out xout} link XCout}
+        g2 {ends {out2 xout2} link XCout2}
+    }
+    variable wire extracted_wire
+}
+
+# Net of a node. Magic's RC extraction names the pieces of net xout
+# xout__a_592_1664t5 and so on.
+proc extracted::net {node} {
+    return [regsub {__.*$} $node ""]
+}
+
+# Lines with continuations joined
+proc extracted::lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Capacitance on a net in farads, from every capacitor with an end on one
+# of the net's pieces, to ground or to another net, counted once
+proc extracted::capacitance {text net} {
+    set sum 0.0
+    set found 0
+    foreach line [extracted::lines $text] {
+        if {![regexp -nocase {^C} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+            error "extracted: garbled capacitor line: $line"
+        }
+        lassign $fields name first second value
+        if {[extracted::net $first] eq $net || [extracted::net $second] eq $net} {
+            set sum [expr {$sum + $value}]
+            incr found
+        }
+    }
+    if {!$found} {
+        error "extracted: no capacitor on the net $net"
+    }
+    return $sum
+}
+
+# Whether a net's capacitance stays within the loop table's allowance
+proc extracted::allowed {farads} {
+    return [expr {$farads <= $loop::allowance}]
+}
+
+# Kind and nodes of one element line, a MOS device's in the order drain,
+# gate, source and body
+proc extracted::terminals {fields} {
+    switch -regexp -- [string toupper [string index [lindex $fields 0] 0]] {
+        {[RC]} {
+            return [list passive [lrange $fields 1 2]]
+        }
+        X {
+            if {[lindex $fields 3] eq $extracted::wire} {
+                return [list passive [lrange $fields 1 2]]
+            }
+            if {[llength $fields] < 6 || ![string match -nocase *fet* [lindex $fields 5]]} {
+                error "extracted: not a MOS device: [join $fields]"
+            }
+            return [list mos [lrange $fields 1 4]]
+        }
+    }
+    return {}
+}
+
+# The node of a gate net that parts the amplifier's drains from the
+# cascodes' gates, and the indices of the resistor lines from it into the
+# cascodes' side. Of several such nodes, the one nearest the gates.
+proc extracted::cut {body gate ends} {
+    set edges {}
+    set drives {}
+    set targets {}
+    set nodes {}
+    foreach index [lsearch -all -regexp $body {^[RrXx]}] {
+        set fields [regexp -all -inline {\S+} [lindex $body $index]]
+        lassign [extracted::terminals $fields] kind terminals
+        if {$kind eq "passive"} {
+            lassign $terminals first second
+            if {[extracted::net $first] eq $gate && [extracted::net $second] eq $gate} {
+                dict lappend edges $first [list $second $index]
+                dict lappend edges $second [list $first $index]
+                lappend nodes $first $second
+            }
+        } elseif {$kind eq "mos"} {
+            lassign $terminals drain control source
+            foreach end [list $drain $source] {
+                if {[extracted::net $end] eq $gate} {
+                    lappend drives $end
+                    lappend nodes $end
+                }
+            }
+            set sides [lsort [list [extracted::net $drain] [extracted::net $source]]]
+            if {[extracted::net $control] eq $gate && $sides eq [lsort $ends]} {
+                lappend targets $control
+                lappend nodes $control
+            }
+        }
+    }
+    if {![llength $drives]} {
+        error "extracted: no amplifier drives $gate"
+    }
+    if {![llength $targets]} {
+        error "extracted: no cascode between [join $ends { and }] has its gate on $gate"
+    }
+    set best {}
+    foreach node [lsort -unique $nodes] {
+        if {$node in $targets} {
+            continue
+        }
+        set far {}
+        set parted 1
+        set seen [list $node]
+        set around [expr {[dict exists $edges $node] ? [dict get $edges $node] : {}}]
+        foreach pair $around {
+            set neighbour [lindex $pair 0]
+            if {$neighbour in $seen} {
+                continue
+            }
+            set piece [extracted::piece $edges $neighbour $node]
+            lappend seen {*}$piece
+            set reaches_drive 0
+            set reaches_gate 0
+            foreach member $piece {
+                if {$member in $drives} {
+                    set reaches_drive 1
+                }
+                if {$member in $targets} {
+                    set reaches_gate 1
+                }
+            }
+            if {$reaches_drive && $reaches_gate} {
+                set parted 0
+                break
+            }
+            if {$reaches_gate} {
+                lappend far {*}$piece
+            }
+        }
+        if {!$parted || ![llength $far]} {
+            continue
+        }
+        if {![llength $best] || [llength $far] < [lindex $best 2]} {
+            set best [list $node $far [llength $far]]
+        }
+    }
+    if {![llength $best]} {
+        error "extracted: no single node of $gate parts the amplifier from the cascode gates"
+    }
+    lassign $best node far
+    set links {}
+    foreach pair [dict get $edges $node] {
+        lassign $pair neighbour index
+        if {$neighbour in $far} {
+            lappend links $index
+        }
+    }
+    return [list $node [lsort -integer -unique $links]]
+}
+
+# Nodes reached from a start over resistors, not passing a barred node
+proc extracted::piece {edges start barred} {
+    set reached [list $start]
+    set queue [list $start]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {![dict exists $edges $node]} {
+            continue
+        }
+        foreach pair [dict get $edges $node] {
+            set neighbour [lindex $pair 0]
+            if {$neighbour ne $barred && $neighbour ni $reached} {
+                lappend reached $neighbour
+                lappend queue $neighbour
+            }
+        }
+    }
+    return $reached
+}
+
+# Nodes of a body's elements
+proc extracted::nodes {body} {
+    set nodes {}
+    foreach line $body {
+        lassign [extracted::terminals [regexp -all -inline {\S+} $line]] kind terminals
+        lappend nodes {*}$terminals
+    }
+    return [lsort -unique $nodes]
+}
+
+# Every node of an element line renamed through a map
+proc extracted::rename {line names} {
+    set fields [regexp -all -inline {\S+} $line]
+    lassign [extracted::terminals $fields] kind terminals
+    if {$kind eq ""} {
+        return $line
+    }
+    set count [llength $terminals]
+    for {set position 1} {$position <= $count} {incr position} {
+        set node [lindex $fields $position]
+        if {[dict exists $names $node]} {
+            lset fields $position [dict get $names $node]
+        }
+    }
+    return [join $fields " "]
+}
+
+# The mirror's body with each gate net broken in its wiring. The cut node
+# takes the gate net's plain name, which the loop deck probes, and each
+# resistor from it into the cascodes' side becomes a link instance named
+# as the loop's cascodes, so that loop::broken moves the link's end to the
+# break as it moves the schematic's gates.
+proc extracted::links {body} {
+    variable gates
+    variable wire
+    foreach {gate values} $gates {
+        lassign [extracted::cut $body $gate [dict get $values ends]] node links
+        set names {}
+        if {$node ne $gate} {
+            set spare ${gate}__node
+            if {$spare in [extracted::nodes $body]} {
+                error "extracted: the mirror already has a node $spare"
+            }
+            dict set names $gate $spare
+            dict set names $node $gate
+        }
+        set count 0
+        set index -1
+        set result {}
+        foreach line $body {
+            incr index
+            set line [extracted::rename $line $names]
+            if {$index in $links} {
+                lassign [regexp -all -inline {\S+} $line] name first second value
+                set far [expr {$first eq $gate ? $second : $first}]
+                set line "[dict get $values link]_[incr count] $far $gate $wire r=$value"
+            }
+            lappend result $line
+        }
+        set body $result
+    }
+    return $body
+}
+
+# The schematic's netlist with the subcircuit name replaced by the
+# extracted cell, renamed, with the schematic's ports in their order
+proc extracted::mirror {schematic text cell name} {
+    variable wire
+    set lines [split $schematic \n]
+    lassign [loop::span $lines $name] first last
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
+    set body [loop::copy [extracted::lines $text] $cell $name]
+    set drawn [lrange [regexp -all -inline {\S+} [lindex $body 0]] 2 end]
+    if {[string tolower $drawn] ne [string tolower $ports]} {
+        error "extracted: $cell has the ports '$drawn', the schematic's $name '$ports'"
+    }
+    lset body end .ends
+    set body [extracted::links $body]
+    set present [extracted::nodes $body]
+    foreach net [lsort -unique [concat {*}[dict values $loop::cases]]] {
+        if {$net ni $present} {
+            error "extracted: the mirror has no node $net for the allowance"
+        }
+    }
+    set head [list ".subckt $wire a b r=1" "R1 a b {r}" ".ends"]
+    return [join [concat [lrange $lines 0 $first-1] $head $body [lrange $lines $last+1 end]] \n]
+}

@@ -1,0 +1,159 @@
+# Placement and route tests, run inside Magic
+
+package require tcltest
+namespace import tcltest::*
+package require tiles
+
+set out [file join build tests route]
+file delete -force $out
+file mkdir $out
+tiles::output $out
+puts "route-magic.test: two minimum pairs to route between"
+tiles::pair {name tile type n w 0.42 l 0.15 fingers 1 style interdigitated dummies 1}
+
+# Files a cell left
+proc left {name} {
+    return [lsort [glob -nocomplain -directory $::out $name.*]]
+}
+
+# Compose a cell of two tiles with one route; return its code, message and
+# what it left
+proc joined {kind from to options {second {b tile 8 0}}} {
+    set spec [list name joined instances [list {a tile 0 0} $second] \
+        routes [list [list $kind $from $to $options n]] ports n joined {{sub {a b} {b b}}}]
+    set code [catch {tiles::compose $spec} message]
+    return [list $code $message [left joined]]
+}
+
+# Netlist lines of a built cell that start with X
+proc instances {name} {
+    set handle [open [file join $::out $name.spice]]
+    set lines [lsearch -all -inline -regexp [split [read $handle] \n] {^X[ab] }]
+    close $handle
+    return $lines
+}
+
+puts "route-magic.test: refusals"
+test route-unknown-instance {an end on an instance that is not placed} {
+    joined straight {a da} {c da} {layer m3 width 0.3}
+} {1 {tiles::route straight from a.da to c.da: no instance c is placed} {}}
+test route-unknown-port {an end on a port the tile does not have} {
+    joined straight {a da} {b dx} {layer m3 width 0.3}
+} {1 {tiles::route straight from a.da to b.dx: instance b (tile) has no port dx} {}}
+test route-layer-m5 {a layer above the tiles' routing metals} {
+    joined straight {a da} {b da} {layer m5 width 0.3}
+} {1 {tiles::route straight from a.da to b.da: layer 'm5' is not a routing metal of the kit's tiles (m1 to m4)} {}}
+test route-layer-garbled {a garbled layer} {
+    joined L {a da} {b da} {layers {m4 metalthree} width 0.3} {b tile 8 6}
+} {1 {tiles::route L from a.da to b.da: layer 'metalthree' is not a routing metal of the kit's tiles (m1 to m4)} {}}
+test route-width-under {a width 10 nm under metal3's least} {
+    joined straight {a da} {b da} {layer m3 width 0.29}
+} {1 {tiles::route straight from a.da to b.da: width 0.29 um is under the least width of m3, 0.3 um} {}}
+test route-width-least {metal3's least width is drawn} -body {
+    lrange [joined straight {a da} {b da} {layer m3 width 0.3}] 0 1
+} -result {0 joined}
+test route-width-m2-under {a width 10 nm under metal2's least} {
+    joined straight {a da} {b da} {layer m2 width 0.13}
+} {1 {tiles::route straight from a.da to b.da: width 0.13 um is under the least width of m2, 0.14 um} {}}
+test route-width-garbled {a garbled width} {
+    joined straight {a da} {b da} {layer m3 width wide}
+} {1 {tiles::route straight from a.da to b.da: width 'wide' is not a length in um} {}}
+test route-width-off-grid {a width whose half leaves the 5 nm grid} {
+    joined straight {a da} {b da} {layer m3 width 0.305}
+} {1 {tiles::route straight from a.da to b.da: width 0.305 um is off the 10 nm grid, so its edges would leave the 5 nm grid} {}}
+test route-extension-off-grid {a C route whose turn line is off the 5 nm grid} {
+    joined C {a da} {b da} {layers {m3 m4} width 0.3 side up extension 2.0025}
+} {1 {tiles::route C from a.da to b.da: value 2.0025 um is off the 5 nm grid} {}}
+test route-place-off-grid {an instance placed off the 5 nm grid} {
+    joined straight {a da} {b da} {layer m3 width 0.3} {b tile 8.0025 0}
+} {1 {tiles::place: instance b at (8.0025, 0) um: value 8.0025 um is off the 5 nm grid} {}}
+test route-straight-bent {a straight route between ends that are not in one line} {
+    lindex [joined straight {a da} {b da} {layer m3 width 0.3} {b tile 8 6}] 0
+} 1
+test route-l-straight {an L route between ends in one line} {
+    joined L {a da} {b da} {layers {m4 m3} width 0.3}
+} {1 {tiles::route L from a.da to b.da: the ends are in one line, so the route is straight} {}}
+test route-c-side {a C route to a side that does not exist} {
+    joined C {a da} {b da} {layers {m3 m4} width 0.3 side north extension 2}
+} {1 {tiles::route C from a.da to b.da: side 'north' is not left, right, up or down} {}}
+test route-option-unknown {an option that no route takes} {
+    joined straight {a da} {b da} {layer m3 width 0.3 colour red}
+} {1 {tiles::route straight from a.da to b.da: unknown option colour} {}}
+test route-old-cell {a refused cell removes an older cell of its name} -body {
+    joined straight {a da} {b da} {layer m3 width 0.3}
+    set before [llength [left joined]]
+    list $before [lindex [joined straight {a da} {b da} {layer m5 width 0.3}] 2]
+} -result {3 {}}
+
+puts "route-magic.test: placement and netlists"
+test place-flip {a cell with a flipped instance is drawn} -body {
+    set spec {name flipped instances {{a tile 0 0} {b tile 12 0 1}}
+        routes {{straight {a da} {b da} {layer m3 width 0.3} n}} ports n joined {{sub {a b} {b b}}}}
+    tiles::compose $spec
+    llength [left flipped]
+} -result 3
+test place-flip-mirror {the flipped port's centre is 12 um minus the unflipped one's} -body {
+    lassign [tiles::route::centre [tiles::route::pin {a da}]] ax
+    lassign [tiles::route::centre [tiles::route::pin {b da}]] bx
+    expr {$ax + $bx}
+} -result 12000
+test compose-netlist {a routed port takes the route's net and the others their own} -body {
+    instances flipped
+} -result {{Xa n a_db a_ga a_gb a_s sub tile} {Xb n b_db b_ga b_gb b_s sub tile}}
+test compose-port-twice {a port on two nets fails} -body {
+    set spec {name twice instances {{a tile 0 0} {b tile 8 0}}
+        routes {{straight {a da} {b da} {layer m3 width 0.3} n} {straight {a da} {b da} {layer m4 width 0.3} m}}
+        ports n}
+    list [catch {tiles::compose $spec} message] $message [left twice]
+} -result {1 {tiles::compose: port a.da is on nets n and m} {}}
+test compose-port-unrouted {a port that no route reaches fails} -body {
+    set spec {name unrouted instances {{a tile 0 0} {b tile 8 0}}
+        routes {{straight {a da} {b da} {layer m3 width 0.3} n}} ports {n x}}
+    list [catch {tiles::compose $spec} message] $message [left unrouted]
+} -result {1 {tiles::compose: port x is on no route} {}}
+test compose-instance-twice {one instance name placed twice fails} -body {
+    set spec {name doubled instances {{a tile 0 0} {a tile 8 0}}
+        routes {{straight {a da} {a da} {layer m3 width 0.3} n}} ports n}
+    list [catch {tiles::compose $spec} message] $message [left doubled]
+} -result {1 {tiles::place: instance a is placed twice} {}}
+test compose-tile-missing {a tile that was never built fails} -body {
+    set spec {name missing instances {{a tile 0 0} {b nokit_tile 8 0}}
+        routes {{straight {a da} {b da} {layer m3 width 0.3} n}} ports n}
+    list [catch {tiles::compose $spec} message] [string match "tiles::place: instance b: no tile nokit_tile in *" $message] [left missing]
+} -result {1 1 {}}
+test compose-kinds {each kind of route draws its wires on the layers asked} -body {
+    set result {}
+    foreach {kind options second} {
+        straight {layer m4 width 0.3} {b tile 8 0}
+        L {layers {m4 m3} width 0.3 order hv} {b tile 8 6}
+        C {layers {m3 m4} width 0.3 side up extension 2} {b tile 8 0}
+    } {
+        tiles::compose [list name kind_[string tolower $kind] instances [list {a tile 0 0} $second] \
+            routes [list [list $kind {a da} {b da} $options n]] ports n joined {{sub {a b} {b b}}}]
+        lappend result [llength [left kind_[string tolower $kind]]]
+    }
+    set result
+} -result {3 3 3}
+test route-c-turn {a C route turns on a line 2 um past the farther end} -body {
+    tiles::compose {name turn instances {{a tile 0 0} {b tile 8 0}}
+        routes {{C {a da} {b da} {layers {m3 m4} width 0.3 side up extension 2} n}} ports n joined {{sub {a b} {b b}}}}
+    lassign [tiles::route::centre [tiles::route::pin {a da}]] ax ay
+    set drawn [tiles::route::C {a da} {b da} {layers {m3 m4} width 0.3 side up extension 2}]
+    lassign [lindex $drawn 5] p q
+    list [expr {[lindex $p 1] - $ay}] [lindex $drawn 4]
+} -result {2000 m4}
+
+puts "route-magic.test: shifts along a port"
+test route-shift-moves {a shift along a drain rail moves the route's end by that much} -body {
+    lassign [tiles::route::point {a da}] - x0 y0
+    lassign [tiles::route::point {a da 0.1}] - x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} -result {100 0}
+test route-shift-leaves {a shift past the end of the port's metal fails} -body {
+    joined straight {a da 5} {b da} {layer m3 width 0.3}
+} -result {1 {tiles::route straight from a.da.5 to b.da: shift 5 um along a.da leaves its metal} {}}
+test route-shift-off-grid {a shift off the 5 nm grid fails} -body {
+    joined straight {a da 0.0025} {b da} {layer m3 width 0.3}
+} -result {1 {tiles::route straight from a.da.0.0025 to b.da: shift 0.0025 um along a.da is off the 5 nm grid} {}}
+
+cleanupTests

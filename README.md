@@ -111,6 +111,32 @@ Each letter X has the ports dX, gX and sX, in alphabetical order, followed by b,
 
 `tiles::array::symmetric {A 30 B 30} 4 1` returns a centroid pattern of even counts in 4 rows, with one dummy at each end of a row. Each letter is placed point-symmetric about the array's centre, so every device's centroid is the array's.
 
+### tiles::compose
+
+A composed cell places built tiles and joins their ports with routes:
+
+```tcl
+tiles::compose {name my_cell
+    instances {{a pair_n_min 0 0} {b pair_n_min 12 0 1}}
+    routes {{straight {a da} {b da} {layer m3 width 0.3} n}}
+    ports {n {sub a b}} joined {{sub {a b} {b b}}}}
+```
+
+| Parameter | Values |
+|---|---|
+| instances | {name tile x y ?flip?}: a tile already built in the output folder, its origin at (x, y) um, flip 1 mirrors it about its own vertical axis |
+| routes | {kind from to options net}: kind straight, L or C, each end {instance port} or {instance port shift}, where shift (um) moves the end along the port's metal |
+| ports | the cell's ports in order, each a route's net or {net instance port} for a tile's own pin |
+| joined | {net end end ...}: ports that the substrate or a shared well joins without a route, such as the p-tap rings of NMOS tiles side by side |
+
+| Route | Options |
+|---|---|
+| straight | layer (m1 to m4), width; both ends in one line |
+| L | layers {horizontal vertical}, width, order (hv: horizontal from the first end, or vh) |
+| C | layers {out across}, width, side (left, right, up or down) and extension: both ends leave on the first layer to a line that far past the farther end, and the second layer joins them there |
+
+Every end gets a via stack from its port's metal to the route's. A route refuses an unknown instance or port, a layer other than m1 to m4, a width under the layer's least or off the 10 nm grid, a point off the 5 nm grid, and ends that do not fit its kind, with a message that names both ends, and the cell is not written. The routes cross whatever lies on other metals, so keep a route's metal clear of the tiles' own: rings and gate rows on metal1, rails on metal2 and trunks on metal3. The cell's netlist holds each tile's subcircuit and one instance of it, with every routed port on its route's net.
+
 ### Latch-up reach
 
 Every diffusion must lie within 15 um of a tap of the other type (rules LU.2 and LU.3 of the kit's full deck). Each generator refuses a size that puts a row's diffusion past its ring's reach, and the message names the parameter to change. Split wide units into fingers instead. The sweep cells named _reach are drawn at the widest size that their generator accepts, and `make reach` draws cells at and past that edge for Magic's full deck.
@@ -122,6 +148,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | Target | What it does |
 |---|---|
 | `make tiles` | builds the sweep cells |
+| `make layout` | builds the DO-OTA's cells dota_nv_input, dota_nrgc, dota_pcas and dota_bias from the sizes file through the tiles and tiles::compose into build/layout, which signoff/dota.toml signs off |
 | `make benches` | writes the bench decks from the sweeps |
 | `make check-rings` | checks that every pair, mirror, array and ring cell with a device is inside a closed tap ring of its kind |
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid, and every mirror output on its input's |
@@ -139,7 +166,7 @@ xschem/schematic.tcl types out the block's schematics from the sizes files, one 
 
 | Schematic | Block |
 |---|---|
-| xschem/dota_nv.sch | the block, from sizing/dota_nv.sizes, with dota_nv_input (followers, NV cell, tails), dota_nrgc (the NMOS regulated-cascode mirror with its second output) and dota_pcas (the PMOS cascode pull-up, whose output cascodes are 2 um long for the output resistance) |
+| xschem/dota_nv.sch | the block, from sizing/dota_nv.sizes, with dota_nv_input (followers, NV cell, tails), dota_nrgc (the NMOS regulated-cascode mirror with its second output), dota_pcas (the PMOS cascode pull-up, whose output cascodes are 2 um long for the output resistance) and dota_bias (the reference, the bias diodes and the cascode-gate diodes) |
 | xschem/dota_conv.sch | the reference, with the conventional PMOS pair of sizing/dota_conv.sizes in dota_conv_input and the same mirrors and bias |
 
 Every .sch and .sym file there is generated. Edit the sizes file or the generator, never the schematic. A test fails when a committed schematic differs from what the sizes files give.
@@ -151,8 +178,10 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | `make reference` | sizes the reference pair for the NV block's Gm at tt, 27 C, by bisection on the netlisted schematic (each trial width typed out and netlisted by xschem, Gm at 1 kHz as in the gm bench), and writes sizing/dota_conv.sizes; run `make schematics` after it |
 | `make op` | runs the operating points at the corners and crossings (with each output's current at rest and its input-referred value), the output resistance of each output and of each half over the grid of supplies and temperatures, the loop gain of every regulated cascode at the six corners, the dc sweeps and the start-up ramps on the netlists, `STUDY_JOBS` at a time, and writes the tables of doc/dota.md |
 | `make thd` | runs THD against input amplitude (50 mVpp to 1 Vpp, inp alone) on both blocks at tt, and writes doc/dota_thd.png and its table in doc/dota.md |
+| `make f1` | runs the gm bench at the six corners with the plan's wiring budgets added as capacitors on copy1, copy2, side1, side2 and both follower outputs, and writes its table in doc/dota.md |
+| `make loops-extracted` | runs the RGC loop gains with the extracted dota_nrgc of `make layout` in both mirrors at the six corners, beside the schematic's, and tables X_out's and X_out2's extracted capacitance in doc/dota.md |
 
-`make op` runs 95 ngspice runs and `make thd` 18, and neither is part of CI. See doc/dota.md for its results.
+`make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them is part of CI. See doc/dota.md for its results.
 
 ## Benches
 

@@ -4,7 +4,8 @@ The block dota_nv is drawn in xschem from the sizes file sizing/dota_nv.sizes, a
 
 | Cell | Contents |
 |---|---|
-| dota_nv | bias branches from ibias (reference diode, PMOS bias diode, cascode gate diodes vcn and vcp) and the four cells below |
+| dota_nv | one dota_bias, one dota_nv_input, two dota_nrgc and two dota_pcas, joined by labels, and no device of its own. The input cell's NMOS bias net nb is ibias. |
+| dota_bias | the bias branches from ibias, with ports vdd, vss, ibias, pb, vcn and vcp. It holds the NMOS reference diode (8 units) and the feeder of pb (4 units) of W 2.5 um L 2 um, the PMOS bias diode pb (8 units of W 1.25 um L 2 um), the vcn feed (4 PMOS units) into an NMOS diode of W 0.42 um L 8 um, and the vcp feed (2 NMOS units) into a PMOS diode of W 0.7 um L 8 um |
 | dota_nv_input | the two NMOS followers with their sinks of 6 units, the NV cell (M1 and M2 of 2 units, M3 and M4 of 14 units, W 1 um L 1 um) and its two tails of 30 units |
 | dota_nrgc | NMOS low-voltage cascode mirror of W 2 um L 1 um units with W 4 um L 0.5 um cascodes, input of 2 units, a regulated output of 12 units (ratio B = 6) and a regulated 1:1 output of 2 units, each with its own PMOS-input amplifier, and 2 cascode-size units of gate capacitance on the 1:1 output's amplifier |
 | dota_pcas | PMOS low-voltage cascode pull-up of W 4 um L 1 um units, input of 2 units under input cascodes of W 12.28 um L 1 um, and output of 12 units under output cascodes of W 32 um L 2 um |
@@ -363,6 +364,54 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | ss_hot | regulated | 8.3 | 71.0 | 9.5 | 67.5 | 8.3 | 71.0 | 9.5 | 67.5 |
 <!-- end loops -->
 
+### Extracted mirror
+
+`make loops-extracted` (study/loop_extracted.tcl) runs the same loop-gain decks with the layout of the NMOS mirror in place of the schematic's dota_nrgc, in both instances xn1 and xn2. It first runs `signoff extract signoff/dota.toml dota_nrgc`, which writes the RC-extracted netlist of the block's cell of `make layout` with the schematic's port order to build/extracted/dota_nrgc.spice, and runs three decks at each of the six corners. These are the schematic, the extracted mirror with no allowance, and the extracted mirror with the 50 fF allowance on X_out and X_out2 on top of its own wiring. You need `make layout` and `make netlists` first. The decks run STUDY_JOBS at a time in build/study/loops_extracted, and the run fails when a loop falls under 45 degrees. With `STUDY_JOBS=4` on 2026-12-25, the run took about 8 minutes. An extracted deck takes about 2 minutes and a schematic deck about 20 seconds.
+
+In the extracted netlist each amplifier output is a tree of resistors, and each cascode gate sits on its own piece of the net. The study therefore breaks each loop in the wiring, at the node of g or g2 that parts the amplifier's drains from every cascode gate, taking the one nearest the gates where there are several. The resistors from that node into the gates' side become the links that loop::broken moves to the break. Moving g2's break one node toward the amplifier, in a run by hand at tt, changed no figure in its fourth digit. tests/loop-extracted.test checks the choice of the node on a small RC mirror.
+
+The first table sums, for each node, every capacitor of the extracted netlist with an end on one of the net's pieces, to ground or to another net. X_out carries 52.8 fF, which is 2.8 fF over the 50 fF that the loop table allows. X_out2, g and g2 stay within it. tests/loop-extracted.test compares the sum with a count by hand on a small netlist of Magic's form. Summed by hand from Magic's own .ext file of the same extraction, all four node totals agree with the table to 0.01 fF.
+
+No loop falls under 45 degrees. The least margin is 73.6 degrees with the extracted mirror alone and 72.2 degrees with 50 fF more on the regulated nodes, both for n1.out2 and n2.out2 at ss_cold and fs_cold. The extracted mirror lowers every UGF to 53% to 57% of the schematic's and raises every margin by 3.8 to 5.2 degrees. The change comes from the capacitance on the amplifier outputs, since 50 fF on the regulated nodes alone leaves the UGF where it was in both tables. The 2.8 fF by which X_out exceeds its allowance therefore costs little. A further 50 fF on both regulated nodes lowers out's margin by 0.3 to 0.4 degrees and out2's by 1.3 to 1.4 degrees.
+
+<!-- begin loops_extracted -->
+Made by `make loops-extracted` on 2026-12-25 from build/xschem/dota_nv.spice and build/extracted/dota_nrgc.spice.
+
+| node | role | extracted (fF) | allowance (fF) | verdict |
+|---|---|---|---|---|
+| X_out (xout) | regulated node of out | 52.8 | 50 | **over** |
+| X_out2 (xout2) | regulated node of out2 | 33.8 | 50 | within |
+| g | amplifier output of out | 35.3 | 50 | within |
+| g2 | amplifier output of out2 | 28.7 | 50 | within |
+
+| corner | loop | schematic UGF (MHz) | schematic margin (degrees) | extracted UGF (MHz) | extracted margin (degrees) | extracted + 50 fF UGF (MHz) | extracted + 50 fF margin (degrees) |
+|---|---|---|---|---|---|---|---|
+| tt | n1.out | 9.6 | 71.4 | 5.4 | 75.6 | 5.4 | 75.3 |
+| tt | n1.out2 | 11.2 | 69.6 | 6.1 | 74.6 | 6.1 | 73.2 |
+| tt | n2.out | 9.6 | 71.4 | 5.4 | 75.6 | 5.4 | 75.3 |
+| tt | n2.out2 | 11.2 | 69.6 | 6.1 | 74.6 | 6.1 | 73.2 |
+| ss_cold | n1.out | 10.6 | 69.9 | 6.0 | 74.4 | 6.0 | 74.1 |
+| ss_cold | n1.out2 | 12.3 | 68.5 | 6.7 | 73.6 | 6.7 | 72.2 |
+| ss_cold | n2.out | 10.6 | 69.9 | 6.0 | 74.4 | 6.0 | 74.1 |
+| ss_cold | n2.out2 | 12.3 | 68.5 | 6.7 | 73.6 | 6.7 | 72.2 |
+| sf_cold | n1.out | 10.5 | 70.4 | 6.0 | 74.8 | 6.0 | 74.5 |
+| sf_cold | n1.out2 | 12.4 | 68.8 | 6.8 | 73.8 | 6.8 | 72.4 |
+| sf_cold | n2.out | 10.5 | 70.4 | 6.0 | 74.8 | 6.0 | 74.5 |
+| sf_cold | n2.out2 | 12.4 | 68.8 | 6.8 | 73.8 | 6.8 | 72.4 |
+| fs_cold | n1.out | 10.8 | 69.9 | 6.1 | 74.5 | 6.1 | 74.1 |
+| fs_cold | n1.out2 | 12.6 | 68.4 | 6.9 | 73.6 | 6.9 | 72.2 |
+| fs_cold | n2.out | 10.8 | 69.9 | 6.1 | 74.5 | 6.1 | 74.1 |
+| fs_cold | n2.out2 | 12.6 | 68.4 | 6.9 | 73.6 | 6.9 | 72.2 |
+| ff_hot | n1.out | 7.9 | 72.6 | 4.4 | 76.4 | 4.4 | 76.1 |
+| ff_hot | n1.out2 | 9.4 | 70.7 | 5.0 | 75.3 | 5.0 | 73.9 |
+| ff_hot | n2.out | 7.9 | 72.6 | 4.4 | 76.4 | 4.4 | 76.1 |
+| ff_hot | n2.out2 | 9.4 | 70.7 | 5.0 | 75.3 | 5.0 | 73.9 |
+| ss_hot | n1.out | 8.3 | 71.8 | 4.6 | 75.8 | 4.6 | 75.5 |
+| ss_hot | n1.out2 | 9.6 | 70.3 | 5.1 | 75.0 | 5.1 | 73.7 |
+| ss_hot | n2.out | 8.3 | 71.8 | 4.6 | 75.8 | 4.6 | 75.5 |
+| ss_hot | n2.out2 | 9.6 | 70.3 | 5.1 | 75.0 | 5.1 | 73.7 |
+<!-- end loops_extracted -->
+
 ## Mismatch
 
 The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs at vref. An ac run at 1 kHz gives each output's Gm, and a balanced ramp of the differential input from -100 mV to +100 mV at 2 mV/us gives the input at which each output's current crosses zero. benches/mismatch_post.tcl prints both outputs' offsets, offset_mv (the larger in magnitude, with its sign) and gm_ratio_pct, 100 (Gm_p / Gm_n - 1). signoff runs it for 30 samples at tt with seeds 1 to 30 (`signoff run signoff/dota.toml` on 2026-12-25):
@@ -375,6 +424,29 @@ The mismatch bench (xschem/tb_mismatch_nv.sch) holds one block with its outputs 
 | gm_ratio_pct (%) | 0.17 | 2.55 | -5.56 | 7.83 | sigma at most 1% |
 
 The samples come from the schematic with the even unit counts of the tails and sinks, whose extra devices draw their own random values, so they differ from the earlier run's (13.79 mV and 2.94% on the schematic before the change). Beside these, the systematic offset at tt is 102.0 uV (table above). Both stretch rows are missed, by 4.2 times and 2.6 times. The offset comes from the mirrors. tests/dota-hand.test runs the same 30 samples and compares outp's sigma, 9.11 mV in its own run, with a Pelgrom estimate from the kit's Vt matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) at the operating point: 9.33 mV, of which 8.73 mV come from the three mirrors in outp's path (the NMOS pull-down, the 1:1 copy of the other side and the PMOS pull-up), 3.13 mV from the NV pairs and 1.06 mV from the followers. Each mirror's relative current error, gm/Id times its Vt spread, is referred to the input through the cell's low gm per current: I_T / gm_cell is 0.15 V, so 1% of copy error is 1.5 mV. Meeting 3 mV would need about ten times the mirror units' area.
+
+## Wiring budgets on the schematic
+
+The plan's budgets after extraction (design review, finding F1) allow 40 fF of wiring on each of copy1 and copy2, the 1:1 copies that feed the PMOS pull-ups, 25 fF on each of side1 and side2, the NV cell's outputs into the NMOS mirrors, and 50 fF on each follower output, xcell.fp and xcell.fn. `make f1` runs study/f1.tcl, which adds each budget as a capacitor to ground inside dota_nv and dota_nv_input in a copy of the gm testbench's netlist, build/xschem/tb_gm_nv.spice, so both blocks of the bench carry them. The committed schematic and the block keep no ideal element. Each of the six corners runs once as netlisted and once with the budgets, under the head that signoff writes (the kit's model section, the options of signoff/dota.toml, temperature and supply), one ngspice thread a run and STUDY_JOBS runs at a time.
+
+Before anything runs, the script flattens the written deck as ngspice names its nets and stops unless each budget lands on its own net to ground in both blocks. A budget on a net that the netlist lacks stops it too. tests/f1.test covers both checks and runs the deck without budgets at tt, which must give the compare table's 17.2 MHz within 0.1 MHz.
+
+In the run below, the deck without budgets gives the compare table's Gm and bandwidth at every corner. With the budgets, Gm at 1 kHz does not move and the bandwidth falls by 2.6 MHz to 2.7 MHz, or 15% to 17%. The lowest is 12.86 MHz at ff_hot, 0.36 MHz above the plan's 12.5 MHz. The budgets therefore hold on the schematic, but with under 3% to spare, so a net that extracts over its budget at ff_hot or ss_hot can take the block under 12.5 MHz. The table of extracted capacitance against these budgets waits for the layout.
+
+<!-- begin f1 -->
+Made by `make f1` on 2026-12-25 from build/xschem/tb_gm_nv.spice at the corners of signoff/dota.limits.toml, each corner run as netlisted and with the budgets.
+
+| corner | Gm_p (uA/V) | with budgets | Gm_n (uA/V) | with budgets | bw_p (MHz) | with budgets | bw_n (MHz) | with budgets |
+|---|---|---|---|---|---|---|---|---|
+| tt | 149.9 | 149.9 | 149.9 | 149.9 | 17.20 | 14.50 | 17.20 | 14.50 |
+| ss_cold | 173.5 | 173.5 | 173.5 | 173.5 | 18.19 | 15.54 | 18.19 | 15.54 |
+| sf_cold | 175.5 | 175.5 | 175.5 | 175.5 | 18.31 | 15.63 | 18.31 | 15.63 |
+| fs_cold | 176.7 | 176.7 | 176.7 | 176.7 | 18.04 | 15.41 | 18.04 | 15.41 |
+| ff_hot | 124.0 | 124.0 | 124.0 | 124.0 | 15.56 | 12.86 | 15.56 | 12.86 |
+| ss_hot | 124.9 | 124.9 | 124.9 | 124.9 | 15.65 | 12.92 | 15.65 | 12.92 |
+
+With the budgets the bandwidth stays above 12.5 MHz at every corner.
+<!-- end f1 -->
 
 ## Datasheet
 

@@ -90,9 +90,9 @@ The library is the Tcl package `tiles`, loaded into Magic with `package require 
 | `tiles::mirror` | type, w, l, cascode w and l, input cascode w and l (jw, jl), ratio (1:1 to 1:8), second ratio (0 to 8), style (cascode or rgc), amplifier input, tail and load w and l, tail units, compensation units on out2's amplifier output, bulk (b or s), ring | cascode: in out vc s b; rgc: in out vc vb va s b; out2 after out with a second ratio; no b with bulk s |
 | `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), common source, bulk (b or s), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), or dX gX and one s with a common source, b unless bulk is s, and w with a deep n-well |
 | `tiles::ring` | tap (n or p), inner box, width, metal strap, and optionally w, l and fingers of one enclosed transistor | b; d g s b with a transistor |
-| `tiles::route` | wires, via stacks and straps between named pins | none |
+| `tiles::compose` | instances of built tiles (name, tile, point, mirrored or not), routes between their ports (straight, L or C on metal1 to metal4, with via stacks and a width of the caller's choice) and the cell's ports | the ports it names, each a route's net or a tile's pin |
 
-Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist in build/tiles/NAME.spice. The DO-OTA layout script instantiates tiles and routes between them with `tiles::route`, and draws nothing else.
+Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist in build/tiles/NAME.spice. The DO-OTA layout script instantiates tiles and routes between them with `tiles::compose`, and draws nothing else. A composed cell's netlist holds its tiles' subcircuits and one instance of each, with every routed port on its route's net.
 
 Each generator has a sweep in sweeps/GENERATOR.tcl that covers each parameter's extremes at least once (minimum and large w and l, odd and even fingers, both device types, with and without dummies). The sweep cells are signed off together in signoff/tiles.toml. Cells with transistors are extracted with parasitics = "rc". A cell without a MOS would keep "c", because Magic's resistance extraction can fail on it. signoff's lvs refuses a schematic with no device, so the signed-off ring cells each enclose one transistor, and bare rings are test cells for the project's own ring-net check.
 
@@ -183,18 +183,18 @@ The centroid check compares the centroids of the devices of an array exactly, on
 
 ## Layout
 
-layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles, routes between their ports with `tiles::route`, draws the block's power straps and port labels, and draws no device of its own. Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
+layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles, routes between their ports with `tiles::compose`, draws the block's power straps and port labels, and draws no device of its own. Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
 
 ### Cells
 
-The block is five kinds of cell. Each is a Magic cell of its own and a subcircuit of its own in the schematic, so each is checked alone in DRC and LVS before the top level is routed. The bias branches, now drawn in the top schematic, move into a subcircuit dota_bias.
+The block is five kinds of cell. Each is a Magic cell of its own and a subcircuit of its own in the schematic, so each is checked alone in DRC and LVS before the top level is routed. The bias branches are the schematic's subcircuit dota_bias (ports vdd vss ibias pb vcn vcp), written from the sizes file like the others.
 
 | Cell | Instances | Tiles | Notes |
 |---|---|---|---|
-| dota_nv_input | 1 | the NV array (2 + 14 units of W 1 um L 1 um in an n-well on its tail, sweep cell array_block_nv) placed twice, M1 and M3 on ta, M4 and M2 on tb; the tail array (30 + 30 units) in a vdd well; the follower array (4 NMOS units in a p-well over a deep n-well, body on the follower's output) placed twice; the sink array (6 + 6 units) | the second NV array and the second follower are mirror images of the first about the block's axis |
+| dota_nv_input | 1 | the NV array (2 + 14 units of W 1 um L 1 um in an n-well on its tail, sweep cell array_block_nv) placed twice, M1 and M3 on ta, M4 and M2 on tb; the tail array (30 + 30 units) in a vdd well; the follower array (4 NMOS units in two rows in a p-well over a deep n-well, body on the follower's output) placed twice; the sink array (6 + 6 units) | the second NV array and the second follower are mirror images of the first about the block's axis |
 | dota_nrgc | 2, the second mirrored | tiles::mirror, style rgc, ratio 6 and ratio2 1, bulk s, with the compensation units of out2's amplifier and the amplifiers' tail and load sizes of the sizes file (sweep cell mirror_block_nrgc) | |
 | dota_pcas | 2, the second mirrored | tiles::mirror, style cascode, type p, ratio 6, bulk s, output cascodes W 32 um L 2 um and input cascodes W 12.28 um L 1 um, each unit in four fingers (sweep cell mirror_block_pcas) | at two fingers the cascode row lies 15.7 um inside the ring, past the 15 um reach of latch-up rule LU.3 |
-| dota_bias | 1 | arrays of the reference diode, the PMOS bias diode and mirrors, and the vcn and vcp diodes (L 8 um) | one ring a device type |
+| dota_bias | 1 | an NMOS centroid array of the reference diode and the pb and vcp feeds (8 + 4 + 2 units), a PMOS one of the bias diode and the vcn feed (8 + 4), and the vcn and vcp diodes (L 8 um), each in a row of its own over a row of dummies | one ring a tile |
 | dota_nv | 1 | the cells above and the routes | ports on metal at the cell's edge |
 
 Every pair, array and mirror tile has its own tap ring, so the project's ring rule holds at the top level too. Every matched group has an even unit count a device, so the centroid rule compares exact centroids. The sizing study's last step gives the NV tails and the follower sinks even counts at the same currents: where a matched count is odd, it halves that type's bias unit (PMOS W 1.25 um, NMOS W 2.5 um, both L 2 um) and doubles every count of the type, so the tails become 30 + 30 units of I_T / 30 and the sinks 6 + 6, each branch at its current and density. A tail mismatch unbalances the two sides by (n - 1) / (n + 1) of its current, about 1.1 mV of offset for each 1% of mismatch, so the tails are the NV cell's largest offset term after the mirrors.
@@ -204,6 +204,8 @@ Every pair, array and mirror tile has its own tap ring, so the project's ring ru
 The block is mirror-symmetric about a vertical axis. dota_nv_input sits on the axis at the bottom, with the bias cell above it. xn1 (side 1) is on the left and xn2 on the right. Each pull-up is placed above the mirror whose 1:1 copy feeds it: xp2 (input copy1, outn's pull-up) on the left above xn1, and xp1 (input copy2, outp's pull-up) on the right above xn2. copy1 and copy2 therefore stay short and on their own side, because each is the input node of a pull-up, the node that sets the Gm bandwidth. outp and outn cross the axis instead, as a pair of equal length, where the 0.5 pF load already dominates.
 
 Inside the tiles, metal1 and metal2 carry rails and gates, and metal3 the vertical trunks. The top level routes on metal3 (vertical) and metal4 (horizontal), and carries vdd and vss on metal4 and metal5 straps. Each mirror's source port is joined to its supply strap at one point, so no other branch's current flows through a mirror's own source rail.
+
+The block's four cells are built today by `make layout` and signed off in signoff/dota.toml (drc, lvs against their subcircuits of the schematic's netlist, pex). Inside dota_nv_input the sink array sits on the axis with a follower on each side, mirrored, the two NV arrays above them, mirrored about the axis with their trunks facing it, and the tail array above those. Every tile's nets leave on metal3 trunks, so every route runs on metal4 across the tiles and drops on metal3 where no trunk stands. side1, side2 and both follower outputs cross the axis as straight metal4 routes between the two NV arrays.
 
 ### Budgets after extraction
 
