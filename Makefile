@@ -7,16 +7,17 @@
 #   make thd    runs THD against input amplitude on both blocks (doc/dota.md)
 #   make f1     runs the gm bench with the plan's wiring budgets added (doc/dota.md)
 #   make loops-extracted runs the RGC loops with the extracted NMOS mirror (doc/dota.md)
+#   make budgets sums the budgeted nets' wiring on the extracted block (doc/dota.md)
 #   make datasheet runs the CACE datasheet on the schematic (doc/datasheet)
 #   make reach  draws cells at and past the latch-up reach and runs their drc
-#   make layout builds the DO-OTA's layout cells (build/layout)
+#   make layout builds the DO-OTA's cells and the block's layout (build/layout)
 
 MAGIC   = magic -dnull -noconsole -rcfile tiles/magicrc
 TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl sweeps/compose.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles layout benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op loops-extracted f1 clean
+.PHONY: all install tiles layout benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op loops-extracted budgets f1 clean
 
 all: install tiles layout benches netlists check signoff
 
@@ -56,11 +57,11 @@ netlists: schematics
 	done
 
 # The DO-OTA's layout cells, from the tiles and routes alone
-LAYOUT_CELLS = build/layout/dota_nv_input.mag build/layout/dota_nrgc.mag build/layout/dota_pcas.mag build/layout/dota_bias.mag
+LAYOUT_CELLS = build/layout/dota_nv_input.mag build/layout/dota_nrgc.mag build/layout/dota_pcas.mag build/layout/dota_bias.mag build/layout/dota_nv.mag
 layout:
 	mkdir -p build
 	$(MAGIC) layout/dota_nv.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@grep -E "^tiles: wrote (dota_nv_input|dota_nrgc|dota_pcas|dota_bias) " build/layout.log | sed 's/^tiles: wrote/layout: wrote/'
+	@grep -E "^tiles: wrote (dota_nv_input|dota_nrgc|dota_pcas|dota_bias|dota_nv) " build/layout.log | sed 's/^tiles: wrote/layout: wrote/'
 
 # The project's own layout rules
 check: check-rings check-ring-nets check-centroid
@@ -111,6 +112,10 @@ f1: install netlists
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/f1.tcl
 
 # The RGC loops with the extracted mirror_block_nrgc in both NMOS mirrors, after make tiles and make netlists
+# The budgeted nets' wiring on the block of make layout, extracted
+budgets:
+	$(TCLSH) study/budgets.tcl
+
 loops-extracted:
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/loop_extracted.tcl
 

@@ -234,7 +234,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Each pull-up sits above the mirror whose 1:1 copy feeds it, so the copy nets stay short and the outputs cross instead. Budgets: 40 fF on each copy net (coupling counted twice), 25 fF on each side net, 50 fF on each follower output.
      - The gm bench on the schematic at six corners with the budgets added as capacitors; after extraction, a table of each budgeted net's summed capacitance against its budget, with tests of the summing.
-     - run on the schematic: with the budgets the bandwidth is 12.86 MHz at worst (ff_hot), 0.36 MHz above 12.5 MHz (``make f1`` on 2026-12-25); the extracted dota_nrgc's X_out carries 52.8 fF, over the loop table's 50 fF, and every loop keeps 72.2 degrees or more (``make loops-extracted``); the table of the budgeted nets after extraction waits for the block's layout
+     - run on the schematic: with the budgets the bandwidth is 12.86 MHz at worst (ff_hot), 0.36 MHz above 12.5 MHz (``make f1`` on 2026-12-25); the extracted dota_nrgc's X_out carries 52.8 fF, over the loop table's 50 fF, and every loop keeps 72.2 degrees or more (``make loops-extracted``); on the drawn block, which signoff/dota.toml does not list yet, ``make budgets`` finds copy1 and copy2 near 112 fF, side1 and side2 near 65 fF and the follower outputs near 99 fF, two to three times their budgets, with every pair within 2.2%, and the gm bench on that extraction reads 14.84 MHz at tt; the block's sign-off waits for these to be reconciled
    * - F2
      - DRC of dota_pcas in the kit's full deck. Single-finger cascodes of W 32 um in one row put the centre finger 15.25 um or more from the ring's n-taps, past the 15 um reach of latch-up rule LU.3 (28 errors in signoff's drc).
      - serious

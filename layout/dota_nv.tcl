@@ -223,4 +223,80 @@ tiles::compose [list name dota_bias \
         [list L [at n s $pin(n.s) $vss_track] {vcn s} $l_trunk vss] \
         [list L [at p s $pin(p.s) $vdd_track] {vcp s} $l_trunk vdd]] \
     ports {vdd vss ibias pb vcn vcp}]
+
+# An end that meets a horizontal port at x
+proc at_x {instance port pin x} {
+    return [list $instance $port [format %.3f [expr {$x - [lindex $pin 0]}]]]
+}
+
+# Block: the input cell on the axis with the bias cell above it, each NMOS
+# mirror beside the input cell, and the two pull-ups in rows above all,
+# each with its input over the 1:1 copy that feeds it
+set cells {}
+foreach cell {dota_nv_input dota_bias dota_nrgc dota_pcas} {
+    dict set cells $cell [shapes $cell]
+    lassign [tiles::extent $cell] x1 y1 x2 y2
+    dict set extents $cell [list $x1 $y1 $x2 $y2]
+}
+lassign [dict get $extents dota_nv_input] in_x1 in_y1 in_x2 in_y2
+lassign [dict get $extents dota_bias] b_x1 b_y1 b_x2 b_y2
+lassign [dict get $extents dota_nrgc] m_x1 m_y1 m_x2 m_y2
+lassign [dict get $extents dota_pcas] u_x1 u_y1 u_x2 u_y2
+set channel 10.8
+set mirror_x [format %.2f [expr {$in_x1 - $channel - $m_x2}]]
+set bias_x [format %.2f [expr {-($b_x1 + $b_x2) / 2.0}]]
+set bias_y [format %.2f [expr {$in_y2 + 4.3 - $b_y1}]]
+set pullup_x [format %.2f [expr {($u_x1 + $u_x2) / 2.0}]]
+set xp2_y [format %.2f [expr {$bias_y + $b_y2 + 9.3 - $u_y1}]]
+set xp1_y [format %.2f [expr {$xp2_y + $u_y2 + 6.8 - $u_y1}]]
+foreach {instance cell x y flip} [list nvin dota_nv_input 0 0 0 bias dota_bias $bias_x $bias_y 0 \
+    xn1 dota_nrgc $mirror_x 0 0 xn2 dota_nrgc [expr {-$mirror_x}] 0 1 \
+    xp2 dota_pcas $pullup_x $xp2_y 1 xp1 dota_pcas [expr {-$pullup_x}] $xp1_y 0] {
+    foreach port [dict keys [dict get $cells $cell]] {
+        set pin($instance.$port) [placed [dict get $cells $cell] $port $x $y $flip]
+    }
+    lappend placements [list $instance $cell $x $y $flip]
+}
+
+# Columns: the outputs' and copies' drops beside each mirror's rails, the
+# vcn drops beside them, and the channel lines between the input cell and
+# the mirrors
+set outp_x [expr {[lindex $pin(xn1.out) 0] + 2.0}]
+set copy1_x [expr {[lindex $pin(xn1.out2) 0] + 6.4}]
+set pb_line [expr {$in_x2 + 4.5}]
+set ibias_line [expr {$in_x2 + 7.6}]
+set vdd_line [expr {$in_x1 - 6.1}]
+set l_hv {layers {m4 m3} width 0.3 order hv}
+set l_vh {layers {m4 m3} width 0.3 order vh}
+set side_low [lindex $pin(xn1.in) 1]
+
+puts "layout: composing dota_nv"
+tiles::compose [list name dota_nv instances $placements \
+    routes [list \
+        [list L [at_x nvin side1 $pin(nvin.side1) -4.0] {xn1 in} $l_hv side1] \
+        [list L [at_x nvin side2 $pin(nvin.side2) 4.0] {xn2 in} $l_hv side2] \
+        [list L [at_x xn1 out $pin(xn1.out) $outp_x] {xp1 out} $l_vh outp] \
+        [list L [at_x xn2 out $pin(xn2.out) [expr {-$outp_x}]] {xp2 out} $l_vh outn] \
+        [list L [at_x xn1 out2 $pin(xn1.out2) $copy1_x] {xp2 in} $l_vh copy1] \
+        [list L [at_x xn2 out2 $pin(xn2.out2) [expr {-$copy1_x}]] {xp1 in} $l_vh copy2] \
+        [list L {xn1 vc} [at_x bias vcn $pin(bias.vcn) -7.5] $l_vh vcn] \
+        [list L {xn2 vc} [at_x bias vcn $pin(bias.vcn) 14.6] $l_vh vcn] \
+        [list L [at_x bias vcp $pin(bias.vcp) -3.7] {xp2 vc} $l_hv vcp] \
+        [list L [at_x bias vcp $pin(bias.vcp) 18.6] {xp1 vc} $l_hv vcp] \
+        [list L [at_x bias pb $pin(bias.pb) -8.5] {xn1 vb} $l_hv pb] \
+        [list L {nvin pb} {xn2 vb} $l_hv pb] \
+        [list C {nvin pb} [at_x bias pb $pin(bias.pb) -7.6] [list layers {m4 m3} width 0.3 side right \
+            extension [format %.2f [expr {$pb_line - [lindex $pin(nvin.pb) 0]}]]] pb] \
+        [list C {nvin nb} [at_x bias ibias $pin(bias.ibias) -3.9] [list layers {m4 m3} width 0.3 side right \
+            extension [format %.2f [expr {$ibias_line - [lindex $pin(nvin.nb) 0]}]]] ibias] \
+        [list L {nvin vss} {xn2 s} $l_hv vss] \
+        [list L {nvin vss} {xn1 s} $l_hv vss] \
+        [list L [at_x bias vss $pin(bias.vss) 28.9] {xn2 s} $l_hv vss] \
+        [list L [at_x nvin vdd $pin(nvin.vdd) -19.0] {xn1 va} $l_hv vdd] \
+        [list L [at_x nvin vdd $pin(nvin.vdd) 19.0] {xn2 va} $l_hv vdd] \
+        [list L [at_x bias vdd $pin(bias.vdd) -9.2] {xp2 s} $l_hv vdd] \
+        [list L [at_x bias vdd $pin(bias.vdd) 32.9] {xp1 s} $l_hv vdd] \
+        [list C [at_x nvin vdd $pin(nvin.vdd) -19.5] [at_x bias vdd $pin(bias.vdd) -9.3] [list layers {m4 m3} width 0.3 side left \
+            extension [format %.2f [expr {-19.5 - $vdd_line}]]] vdd]] \
+    ports {vdd vss {inp nvin inp} {inn nvin inn} outp outn ibias}]
 exit 0

@@ -148,7 +148,7 @@ sweeps/pair.tcl, ring.tcl, mirror.tcl and array.tcl list the cells that `make ti
 | Target | What it does |
 |---|---|
 | `make tiles` | builds the sweep cells |
-| `make layout` | builds the DO-OTA's cells dota_nv_input, dota_nrgc, dota_pcas and dota_bias from the sizes file through the tiles and tiles::compose into build/layout, which signoff/dota.toml signs off |
+| `make layout` | builds the DO-OTA's cells dota_nv_input, dota_nrgc, dota_pcas and dota_bias from the sizes file through the tiles and tiles::compose into build/layout, which signoff/dota.toml signs off, and composes the block dota_nv from them, which it does not list yet (see the plan's Layout section) |
 | `make benches` | writes the bench decks from the sweeps |
 | `make check-rings` | checks that every pair, mirror, array and ring cell with a device is inside a closed tap ring of its kind |
 | `make check-centroid` | checks that every device of a centroid array sits on the array's centroid, and every mirror output on its input's |
@@ -180,8 +180,9 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | `make thd` | runs THD against input amplitude (50 mVpp to 1 Vpp, inp alone) on both blocks at tt, and writes doc/dota_thd.png and its table in doc/dota.md |
 | `make f1` | runs the gm bench at the six corners with the plan's wiring budgets added as capacitors on copy1, copy2, side1, side2 and both follower outputs, and writes its table in doc/dota.md |
 | `make loops-extracted` | runs the RGC loop gains with the extracted dota_nrgc of `make layout` in both mirrors at the six corners, beside the schematic's, and tables X_out's and X_out2's extracted capacitance in doc/dota.md |
+| `make budgets` | extracts the block of `make layout` and tables the wiring capacitance of each net that the plan budgets in doc/dota.md |
 
-`make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them is part of CI. See doc/dota.md for its results.
+`make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them, nor `make budgets`, is part of CI. See doc/dota.md for its results.
 
 ## Benches
 
@@ -207,7 +208,7 @@ tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatc
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME took 600 s: 268 s of tests (416 cases, of which tests/dota-hand.test with its 30 mismatch samples takes about 150 s), 4 s of build, 289 s for signoff/dota.toml (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, 30 mismatch samples at tt, and the two fault runs) and 39 s for signoff/tiles.toml (39 cells).
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone of main at 923f8b9 pinned to two cores (`taskset -c 0,1`) with an empty HOME took 804 s: 387 s of tests (633 cases), 9 s of build, 320 s for signoff/dota.toml (drc, lvs and pex of the four cells, the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, 30 mismatch samples at tt, and the two fault runs, all on the schematic) and 88 s for signoff/tiles.toml (61 cells and four fault runs).
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 

@@ -448,6 +448,29 @@ Made by `make f1` on 2026-12-25 from build/xschem/tb_gm_nv.spice at the corners 
 With the budgets the bandwidth stays above 12.5 MHz at every corner.
 <!-- end f1 -->
 
+## Wiring budgets of the drawn block
+
+`make budgets` (study/budgets.tcl) extracts the block of `make layout` with parasitics = "rc" through a configuration of its own, because signoff/dota.toml does not list the block's layout yet, and sums the capacitance of each budgeted net from the extracted netlist: every capacitor with an end on one of the net's pieces, to ground or to another net. copy1 and copy2 carry opposite signals, so the capacitance between them counts a second time in each. The members of each pair must also be equal within 5% of the larger. tests/budgets.test holds the summing to a net just over its budget, pairs that differ in both orders, a missing net and a garbled line, and compares one sum with a count by hand.
+
+<!-- begin budgets -->
+Made by `make budgets` on 2026-12-25 from build/extracted/dota_nv.spice, the block of `make layout` extracted with parasitics = "rc".
+
+| net | wiring (fF) | budget (fF) | verdict | difference from its pair (%) | pair |
+|---|---|---|---|---|---|
+| copy1 | 111.7 | 40 | **over** | 2.2 | within 5% |
+| copy2 | 114.2 | 40 | **over** | 2.2 | within 5% |
+| side1 | 65.5 | 25 | **over** | 0.5 | within 5% |
+| side2 | 65.1 | 25 | **over** | 0.5 | within 5% |
+| xcell_fp | 98.9 | 50 | **over** | 0.6 | within 5% |
+| xcell_fn | 98.3 | 50 | **over** | 0.6 | within 5% |
+| xn1_xout | 53.3 | 50 | **over** | 0.4 | within 5% |
+| xn2_xout | 53.5 | 50 | **over** | 0.4 | within 5% |
+| xn1_xout2 | 34.4 | 50 | within | 0.5 | within 5% |
+| xn2_xout2 | 34.5 | 50 | within | 0.5 | within 5% |
+<!-- end budgets -->
+
+The drawn block misses the plan's budgets by two to three times on the signal nets. The copy nets carry about 112 fF, with the pull-up input's gate row across its 144 um and a metal3 drop of about 120 um up to the pull-up rows, and the follower outputs about 99 fF. How the sums split between the tiles' own wiring and the routes was not measured. The members of every pair agree within 2.2%. The sums also count coupling to nets that move in phase with the net, so they overstate what the signal sees. The one bench run on the extracted block so far, the gm bench at tt, read 14.84 MHz at 27 C and 13.07 MHz at 125 C, 1.62 V (the plan's Layout section), against the F1 run's 14.5 MHz with the budgets at tt. The floorplan and the budgets are to be reconciled before the block is signed off.
+
 ## Datasheet
 
 `make datasheet` runs CACE 2.13.0 on the schematic and writes the block's datasheet, doc/datasheet/dota_nv.md, with CACE's own summary table beside it and four plots. `make install` installs CACE, pinned to that version, from the Python registry into build/venv. The run takes about 5 minutes with `DATASHEET_JOBS=8` and is not part of CI, which tests the datasheet's YAML and the code around it (tests/datasheet.test).

@@ -207,6 +207,12 @@ Inside the tiles, metal1 and metal2 carry rails and gates, and metal3 the vertic
 
 The block's four cells are built today by `make layout` and signed off in signoff/dota.toml (drc, lvs against their subcircuits of the schematic's netlist, pex). Inside dota_nv_input the sink array sits on the axis with a follower on each side, mirrored, the two NV arrays above them, mirrored about the axis with their trunks facing it, and the tail array above those. Every tile's nets leave on metal3 trunks, so every route runs on metal4 across the tiles and drops on metal3 where no trunk stands. side1, side2 and both follower outputs cross the axis as straight metal4 routes between the two NV arrays.
 
+### The block as drawn
+
+`make layout` also composes dota_nv from the four cells. The input cell sits on the axis with the bias cell above it, each NMOS mirror beside it in a channel of 10.8 um, and the two pull-ups, 144 um wide each, in two rows above all: xp2 flipped, so that its input stands over xn1's 1:1 copy, and xp1 above it, with its input over xn2's. The nets run on metal4 across the cells and drop on metal3 beside the mirrors and in the channels. In a signoff run of drc and lvs alone on 2026-12-25, with a configuration outside signoff/ that lists dota_nv's layout, the block is clean in both decks and matches the schematic (312 devices, 7 ports), and its bounding box is 35,260 um2, over the 0.02 mm2 of the area row (stretch). outp's route is 31 um longer than outn's, the pitch of the pull-up rows, so the outputs are not yet the pair of equal length that the floorplan asks for, and vdd and vss are routes, not the metal4 and metal5 straps.
+
+signoff/dota.toml does not list the block's layout yet. With it listed, one gm run at tt on the RC-extracted block (14,089 resistors, 3.5 pF of wiring) took 66 s on one core against 2.6 s on the schematic, and read 151.8 uA/V and 14.84 MHz at tt, 27 C, and 13.07 MHz at tt, 125 C, 1.62 V (`signoff sim signoff/dota.toml gm --corner tt` on 2026-12-25, with the layout listed for that run). At that rate the table's benches take far more than CI's 45 minutes on two cores, so the benches' levers (thd settling and step, grid points) come before the layout is signed off.
+
 ### Budgets after extraction
 
 | Net or figure | Schematic | Budget after extraction |
