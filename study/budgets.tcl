@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
+source [file join $root sizing report.tcl]
 source [file join $root study loop_extracted_netlist.tcl]
 source [file join $here budgets_sum.tcl]
 
@@ -46,19 +47,5 @@ foreach row $rows {
     }
 }
 set path doc/dota.md
-set handle [open $path]
-set guide [read $handle]
-close $handle
-set begin "<!-- begin budgets -->"
-set end "<!-- end budgets -->"
-set first [string first $begin $guide]
-set last [string first $end $guide]
-if {$first < 0 || $last < $first} {
-    puts "budgets: no budgets markers in $path"
-    exit 1
-}
-set guide "[string range $guide 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $guide $last end]"
-set handle [open $path w]
-puts -nonewline $handle $guide
-close $handle
+report::replace $path [dict create budgets [join $lines \n]]
 puts "budgets: wrote $path; over their budgets: [expr {[llength $over] ? [join $over {, }] : "none"}]"
