@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block. F1 to F5 come from the review of the plan's Layout section, which worked by reading and hand calculation, with two single-device operating points and a pole model. F1 was then run on the block's schematic with the wiring added as capacitors, and F2 on the mirror generator through signoff's drc.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block. F1 to F5 come from the review of the plan's Layout section, which worked by reading and hand calculation, with two single-device operating points and a pole model. F1 was then run on the block's schematic with the wiring added as capacitors, and F2 on the mirror generator through signoff's drc. G1 to G5 come from the review of the plan changed for the block as drawn (even counts, the compose generator, the four cells and the composed block), which read the kit's Magic tech file, wrote two test cells' GDS and simulated a regulated half of its own sizing at ten points.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,33 @@ The plan was reviewed before design work by reviewers who had only the request a
      - The schematic gets a dota_bias subcircuit, written from the sizes file like the others.
      - LVS of each of the five cells on its own.
      - run for four: dota_bias, with ports vdd vss ibias pb vcn vcp, and dota_nv_input, dota_nrgc and dota_pcas pass drc, lvs against their subcircuits of the schematic's netlist and pex (``signoff run signoff/dota.toml`` on 2026-12-25); dota_nv waits for the block's layout
+   * - G1
+     - Latch-up at chip level. The kit's tech file applies the 15 um tap reach only inside areaid.lowTapDensity, the chip-level marker, and 6 um elsewhere. Magic writes that marker only as the top cell's box shrunk by 250 um, so the block's GDS carries none, and the pull-up's cascode row lies about 8 um from its taps.
+     - moderate
+     - A reach parameter in the generators, 6 um for the block's tiles (a tap strap between the pull-up's rows, or more fingers), or a hand-over note that the macro must sit inside the marker.
+     - An own layout rule of the block's largest diffusion-to-tap distance against 6 um, with a case at 6.1 um that must fail.
+     - open
+   * - G2
+     - copy2 is 31 um longer than copy1 in the drawn block, as outp is than outn, because the pull-ups stand in two rows: 2.35 fF to 5.1 fF more, against the 2.0 fF that 5% of 40 fF allows.
+     - minor
+     - The same extra run for copy1 and outn, or the floorplan's pull-ups side by side.
+     - ``make budgets`` (pairs within 2.2% on the drawn block, 2026-12-25); the gm bench on the extracted block at ff_hot, bw_p against bw_n.
+     - run in part: the sums match within 2.2% and the gm bench at tt reads 14.84 MHz (outp) and 14.97 MHz (outn); the six corners wait for the block's sign-off
+   * - G3
+     - The gate-open fault's mechanism. With the cut gate at 0 V the amplifier's output stops at its tail node (1.02 V to 1.44 V), the bottom devices stay saturated, and the NMOS half reads 17 MOhm to 32 MOhm, not 0.4 MOhm. The rows still fail, by about three times.
+     - minor
+     - The plan gives both predictions, and the fault build's report the block's own.
+     - The fault's rout run at six corners, printing rout_p and the cascode gate's voltage.
+     - open: waits for the block's sign-off
+   * - G4
+     - CI time. At the measured 25 times (8.5 times with KLU) the spec stage on the extracted block takes 45 to 134 minutes on two cores, not 26, and the plan named 45 and 50 minutes as the budget.
+     - minor
+     - One budget, 45 minutes, and the estimate from measured per-bench times. Only fewer runs remove the fixed expansion cost of each run.
+     - Each bench timed once on the extracted block with KLU; .ci/run's stage times.
+     - open
+   * - G5
+     - The metal5 supply straps cannot be drawn from the library, which routes on metal1 to metal4 only.
+     - minor
+     - A metal4 and metal5 strap in tiles::compose with a sweep cell, or no metal5 in the floorplan and each mirror's source joined to its supply route at one point.
+     - A compose sweep cell with a metal5 strap through drc and lvs.
+     - open

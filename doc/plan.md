@@ -137,7 +137,7 @@ The cascode mirror is the low-voltage kind, with its cascode gate as a port. Two
 | `make datasheet` | runs the CACE datasheet (cace/dota_nv.yaml, written from the locked limits) on the schematic, or the ngspice control scripts for a parameter that CACE will not run, and says for each row which ran |
 | `make crossings` | runs each block's shortest bench at every process, supply and temperature crossing, outside CI, and the rout bench at fs and sf, 125 C, 1.62 V and 1.98 V, where 100 MOhm is required before a release |
 
-.ci/run calls `make test`, then builds everything and runs `signoff run` on signoff/tiles.toml and signoff/dota.toml whole, and prints signoff/pending. Most of the work is parallel ngspice runs, so time scales with cores. The budget is 50 minutes with .ci/run pinned to two cores (`taskset -c 0,1`), which is what a 2-core CI machine gives; each stage prints its elapsed time. Each fault's build is a narrow make target (sizes, netlist, layout), never the target that runs sign-off.
+.ci/run calls `make test`, then builds everything and runs `signoff run` on signoff/tiles.toml and signoff/dota.toml whole, and prints signoff/pending. Most of the work is parallel ngspice runs, so time scales with cores. The budget is 45 minutes with .ci/run pinned to two cores (`taskset -c 0,1`), which is what a 2-core CI machine gives; each stage prints its elapsed time. Each fault's build is a narrow make target (sizes, netlist, layout), never the target that runs sign-off.
 
 Schematics are netlisted by `xschem -n -s -q -x` with the kit's xschemrc, after creating $HOME/.xschem, so CI works with an empty HOME. ngspice runs use one thread each. Every sampled run has a fixed seed.
 
@@ -209,9 +209,9 @@ The block's four cells are built today by `make layout` and signed off in signof
 
 ### The block as drawn
 
-`make layout` also composes dota_nv from the four cells. The input cell sits on the axis with the bias cell above it, each NMOS mirror beside it in a channel of 10.8 um, and the two pull-ups, 144 um wide each, in two rows above all: xp2 flipped, so that its input stands over xn1's 1:1 copy, and xp1 above it, with its input over xn2's. The nets run on metal4 across the cells and drop on metal3 beside the mirrors and in the channels. In a signoff run of drc and lvs alone on 2026-12-25, with a configuration outside signoff/ that lists dota_nv's layout, the block is clean in both decks and matches the schematic (312 devices, 7 ports), and its bounding box is 35,260 um2, over the 0.02 mm2 of the area row (stretch). outp's route is 31 um longer than outn's, the pitch of the pull-up rows, so the outputs are not yet the pair of equal length that the floorplan asks for, and vdd and vss are routes, not the metal4 and metal5 straps.
+`make layout` also composes dota_nv from the four cells. The input cell sits on the axis with the bias cell above it, each NMOS mirror beside it in a channel of 10.8 um, and the two pull-ups, 144 um wide each, in two rows above all: xp2 flipped, so that its input stands over xn1's 1:1 copy, and xp1 above it, with its input over xn2's. The nets run on metal4 across the cells and drop on metal3 beside the mirrors and in the channels. In a signoff run of drc and lvs alone on 2026-12-25, with a configuration outside signoff/ that lists dota_nv's layout, the block is clean in both decks and matches the schematic (312 devices, 7 ports), and its bounding box is 35,260 um2, over the 0.02 mm2 of the area row (stretch). outp's route is 31 um longer than outn's, the pitch of the pull-up rows, and so is copy2's than copy1's, so neither pair is yet of equal length as the floorplan asks (design review, G2). vdd and vss are routes, not the metal4 and metal5 straps, because tiles::compose routes on metal1 to metal4 only (G5). The kit's full deck holds diffusion to 15 um from a tap, which the generators keep, but the tech file applies 15 um only inside the chip-level marker areaid.lowTapDensity and 6 um elsewhere, and a block this size carries no such marker in its own GDS (G1). The pull-up's cascode row lies about 8 um from its taps.
 
-signoff/dota.toml does not list the block's layout yet. With it listed, one gm run at tt on the RC-extracted block (14,089 resistors, 3.5 pF of wiring) took 66 s on one core against 2.6 s on the schematic, and read 151.8 uA/V and 14.84 MHz at tt, 27 C, and 13.07 MHz at tt, 125 C, 1.62 V (`signoff sim signoff/dota.toml gm --corner tt` on 2026-12-25, with the layout listed for that run). At that rate the table's benches take far more than CI's 45 minutes on two cores, so the benches' levers (thd settling and step, grid points) come before the layout is signed off.
+signoff/dota.toml does not list the block's layout yet. With it listed, one gm run at tt on the RC-extracted block (14,089 resistors, 3.5 pF of wiring) took 66 s on one core against 2.6 s on the schematic, and read 151.8 uA/V and 14.84 MHz at tt, 27 C, and 13.07 MHz at tt, 125 C, 1.62 V (`signoff sim signoff/dota.toml gm --corner tt` on 2026-12-25, with the layout listed for that run). At that rate the table's benches take far more than CI's 45 minutes on two cores, so the benches' levers come before the layout is signed off. The same deck run by hand in ngspice spent 39 s in its operating point, which needs dynamic gmin stepping on the extracted block, and with `.option klu` added the operating point took 1.9 s and the whole run 22 s, with the same Gm and bandwidth to the post script's four digits. A second KLU run with rusage, 31.6 s long on the loaded machine, reported 27.5 s of subcircuit and parameter expansion, so the expansion of the extracted netlist, not the solver, takes most of a run.
 
 ### Budgets after extraction
 
@@ -228,11 +228,11 @@ signoff/dota.toml does not list the block's layout yet. With it listed, one gm r
 
 The schematic's column is from the schematic with the even counts (`signoff run signoff/dota.toml` and `make op` on 2026-12-25). With 40 fF added on copy1, copy2, side1 and side2 of the schematic, the gm bench gave 14.0 MHz at ff_hot, and with 100 fF on each 12.2 MHz (review runs on the netlist of 5f87d93, before the even counts). The wiring budget is therefore tight, and the extracted capacitance of each budgeted net is summed and tabled from the extracted netlist.
 
-signoff extracts the block with parasitics = "rc" and runs every bench of the table on that netlist. That is the largest cost of CI. On the schematic one run takes, on one core: thd 39 s (6 runs), dc 5.5 s (6), mismatch 3.5 s (30), gm 2.6 s (60), rout 1.75 s (60), about 630 s in all, or the 318 s of the spec stage on two cores. An RC-extracted tile netlist (mirror_n_rgc51: 60 devices, 2,070 resistors, 420 capacitors) ran its op and ac deck 4.5 times slower than its schematic, and KLU (`.option klu`) was slower still for that deck. At five times, the block's spec stage takes about 26 minutes on two cores, so the thd bench (settling periods, time step) and the number of grid points are the first levers, measured before and after, with no figure allowed to move by more than its convergence check. The loop table, the rest-current table and the swing table of the DO-OTA guide are run again on the extracted netlist, outside CI.
+signoff extracts the block with parasitics = "rc" and runs every bench of the table on that netlist. That is the largest cost of CI. On the schematic one run takes, on one core: thd 39 s (6 runs), dc 5.5 s (6), mismatch 3.5 s (30), gm 2.6 s (60), rout 1.75 s (60), about 630 s in all, or the 318 s of the spec stage on two cores. An RC-extracted tile netlist (mirror_n_rgc51: 60 devices, 2,070 resistors, 420 capacitors) ran its op and ac deck 4.5 times slower than its schematic, and KLU (`.option klu`) was slower still for that deck. The block itself ran its gm deck 25 times slower than the schematic, and 8.5 times with KLU (below). At 8.5 times for every bench the spec stage takes about 45 minutes on two cores, and a fixed expansion cost of 10 s to 20 s a run over the 162 runs adds 27 to 54 CPU-minutes that neither KLU nor the thd bench's step removes (design review, G4). The levers are KLU, the thd bench's settling and step and the number of runs (grid points and samples), each measured before and after, with no figure allowed to move by more than its convergence check. The loop table, the rest-current table and the swing table of the DO-OTA guide are run again on the extracted netlist, outside CI.
 
 ### Faults in the layout
 
-The RGC gate fault is a patch to a copy of the mirror generator that cuts the net from X_out to the gate of the RGC amplifier's input device in the block's outp mirror. With the cut gate on rshunt to ground, that device is fully on, the amplifier's load mirror sinks almost nothing, and the amplifier's output rises to about vdd. The output cascode's bottom devices then run in triode, and rout_p falls to about 0.4 MOhm, which fails the rout rows. The cut gate is a net of its own, which fails LVS. If both mirrors are one cell, the patch cuts both outputs, which is also a fault of the block.
+The RGC gate fault is a patch to a copy of the mirror generator that cuts the net from X_out to the gate of the RGC amplifier's input device in the block's outp mirror. With the cut gate on rshunt to ground, that device is fully on, the amplifier's load mirror sinks almost nothing, and the amplifier's output rises to about vdd. The output cascode's bottom devices then run in triode, and rout_p falls to about 0.4 MOhm, which fails the rout rows. A later review simulated a half of its own sizing and found the amplifier's output held at its tail node (1.02 V to 1.44 V), with the bottom devices saturated and the NMOS half at 17 MOhm to 32 MOhm (design review, G3), which fails the rows as well. The fault build's report will give the block's own figure. The cut gate is a net of its own, which fails LVS. If both mirrors are one cell, the patch cuts both outputs, which is also a fault of the block.
 
 ## Hand-over views
 
