@@ -66,31 +66,18 @@ foreach spec $sweep {
     set bulk [expr {[dict exists $spec bulk] ? [dict get $spec bulk] : "b"}]
     set ac [expr {$style eq "rgc"}]
     lappend deck "* $name, input $input A, ratio $ratio[expr {$ratio2 ? ", second output $ratio2" : ""}]"
-    if {$type eq "n"} {
-        lappend deck "Iin$index vdd in$index $input"
-        if {[llength $cascode]} {
-            lassign $cascode diode_w diode_l current
-            lappend deck "Xvc$index vc$index vc$index 0 0 sky130_fd_pr__nfet_01v8 w=$diode_w l=$diode_l" \
-                "Ivc$index vdd vc$index [format %.4g $current]"
-        } else {
-            lappend deck "Evc$index vc$index x$index in$index 0 1" "Vvc$index x$index 0 0.2"
-        }
-        set level 0.9
-        set rails [expr {$bulk eq "b" ? "0 0" : "0"}]
-        set sense -1
+    # input and cascode gate: a diode of the block's to its rail, fed from
+    # the other rail, or a source 0.2 V from the input node
+    lassign [dict get {n {vdd 0 nfet 0.2 0.9 -1} p {0 vdd pfet -0.2 {{vdd - 0.9}} 1}} $type] far near device offset level sense
+    lappend deck [expr {$type eq "n" ? "Iin$index vdd in$index $input" : "Iin$index in$index 0 $input"}]
+    if {[llength $cascode]} {
+        lassign $cascode diode_w diode_l current
+        lappend deck "Xvc$index vc$index vc$index $near $near sky130_fd_pr__${device}_01v8 w=$diode_w l=$diode_l" \
+            [expr {$type eq "n" ? "Ivc$index $far vc$index [format %.4g $current]" : "Ivc$index vc$index $far [format %.4g $current]"}]
     } else {
-        lappend deck "Iin$index in$index 0 $input"
-        if {[llength $cascode]} {
-            lassign $cascode diode_w diode_l current
-            lappend deck "Xvc$index vc$index vc$index vdd vdd sky130_fd_pr__pfet_01v8 w=$diode_w l=$diode_l" \
-                "Ivc$index vc$index 0 [format %.4g $current]"
-        } else {
-            lappend deck "Evc$index vc$index x$index in$index 0 1" "Vvc$index x$index 0 -0.2"
-        }
-        set level "{vdd - 0.9}"
-        set rails [expr {$bulk eq "b" ? "vdd vdd" : "vdd"}]
-        set sense 1
+        lappend deck "Evc$index vc$index x$index in$index 0 1" "Vvc$index x$index 0 $offset"
     }
+    set rails [expr {$bulk eq "b" ? "$near $near" : $near}]
     lappend deck {*}[held out $index "" $level $ac]
     lappend outputs [list $index "" $name out $ratio $input $sense $style]
     set ports "in$index out$index"

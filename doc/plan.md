@@ -183,7 +183,7 @@ The centroid check compares the centroids of the devices of an array exactly, on
 
 ## Layout
 
-layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles, routes between their ports with `tiles::compose`, draws the block's power straps and port labels, and draws no device of its own. Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
+layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles and routes between their ports with `tiles::compose`, and draws no device of its own. The block's power straps and its port labels at the cell's edge are still to come (below). Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
 
 ### Cells
 
