@@ -36,17 +36,23 @@ proc loop::span {lines name} {
     error "loop: the subcircuit $name has no .ends"
 }
 
+# Netlist lines with their continuation lines joined
+proc loop::joined {lines} {
+    set result {}
+    foreach line $lines {
+        if {[string index $line 0] eq "+" && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
 # A subcircuit's lines under a new name, with joined continuation lines
 proc loop::copy {lines name new} {
     lassign [loop::span $lines $name] first last
-    set body {}
-    foreach line [lrange $lines $first $last] {
-        if {[string index $line 0] eq "+" && [llength $body]} {
-            lset body end "[lindex $body end] [string range $line 1 end]"
-        } else {
-            lappend body $line
-        }
-    }
+    set body [loop::joined [lrange $lines $first $last]]
     lset body 0 [regsub -nocase "^\\.subckt $name " [lindex $body 0] ".subckt $new "]
     return $body
 }

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 source [file join $root sizing report.tcl]
+source [file join $root sizing loop.tcl]
 source [file join $root study loop_extracted_netlist.tcl]
 source [file join $here budgets_sum.tcl]
 

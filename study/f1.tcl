@@ -91,19 +91,6 @@ proc f1::add {netlist top budgets} {
     return [join $lines \n]
 }
 
-# Lines with their continuation lines joined
-proc f1::joined {lines} {
-    set result {}
-    foreach line $lines {
-        if {[string index $line 0] eq "+" && [llength $result]} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
-}
-
 # Capacitors of a deck as ngspice flattens it: a list of {name plus minus
 # value}, each element and net named by its path from the top level
 proc f1::landed {deck} {
@@ -111,7 +98,7 @@ proc f1::landed {deck} {
     set cells {}
     set cell ""
     set control 0
-    foreach line [f1::joined [split $deck \n]] {
+    foreach line [loop::joined [split $deck \n]] {
         set word [string tolower [lindex [f1::fields $line] 0]]
         if {$word eq ".control"} {
             set control 1

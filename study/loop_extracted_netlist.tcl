@@ -18,15 +18,7 @@ proc extracted::net {node} {
 
 # Lines with continuations joined
 proc extracted::lines {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $result]} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
+    return [loop::joined [split $text \n]]
 }
 
 # Capacitance on a net in farads, from every capacitor with an end on one

@@ -4,6 +4,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sizing loop.tcl]
 source [file join $root study loop_extracted_netlist.tcl]
 source [file join $root study budgets_sum.tcl]
 

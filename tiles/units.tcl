@@ -255,10 +255,7 @@ proc tiles::units::draw {groups ports ring_width {generator tiles::units}} {
         foreach ring $rings {
             if {[dict get $ring bulk] eq $net} {
                 set yc [expr {[lindex [dict get $ring inner] 1] - $ring_width / 2 / 5 * 5}]
-                tiles::paint m1 [expr {$tx - 160}] [expr {$yc - 160}] [expr {$tx + 160}] [expr {$yc + 160}]
-                tiles::paint via1 [expr {$tx - 130}] [expr {$yc - 130}] [expr {$tx + 130}] [expr {$yc + 130}]
-                tiles::paint m2 [expr {$tx - 200}] [expr {$yc - 200}] [expr {$tx + 200}] [expr {$yc + 200}]
-                tiles::paint via2 [expr {$tx - 140}] [expr {$yc - 140}] [expr {$tx + 140}] [expr {$yc + 140}]
+                tiles::route::stack m1 m3 $tx $yc
                 set ylow [expr {min($ylow, $yc - 200)}]
                 break
             }
