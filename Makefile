@@ -8,6 +8,9 @@
 #   make f1     runs the gm bench with the plan's wiring budgets added (doc/dota.md)
 #   make loops-extracted runs the RGC loops with the extracted NMOS mirror (doc/dota.md)
 #   make budgets sums the budgeted nets' wiring on the extracted block (doc/dota.md)
+#   make op-extracted runs the operating points, offset and swing Rout on the extracted block (doc/dota.md)
+#   make crossings runs dc and thd on the extracted block at the range's crossings (doc/dota.md)
+#   make extracted tables the schematic against the extracted block, after a signoff run (doc/dota.md)
 #   make datasheet runs the CACE datasheet on the schematic (doc/datasheet)
 #   make reach  draws cells at and past the latch-up reach and runs their drc
 #   make layout builds the DO-OTA's cells and the block's layout (build/layout)
@@ -17,7 +20,7 @@ TCLSH   = tclsh
 SWEEPS  = sweeps/pair.tcl sweeps/ring.tcl sweeps/array.tcl sweeps/mirror.tcl sweeps/compose.tcl
 CONFIGS = signoff/tiles.toml signoff/dota.toml
 
-.PHONY: all install tiles layout benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op loops-extracted budgets f1 clean
+.PHONY: all install tiles layout benches schematics netlists compare thd datasheet reach check check-rings check-ring-nets check-centroid test signoff sizing reference op loops-extracted op-extracted budgets crossings extracted f1 clean
 
 all: install tiles layout benches netlists check signoff
 
@@ -118,6 +121,25 @@ budgets:
 
 loops-extracted:
 	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/loop_extracted.tcl
+
+# Operating points, currents, offset and swing Rout of the extracted block,
+# after make layout and make netlists; NETLIST names a netlist to use instead
+# of a fresh extraction
+NETLIST ?=
+op-extracted:
+	NETLIST="$(NETLIST)" STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/op_extracted.tcl
+
+# The dc and thd benches on the extracted block at the crossings of the
+# supply and temperature ranges, after make layout and make netlists.
+# CONFIG must list the block's layout.
+CONFIG ?= signoff/dota.toml
+crossings:
+	STUDY_JOBS=$(STUDY_JOBS) $(TCLSH) study/crossings.tcl $(CONFIG)
+
+# Every row at the six corners, the schematic beside the extracted block of
+# the last `signoff run signoff/dota.toml`
+extracted:
+	$(TCLSH) study/extracted.tcl
 
 # The CACE datasheet on the schematic, DATASHEET_JOBS runs at a time
 DATASHEET_JOBS ?= 2

@@ -3,12 +3,13 @@
 # A balanced ramp of the differential input from -span to +span (100 mV,
 # about nine sigma of the offset), after a hold at its start. At 2 mV/us
 # the outputs lag the input by about 20 uV, under 1% of the offsets that
-# mismatch gives.
+# mismatch gives. A 0.5 us step gives the 30 samples' offsets and Gm ratios
+# at tt to four digits of a 0.1 us step's.
 namespace eval sample {
     variable span 0.1
     variable rate 2000.0
     variable hold 10e-6
-    variable step 0.1e-6
+    variable step 0.5e-6
 }
 
 # End of the ramp, s

@@ -229,74 +229,139 @@ proc at_x {instance port pin x} {
     return [list $instance $port [format %.3f [expr {$x - [lindex $pin 0]}]]]
 }
 
-# Block: the input cell on the axis with the bias cell above it, each NMOS
-# mirror beside the input cell, and the two pull-ups in rows above all,
-# each with its input over the 1:1 copy that feeds it
+# A length on the 5 nm grid
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+# A short metal3 stub that ends on the top or bottom edge at x
+proc stub {x y edge} {
+    set low [expr {$edge eq "top" ? $y - 1.0 : $y}]
+    return [list [grid [expr {$x - 0.15}]] [grid $low] [grid [expr {$x + 0.15}]] [grid [expr {$low + 1.0}]]]
+}
+
+# Block: the input cell on the axis with the bias cell above it, an NMOS
+# mirror on each side of the input cell, and each pull-up above the mirror
+# whose 1:1 copy feeds it, xp2 on the left and xp1 its mirror image
 set cells {}
 foreach cell {dota_nv_input dota_bias dota_nrgc dota_pcas} {
     dict set cells $cell [shapes $cell]
-    lassign [tiles::extent $cell] x1 y1 x2 y2
-    dict set extents $cell [list $x1 $y1 $x2 $y2]
+    dict set extents $cell [tiles::extent $cell]
 }
 lassign [dict get $extents dota_nv_input] in_x1 in_y1 in_x2 in_y2
 lassign [dict get $extents dota_bias] b_x1 b_y1 b_x2 b_y2
 lassign [dict get $extents dota_nrgc] m_x1 m_y1 m_x2 m_y2
 lassign [dict get $extents dota_pcas] u_x1 u_y1 u_x2 u_y2
-set channel 10.8
-set mirror_x [format %.2f [expr {$in_x1 - $channel - $m_x2}]]
-set bias_x [format %.2f [expr {-($b_x1 + $b_x2) / 2.0}]]
-set bias_y [format %.2f [expr {$in_y2 + 4.3 - $b_y1}]]
-set pullup_x [format %.2f [expr {($u_x1 + $u_x2) / 2.0}]]
-set xp2_y [format %.2f [expr {$bias_y + $b_y2 + 9.3 - $u_y1}]]
-set xp1_y [format %.2f [expr {$xp2_y + $u_y2 + 6.8 - $u_y1}]]
+
+# Gaps: the pull-ups abut the bias cell, and the pb and ibias lines rise on
+# metal3 over the rings where they meet
+set channel 3.0
+set bias_gap 0.3
+set row_gap 2.0
+set pullup_gap 0.0
+
+# Placement
+set mirror_x [grid [expr {$in_x1 - $channel - $m_x2}]]
+set bias_x [grid [expr {-($b_x1 + $b_x2) / 2.0}]]
+set bias_y [grid [expr {$in_y2 + $bias_gap - $b_y1}]]
+set pullup_x [grid [expr {$bias_x + $b_x1 - $pullup_gap - $u_x2}]]
+set pullup_y [grid [expr {$m_y2 + $row_gap - $u_y1}]]
+set placements {}
 foreach {instance cell x y flip} [list nvin dota_nv_input 0 0 0 bias dota_bias $bias_x $bias_y 0 \
     xn1 dota_nrgc $mirror_x 0 0 xn2 dota_nrgc [expr {-$mirror_x}] 0 1 \
-    xp2 dota_pcas $pullup_x $xp2_y 1 xp1 dota_pcas [expr {-$pullup_x}] $xp1_y 0] {
+    xp2 dota_pcas $pullup_x $pullup_y 0 xp1 dota_pcas [expr {-$pullup_x}] $pullup_y 1] {
     foreach port [dict keys [dict get $cells $cell]] {
         set pin($instance.$port) [placed [dict get $cells $cell] $port $x $y $flip]
     }
     lappend placements [list $instance $cell $x $y $flip]
 }
 
-# Columns: the outputs' and copies' drops beside each mirror's rails, the
-# vcn drops beside them, and the channel lines between the input cell and
-# the mirrors
-set outp_x [expr {[lindex $pin(xn1.out) 0] + 2.0}]
-set copy1_x [expr {[lindex $pin(xn1.out2) 0] + 6.4}]
-set pb_line [expr {$in_x2 + 4.5}]
-set ibias_line [expr {$in_x2 + 7.6}]
-set vdd_line [expr {$in_x1 - 6.1}]
+# Bounding box, centred on the axis
+set left [grid [expr {$pullup_x + $u_x1}]]
+set right [grid [expr {-$left}]]
+set bottom [grid [expr {min($in_y1, $m_y1)}]]
+set top [grid [expr {max($bias_y + $b_y2, $pullup_y + $u_y2)}]]
+
+# Lines: the copies on metal4 at the pull-ups' foot, the outputs above
+# them and above the input cell's own metal4, the pb and ibias lines where
+# the pull-ups meet the bias cell
+set copy_y [grid [expr {$pullup_y + 1.2}]]
+set outp_y [grid [expr {$pullup_y + 3.9}]]
+set outn_y [grid [expr {$outp_y + 4.0}]]
+set line_x [grid [expr {($bias_x + $b_x2 - $pullup_x - $u_x2) / 2.0}]]
+set ibias_x [grid [expr {[lindex $pin(xp2.out) 0] - 10.0}]]
+set side2_shift [grid [expr {[lindex $pin(nvin.side2) 1] - [lindex $pin(nvin.side1) 1]}]]
+set out_shift 2.0
+set out2_shift 6.6
+
+# Straps: vdd on metal4 across the block through the bias cell's vdd
+# track, and on a metal5 spine down to the input cell's; vss on a metal5
+# rail across the foot and a spine up to the bias cell's vss track. The
+# metal4 strap with the track it overlaps stays under 3 um across, so the
+# wide-metal spacing rule (met4.5a) does not reach the track's end pads.
+set vdd_track [lindex $pin(bias.vdd) 1]
+set vdd_box [list $left [grid [expr {$vdd_track - 2.67}]] $right [grid [expr {$vdd_track + 0.03}]]]
+set vdd_spine -12.0
+set vdd_spine_box [list [grid [expr {$vdd_spine - 1.5}]] [grid [expr {[lindex $pin(nvin.vdd) 1] - 1.0}]] \
+    [grid [expr {$vdd_spine + 1.5}]] [grid [expr {$vdd_track + 1.0}]]]
+set vss_box [list $left 2.9 $right 6.5]
+set vss_spine 24.0
+set vss_spine_box [list [grid [expr {$vss_spine - 1.5}]] [lindex $vss_box 1] [grid [expr {$vss_spine + 1.5}]] \
+    [grid [expr {[lindex $pin(bias.vss) 1] + 1.0}]]]
+set straps [list \
+    [list vdd_strap m4 $vdd_box vdd {{bias vdd}} left] \
+    [list vdd_spine m5 $vdd_spine_box vdd [list [list nvin vdd $vdd_spine] [list vdd_strap vdd $vdd_spine]]] \
+    [list vss_rail m5 $vss_box vss {{nvin vss}} left] \
+    [list vss_spine m5 $vss_spine_box vss [list [at_x bias vss $pin(bias.vss) $vss_spine]]]]
+
+# Pins: the inputs at the foot, the outputs over their pull-ups and ibias
+# beside outn on the top edge
+foreach {port x edge} [list inp [lindex $pin(nvin.inp) 0] bottom inn [lindex $pin(nvin.inn) 0] bottom \
+    outp [lindex $pin(xp1.out) 0] top outn [lindex $pin(xp2.out) 0] top ibias $ibias_x top] {
+    lappend straps [list ${port}_pin m3 [stub $x [expr {$edge eq "top" ? $top : $bottom}] $edge] $port {} $edge]
+}
+
+set m3 {layer m3 width 0.3}
 set l_hv {layers {m4 m3} width 0.3 order hv}
 set l_vh {layers {m4 m3} width 0.3 order vh}
-set side_low [lindex $pin(xn1.in) 1]
-
+set z_up {layers {m3 m4} width 0.3 side up}
 puts "layout: composing dota_nv"
-tiles::compose [list name dota_nv instances $placements \
+tiles::compose [list name dota_nv instances $placements straps $straps \
     routes [list \
         [list L [at_x nvin side1 $pin(nvin.side1) -4.0] {xn1 in} $l_hv side1] \
-        [list L [at_x nvin side2 $pin(nvin.side2) 4.0] {xn2 in} $l_hv side2] \
-        [list L [at_x xn1 out $pin(xn1.out) $outp_x] {xp1 out} $l_vh outp] \
-        [list L [at_x xn2 out $pin(xn2.out) [expr {-$outp_x}]] {xp2 out} $l_vh outn] \
-        [list L [at_x xn1 out2 $pin(xn1.out2) $copy1_x] {xp2 in} $l_vh copy1] \
-        [list L [at_x xn2 out2 $pin(xn2.out2) [expr {-$copy1_x}]] {xp1 in} $l_vh copy2] \
-        [list L {xn1 vc} [at_x bias vcn $pin(bias.vcn) -7.5] $l_vh vcn] \
-        [list L {xn2 vc} [at_x bias vcn $pin(bias.vcn) 14.6] $l_vh vcn] \
-        [list L [at_x bias vcp $pin(bias.vcp) -3.7] {xp2 vc} $l_hv vcp] \
-        [list L [at_x bias vcp $pin(bias.vcp) 18.6] {xp1 vc} $l_hv vcp] \
-        [list L [at_x bias pb $pin(bias.pb) -8.5] {xn1 vb} $l_hv pb] \
+        [list L [at_x nvin side2 $pin(nvin.side2) 4.0] [list xn2 in $side2_shift] $l_hv side2] \
+        [list L [list xn1 out2 $out2_shift] [list xp2 in [grid [expr {$copy_y - [lindex $pin(xp2.in) 1]}]]] $l_vh copy1] \
+        [list L [list xn2 out2 -$out2_shift] [list xp1 in [grid [expr {$copy_y - [lindex $pin(xp1.in) 1]}]]] $l_vh copy2] \
+        [list Z [list xn1 out $out_shift] {xp1 out} [dict merge $z_up [list offset [grid [expr {$outp_y - [lindex $pin(xn1.out) 1]}]]]] outp] \
+        [list Z [list xn2 out -$out_shift] {xp2 out} [dict merge $z_up [list offset [grid [expr {$outn_y - [lindex $pin(xn2.out) 1]}]]]] outn] \
+        [list straight {xp1 out} {outp_pin outp} $m3 outp] \
+        [list straight {xp2 out} {outn_pin outn} $m3 outn] \
+        [list straight {nvin inp} {inp_pin inp} $m3 inp] \
+        [list straight {nvin inn} {inn_pin inn} $m3 inn] \
+        [list L {xn1 vc} [at_x bias vcn $pin(bias.vcn) -7.6] $l_vh vcn] \
+        [list L {xn2 vc} [at_x bias vcn $pin(bias.vcn) 14.8] $l_vh vcn] \
+        [list L [at_x bias vcp $pin(bias.vcp) -3.8] {xp2 vc} $l_hv vcp] \
+        [list L [at_x bias vcp $pin(bias.vcp) 18.8] {xp1 vc} $l_hv vcp] \
+        [list C {nvin pb} {bias pb} [list layers {m4 m3} width 0.3 side left \
+            extension [grid [expr {min([lindex $pin(nvin.pb) 0], [lindex $pin(bias.pb) 0]) + $line_x}]]] pb] \
+        [list L {nvin pb} {xn1 vb} $l_hv pb] \
         [list L {nvin pb} {xn2 vb} $l_hv pb] \
-        [list C {nvin pb} [at_x bias pb $pin(bias.pb) -7.6] [list layers {m4 m3} width 0.3 side right \
-            extension [format %.2f [expr {$pb_line - [lindex $pin(nvin.pb) 0]}]]] pb] \
-        [list C {nvin nb} [at_x bias ibias $pin(bias.ibias) -3.9] [list layers {m4 m3} width 0.3 side right \
-            extension [format %.2f [expr {$ibias_line - [lindex $pin(nvin.nb) 0]}]]] ibias] \
-        [list L {nvin vss} {xn2 s} $l_hv vss] \
-        [list L {nvin vss} {xn1 s} $l_hv vss] \
-        [list L [at_x bias vss $pin(bias.vss) 28.9] {xn2 s} $l_hv vss] \
-        [list L [at_x nvin vdd $pin(nvin.vdd) -19.0] {xn1 va} $l_hv vdd] \
-        [list L [at_x nvin vdd $pin(nvin.vdd) 19.0] {xn2 va} $l_hv vdd] \
-        [list L [at_x bias vdd $pin(bias.vdd) -9.2] {xp2 s} $l_hv vdd] \
-        [list L [at_x bias vdd $pin(bias.vdd) 32.9] {xp1 s} $l_hv vdd] \
-        [list C [at_x nvin vdd $pin(nvin.vdd) -19.5] [at_x bias vdd $pin(bias.vdd) -9.3] [list layers {m4 m3} width 0.3 side left \
-            extension [format %.2f [expr {-19.5 - $vdd_line}]]] vdd]] \
-    ports {vdd vss {inp nvin inp} {inn nvin inn} outp outn ibias}]
+        [list C {nvin nb} {bias ibias} [list layers {m4 m3} width 0.3 side right \
+            extension [grid [expr {$line_x - max([lindex $pin(nvin.nb) 0], [lindex $pin(bias.ibias) 0])}]]] ibias] \
+        [list L {bias ibias} {ibias_pin ibias} $l_hv ibias] \
+        [list straight {xp2 s} [list vdd_strap vdd [lindex $pin(xp2.s) 0]] $m3 vdd] \
+        [list straight {xp1 s} [list vdd_strap vdd [lindex $pin(xp1.s) 0]] $m3 vdd] \
+        [list straight {xn1 va} [list vdd_strap vdd [lindex $pin(xn1.va) 0]] $m3 vdd] \
+        [list straight {xn2 va} [list vdd_strap vdd [lindex $pin(xn2.va) 0]] $m3 vdd] \
+        [list straight {xn1 s} [list vss_rail vss [lindex $pin(xn1.s) 0]] $m3 vss] \
+        [list straight {xn2 s} [list vss_rail vss [lindex $pin(xn2.s) 0]] $m3 vss]] \
+    ports {vdd vss inp inn outp outn ibias}]
+
+# Report the box and the paired nets' route lengths
+set width [expr {$right - $left}]
+set height [expr {$top - $bottom}]
+puts [format "layout: dota_nv box %.2f um by %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+foreach net {outp outn copy1 copy2 side1 side2} {
+    puts [format "layout: %s routes %.2f um" $net [expr {[dict get $tiles::route::lengths $net] / 1000.0}]]
+}
 exit 0

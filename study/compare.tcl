@@ -76,7 +76,11 @@ proc compare::main {corners benches} {
 
             # the reference's sim ends non-zero, because every row is about
             # dota_nv; its figures are still printed and read below
-            if {[catch {exec signoff sim signoff/dota.toml $bench --schematic -D block=$block >@ stdout 2>@ stderr} message]} {
+            set variant [list -D block=$block]
+            if {$block eq "conv"} {
+                lappend variant -D layout=
+            }
+            if {[catch {exec signoff sim signoff/dota.toml $bench --schematic {*}$variant >@ stdout 2>@ stderr} message]} {
                 puts "compare: signoff sim ended with: $message"
             }
         }
@@ -86,7 +90,7 @@ proc compare::main {corners benches} {
     set rows [compare::rows build/signoff $corners $benches {gm_p_us range_p_mvpp range_p_single_mvpp idd_ua bw_p_mhz rout_p_mohm thd_p_db}]
     set header {corner {Gm nv (uA/V)} {Gm conv} {range nv (mVpp)} {range conv} {single nv (mVpp)} {single conv} {idd nv (uA)} {idd conv}
         {bandwidth nv (MHz)} {bandwidth conv} {Rout nv (MOhm)} {Rout conv} {THD nv (dB)} {THD conv}}
-    set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches [join $benches {, }] on both blocks (-D block=conv for the reference)."
+    set made "Made by `make compare` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches [join $benches {, }] on both blocks (-D block=conv -D layout= for the reference)."
     set drives [compare::rows build/signoff $corners thd {thd_p_balanced_db thd_p_inp_db thd_p_inn_db thd_n_balanced_db thd_n_inp_db thd_n_inn_db}]
     set drive_header {corner {outp balanced nv (dB)} {conv} {outp inp alone nv} {conv} {outp inn alone nv} {conv} {outn balanced nv} {conv} {outn inp alone nv} {conv} {outn inn alone nv} {conv}}
     report::replace doc/dota.md [dict create compare "$made\n\n[report::table $header $rows]" thd_drives "$made\n\n[report::table $drive_header $drives]"]

@@ -459,3 +459,409 @@ proc op::startup_error {currents rest} {
     }
     return [list $worst $which]
 }
+
+# Lines of a netlist with continuation lines joined
+proc op::joined {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Value of a parameter NAME=VALUE among an element's fields, a plain number
+proc op::parameter {fields name line} {
+    foreach field $fields {
+        if {[regexp -nocase "^$name=(\\S+)$" $field -> value]} {
+            if {![chord::number $value]} {
+                error "op: $name is not a number in: $line"
+            }
+            return $value
+        }
+    }
+    error "op: no $name in: $line"
+}
+
+# Schematic devices below a top subcircuit, with each terminal named as the
+# extraction names the flat net: the owning instance's path joined by '_'
+# (xn1_xout), and a port by the net it is tied to above. Result: dict base
+# -> {type T w W l L units N drain D gate G source S body B}
+proc op::terminals {text top} {
+    set subcircuits {}
+    set name ""
+    foreach line [op::joined $text] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[regexp {^\.subckt$} [lindex $fields 0]]} {
+            set name [lindex $fields 1]
+            dict set subcircuits $name [dict create ports [lrange $fields 2 end] elements {}]
+            continue
+        }
+        if {[regexp {^\.ends} [lindex $fields 0]]} {
+            set name ""
+            continue
+        }
+        if {$name eq "" || ![llength $fields] || [string index $line 0] in {* .}} {
+            continue
+        }
+        set element [lindex $fields 0]
+        if {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} [lindex $fields 5] -> type]} {
+            set device [list device $element [lrange $fields 1 4] $type \
+                [op::parameter $fields w $line] [op::parameter $fields l $line]]
+        } elseif {[string index $element 0] eq "x" && [llength $fields] >= 2 && ![string match *=* [lindex $fields end]]} {
+            set device [list instance $element [lrange $fields 1 end-1] [lindex $fields end]]
+        } else {
+            error "op: no rule for the netlist line: $line"
+        }
+        dict with subcircuits $name {
+            lappend elements $device
+        }
+    }
+    if {![dict exists $subcircuits $top]} {
+        error "op: the netlist has no subcircuit $top"
+    }
+    set result {}
+    op::terminals_walk $subcircuits $top "" "" {} result
+    return $result
+}
+
+proc op::terminals_walk {subcircuits name path prefix ports variable} {
+    upvar 1 $variable result
+    foreach element [dict get $subcircuits $name elements] {
+        set kind [lindex $element 0]
+        set instance [lindex $element 1]
+        set nodes {}
+        foreach node [lindex $element 2] {
+            lappend nodes [expr {[dict exists $ports $node] ? [dict get $ports $node] : "$prefix$node"}]
+        }
+        if {$kind eq "instance"} {
+            set target [lindex $element 3]
+            if {![dict exists $subcircuits $target]} {
+                error "op: $path$instance calls $target, which is not in the netlist"
+            }
+            set inner [dict get $subcircuits $target ports]
+            if {[llength $inner] != [llength $nodes]} {
+                error "op: $path$instance gives $target [llength $nodes] nodes for [llength $inner] ports"
+            }
+            set map {}
+            foreach port $inner node $nodes {
+                dict set map $port $node
+            }
+            op::terminals_walk $subcircuits $target $path$instance. $prefix${instance}_ $map result
+            continue
+        }
+        lassign $element kind instance - type w l
+        if {![regexp {^(.*)_(\d+)$} $instance -> base]} {
+            error "op: device $path$instance has no unit index"
+        }
+        set base $path$base
+        lassign $nodes drain gate source body
+        set device [dict create type $type w $w l $l drain $drain gate $gate source $source body $body]
+        if {[dict exists $result $base]} {
+            set known [dict remove [dict get $result $base] units]
+            if {$known ne $device} {
+                error "op: the units of $base differ in their nets or size"
+            }
+            dict set result $base units [expr {[dict get $result $base units] + 1}]
+        } else {
+            dict set result $base [dict merge $device {units 1}]
+        }
+    }
+}
+
+# Net of an extracted node: Magic names the pieces of an RC net
+# xn1_xout__a_n18404_1664t18 and so on
+proc op::net {node} {
+    return [regsub {__.*$} $node ""]
+}
+
+# Elements of an extracted block's subcircuit: dict with devices, a list of
+# {name type w l nodes}, the nodes in the order drain, gate, source and
+# body, and nodes, every node once in the order met
+proc op::drawn {text top} {
+    set inside 0
+    set found 0
+    set devices {}
+    set nodes {}
+    foreach line [op::joined $text] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $fields] || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq $top} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^\.ends} [lindex $fields 0]]} {
+            set inside 0
+            continue
+        }
+        switch -glob -- [lindex $fields 0] {
+            x* {
+                if {[llength $fields] < 8 || ![regexp {^sky130_fd_pr__(n|p)fet_01v8$} [lindex $fields 5] -> type]} {
+                    error "op: garbled line in the extracted netlist: $line"
+                }
+                set terminals [lrange $fields 1 4]
+                if {[catch {list [op::parameter $fields w $line] [op::parameter $fields l $line]} size]} {
+                    error "op: garbled line in the extracted netlist: $line"
+                }
+                lappend devices [list [lindex $fields 0] $type {*}$size $terminals]
+            }
+            r* - c* {
+                if {[llength $fields] != 4 || ![chord::number [lindex $fields 3]]} {
+                    error "op: garbled line in the extracted netlist: $line"
+                }
+                set terminals [lrange $fields 1 2]
+            }
+            default {
+                error "op: no rule for the extracted netlist's line: $line"
+            }
+        }
+        foreach node $terminals {
+            dict set nodes $node {}
+        }
+    }
+    if {!$found} {
+        error "op: the extracted netlist has no subcircuit $top"
+    }
+    if {$inside} {
+        error "op: the extracted subcircuit $top has no .ends"
+    }
+    return [dict create devices $devices nodes [dict keys $nodes]]
+}
+
+# Schematic base of each drawn device: dict with devices (name -> base) and
+# dummies (names). A dummy has every terminal on one net. Any other device
+# must match exactly one base in type, length, gate and body nets, drain
+# and source nets in either order, and a width of W or W over a whole
+# number of fingers; every base must then be drawn at its units' width.
+proc op::assign {drawn schematic} {
+    set devices {}
+    set dummies {}
+    set widths {}
+    foreach device [dict get $drawn devices] {
+        lassign $device name type w l nodes
+        set nets {}
+        foreach node $nodes {
+            lappend nets [op::net $node]
+        }
+        lassign $nets drain gate source body
+        if {[llength [lsort -unique $nets]] == 1} {
+            lappend dummies $name
+            continue
+        }
+        set matches {}
+        dict for {base values} $schematic {
+            set fingers [expr {[dict get $values w] / $w}]
+            if {[dict get $values type] ne $type || abs([dict get $values l] - $l) > 1e-6 * $l
+                || $fingers < 0.999 || abs($fingers - round($fingers)) > 1e-3
+                || [dict get $values gate] ne $gate || [dict get $values body] ne $body
+                || [lsort [list [dict get $values drain] [dict get $values source]]] ne [lsort [list $drain $source]]} {
+                continue
+            }
+            lappend matches $base
+        }
+        if {![llength $matches]} {
+            error "op: $name ($type w=$w l=$l on [join $nets {, }]) matches no schematic device"
+        }
+        if {[llength $matches] > 1} {
+            error "op: $name ($type w=$w l=$l on [join $nets {, }]) matches [join $matches { and }]"
+        }
+        set base [lindex $matches 0]
+        dict set devices $name $base
+        dict set widths $base [expr {([dict exists $widths $base] ? [dict get $widths $base] : 0.0) + $w}]
+    }
+    dict for {base values} $schematic {
+        set want [expr {[dict get $values units] * [dict get $values w]}]
+        set have [expr {[dict exists $widths $base] ? [dict get $widths $base] : 0.0}]
+        if {abs($have - $want) > 1e-3 * $want} {
+            error "op: $base is drawn [format %g $have] um wide, the schematic's units [format %g $want] um"
+        }
+    }
+    return [dict create devices $devices dummies $dummies]
+}
+
+# The node that stands for a net: the net's own name where the extraction
+# kept it, else its first piece
+proc op::piece {nodes net} {
+    if {$net in $nodes} {
+        return $net
+    }
+    foreach node $nodes {
+        if {[op::net $node] eq $net} {
+            return $node
+        }
+    }
+    error "op: the extracted netlist has no node of the net $net"
+}
+
+# Drawn devices of each base: dict base -> names
+proc op::members {assigned} {
+    set result {}
+    dict for {name base} [dict get $assigned devices] {
+        dict lappend result $base $name
+    }
+    return $result
+}
+
+# A drawn device of a block copy as ngspice names it: the kit's device is a
+# subcircuit, so its model instance sits one level below the drawn name
+proc op::probe {copy name type} {
+    return "@m.x$copy.$name.m[cell::model $type]"
+}
+
+# Operating-point deck on the extracted block, as op::deck, probing every
+# drawn device but the dummies and reading each inner node at its piece.
+# The deck takes signoff's rshunt of 1 TOhm on every node, because without
+# it the operating point at 150 mV of input stalls in gmin stepping.
+proc op::extracted_deck {netlist top drawn assigned sizes corner points} {
+    set lines [op::copies "DO-OTA operating points, extracted" $netlist $top $sizes $corner]
+    set lines [linsert $lines 1 ".option klu rshunt=1e12"]
+    set types {}
+    foreach device [dict get $drawn devices] {
+        dict set types [lindex $device 0] [lindex $device 1]
+    }
+    lappend lines ".control"
+    set index 0
+    foreach point $points {
+        lappend lines "alter Vd dc = $point" "op"
+        foreach copy [dict keys $bench::drives] {
+            foreach name [dict keys [dict get $assigned devices]] {
+                set full [op::probe $copy $name [dict get $types $name]]
+                lappend lines "let id = abs($full\[id\])" "let vds = abs($full\[vds\])" \
+                    "let vdsat = abs($full\[vdsat\])" "let vgs = abs($full\[vgs\])" \
+                    "echo point $index copy $copy device $name id \$&id vds \$&vds vdsat \$&vdsat vgs \$&vgs"
+            }
+            foreach node [op::nodes] {
+                set piece [op::piece [dict get $drawn nodes] [string map {. _} $node]]
+                lappend lines "let node = v(x$copy.$piece)" "echo point $index copy $copy node $node \$&node"
+            }
+        }
+        lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
+        incr index
+    }
+    lappend lines "alter Vd dc = 0" "op" \
+        "let rest_p = i(Vop_balanced)" "let rest_n = i(Von_balanced)" \
+        "echo rest output outp \$&rest_p" "echo rest output outn \$&rest_n" \
+        "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop_balanced))" "let gm_n = real(i(Von_balanced))" \
+        "echo rest gm outp \$&gm_p" "echo rest gm outn \$&gm_n"
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The drawn devices' parse reduced to the schematic's bases, so that
+# op::margins, op::windows and op::branches read it as a schematic's with
+# one unit a base: each base's id is the sum over its devices, and its
+# vds, vdsat and vgs those of its device with the least margin, whose name
+# goes in the key drawn
+proc op::collapse {parsed assigned} {
+    set members [op::members $assigned]
+    dict for {point data} $parsed {
+        dict for {copy values} [dict get $data copies] {
+            set bases {}
+            dict for {base names} $members {
+                set sum 0.0
+                set worst ""
+                foreach name $names {
+                    set device [dict get $values devices $name]
+                    set sum [expr {$sum + [dict get $device id]}]
+                    set margin [expr {[dict get $device vds] - [dict get $device vdsat]}]
+                    if {$worst eq "" || $margin < $least} {
+                        set worst $name
+                        set least $margin
+                    }
+                }
+                dict set bases $base [dict merge [dict get $values devices $worst] [dict create id $sum drawn $worst]]
+            }
+            dict set parsed $point copies $copy devices $bases
+        }
+    }
+    return $parsed
+}
+
+# Output resistance deck on the extracted block, as output::deck, with the
+# halves sensed by a 0 V source in series with the output terminal of each
+# drawn output cascode (Vpd_NAME for the NMOS side, Vpu_NAME for the PMOS).
+# This deck runs without rshunt, whose 1 TOhm on each of an output's 75
+# pieces would take about 2% off its Rout and pass by both halves.
+proc op::extracted_rout_deck {netlist top drawn assigned sizes corner levels} {
+    set halves {}
+    dict for {name base} [dict get $assigned devices] {
+        set group [op::group $base]
+        if {$group in {out_cascode pullup_cascode}} {
+            dict set halves $name [expr {$group eq "out_cascode" ? "pd" : "pu"}]
+        }
+    }
+    set sensed {}
+    set lines {}
+    set inside 0
+    foreach line [op::joined $netlist] {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $fields 0]]
+        if {[regexp -nocase "^\\.subckt $top " $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [dict exists $halves $name]} {
+            set half [dict get $halves $name]
+            set found 0
+            foreach position {1 3} {
+                set node [lindex $fields $position]
+                set output [op::net [string tolower $node]]
+                if {$output in {outp outn}} {
+                    lset fields $position ${node}_$name
+                    lappend lines [join $fields " "] "V${half}_$name ${node}_$name $node 0"
+                    dict lappend sensed $output/$half $name
+                    incr found
+                    break
+                }
+            }
+            if {!$found} {
+                error "op: the output cascode $name has no terminal on outp or outn"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    foreach output {outp outn} {
+        foreach half {pd pu} {
+            if {![dict exists $sensed $output/$half]} {
+                error "op: no drawn output cascode senses the $half half of $output"
+            }
+        }
+    }
+    set deck [list [bench::head "DO-OTA output resistance, extracted" $corner] ".option klu" [join $lines \n]]
+    lappend deck "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]"
+    set copies {}
+    foreach level $levels {
+        foreach output {outp outn} {
+            set copy [llength $copies]
+            lappend copies [list $copy $output $level]
+            set other [expr {$output eq "outp" ? "outn" : "outp"}]
+            lappend deck "Iref$copy vdd ibias$copy [dict get $sizes ibias]" \
+                "X$copy vdd 0 cm cm outp$copy outn$copy ibias$copy $top" \
+                "Vt$copy $output$copy cm dc $level ac 1" "Vh$copy $other$copy cm 0"
+        }
+    }
+    lappend deck ".control" "ac lin 1 10 10"
+    foreach item $copies {
+        lassign $item copy output level
+        lappend deck "let total = -real(i(Vt$copy))"
+        foreach half {pd pu} {
+            lappend deck "let $half = 0"
+            foreach name [dict get $sensed $output/$half] {
+                lappend deck "let $half = $half - real(i(v.x$copy.v${half}_$name))"
+            }
+        }
+        lappend deck "echo rout $output $level total \$&total pd \$&pd pu \$&pu"
+    }
+    lappend deck ".endc" ".end"
+    return [join $deck \n]
+}

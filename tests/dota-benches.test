@@ -260,7 +260,7 @@ proc mismatch_files {folder offset_p offset_n {gm_p 150e-6} {gm_n 150e-6} {garbl
         set fields [lmap field [list $time [expr {0.825 + $input / 2}] $time [expr {0.825 - $input / 2}] $time $outp $time $outn] {
             format %.9e $field
         }]
-        if {$index == 500 && $garble ne ""} {
+        if {$index == $count / 2 && $garble ne ""} {
             lset fields 5 $garble
         }
         lappend lines " [join $fields { }]"

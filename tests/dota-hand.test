@@ -55,7 +55,13 @@ set decks [dict create hand_op [join $lines \n] hand_rout [output::deck $netlist
 foreach bench {gm dc} {
     dict set decks hand_$bench "[bench::head "hand check $bench bench" $corner]\n[slurp $root/build/xschem/tb_${bench}_nv.spice]"
 }
-set thd [string map {"\nlinearize\n" "\nfourier 10k v(outp2) v(outn2)\nlinearize\n"} [slurp $root/build/xschem/tb_thd_nv.spice]]
+# Add ngspice's fourier after the second drive's transient, inp alone
+set thd [slurp $root/build/xschem/tb_thd_nv.spice]
+set second [string first "\nlinearize\n" $thd [expr {[string first "\nlinearize\n" $thd] + 1}]]
+if {$second < 0} {
+    error "dota-hand.test: the thd bench has no second transient"
+}
+set thd [string replace $thd $second $second "\nfourier 10k v(outp) v(outn)\n"]
 dict set decks hand_thd "[bench::head "hand check thd bench" $corner]\n$thd"
 dict set decks hand_loop [loop::deck $sizes $corner $netlist dota_nv {}]
 

@@ -40,12 +40,27 @@ test route-unknown-instance {an end on an instance that is not placed} {
 test route-unknown-port {an end on a port the tile does not have} {
     joined straight {a da} {b dx} {layer m3 width 0.3}
 } {1 {tiles::route straight from a.da to b.dx: instance b (tile) has no port dx} {}}
-test route-layer-m5 {a layer above the tiles' routing metals} {
-    joined straight {a da} {b da} {layer m5 width 0.3}
-} {1 {tiles::route straight from a.da to b.da: layer 'm5' is not a routing metal of the kit's tiles (m1 to m4)} {}}
+test route-layer-m6 {a layer above the kit's routing metals} {
+    joined straight {a da} {b da} {layer m6 width 1.6}
+} {1 {tiles::route straight from a.da to b.da: layer 'm6' is not a routing metal of the kit's tiles (m1 to m5)} {}}
 test route-layer-garbled {a garbled layer} {
     joined L {a da} {b da} {layers {m4 metalthree} width 0.3} {b tile 8 6}
-} {1 {tiles::route L from a.da to b.da: layer 'metalthree' is not a routing metal of the kit's tiles (m1 to m4)} {}}
+} {1 {tiles::route L from a.da to b.da: layer 'metalthree' is not a routing metal of the kit's tiles (m1 to m5)} {}}
+test route-layer-missing {an L route that names one metal} {
+    joined L {a da} {b da} {layers m4 width 0.3} {b tile 8 6}
+} {1 {tiles::route L from a.da to b.da: layers 'm4' must name two metals} {}}
+test route-layer-absent {a straight route without a layer} {
+    joined straight {a da} {b da} {width 0.3}
+} {1 {tiles::route straight from a.da to b.da: a straight route needs the option layer} {}}
+test route-layer-empty {an empty layer name} {
+    joined C {a da} {b da} {layers {{} m4} width 0.3 side up extension 2}
+} {1 {tiles::route C from a.da to b.da: a layer name is missing} {}}
+test route-width-m5-under {a metal5 route 10 nm under its least width} {
+    joined straight {a da} {b da} {layer m5 width 1.59}
+} {1 {tiles::route straight from a.da to b.da: width 1.59 um is under the least width of m5, 1.6 um} {}}
+test route-m5 {a metal5 route at its least width is drawn} -body {
+    lrange [joined straight {a da} {b da} {layer m5 width 1.6} {b tile 12 0}] 0 1
+} -result {0 joined}
 test route-width-under {a width 10 nm under metal3's least} {
     joined straight {a da} {b da} {layer m3 width 0.29}
 } {1 {tiles::route straight from a.da to b.da: width 0.29 um is under the least width of m3, 0.3 um} {}}
@@ -142,6 +157,64 @@ test route-c-turn {a C route turns on a line 2 um past the farther end} -body {
     lassign [lindex $drawn 5] p q
     list [expr {[lindex $p 1] - $ay}] [lindex $drawn 4]
 } -result {2000 m4}
+
+puts "route-magic.test: via stacks to metal5"
+test stack-via4 {a stack from metal2 to metal5 draws via3 and via4, and metal5's pad holds its least area} -body {
+    tiles::compose {name stacked instances {{a tile 0 0} {b tile 12 0}}
+        routes {{straight {a da} {b da} {layer m5 width 1.6} n}} ports n joined {{sub {a b} {b b}}}}
+    set handle [open [file join $::out stacked.mag]]
+    set text [read $handle]
+    close $handle
+    set pad [lindex [dict get $tiles::route::vias 4] 3]
+    list [regexp {<< via3 >>} $text] [regexp {<< via4 >>} $text] [regexp {<< metal5 >>} $text] [expr {(2 * $pad) ** 2 >= 4000000}]
+} -result {1 1 1 1}
+
+puts "route-magic.test: Z routes"
+test route-z-drawn {a Z route leaves the first end up, crosses and enters the second from below} -body {
+    tiles::compose {name zed instances {{a tile 0 0} {b tile 8 6}}
+        routes {{Z {a da} {b da} {layers {m3 m4} width 0.3 side up offset 2} n}} ports n joined {{sub {a b} {b b}}}}
+    lassign [tiles::route::point {a da}] - ax ay
+    set drawn [tiles::route::Z {a da} {b da} {layers {m3 m4} width 0.3 side up offset 2}]
+    lassign [lindex $drawn 3] p q
+    list [lindex $drawn 0] [lindex $drawn 2] [expr {[lindex $p 1] - $ay}] [expr {[lindex $q 1] - $ay}]
+} -result {m3 m4 2000 2000}
+test route-z-length {a Z route's length does not depend on its offset} -body {
+    set lengths {}
+    foreach offset {1 3} {
+        lappend lengths [tiles::route::length [tiles::route::Z {a da} {b da} [list layers {m3 m4} width 0.3 side up offset $offset]]]
+    }
+    expr {[lindex $lengths 0] == [lindex $lengths 1]}
+} -result 1
+test route-z-outside {a Z route whose line is past the second end} {
+    joined Z {a da} {b da} {layers {m3 m4} width 0.3 side up offset 7} {b tile 8 6}
+} {1 {tiles::route Z from a.da to b.da: offset 7 um does not put the line between the ends, 6 um apart} {}}
+
+puts "route-magic.test: straps"
+test strap-route {routes end on a metal5 strap, which labels its net at its left edge} -body {
+    tiles::compose [list name strapped instances {{a tile 0 0} {b tile 12 0}} \
+        straps {{rail m5 {-2 10 14 12} n {} left}} \
+        routes {{straight {a da} {rail n -4.975} {layer m3 width 0.3} n} {straight {b da} {rail n 7.025} {layer m3 width 0.3} n}} \
+        ports n joined {{sub {a b} {b b}}}]
+    set handle [open [file join $::out strapped.mag]]
+    set label [regexp -inline -line {^rlabel metal5 .* n$} [read $handle]]
+    close $handle
+    list [llength [left strapped]] [instances strapped] [lrange [lindex $label 0] 0 2]
+} -result {3 {{Xa n a_db a_ga a_gb a_s sub tile} {Xb n b_db b_ga b_gb b_s sub tile}} {rlabel metal5 -400}}
+test strap-narrow {a metal5 strap under 1.6 um across} -body {
+    set spec {name narrow instances {{a tile 0 0} {b tile 12 0}}
+        straps {{rail m5 {-2 10 14 11.5} n {{a da}}}} routes {{straight {a da} {b da} {layer m3 width 0.3} n}} ports n}
+    list [catch {tiles::compose $spec} message] $message [left narrow]
+} -result {1 {tiles::compose: strap rail: width 1.5 um is under the least width of m5, 1.6 um} {}}
+test strap-tap-off {a tap whose port lies outside the strap} -body {
+    set spec {name offtap instances {{a tile 0 0} {b tile 12 0}}
+        straps {{rail m5 {-2 10 14 12} n {{a da}}}} routes {{straight {a da} {b da} {layer m3 width 0.3} n}} ports n}
+    list [catch {tiles::compose $spec} message] [string match "tiles::compose: strap rail: tap a.da at * um is off the strap" $message] [left offtap]
+} -result {1 1 {}}
+test strap-net {a route of another net that ends on a strap} -body {
+    set spec {name wrongnet instances {{a tile 0 0} {b tile 12 0}}
+        straps {{rail m5 {-2 10 14 12} n {}}} routes {{straight {a da} {rail n -4.975} {layer m3 width 0.3} m}} ports m}
+    list [catch {tiles::compose $spec} message] $message [left wrongnet]
+} -result {1 {tiles::compose: port rail.n is on nets n and m} {}}
 
 puts "route-magic.test: shifts along a port"
 test route-shift-moves {a shift along a drain rail moves the route's end by that much} -body {

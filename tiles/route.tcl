@@ -10,22 +10,31 @@ namespace eval tiles::route {
         m2 {metal2 140}
         m3 {metal3 300}
         m4 {metal4 300}
+        m5 {metal5 1600}
     }
 
     # via stack between metal i and i + 1: the cut and its half size, and
     # the pads' half sizes on both metals (nm); a pad alone holds its
-    # metal's least area
+    # metal's least area. Magic draws via4 as the 0.8 um cut with metal4's
+    # 0.19 um enclosure, and metal5 needs 0.31 um around the cut, 1.6 um of
+    # width and 4 um2 of area, so its pad is 2 um square.
     variable vias {
         1 {via1 130 200 200}
         2 {via2 140 200 250}
         3 {via3 160 250 250}
+        4 {via4 590 590 1000}
     }
+
+    # routed length of each net in the open cell (nm)
+    variable lengths {}
 }
 
 # Forget the instances of the last cell; tiles::begin calls it
 proc tiles::route::reset {} {
     variable placed
+    variable lengths
     set placed {}
+    set lengths {}
 }
 
 # Text of a tile's file
@@ -41,7 +50,9 @@ proc tiles::route::contents {path what} {
 
 # Port rectangles (nm, in the tile's own coordinates) and the drawn extent of
 # a built tile, read from its .mag file. Each port is its metal, its label's
-# rectangle and the rectangle of that metal under the label's centre.
+# rectangle and the rectangle of that metal under the label's centre. The
+# extent of a composed cell takes in its subcells' boxes; Magic's
+# checkpaint layer is left out, because it is the cell's DRC halo.
 proc tiles::route::read_tile {path} {
     set text [contents $path layout]
     set scale 10
@@ -52,13 +63,29 @@ proc tiles::route::read_tile {path} {
     set extent {}
     set layer ""
     set rects {}
+    set transform {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
+        set box {}
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "checkpaint"} {
+                continue
+            }
             set box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
             dict lappend rects $layer $box
+        } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+            set transform [list $a $b $c $d $e $f]
+        } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2] && [llength $transform]} {
+            lassign $transform a b c d e f
+            set xs [list [expr {$a * $x1 + $b * $y1 + $c}] [expr {$a * $x2 + $b * $y2 + $c}]]
+            set ys [list [expr {$d * $x1 + $e * $y1 + $f}] [expr {$d * $x2 + $e * $y2 + $f}]]
+            set box [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$value * $scale}}]
+            set transform {}
+        }
+        if {[llength $box]} {
             if {$extent eq ""} {
                 set extent $box
             } else {
@@ -149,7 +176,7 @@ proc tiles::route::pin {end} {
         error "instance $instance ([dict get $entry cell]) has no port $port"
     }
     lassign [dict get $entry ports $port] layer x1 y1 x2 y2
-    set metal [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4} $layer]
+    set metal [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5} $layer]
     return [list $metal {*}[move $entry [list $x1 $y1 $x2 $y2]]]
 }
 
@@ -221,13 +248,23 @@ proc tiles::route::wire {metal width points} {
     }
 }
 
+# Least width of a routing metal (nm)
+proc tiles::route::least {layer} {
+    variable metals
+    if {$layer eq ""} {
+        error "a layer name is missing"
+    }
+    if {![dict exists $metals $layer]} {
+        error "layer '$layer' is not a routing metal of the kit's tiles (m1 to m5)"
+    }
+    return [lindex [dict get $metals $layer] 1]
+}
+
 # Check a route's layers and width; returns the width in nm
 proc tiles::route::checked {layers width} {
     variable metals
     foreach layer $layers {
-        if {![dict exists $metals $layer]} {
-            error "layer '$layer' is not a routing metal of the kit's tiles (m1 to m4)"
-        }
+        least $layer
     }
     if {![string is double -strict $width]} {
         error "width '$width' is not a length in um"
@@ -257,9 +294,17 @@ proc tiles::route::draw {kind from to spec} {
 proc tiles::route::draw_checked {kind from to spec} {
     set given [dict merge {width 0.3} $spec]
     foreach key [dict keys $given] {
-        if {$key ni {layer layers width extension side order}} {
+        if {$key ni {layer layers width extension side order offset}} {
             error "unknown option $key"
         }
+    }
+    foreach {key kinds} {layer straight layers {L C Z}} {
+        if {$kind in $kinds && ![dict exists $given $key]} {
+            error "a $kind route needs the option $key"
+        }
+    }
+    if {[dict exists $given layers] && [llength [dict get $given layers]] != 2} {
+        error "layers '[dict get $given layers]' must name two metals"
     }
     set width [dict get $given width]
     lassign [point $from] ametal ax ay
@@ -329,16 +374,56 @@ proc tiles::route::draw_checked {kind from to spec} {
             wire $across $width [list $p $q]
             return [list $out [list [list $ax $ay] $p] $out [list [list $bx $by] $q] $across [list $p $q]]
         }
+        Z {
+            lassign [dict get $given layers] out across
+            set side [dict get $given side]
+            set offset [tiles::nm [dict get $given offset]]
+            if {$side ni {left right up down}} {
+                error "side '$side' is not left, right, up or down"
+            }
+            set width [checked [list $out $across] $width]
+
+            # the line lies between the ends, offset from the first
+            switch -- $side {
+                left  { set line [expr {$ax - $offset}]; set gap [expr {$ax - $bx}] }
+                right { set line [expr {$ax + $offset}]; set gap [expr {$bx - $ax}] }
+                down  { set line [expr {$ay - $offset}]; set gap [expr {$ay - $by}] }
+                up    { set line [expr {$ay + $offset}]; set gap [expr {$by - $ay}] }
+            }
+            if {$offset <= 0 || $offset >= $gap} {
+                error "offset [tiles::um $offset] um does not put the line between the ends, [tiles::um $gap] um apart"
+            }
+            if {$side in {left right}} {
+                set p [list $line $ay]
+                set q [list $line $by]
+            } else {
+                set p [list $ax $line]
+                set q [list $bx $line]
+            }
+            if {$p eq $q} {
+                error "the ends are in one line, so the route is straight"
+            }
+            stack [lindex $a 0] $out $ax $ay
+            stack [lindex $b 0] $out $bx $by
+            wire $out $width [list [list $ax $ay] $p]
+            wire $out $width [list $q [list $bx $by]]
+            stack $out $across {*}$p
+            stack $out $across {*}$q
+            wire $across $width [list $p $q]
+            return [list $out [list [list $ax $ay] $p] $across [list $p $q] $out [list $q [list $bx $by]]]
+        }
         default {
             error "unknown route kind $kind"
         }
     }
 }
 
-# Routes of the three kinds between two ends {instance port}. A straight
+# Routes of four kinds between two ends {instance port}. A straight
 # route takes layer and width, an L route layers {horizontal vertical},
-# width and order (hv or vh), and a C route layers {out across}, width,
-# side (left, right, up or down) and extension (um past the farther end).
+# width and order (hv or vh), a C route layers {out across}, width, side
+# (left, right, up or down) and extension (um past the farther end), and a
+# Z route layers {out across}, width, side (the first end's way out) and
+# offset (um from the first end to the line between the ends).
 proc tiles::route::straight {from to spec} {
     return [draw straight $from $to $spec]
 }
@@ -351,6 +436,81 @@ proc tiles::route::C {from to spec} {
     return [draw C $from $to $spec]
 }
 
+proc tiles::route::Z {from to spec} {
+    return [draw Z $from $to $spec]
+}
+
+# Length of a drawn route (nm): the sum of its wires
+proc tiles::route::length {drawn} {
+    set total 0
+    foreach {metal points} $drawn {
+        foreach start [lrange $points 0 end-1] end [lrange $points 1 end] {
+            lassign $start x1 y1
+            lassign $end x2 y2
+            incr total [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
+        }
+    }
+    return $total
+}
+
+# Draw a strap, a rectangle of metal {x1 y1 x2 y2} (um) on one net, and
+# place it as an instance of one port, the net, that routes can end on.
+# Each tap {instance port ?shift?} is a tile port under the strap, joined
+# to it by a via stack at its point; edge (left, right, top or bottom)
+# labels the net at that side of the strap.
+proc tiles::route::strap {name layer box net taps edge} {
+    variable placed
+    variable metals
+    if {[dict exists $placed $name]} {
+        error "instance $name is placed twice"
+    }
+    if {[llength $box] != 4} {
+        error "box '$box' is not {x1 y1 x2 y2}"
+    }
+    lassign [lmap value $box {tiles::nm $value}] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "box '$box' is empty"
+    }
+    set least [least $layer]
+    if {min($x2 - $x1, $y2 - $y1) < $least} {
+        error "width [tiles::um [expr {min($x2 - $x1, $y2 - $y1)}]] um is under the least width of $layer, [tiles::um $least] um"
+    }
+    if {$edge ni {"" left right top bottom}} {
+        error "edge '$edge' is not left, right, top or bottom"
+    }
+    set label [lindex [dict get $metals $layer] 0]
+    tiles::paint $layer $x1 $y1 $x2 $y2
+    set rect [list $x1 $y1 $x2 $y2]
+    dict set placed $name [dict create cell strap x 0 y 0 flip 0 \
+        ports [dict create $net [list $label {*}$rect $rect]] extent $rect]
+
+    # taps: one via stack on each port's point
+    set joined {}
+    foreach tap $taps {
+        lassign [point $tap] metal x y
+        if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} {
+            error "tap [join $tap .] at ([tiles::um $x], [tiles::um $y]) um is off the strap"
+        }
+        stack $metal $layer $x $y
+        lappend joined [lrange $tap 0 1]
+    }
+
+    # label touching one side, on the 5 nm grid
+    if {$edge ne ""} {
+        set cx [expr {($x1 + $x2) / 10 * 5}]
+        set cy [expr {($y1 + $y2) / 10 * 5}]
+        switch -- $edge {
+            left   { set cx [expr {$x1 + 100}] }
+            right  { set cx [expr {$x2 - 100}] }
+            bottom { set cy [expr {$y1 + 100}] }
+            top    { set cy [expr {$y2 - 100}] }
+        }
+        tiles::port $net $label [expr {max($x1, $cx - 100)}] [expr {max($y1, $cy - 100)}] \
+            [expr {min($x2, $cx + 100)}] [expr {min($y2, $cy + 100)}]
+    }
+    return $joined
+}
+
 # Subcircuit name and ports of a built tile's netlist
 proc tiles::route::subckt {path} {
     set text [contents $path netlist]
@@ -361,17 +521,22 @@ proc tiles::route::subckt {path} {
 }
 
 # A cell of placed tiles joined by routes. instances lists {name cell x y
-# flip}; routes lists {kind from to spec net}, where from and to are
-# {instance port}; ports lists the cell's ports, each a net of the routes
-# or {net instance port} for a port that no route reaches. Every tile port
-# on a route takes the route's net, and every other one a net of its own
-# named instance_port. joined lists {net {instance port} ...} for tile
-# ports that the substrate or a shared well joins without a route, such as
-# the p-tap rings of NMOS tiles side by side.
+# flip}; straps lists {name layer {x1 y1 x2 y2} net taps ?edge?}, drawn
+# before the routes, so that a route or a later strap's tap can end on
+# {name net ?shift?}; routes lists {kind from to spec net}, where from and
+# to are {instance port}; ports lists the cell's ports, each a net of the
+# routes or straps or {net instance port} for a port that no route
+# reaches. A port is labelled on the side of its strap that edge names, or
+# else on the first wire of its first route. Every tile port on a route or
+# tap takes its net, and every other one a net of its own named
+# instance_port. joined lists {net {instance port} ...} for tile ports
+# that the substrate or a shared well joins without a route, such as the
+# p-tap rings of NMOS tiles side by side.
 proc tiles::compose {spec} {
     set p [params tiles::compose $spec {
         name      name  {} -
         instances text  {} -
+        straps    text  {} none
         routes    text  {} -
         ports     text  {} -
         joined    text  {} none
@@ -391,17 +556,46 @@ proc tiles::compose {spec} {
             place {*}$instance
         }
 
-        # routes, each labelled on its first wire when its net is a port
+        # straps and their taps, each labelled at its edge
         set labelled {}
+        if {$straps eq "none"} {
+            set straps {}
+        }
+        foreach strap $straps {
+            if {[llength $strap] ni {5 6}} {
+                fail "tiles::compose: strap '$strap' is not {name layer box net taps ?edge?}"
+            }
+            lassign $strap strap_name layer box net taps edge
+            if {[catch {route::strap $strap_name $layer $box $net $taps $edge} ends]} {
+                fail "tiles::compose: strap $strap_name: $ends"
+            }
+            foreach end [concat [list [list $strap_name $net]] $ends] {
+                if {[dict exists $nets $end] && [dict get $nets $end] ne $net} {
+                    fail "tiles::compose: port [join $end .] is on nets [dict get $nets $end] and $net"
+                }
+                dict set nets $end $net
+            }
+            if {$edge ne "" && $net in $names && $net ni $labelled} {
+                lappend labelled $net
+            }
+        }
+
+        # routes, each labelled on its first wire when its net is a port
+        # that no strap labels
         foreach route $routes {
             if {[llength $route] != 5} {
                 fail "tiles::compose: route '$route' is not {kind from to spec net}"
             }
             lassign $route kind from to options net
-            if {$kind ni {straight L C}} {
-                fail "tiles::compose: route kind '$kind' is not straight, L or C"
+            if {$kind ni {straight L C Z}} {
+                fail "tiles::compose: route kind '$kind' is not straight, L, C or Z"
             }
             set drawn [route::$kind $from $to $options]
+            set length [route::length $drawn]
+            if {[dict exists $route::lengths $net]} {
+                incr length [dict get $route::lengths $net]
+            }
+            dict set route::lengths $net $length
             foreach end [list [lrange $from 0 1] [lrange $to 0 1]] {
                 if {[dict exists $nets $end] && [dict get $nets $end] ne $net} {
                     fail "tiles::compose: port [join $end .] is on nets [dict get $nets $end] and $net"
@@ -421,13 +615,16 @@ proc tiles::compose {spec} {
         }
 
         # ports that no route reaches, labelled on the tile's own pin
+        # unless a strap labels them
         foreach port $ports {
             if {[llength $port] == 3} {
                 lassign $port net instance tileport
                 lassign [route::pin [list $instance $tileport]] metal x1 y1 x2 y2
-                port $net [lindex [dict get $route::metals $metal] 0] $x1 $y1 $x2 $y2
+                if {$net ni $labelled} {
+                    port $net [lindex [dict get $route::metals $metal] 0] $x1 $y1 $x2 $y2
+                    lappend labelled $net
+                }
                 dict set nets [list $instance $tileport] $net
-                lappend labelled $net
             }
         }
         if {$joined ne "none"} {

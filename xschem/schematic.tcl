@@ -34,6 +34,28 @@ namespace eval schematic {
         pcas     {dota_pcas       {in in out io vc in s io}}
     }
     variable top_ports {vdd io vss io inp in inn in outp io outn io ibias in}
+
+    # Starting guesses of the nv block's operating point, for .nodeset in
+    # its testbenches: the schematic's operating point at tt, between
+    # -40 C and 27 C at -20 C, where the guesses reached the operating
+    # point directly at every corner of the gm bench on the extracted
+    # block. Without them ngspice finds each operating point by about 1,000
+    # iterations of gmin stepping, 8 s on the extracted block. The outputs
+    # start at vref, which the thd bench's loads leave free. Nets inside the
+    # block's cells are named as on the flat extracted netlist (x1.xn1_g);
+    # the schematic has them as x1.xn1.g, so ngspice warns and ignores them
+    # there. Every guess is a plain number, because ngspice refuses an
+    # expression on a net that does not exist, as in a fault build whose
+    # nets no longer match the schematic's, so the nets that follow vdd get
+    # no guess.
+    variable guesses {
+        ibias 0.60 x1.side1 0.69 x1.side2 0.69 x1.vcn 0.86
+        x1.xcell_fn 0.26 x1.xcell_fp 0.26 x1.xcell_ta 1.33 x1.xcell_tb 1.33
+        x1.xn1_g 0.85 x1.xn1_g2 0.86 x1.xn1_ma 0.61 x1.xn1_mb 0.61 x1.xn1_ta 1.35 x1.xn1_tb 1.35
+        x1.xn1_xin 0.17 x1.xn1_xout 0.17 x1.xn1_xout2 0.17
+        x1.xn2_g 0.85 x1.xn2_g2 0.86 x1.xn2_ma 0.61 x1.xn2_mb 0.61 x1.xn2_ta 1.35 x1.xn2_tb 1.35
+        x1.xn2_xin 0.17 x1.xn2_xout 0.17 x1.xn2_xout2 0.17
+    }
 }
 
 # Split a netlist into subcircuits: dict name -> {ports lines}
@@ -239,11 +261,21 @@ proc schematic::dut {block name nets x y} {
     return [schematic::instance [dict create name $name nets $nets cell $block] $top_ports $x $y]
 }
 
-# Testbench text: elements is a list of records, control the .control text
-proc schematic::bench {records control note} {
+# Testbench text: elements is a list of records, control the .control
+# text; the nv block's benches also get the .nodeset lines
+proc schematic::bench {records control note {block ""}} {
+    variable guesses
     set lines [schematic::head $note]
     lappend lines {*}$records
     lappend lines [format "C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=\"%s\"}" [schematic::escape $control]]
+    if {$block eq "dota_nv"} {
+        variable vref
+        set nodesets {}
+        foreach {net value} [concat [list outp $vref outn $vref] $guesses] {
+            lappend nodesets ".nodeset v($net)=$value"
+        }
+        lappend lines [format "C {code_shown.sym} 700 -700 0 0 {name=nodesets only_toplevel=false value=\"%s\"}" [schematic::escape [join $nodesets \n]]]
+    }
     return "[join $lines \n]\n"
 }
 
@@ -293,70 +325,78 @@ proc schematic::copies {block sizes nets elements} {
     return $records
 }
 
-# Records of two blocks on shared inputs, the second with its own outputs
-proc schematic::two_copies {block sizes elements} {
-    return [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias} {vdd2 0 inp inn outp2 outn2 ibias2}} $elements]
-}
-
-# Gm testbench: one block with outputs held at vref for Gm, a second with
-# 0.5 pF on each output and 1 MH back to vref, for the bandwidth of the load
-# capacitors' current
+# Gm testbench: one block, each output into 0.5 pF with 1 MH back to vref
+# and a switch resistor to vref. The first sweep shorts the outputs through
+# 1 mOhm for Gm, the second opens them for the bandwidth of the capacitors'
+# current. One block a deck, because ngspice's expansion time grows faster
+# than the extracted netlist; ngspice names the first sweep's plot ac1.
 proc schematic::gm_bench {block sizes} {
-    set records [schematic::two_copies $block $sizes [list \
+    set records [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} [list \
         vsource.sym Vp "dc 0 ac 0.5" inp cm \
         vsource.sym Vn "dc 0 ac 0.5 180" inn cm \
-        vsource.sym Vop 0 outp cm \
-        vsource.sym Von 0 outn cm \
-        vsource.sym Vcp 0 outp2 loadp \
-        vsource.sym Vcn 0 outn2 loadn \
+        vsource.sym Vop 0 outp shortp \
+        vsource.sym Von 0 outn shortn \
+        res.sym Rsp 1m shortp cm \
+        res.sym Rsn 1m shortn cm \
+        vsource.sym Vcp 0 outp loadp \
+        vsource.sym Vcn 0 outn loadn \
         capa.sym Cp 0.5p loadp cm \
         capa.sym Cn 0.5p loadn cm \
-        ind.sym Lp 1Meg outp2 cm \
-        ind.sym Ln 1Meg outn2 cm]]
+        ind.sym Lp 1Meg outp cm \
+        ind.sym Ln 1Meg outn cm]]
     set control [join [list ".control" "ac dec 20 100 1e9" "let gain_p = real(i(Vop))" "let gain_n = real(i(Von))" \
-        "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt gain_p gain_n load_p load_n" ".endc"] \n]
+        "alter Rsp = 1e15" "alter Rsn = 1e15" "ac dec 20 100 1e9" \
+        "let load_p = mag(i(Vcp))" "let load_n = mag(i(Vcn))" "wrdata gm.txt ac1.gain_p ac1.gain_n load_p load_n" ".endc"] \n]
     return [list $records $control]
 }
 
-# Rout testbench: two blocks, inputs at vref, each with 1 V ac at 10 Hz on
-# one output and the other output held at vref
+# Rout testbench: one block, inputs at vref, outputs held at vref by two
+# sources; 1 V ac at 10 Hz on outp's source in the first sweep and on
+# outn's in the second
 proc schematic::rout_bench {block sizes} {
-    set records [schematic::two_copies $block $sizes [list \
+    set records [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} [list \
         vsource.sym Vp 0 inp cm \
         vsource.sym Vn 0 inn cm \
         vsource.sym Vtp "dc 0 ac 1" outp cm \
-        vsource.sym Von 0 outn cm \
-        vsource.sym Vop2 0 outp2 cm \
-        vsource.sym Vtn "dc 0 ac 1" outn2 cm]]
+        vsource.sym Vtn "dc 0 ac 0" outn cm]]
     set control [join [list ".control" "ac lin 1 10 10" "let conductance_p = -real(i(Vtp))" \
-        "let conductance_n = -real(i(Vtn))" "wrdata rout.txt conductance_p conductance_n" ".endc"] \n]
+        "alter @Vtp\[acmag\] = 0" "alter @Vtn\[acmag\] = 1" "ac lin 1 10 10" \
+        "let conductance_n = -real(i(Vtn))" "wrdata rout.txt ac1.conductance_p conductance_n" ".endc"] \n]
     return [list $records $control]
 }
 
-# THD testbench: the paper's integrator on each output of three blocks,
-# one a drive of bench::drives, with a sine on the driven inputs
+# THD testbench: the paper's integrator on each output of one block, and
+# one transient for each drive of bench::drives, the sines changed by alter
+# between them. linearize leaves its own plot current, so the drives'
+# waveforms lie in plots tran2, tran4 and tran6.
 proc schematic::thd_bench {block sizes} {
-    set nets {}
-    set elements {}
-    set vectors {}
-    set suffix ""
-    set index 1
-    dict for {drive gains} $bench::drives {
-        lappend nets [list vdd$suffix 0 inp$suffix inn$suffix outp$suffix outn$suffix ibias$suffix]
-        lassign $gains gain_p gain_n
-        lappend elements vsource.sym Vp$suffix [integrator::sine [expr {$gain_p * $integrator::amplitude}]] inp$suffix cm \
-            vsource.sym Vn$suffix [integrator::sine [expr {$gain_n * $integrator::amplitude}]] inn$suffix cm
-        foreach output {p n} {
-            lappend elements capa.sym C$output$suffix [format %g $integrator::capacitor] out$output$suffix cm \
-                res.sym R$output$suffix [format %g $integrator::resistor] out$output$suffix cm
-            lappend vectors v(out$output$suffix)
-        }
-        set suffix [incr index]
+    set drives [dict values $bench::drives]
+    lassign [lindex $drives 0] gain_p gain_n
+    set elements [list \
+        vsource.sym Vp [integrator::sine [expr {$gain_p * $integrator::amplitude}]] inp cm \
+        vsource.sym Vn [integrator::sine [expr {$gain_n * $integrator::amplitude}]] inn cm]
+    foreach output {p n} {
+        lappend elements capa.sym C$output [format %g $integrator::capacitor] out$output cm \
+            res.sym R$output [format %g $integrator::resistor] out$output cm
     }
     set step [format %g $integrator::step]
-    set control [join [list ".control" "tran $step [format %g [integrator::stop]] 0 $step" "linearize" \
-        "wrdata thd.txt [join $vectors { }]" ".endc"] \n]
-    return [list [schematic::copies $block $sizes $nets $elements] $control]
+    set lines [list .control]
+    set vectors {}
+    set index 0
+    foreach gains $drives {
+        incr index
+        lassign $gains gain_p gain_n
+        if {$index > 1} {
+            lappend lines [integrator::alter Vp [expr {$gain_p * $integrator::amplitude}]] \
+                [integrator::alter Vn [expr {$gain_n * $integrator::amplitude}]]
+        }
+        lappend lines "tran $step [format %g [integrator::stop]] 0 $step" linearize \
+            "let p$index = v(outp)" "let n$index = v(outn)"
+        set plot tran[expr {2 * $index}]
+        lappend vectors $plot.p$index $plot.n$index
+    }
+    lappend lines "wrdata thd.txt [join $vectors { }]" .endc
+    return [list [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} $elements] [join $lines \n]]
 }
 
 # Mismatch testbench: one block, outputs held at vref; an ac run at 1 kHz
@@ -377,12 +417,13 @@ proc schematic::mismatch_bench {block sizes} {
 
 # Every file of both blocks and their testbenches
 proc schematic::files {sizes pair} {
+    variable vref [dict get $sizes vref]
     set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes and sizing/dota_conv.sizes; do not edit."
     set files [schematic::block dota_nv [block::netlist $sizes] $note]
     set files [dict merge $files [schematic::block dota_conv [block::netlist $sizes "" $pair] $note]]
     foreach block {nv conv} {
         foreach bench {dc gm rout thd mismatch} {
-            dict set files tb_${bench}_$block.sch [schematic::bench {*}[schematic::${bench}_bench dota_$block $sizes] $note]
+            dict set files tb_${bench}_$block.sch [schematic::bench {*}[schematic::${bench}_bench dota_$block $sizes] $note dota_$block]
         }
     }
     return $files
@@ -390,11 +431,12 @@ proc schematic::files {sizes pair} {
 
 # CACE templates of the nv block's testbenches: dict file name -> text
 proc schematic::templates {sizes options} {
+    variable vref [dict get $sizes vref]
     set note "Written by xschem/schematic.tcl from sizing/dota_nv.sizes as a CACE template; do not edit."
     set files {}
     foreach bench {dc gm rout thd mismatch} {
         lassign [schematic::${bench}_bench dota_nv $sizes] records control
-        dict set files tb_${bench}_nv.sch [schematic::bench $records [schematic::cace_control $bench $control $options] $note]
+        dict set files tb_${bench}_nv.sch [schematic::bench $records [schematic::cace_control $bench $control $options] $note dota_nv]
     }
     return $files
 }

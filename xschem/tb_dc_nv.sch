@@ -43,3 +43,31 @@ tran 1u 0.0019 0 1u
 linearize
 wrdata dc.txt v(inp) v(inn) i(Vop) i(Von)
 .endc"}
+C {code_shown.sym} 700 -700 0 0 {name=nodesets only_toplevel=false value=".nodeset v(outp)=0.825
+.nodeset v(outn)=0.825
+.nodeset v(ibias)=0.60
+.nodeset v(x1.side1)=0.69
+.nodeset v(x1.side2)=0.69
+.nodeset v(x1.vcn)=0.86
+.nodeset v(x1.xcell_fn)=0.26
+.nodeset v(x1.xcell_fp)=0.26
+.nodeset v(x1.xcell_ta)=1.33
+.nodeset v(x1.xcell_tb)=1.33
+.nodeset v(x1.xn1_g)=0.85
+.nodeset v(x1.xn1_g2)=0.86
+.nodeset v(x1.xn1_ma)=0.61
+.nodeset v(x1.xn1_mb)=0.61
+.nodeset v(x1.xn1_ta)=1.35
+.nodeset v(x1.xn1_tb)=1.35
+.nodeset v(x1.xn1_xin)=0.17
+.nodeset v(x1.xn1_xout)=0.17
+.nodeset v(x1.xn1_xout2)=0.17
+.nodeset v(x1.xn2_g)=0.85
+.nodeset v(x1.xn2_g2)=0.86
+.nodeset v(x1.xn2_ma)=0.61
+.nodeset v(x1.xn2_mb)=0.61
+.nodeset v(x1.xn2_ta)=1.35
+.nodeset v(x1.xn2_tb)=1.35
+.nodeset v(x1.xn2_xin)=0.17
+.nodeset v(x1.xn2_xout)=0.17
+.nodeset v(x1.xn2_xout2)=0.17"}

@@ -14,46 +14,38 @@ C {lab_pin.sym} -140 0 0 0 {name=l1_3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 140 10 0 1 {name=l1_4 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 140 30 0 1 {name=l1_5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -140 20 0 0 {name=l1_6 sig_type=std_logic lab=ibias}
-C {dota_conv.sym} 0 400 0 0 {name=x2}
-C {lab_pin.sym} 140 370 0 1 {name=l2_0 sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 140 390 0 1 {name=l2_1 sig_type=std_logic lab=0}
-C {lab_pin.sym} -140 380 0 0 {name=l2_2 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -140 400 0 0 {name=l2_3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 140 410 0 1 {name=l2_4 sig_type=std_logic lab=outp2}
-C {lab_pin.sym} 140 430 0 1 {name=l2_5 sig_type=std_logic lab=outn2}
-C {lab_pin.sym} -140 420 0 0 {name=l2_6 sig_type=std_logic lab=ibias2}
 C {vsource.sym} -600 800 0 0 {name=Vdd value="\{vdd\}"}
 C {lab_pin.sym} -600 770 0 1 {name=lVdd_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -600 830 0 1 {name=lVdd_m sig_type=std_logic lab=0}
-C {vsource.sym} -460 800 0 0 {name=Vdd2 value="\{vdd\}"}
-C {lab_pin.sym} -460 770 0 1 {name=lVdd2_p sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} -460 830 0 1 {name=lVdd2_m sig_type=std_logic lab=0}
-C {vsource.sym} -320 800 0 0 {name=Vcm value="0.825"}
-C {lab_pin.sym} -320 770 0 1 {name=lVcm_p sig_type=std_logic lab=cm}
-C {lab_pin.sym} -320 830 0 1 {name=lVcm_m sig_type=std_logic lab=0}
-C {isource.sym} -180 800 0 0 {name=Iref value="2e-6"}
-C {lab_pin.sym} -180 770 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 830 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
-C {isource.sym} -40 800 0 0 {name=Iref2 value="2e-6"}
-C {lab_pin.sym} -40 770 0 1 {name=lIref2_p sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} -40 830 0 1 {name=lIref2_m sig_type=std_logic lab=ibias2}
-C {vsource.sym} 100 800 0 0 {name=Vp value="dc 0 ac 0.5"}
-C {lab_pin.sym} 100 770 0 1 {name=lVp_p sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 830 0 1 {name=lVp_m sig_type=std_logic lab=cm}
-C {vsource.sym} 240 800 0 0 {name=Vn value="dc 0 ac 0.5 180"}
-C {lab_pin.sym} 240 770 0 1 {name=lVn_p sig_type=std_logic lab=inn}
-C {lab_pin.sym} 240 830 0 1 {name=lVn_m sig_type=std_logic lab=cm}
-C {vsource.sym} 380 800 0 0 {name=Vop value="0"}
-C {lab_pin.sym} 380 770 0 1 {name=lVop_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 380 830 0 1 {name=lVop_m sig_type=std_logic lab=cm}
-C {vsource.sym} 520 800 0 0 {name=Von value="0"}
-C {lab_pin.sym} 520 770 0 1 {name=lVon_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 830 0 1 {name=lVon_m sig_type=std_logic lab=cm}
+C {vsource.sym} -460 800 0 0 {name=Vcm value="0.825"}
+C {lab_pin.sym} -460 770 0 1 {name=lVcm_p sig_type=std_logic lab=cm}
+C {lab_pin.sym} -460 830 0 1 {name=lVcm_m sig_type=std_logic lab=0}
+C {isource.sym} -320 800 0 0 {name=Iref value="2e-6"}
+C {lab_pin.sym} -320 770 0 1 {name=lIref_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 830 0 1 {name=lIref_m sig_type=std_logic lab=ibias}
+C {vsource.sym} -180 800 0 0 {name=Vp value="dc 0 ac 0.5"}
+C {lab_pin.sym} -180 770 0 1 {name=lVp_p sig_type=std_logic lab=inp}
+C {lab_pin.sym} -180 830 0 1 {name=lVp_m sig_type=std_logic lab=cm}
+C {vsource.sym} -40 800 0 0 {name=Vn value="dc 0 ac 0.5 180"}
+C {lab_pin.sym} -40 770 0 1 {name=lVn_p sig_type=std_logic lab=inn}
+C {lab_pin.sym} -40 830 0 1 {name=lVn_m sig_type=std_logic lab=cm}
+C {vsource.sym} 100 800 0 0 {name=Vop value="0"}
+C {lab_pin.sym} 100 770 0 1 {name=lVop_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 830 0 1 {name=lVop_m sig_type=std_logic lab=shortp}
+C {vsource.sym} 240 800 0 0 {name=Von value="0"}
+C {lab_pin.sym} 240 770 0 1 {name=lVon_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 240 830 0 1 {name=lVon_m sig_type=std_logic lab=shortn}
+C {res.sym} 380 800 0 0 {name=Rsp value="1m"}
+C {lab_pin.sym} 380 770 0 1 {name=lRsp_p sig_type=std_logic lab=shortp}
+C {lab_pin.sym} 380 830 0 1 {name=lRsp_m sig_type=std_logic lab=cm}
+C {res.sym} 520 800 0 0 {name=Rsn value="1m"}
+C {lab_pin.sym} 520 770 0 1 {name=lRsn_p sig_type=std_logic lab=shortn}
+C {lab_pin.sym} 520 830 0 1 {name=lRsn_m sig_type=std_logic lab=cm}
 C {vsource.sym} 660 800 0 0 {name=Vcp value="0"}
-C {lab_pin.sym} 660 770 0 1 {name=lVcp_p sig_type=std_logic lab=outp2}
+C {lab_pin.sym} 660 770 0 1 {name=lVcp_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 830 0 1 {name=lVcp_m sig_type=std_logic lab=loadp}
 C {vsource.sym} 800 800 0 0 {name=Vcn value="0"}
-C {lab_pin.sym} 800 770 0 1 {name=lVcn_p sig_type=std_logic lab=outn2}
+C {lab_pin.sym} 800 770 0 1 {name=lVcn_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 830 0 1 {name=lVcn_m sig_type=std_logic lab=loadn}
 C {capa.sym} 940 800 0 0 {name=Cp value="0.5p"}
 C {lab_pin.sym} 940 770 0 1 {name=lCp_p sig_type=std_logic lab=loadp}
@@ -62,16 +54,19 @@ C {capa.sym} 1080 800 0 0 {name=Cn value="0.5p"}
 C {lab_pin.sym} 1080 770 0 1 {name=lCn_p sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 1080 830 0 1 {name=lCn_m sig_type=std_logic lab=cm}
 C {ind.sym} 1220 800 0 0 {name=Lp value="1Meg"}
-C {lab_pin.sym} 1220 770 0 1 {name=lLp_p sig_type=std_logic lab=outp2}
+C {lab_pin.sym} 1220 770 0 1 {name=lLp_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 830 0 1 {name=lLp_m sig_type=std_logic lab=cm}
 C {ind.sym} 1360 800 0 0 {name=Ln value="1Meg"}
-C {lab_pin.sym} 1360 770 0 1 {name=lLn_p sig_type=std_logic lab=outn2}
+C {lab_pin.sym} 1360 770 0 1 {name=lLn_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1360 830 0 1 {name=lLn_m sig_type=std_logic lab=cm}
 C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=".control
 ac dec 20 100 1e9
 let gain_p = real(i(Vop))
 let gain_n = real(i(Von))
+alter Rsp = 1e15
+alter Rsn = 1e15
+ac dec 20 100 1e9
 let load_p = mag(i(Vcp))
 let load_n = mag(i(Vcn))
-wrdata gm.txt gain_p gain_n load_p load_n
+wrdata gm.txt ac1.gain_p ac1.gain_n load_p load_n
 .endc"}

@@ -40,7 +40,7 @@ ac lin 1 1e3 1e3
 let gm_p = real(i(Vop))
 let gm_n = -real(i(Von))
 wrdata gm.txt gm_p gm_n
-tran 1e-07 0.00011 0 1e-07
+tran 5e-07 0.00011 0 5e-07
 linearize
 wrdata mismatch.txt v(inp) v(inn) i(Vop) i(Von)
 .endc"}

@@ -39,7 +39,7 @@ C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=".lib C
 .include CACE\{DUT_path\}
 .param vdd=CACE\{vdd\}
 .temp CACE\{temperature\}
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .control
 op
 let idd = -i(Vdd) * 1e6
@@ -49,3 +49,31 @@ linearize
 wrdata dc.txt v(inp) v(inn) i(Vop) i(Von)
 shell tclsh CACE\{root\}/benches/cace_row.tcl dc CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}
+C {code_shown.sym} 700 -700 0 0 {name=nodesets only_toplevel=false value=".nodeset v(outp)=0.825
+.nodeset v(outn)=0.825
+.nodeset v(ibias)=0.60
+.nodeset v(x1.side1)=0.69
+.nodeset v(x1.side2)=0.69
+.nodeset v(x1.vcn)=0.86
+.nodeset v(x1.xcell_fn)=0.26
+.nodeset v(x1.xcell_fp)=0.26
+.nodeset v(x1.xcell_ta)=1.33
+.nodeset v(x1.xcell_tb)=1.33
+.nodeset v(x1.xn1_g)=0.85
+.nodeset v(x1.xn1_g2)=0.86
+.nodeset v(x1.xn1_ma)=0.61
+.nodeset v(x1.xn1_mb)=0.61
+.nodeset v(x1.xn1_ta)=1.35
+.nodeset v(x1.xn1_tb)=1.35
+.nodeset v(x1.xn1_xin)=0.17
+.nodeset v(x1.xn1_xout)=0.17
+.nodeset v(x1.xn1_xout2)=0.17
+.nodeset v(x1.xn2_g)=0.85
+.nodeset v(x1.xn2_g2)=0.86
+.nodeset v(x1.xn2_ma)=0.61
+.nodeset v(x1.xn2_mb)=0.61
+.nodeset v(x1.xn2_ta)=1.35
+.nodeset v(x1.xn2_tb)=1.35
+.nodeset v(x1.xn2_xin)=0.17
+.nodeset v(x1.xn2_xout)=0.17
+.nodeset v(x1.xn2_xout2)=0.17"}

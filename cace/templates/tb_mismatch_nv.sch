@@ -39,14 +39,42 @@ C {code_shown.sym} 700 -400 0 0 {name=commands only_toplevel=false value=".lib C
 .include CACE\{DUT_path\}
 .param vdd=CACE\{vdd\}
 .temp CACE\{temperature\}
-.option rshunt=1e12 seed=CACE\{seed\}
+.option rshunt=1e12 klu seed=CACE\{seed\}
 .control
 ac lin 1 1e3 1e3
 let gm_p = real(i(Vop))
 let gm_n = -real(i(Von))
 wrdata gm.txt gm_p gm_n
-tran 1e-07 0.00011 0 1e-07
+tran 5e-07 0.00011 0 5e-07
 linearize
 wrdata mismatch.txt v(inp) v(inn) i(Vop) i(Von)
 shell tclsh CACE\{root\}/benches/cace_row.tcl mismatch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}
+C {code_shown.sym} 700 -700 0 0 {name=nodesets only_toplevel=false value=".nodeset v(outp)=0.825
+.nodeset v(outn)=0.825
+.nodeset v(ibias)=0.60
+.nodeset v(x1.side1)=0.69
+.nodeset v(x1.side2)=0.69
+.nodeset v(x1.vcn)=0.86
+.nodeset v(x1.xcell_fn)=0.26
+.nodeset v(x1.xcell_fp)=0.26
+.nodeset v(x1.xcell_ta)=1.33
+.nodeset v(x1.xcell_tb)=1.33
+.nodeset v(x1.xn1_g)=0.85
+.nodeset v(x1.xn1_g2)=0.86
+.nodeset v(x1.xn1_ma)=0.61
+.nodeset v(x1.xn1_mb)=0.61
+.nodeset v(x1.xn1_ta)=1.35
+.nodeset v(x1.xn1_tb)=1.35
+.nodeset v(x1.xn1_xin)=0.17
+.nodeset v(x1.xn1_xout)=0.17
+.nodeset v(x1.xn1_xout2)=0.17
+.nodeset v(x1.xn2_g)=0.85
+.nodeset v(x1.xn2_g2)=0.86
+.nodeset v(x1.xn2_ma)=0.61
+.nodeset v(x1.xn2_mb)=0.61
+.nodeset v(x1.xn2_ta)=1.35
+.nodeset v(x1.xn2_tb)=1.35
+.nodeset v(x1.xn2_xin)=0.17
+.nodeset v(x1.xn2_xout)=0.17
+.nodeset v(x1.xn2_xout2)=0.17"}

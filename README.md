@@ -125,17 +125,19 @@ tiles::compose {name my_cell
 | Parameter | Values |
 |---|---|
 | instances | {name tile x y ?flip?}: a tile already built in the output folder, its origin at (x, y) um, flip 1 mirrors it about its own vertical axis |
-| routes | {kind from to options net}: kind straight, L or C, each end {instance port} or {instance port shift}, where shift (um) moves the end along the port's metal |
-| ports | the cell's ports in order, each a route's net or {net instance port} for a tile's own pin |
+| straps | {name layer {x1 y1 x2 y2} net taps ?edge?}: a metal rectangle on one net, drawn before the routes. Each tap {instance port ?shift?} is a tile port under it, joined by a via stack, a route can end on {name net ?shift?}, and edge (left, right, top or bottom) labels the net at that side |
+| routes | {kind from to options net}: kind straight, L, C or Z, each end {instance port} or {instance port shift}, where shift (um) moves the end along the port's metal |
+| ports | the cell's ports in order, each a route's or strap's net or {net instance port} for a tile's own pin; a strap's net is labelled at its edge |
 | joined | {net end end ...}: ports that the substrate or a shared well joins without a route, such as the p-tap rings of NMOS tiles side by side |
 
 | Route | Options |
 |---|---|
-| straight | layer (m1 to m4), width; both ends in one line |
+| straight | layer (m1 to m5), width; both ends in one line |
 | L | layers {horizontal vertical}, width, order (hv: horizontal from the first end, or vh) |
 | C | layers {out across}, width, side (left, right, up or down) and extension: both ends leave on the first layer to a line that far past the farther end, and the second layer joins them there |
+| Z | layers {out across}, width, side (the first end's way out) and offset: the first layer leaves the first end to a line that far from it, the second layer crosses to the second end's line, and the first layer goes on to the second end. Its length does not depend on the offset, so two mirror-image Z routes are of equal length |
 
-Every end gets a via stack from its port's metal to the route's. A route refuses an unknown instance or port, a layer other than m1 to m4, a width under the layer's least or off the 10 nm grid, a point off the 5 nm grid, and ends that do not fit its kind, with a message that names both ends, and the cell is not written. The routes cross whatever lies on other metals, so keep a route's metal clear of the tiles' own: rings and gate rows on metal1, rails on metal2 and trunks on metal3. The cell's netlist holds each tile's subcircuit and one instance of it, with every routed port on its route's net.
+Every end gets a via stack from its port's metal to the route's. A route refuses an unknown instance or port, a missing layer or one other than m1 to m5, a width under the layer's least or off the 10 nm grid, a point off the 5 nm grid, and ends that do not fit its kind, with a message that names both ends, and the cell is not written. The routes cross whatever lies on other metals, so keep a route's metal clear of the tiles' own: rings and gate rows on metal1, rails on metal2 and trunks on metal3. The cell's netlist holds each tile's subcircuit and one instance of it, with every routed port on its route's net.
 
 ### Latch-up reach
 
@@ -181,6 +183,7 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | `make f1` | runs the gm bench at the six corners with the plan's wiring budgets added as capacitors on copy1, copy2, side1, side2 and both follower outputs, and writes its table in doc/dota.md |
 | `make loops-extracted` | runs the RGC loop gains with the extracted dota_nrgc of `make layout` in both mirrors at the six corners, beside the schematic's, and tables X_out's and X_out2's extracted capacitance in doc/dota.md |
 | `make budgets` | extracts the block of `make layout` and tables the wiring capacitance of each net that the plan budgets in doc/dota.md |
+| `make crossings` | runs the dc and thd benches once, outside CI, on the extracted block at the crossings of the supply and temperature ranges, `STUDY_JOBS` at a time, and writes their table in doc/dota.md, with `CONFIG` naming a configuration that lists the block's layout |
 
 `make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them, nor `make budgets`, is part of CI. See doc/dota.md for its results.
 
@@ -196,7 +199,7 @@ The block's testbenches are written by the same script, netlisted by `make netli
 | xschem/tb_mismatch_nv.sch | offset_mv (the input at which each output's current crosses zero, the worse with its sign) and gm_ratio_pct, one mismatch sample a run, from benches/mismatch_post.tcl; signoff runs 30 samples at tt for the stretch rows offset_sigma and gm_ratio_sigma |
 | xschem/tb_rout_nv.sch | rout_p_mohm and rout_n_mohm at 10 Hz, each output tested with the other held at vref, and rout_mohm, the worse of the two, from benches/rout_post.tcl; the rows rout_p_grid and rout_n_grid hold them at every supply and temperature |
 
-tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatch_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
+tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatch_conv.sch hold the reference. You run a bench at one corner with `signoff sim signoff/dota.toml dc --schematic --corner tt`, and on the reference with `-D block=conv -D layout=` added. `make compare` runs both benches on both blocks at every corner and writes the side-by-side table of doc/dota.md.
 
 ## Datasheet
 

@@ -27,8 +27,10 @@ dota_conv keeps the followers, the mirrors, the output stages, the bias and the 
 | Bench | Circuit | Figures |
 |---|---|---|
 | dc (xschem/tb_dc_nv.sch) | one block, outputs held at vref by 0 V sources; one transient ramps the differential input from -0.6 V to 0.6 V at 2 mV/us in each drive in turn (balanced, inp alone, inn alone), after a 20 us hold at the ramp's start | range_p_mvpp, range_n_mvpp (balanced), range_p_single_mvpp, range_n_single_mvpp (the worse single drive), idd_ua at rest |
-| gm (xschem/tb_gm_nv.sch) | one block with outputs held at vref, and a second with its own supply and bias sources, 0.5 pF on each output and 1 MH back to vref; ac from 100 Hz to 1 GHz | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
-| rout (xschem/tb_rout_nv.sch) | two blocks with their own supply and bias, inputs at vref; the first has 1 V ac at 10 Hz on outp and outn held at vref, the second the other way round | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two |
+| gm (xschem/tb_gm_nv.sch) | one block, each output into 0.5 pF with 1 MH back to vref and a switch resistor to vref; an ac sweep from 100 Hz to 1 GHz with the switches at 1 mOhm (outputs held at vref), then the same sweep with them at 1e15 ohm | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
+| rout (xschem/tb_rout_nv.sch) | one block, inputs at vref, both outputs held at vref by sources; an ac run at 10 Hz with 1 V ac on outp's source, then one with it on outn's | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two |
+
+Each bench holds one block, so that the extracted block's netlist is expanded and solved once a run. The gm, rout and thd benches held two or three blocks before the layout was listed, one a measurement. On the schematic the one-block benches gave the same gm and rout figures to the post scripts' digits at every corner and grid point, and the same THD within 0.01 dB (`signoff run signoff/dota.toml` of both forms on 2026-12-25). Every nv testbench starts its operating points from .nodeset guesses, the schematic's operating point at tt interpolated to -20 C, because without them ngspice finds each operating point of the extracted block by about 1,000 iterations of gmin stepping (8 s) and with them in about 25. On the schematic the guesses moved Gm by 0.3% at most and Rout by 0.1% at most over the grid, both within ngspice's default tolerance, and on the extracted gm runs checked at nine points by 0.2% at most.
 
 The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 541 mVpp balanced and 517 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single. benches/rout_post.tcl turns each output's conductance into MOhm, and a conductance of zero or below reads as zero or a negative resistance, so the row fails rather than reading its magnitude. Two more rows of the project's own, rout_p_grid and rout_n_grid, hold 100 MOhm at every supply (1.62 V, 1.8 V, 1.98 V) and temperature (-40 C, 27 C, 125 C) at each corner's process, which covers the specification's crossings for this bench.
 
@@ -47,6 +49,14 @@ The first schematic used mirror units of W 4 um L 2 um (NMOS) and W 8 um L 2 um 
 The study's runs do not use the kit's hsa mode, which only sets how nf splits W. Every schematic device has nf = 1, so the results are the same (compared at rest and at three points of the dc sweep at tt), and the dc sweeps run about ten times faster.
 
 Every operating point is taken at rest and with +-150 mV of differential input in three drives: balanced, inp alone with inn at vref, and inn alone with inp at vref. The dc sweeps run from -0.6 V to 0.6 V in 2 mV steps in the same three drives, and the 5% chord range of each output comes from the finder of the sizing code. The start-up run ramps vdd from 0 V in 10 us with inputs and outputs at vref and compares every device group's current at 200 us with the operating point at rest.
+
+### Extracted block
+
+`make op-extracted` (study/op_extracted.tcl) runs the operating points, the rest currents and the output resistance at the swing's ends again on the RC-extracted block. It first runs `signoff extract signoff/dota.toml dota_nv`, which writes build/extracted/dota_nv.spice from the block of `make layout`, unless you name a netlist with `NETLIST=path`. You need `make layout` and `make netlists` first. The runs are at the six corners of the specification, with the same drives and points as above, and the output resistance is taken at 1.62 V, -40 C and 125 C at each process, as in the swing table. The decks run STUDY_JOBS at a time in build/study/op_extracted.
+
+The extraction keeps every unit as a device of its own, and the pull-up's units are drawn in four fingers each. Each drawn device is assigned to the schematic device it belongs to by its type, its length, its gate and body nets, its drain and source nets in either order, and its width, which must be the schematic's W or W over a whole number of fingers. Nets are compared by their base names, without Magic's suffixes for the pieces of an RC net. Dummies, whose terminals all sit on one net, are set apart. The run stops on a device that matches no schematic device or more than one, on a schematic device whose drawn width differs from its units' total, and on any netlist line it cannot read. A group's margin is the least over all its drawn devices and its current the sum, and each inner node is read at the net's own node. tests/op-extracted.test covers these rules on a small netlist of Magic's form and reads the fingers of one device through ngspice, where their currents must add up to the diode's that feeds them.
+
+Every extracted deck uses KLU. The operating-point decks also take signoff's rshunt of 1 TOhm on every node, because without it the operating point at 150 mV of input did not converge at tt (gmin stepping, true gmin stepping and source stepping all failed). On an output's 75 nodes it draws about 60 pA from the source that holds the output, under 0.5% of any rest current in the tables. The output resistance decks run without rshunt, which would take about 2% off Rout there. Each half is sensed by a 0 V source at the output terminal of every drawn output cascode, and the run stops unless the two halves add up to the total within 1%. With `STUDY_JOBS=3` on 2026-12-25 the 16 runs took about 20 minutes, most of it in the operating-point decks, which read four values of each of the 480 drawn devices in each copy at each point. The loop table has not been run on the whole extracted block, and the extracted mirror's table (Regulated-cascode loops) stands for it.
 
 ## Results
 
@@ -78,6 +88,30 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | tt_cold | 1368 | 57 | 397 | 267 | 50 | 331 | **48** | 596 | **48** | 377 | 66 | 61 | 683 | 340 |
 | tt_hot | 1210 | 161 | 293 | 379 | 82 | 249 | 78 | 490 | 78 | 510 | 118 | 118 | 557 | 411 |
 <!-- end margins -->
+
+On the extracted block (below) every margin stays within 6 mV of the schematic's at the same corner, except three groups. The copy cascodes gain 38 mV to 67 mV and the pull-up inputs up to 20 mV, while the pull-up bottoms lose up to 14 mV (ss, 125 C). The limits of finding C1 do not move. The tail keeps 16 mV at sf, -40 C, as on the schematic, and the sink 28 mV at fs, -40 C against 29 mV, both with one input moved by 150 mV, so C1 stays open on the extracted block. The second table names the drawn device with the least margin.
+
+<!-- begin margins_extracted -->
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+
+| corner | followers | sinks | nv_pair | tails | mirror_in | amplifiers | out_bottom | out_cascode | copy_bottom | copy_cascode | pullup_in | pullup_bottom | pullup_cascode | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1303 | 100 | 358 | 310 | 64 | 349 | 61 | 552 | 61 | 481 | 102 | 81 | 623 | 387 |
+| ss_cold | 1205 | **39** | 375 | 93 | 66 | 160 | 63 | 580 | 63 | 214 | 84 | 60 | 496 | 148 |
+| sf_cold | 1160 | 84 | 507 | **16** | **39** | 152 | **36** | 605 | **36** | 204 | 83 | 62 | 495 | 120 |
+| fs_cold | 1217 | **28** | 286 | 171 | 57 | 216 | 54 | 589 | 55 | 290 | 80 | 51 | 508 | 213 |
+| ff_hot | 1015 | 177 | 314 | 203 | 61 | 236 | 57 | 511 | 58 | 435 | 120 | 101 | 385 | 315 |
+| ss_hot | 1405 | 145 | 270 | 555 | 104 | 259 | 99 | 464 | 100 | 712 | 130 | 116 | 719 | 428 |
+
+| group | corner | schematic device | drawn device | point | margin (mV) |
+|---|---|---|---|---|---|
+| sinks | ss_cold | xcell.xmsn | X363 | inn alone, moved by -150 mV | **39** |
+| tails | sf_cold | xcell.xmtb | X541 | inp alone, moved by +150 mV | **16** |
+| mirror_in | sf_cold | xn2.xmi | X213 | inn alone, moved by -150 mV | **39** |
+| out_bottom | sf_cold | xn2.xmoout | X211 | inn alone, moved by -150 mV | **36** |
+| copy_bottom | sf_cold | xn2.xmoout2 | X183 | inn alone, moved by -150 mV | **36** |
+| sinks | fs_cold | xcell.xmsn | X363 | inn alone, moved by -150 mV | **28** |
+<!-- end margins_extracted -->
 
 ## Marked margins
 
@@ -119,6 +153,21 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | tt_hot | 0.242 | 0.238 | 0.840 | 250 | 0.335 | 1.382 | holds |
 <!-- end windows -->
 
+On the extracted block X_in, X_out and the RGC gate sit within 1 mV of the schematic's, the highest output is 4 mV to 5 mV lower, and the window holds vref +- 0.24 V at every corner:
+
+<!-- begin windows_extracted -->
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+
+| corner | X_in (V) | X_out (V) | RGC gate (V) | RGC room (mV) | lowest output (V) | highest output (V) | vref +- 0.24 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.196 | 0.194 | 0.849 | 349 | 0.273 | 1.449 | holds |
+| ss_cold | 0.177 | 0.175 | 0.892 | 367 | 0.245 | 1.322 | holds |
+| sf_cold | 0.150 | 0.149 | 0.810 | 457 | 0.220 | 1.320 | holds |
+| fs_cold | 0.168 | 0.166 | 0.895 | 310 | 0.236 | 1.333 | holds |
+| ff_hot | 0.221 | 0.217 | 0.795 | 236 | 0.314 | 1.211 | holds |
+| ss_hot | 0.266 | 0.263 | 0.889 | 259 | 0.360 | 1.545 | holds |
+<!-- end windows_extracted -->
+
 ## Currents
 
 <!-- begin currents -->
@@ -141,6 +190,21 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | tt_cold | 2.00 | 2.00 | 2.80 | 7.50 | 2.00 | 7.49 | 44.90 | 68.69 | 68.69 | 86% |
 | tt_hot | 2.00 | 2.08 | 2.96 | 7.86 | 2.10 | 7.85 | 47.12 | 71.98 | 71.99 | 90% |
 <!-- end currents -->
+
+On the extracted block the block draws 65.6 uA to 72.9 uA, 0.2 uA to 0.3 uA less than the schematic at each corner:
+
+<!-- begin currents_extracted -->
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+
+| corner | reference | bias | followers | tails | RGC amplifiers | copies | outputs | sum (uA) | supply (uA) | of 80 uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.00 | 2.04 | 2.89 | 7.66 | 2.05 | 7.65 | 45.78 | 70.06 | 70.06 | 88% |
+| ss_cold | 2.00 | 1.92 | 2.79 | 7.17 | 1.92 | 7.17 | 42.85 | 65.81 | 65.82 | 82% |
+| sf_cold | 2.00 | 1.93 | 2.84 | 7.13 | 1.92 | 7.12 | 42.62 | 65.56 | 65.56 | 82% |
+| fs_cold | 2.00 | 1.94 | 2.77 | 7.26 | 1.94 | 7.25 | 43.28 | 66.43 | 66.44 | 83% |
+| ff_hot | 2.00 | 2.05 | 2.97 | 7.70 | 2.06 | 7.69 | 46.06 | 70.54 | 70.55 | 88% |
+| ss_hot | 2.00 | 2.11 | 2.95 | 7.98 | 2.13 | 7.97 | 47.77 | 72.91 | 72.92 | 91% |
+<!-- end currents_extracted -->
 
 ## Systematic offset
 
@@ -170,6 +234,21 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | tt_cold | -27.35 | 181.2 | 150.9 | -27.35 | -181.2 | -150.9 |
 | tt_hot | 1.33 | 124.6 | -10.6 | 1.33 | -124.6 | 10.6 |
 <!-- end offset -->
+
+On the extracted block both outputs leave more current at rest than on the schematic, -51.5 nA at tt against -15.3 nA and up to -107.6 nA at fs, -40 C. The input-referred offset is 345 uV at tt, within the 0.5 mV that the plan allows after extraction, and at most 612 uV (fs, -40 C). Both outputs keep equal Gm at every corner. Where the extra current comes from was not traced.
+
+<!-- begin offset_extracted -->
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+
+| corner | outp at rest (nA) | outp Gm (uA/V) | outp input-referred (uV) | outn at rest (nA) | outn Gm (uA/V) | outn input-referred (uV) |
+|---|---|---|---|---|---|---|
+| tt | -51.49 | 149.4 | 344.8 | -49.98 | -149.4 | -334.6 |
+| ss_cold | -74.33 | 172.7 | 430.5 | -72.63 | -172.7 | -420.6 |
+| sf_cold | -64.17 | 174.6 | 367.5 | -62.40 | -174.6 | -357.4 |
+| fs_cold | -107.62 | 175.7 | 612.4 | -105.89 | -175.7 | -602.5 |
+| ff_hot | -36.08 | 123.6 | 291.9 | -34.79 | -123.6 | -281.5 |
+| ss_hot | -20.55 | 124.6 | 164.9 | -19.27 | -124.6 | -154.7 |
+<!-- end offset_extracted -->
 
 ## Linear range
 
@@ -294,9 +373,48 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 | ff | 1.62 | 125 | vref +0.24 V | 75 | 1043 | 81 | 75 | 1043 | 81 |
 <!-- end rout_swing -->
 
+On the extracted block (below, at vref and at both ends of the swing) every process reads 72 MOhm to 74 MOhm at vref + 0.24 V, 1.62 V and 125 C, 1 MOhm to 3 MOhm under the schematic, and 172 MOhm to 212 MOhm at vref. Finding E3 therefore stands on the extracted block as on the schematic, with the pull-up setting the figure.
+
+<!-- begin rout_swing_extracted -->
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+
+| process | vdd (V) | temp (C) | tested output at | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | -40 | vref | 193 | 1022 | 237 | 193 | 1022 | 238 |
+| tt | 1.62 | -40 | vref -0.24 V | 220 | 854 | 297 | 220 | 854 | 297 |
+| tt | 1.62 | -40 | vref +0.24 V | 128 | 1089 | 145 | 128 | 1089 | 145 |
+| tt | 1.62 | 125 | vref | 196 | 1155 | 236 | 196 | 1155 | 236 |
+| tt | 1.62 | 125 | vref -0.24 V | 243 | 829 | 343 | 243 | 829 | 343 |
+| tt | 1.62 | 125 | vref +0.24 V | 73 | 1340 | 77 | 73 | 1339 | 77 |
+| ss | 1.62 | -40 | vref | 212 | 1356 | 252 | 212 | 1356 | 252 |
+| ss | 1.62 | -40 | vref -0.24 V | 246 | 1106 | 316 | 246 | 1106 | 316 |
+| ss | 1.62 | -40 | vref +0.24 V | 137 | 1466 | 151 | 137 | 1466 | 152 |
+| ss | 1.62 | 125 | vref | 210 | 1404 | 247 | 210 | 1404 | 247 |
+| ss | 1.62 | 125 | vref -0.24 V | 264 | 955 | 364 | 264 | 955 | 364 |
+| ss | 1.62 | 125 | vref +0.24 V | 72 | 1661 | 75 | 72 | 1661 | 75 |
+| sf | 1.62 | -40 | vref | 202 | 925 | 258 | 202 | 925 | 258 |
+| sf | 1.62 | -40 | vref -0.24 V | 228 | 778 | 323 | 228 | 777 | 323 |
+| sf | 1.62 | -40 | vref +0.24 V | 134 | 983 | 155 | 134 | 982 | 156 |
+| sf | 1.62 | 125 | vref | 201 | 1139 | 245 | 201 | 1139 | 245 |
+| sf | 1.62 | 125 | vref -0.24 V | 250 | 830 | 358 | 250 | 830 | 358 |
+| sf | 1.62 | 125 | vref +0.24 V | 73 | 1313 | 77 | 73 | 1312 | 77 |
+| fs | 1.62 | -40 | vref | 183 | 1108 | 219 | 183 | 1108 | 219 |
+| fs | 1.62 | -40 | vref -0.24 V | 210 | 920 | 273 | 211 | 920 | 273 |
+| fs | 1.62 | -40 | vref +0.24 V | 121 | 1186 | 135 | 121 | 1186 | 135 |
+| fs | 1.62 | 125 | vref | 187 | 1051 | 227 | 187 | 1051 | 227 |
+| fs | 1.62 | 125 | vref -0.24 V | 228 | 739 | 329 | 228 | 739 | 329 |
+| fs | 1.62 | 125 | vref +0.24 V | 73 | 1230 | 78 | 73 | 1230 | 78 |
+| ff | 1.62 | -40 | vref | 172 | 737 | 224 | 172 | 736 | 224 |
+| ff | 1.62 | -40 | vref -0.24 V | 193 | 630 | 279 | 193 | 629 | 279 |
+| ff | 1.62 | -40 | vref +0.24 V | 118 | 776 | 139 | 118 | 776 | 139 |
+| ff | 1.62 | 125 | vref | 181 | 914 | 225 | 181 | 914 | 225 |
+| ff | 1.62 | 125 | vref -0.24 V | 220 | 686 | 325 | 220 | 686 | 325 |
+| ff | 1.62 | 125 | vref +0.24 V | 74 | 1040 | 79 | 74 | 1040 | 79 |
+<!-- end rout_swing_extracted -->
+
 ## THD
 
-The thd bench (xschem/tb_thd_nv.sch) is the paper's integrator test circuit: 1 nF from each output to vref, here with 100 kOhm in parallel as the DC path that the block's offset current needs. At 10 kHz the resistor is 6.3 times the capacitor's impedance, so it lowers the output by 1.2%, and 200 mVpp at the input gives about 0.24 V peak at each output, near the top of the output window. Three blocks run in one transient, one in each drive: balanced, inp alone with inn at vref (the paper's drive and the shaper's), and inn alone. benches/thd_post.tcl takes harmonics 2 to 9 from a discrete Fourier sum over the last 5 periods, after 10 periods of settling (the output's time constant is one period), on a fixed step of 200 ns. thd_p_db and thd_n_db are the worst of the three drives. A convergence run at tt with 20 periods of settling and a 100 ns step moved every figure by less than 0.01 dB.
+The thd bench (xschem/tb_thd_nv.sch) is the paper's integrator test circuit: 1 nF from each output to vref, here with 100 kOhm in parallel as the DC path that the block's offset current needs. At 10 kHz the resistor is 6.3 times the capacitor's impedance, so it lowers the output by 1.2%, and 200 mVpp at the input gives about 0.24 V peak at each output, near the top of the output window. One block runs three transients, one in each drive: balanced, inp alone with inn at vref (the paper's drive and the shaper's), and inn alone, with the sources' sines changed by ngspice's alter between them. benches/thd_post.tcl takes harmonics 2 to 9 from a discrete Fourier sum over the last 5 periods, after 10 periods of settling (the output's time constant is one period), on a fixed step of 1 us. thd_p_db and thd_n_db are the worst of the three drives. A convergence run at tt with 20 periods of settling and a 100 ns step moved every figure by less than 0.01 dB against a 200 ns step. The 1 us step, taken so that the extracted block's transients fit CI, moves the schematic's worst figure at the six corners by 0.02 dB to 0.06 dB against 200 ns, always lower, and a 0.5 us step by 0.02 dB at most (`signoff sim signoff/dota.toml thd --schematic` with each step on 2026-12-25).
 
 tests/dota-hand.test compares the post script's THD with ngspice's fourier over the last period of the same waveform at tt, inp alone: -57.66 dB and -57.66 dB on outp. The worst figure over the six corners is -56.9 dB at ff, 125 C, 16.9 dB inside the specification's -40 dB (`signoff run signoff/dota.toml` on 2026-12-25). The table below gives every drive of both blocks from `make compare`.
 
@@ -448,28 +566,68 @@ Made by `make f1` on 2026-12-25 from build/xschem/tb_gm_nv.spice at the corners 
 With the budgets the bandwidth stays above 12.5 MHz at every corner.
 <!-- end f1 -->
 
+## The table after extraction
+
+signoff/dota.toml lists the block's layout (`make layout`) with parasitics = "rc", so `signoff run` extracts it and runs every row of the table on the extracted netlist. The table below sets each row's worst value at each corner on the schematic beside the extracted block. `make extracted` writes it after a `signoff run signoff/dota.toml`, and runs the schematic's column itself.
+
+<!-- begin extracted -->
+<!-- end extracted -->
+
 ## Wiring budgets of the drawn block
 
-`make budgets` (study/budgets.tcl) extracts the block of `make layout` with parasitics = "rc" through a configuration of its own, because signoff/dota.toml does not list the block's layout yet, and sums the capacitance of each budgeted net from the extracted netlist: every capacitor with an end on one of the net's pieces, to ground or to another net. copy1 and copy2 carry opposite signals, so the capacitance between them counts a second time in each. The members of each pair must also be equal within 5% of the larger. tests/budgets.test holds the summing to a net just over its budget, pairs that differ in both orders, a missing net and a garbled line, and compares one sum with a count by hand.
+`make budgets` (study/budgets.tcl) extracts the block of `make layout` as signoff/dota.toml extracts it (parasitics = "rc") and sums the capacitance of each budgeted net from the extracted netlist: every capacitor with an end on one of the net's pieces, to ground or to another net. copy1 and copy2 carry opposite signals, so the capacitance between them counts a second time in each. The members of each pair must also be equal within 5% of the larger. tests/budgets.test holds the summing to a net just over its budget, pairs that differ in both orders, a missing net and a garbled line, and compares one sum with a count by hand. The script also extracts the same layout with parasitics = "c", where Magic lumps each net's capacitance, and stops if any budgeted net's sum differs from Magic's own figure by more than 2%.
 
 <!-- begin budgets -->
-Made by `make budgets` on 2026-12-25 from build/extracted/dota_nv.spice, the block of `make layout` extracted with parasitics = "rc".
+Made by `make budgets` on 2026-12-25 from build/extracted/dota_nv.spice, the block of `make layout` extracted as signoff/dota.toml extracts it.
 
 | net | wiring (fF) | budget (fF) | verdict | difference from its pair (%) | pair |
 |---|---|---|---|---|---|
-| copy1 | 111.7 | 40 | **over** | 2.2 | within 5% |
-| copy2 | 114.2 | 40 | **over** | 2.2 | within 5% |
-| side1 | 65.5 | 25 | **over** | 0.5 | within 5% |
-| side2 | 65.1 | 25 | **over** | 0.5 | within 5% |
-| xcell_fp | 98.9 | 50 | **over** | 0.6 | within 5% |
-| xcell_fn | 98.3 | 50 | **over** | 0.6 | within 5% |
-| xn1_xout | 53.3 | 50 | **over** | 0.4 | within 5% |
-| xn2_xout | 53.5 | 50 | **over** | 0.4 | within 5% |
-| xn1_xout2 | 34.4 | 50 | within | 0.5 | within 5% |
-| xn2_xout2 | 34.5 | 50 | within | 0.5 | within 5% |
+| copy1 | 107.2 | 40 | **over** | 0.1 | within 5% |
+| copy2 | 107.1 | 40 | **over** | 0.1 | within 5% |
+| side1 | 65.1 | 25 | **over** | 0.5 | within 5% |
+| side2 | 64.8 | 25 | **over** | 0.5 | within 5% |
+| xcell_fp | 99.6 | 50 | **over** | 0.4 | within 5% |
+| xcell_fn | 100.0 | 50 | **over** | 0.4 | within 5% |
+| xn1_xout | 53.6 | 50 | **over** | 0.0 | within 5% |
+| xn2_xout | 53.6 | 50 | **over** | 0.0 | within 5% |
+| xn1_xout2 | 34.4 | 50 | within | 0.0 | within 5% |
+| xn2_xout2 | 34.4 | 50 | within | 0.0 | within 5% |
+
+Magic's lumped extraction of the same layout (parasitics = "c") gives side1 65.1 fF against the 65.1 fF summed here, and every budgeted net agrees within 2%.
 <!-- end budgets -->
 
-The drawn block misses the plan's budgets by two to three times on the signal nets. The copy nets carry about 112 fF, with the pull-up input's gate row across its 144 um and a metal3 drop of about 120 um up to the pull-up rows, and the follower outputs about 99 fF. How the sums split between the tiles' own wiring and the routes was not measured. The members of every pair agree within 2.2%. The sums also count coupling to nets that move in phase with the net, so they overstate what the signal sees. The one bench run on the extracted block so far, the gm bench at tt, read 14.84 MHz at 27 C and 13.07 MHz at 125 C, 1.62 V (the plan's Layout section), against the F1 run's 14.5 MHz with the budgets at tt. The floorplan and the budgets are to be reconciled before the block is signed off.
+The drawn block misses the plan's budgets by two to three times on the signal nets, although every pair now matches within 0.5%. How each sum splits between the tiles' own wiring and the routes was not measured. On the copy nets the pull-up input's gate row alone runs 144 um. The sums also count coupling to nets that move in phase with the net, so they overstate what the signal sees. The bandwidth that the budgets were set to protect still holds on the extracted block: the worst is 13.06 MHz over the six corners (ss_hot) and 12.94 MHz over the grid of supplies and temperatures (fs, 125 C, 1.62 V), against the F1 run's 12.86 MHz with the budgets on the schematic and the plan's 12.5 MHz (`signoff run signoff/dota.toml` on 2026-12-25, table above).
+
+## Crossings
+
+The six corners of the specification hold each process at one end of the supply and temperature ranges, but the block must meet its table anywhere in those ranges. `make crossings` runs the dc and thd benches, which hold the range, supply-current and THD rows, once on the RC-extracted block at the crossings of the ranges: ff, ss, sf and fs at 125 C, tt at -40 C and 125 C, and ss at -40 C, each at 1.62 V and at 1.98 V. Slow and cold is ss at -40 C, and fast and hot at low supply is ff at 125 C and 1.62 V. The block holds no resistor or capacitor of the kit, so there are no passives to cross against the transistors, and its extracted wiring is the same at every corner.
+
+study/crossings.tcl calls `signoff sim` once for each bench and process, with the corner of the specification that has that process and with `--at vdd` and `--at temp` for the points. It starts `STUDY_JOBS` calls at a time (2 unless you set it), each on one core, and reads every point's figures from the post.log and run.log of its run folder. A run that signoff reports as failed, a missing log or figure, and a line that does not read as `name = number` each mark the point as failed, never as a zero. The limits are those of the binding rows in the configuration and in the specification that it includes. The worst margin is that of the figure closest to its limit, measured relative to the limit and given in the figure's unit. When a file that the runs read (a layout, netlist, deck, bench script or the configuration) changes while they run, the study stops without writing the table. Until signoff/dota.toml lists the block's layout, you run it with `make crossings CONFIG=signoff/try_full.toml`. It takes about 16 minutes with `STUDY_JOBS=3` and is not part of CI, which tests the reading and judging (tests/crossings.test).
+
+<!-- begin crossings -->
+Made by `make crossings CONFIG=signoff/try_full.toml` on 2026-12-25 on the extracted block, with one call of `signoff sim` for each bench and process, such as `signoff sim signoff/try_full.toml dc --corner tt --at vdd=1.62,1.98 --at temp=-40,125`. The corners ff_hot, fs_cold, sf_cold, ss_cold, tt give their process alone, and the runs are in build/study/crossings.
+
+| process | temperature (C) | supply (V) | idd (uA) | range_p (mVpp) | range_n (mVpp) | range_p_single (mVpp) | range_n_single (mVpp) | thd_p (dB) | thd_n (dB) | every row | worst margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 125 | 1.62 | 70.5 | 673.6 | 673.3 | 657.3 | 657.3 | -56.84 | -56.85 | met | idd_ua +9.5 uA |
+| ff | 125 | 1.98 | 73.4 | 677.0 | 676.8 | 658.9 | 658.9 | -57.48 | -57.48 | met | idd_ua +6.6 uA |
+| ss | -40 | 1.62 | 65.8 | 423.2 | 422.9 | 390.5 | 390.4 | -60.10 | -60.12 | met | idd_ua +14.2 uA |
+| ss | -40 | 1.98 | 70.1 | 426.8 | 426.5 | 391.5 | 391.4 | -61.38 | -61.41 | met | idd_ua +9.9 uA |
+| ss | 125 | 1.62 | 70.1 | 682.2 | 682.0 | 636.5 | 636.6 | -59.01 | -59.01 | met | idd_ua +9.9 uA |
+| ss | 125 | 1.98 | 72.9 | 685.7 | 685.5 | 638.1 | 638.1 | -59.71 | -59.72 | met | idd_ua +7.1 uA |
+| sf | 125 | 1.62 | 70.1 | 677.1 | 676.9 | 662.2 | 662.1 | -57.93 | -57.93 | met | idd_ua +9.9 uA |
+| sf | 125 | 1.98 | 73.0 | 681.8 | 681.6 | 668.1 | 668.1 | -58.55 | -58.55 | met | idd_ua +7.0 uA |
+| fs | 125 | 1.62 | 70.5 | 677.5 | 677.3 | 619.5 | 619.5 | -57.74 | -57.75 | met | idd_ua +9.5 uA |
+| fs | 125 | 1.98 | 73.3 | 680.5 | 680.3 | 620.9 | 620.9 | -58.31 | -58.32 | met | idd_ua +6.7 uA |
+| tt | -40 | 1.62 | 66.1 | 420.5 | 420.2 | 403.6 | 403.4 | -59.02 | -59.04 | met | idd_ua +13.9 uA |
+| tt | -40 | 1.98 | 70.5 | 424.2 | 423.9 | 404.8 | 404.6 | -60.35 | -60.37 | met | idd_ua +9.5 uA |
+| tt | 125 | 1.62 | 70.3 | 677.9 | 677.7 | 649.6 | 649.6 | -57.84 | -57.84 | met | idd_ua +9.7 uA |
+| tt | 125 | 1.98 | 73.2 | 681.4 | 681.2 | 651.2 | 651.2 | -58.52 | -58.52 | met | idd_ua +6.8 uA |
+
+Every row is met at every point.
+<!-- end crossings -->
+
+In the run above the supply current is the figure closest to its limit at every point, and it is highest at 125 C and 1.98 V (73.4 uA at ff, 6.6 uA under the row). The ranges are narrowest at -40 C, where the single-drive range of ss at 1.62 V is 390.4 mVpp, and THD stays at -56.84 dB or below.
 
 ## Datasheet
 

@@ -90,7 +90,7 @@ The library is the Tcl package `tiles`, loaded into Magic with `package require 
 | `tiles::mirror` | type, w, l, cascode w and l, input cascode w and l (jw, jl), ratio (1:1 to 1:8), second ratio (0 to 8), style (cascode or rgc), amplifier input, tail and load w and l, tail units, compensation units on out2's amplifier output, bulk (b or s), ring | cascode: in out vc s b; rgc: in out vc vb va s b; out2 after out with a second ratio; no b with bulk s |
 | `tiles::array` | type, w, l, fingers, rows, columns, pattern (one letter a unit, D a dummy), common source, bulk (b or s), deep n-well, ring | a drain, gate and source for each letter (dX gX sX), or dX gX and one s with a common source, b unless bulk is s, and w with a deep n-well |
 | `tiles::ring` | tap (n or p), inner box, width, metal strap, and optionally w, l and fingers of one enclosed transistor | b; d g s b with a transistor |
-| `tiles::compose` | instances of built tiles (name, tile, point, mirrored or not), routes between their ports (straight, L or C on metal1 to metal4, with via stacks and a width of the caller's choice) and the cell's ports | the ports it names, each a route's net or a tile's pin |
+| `tiles::compose` | instances of built tiles (name, tile, point, mirrored or not), straps, and routes between their ports (straight, L, C or Z on metal1 to metal5, with via stacks and a width of the caller's choice) and the cell's ports | the ports it names, each a route's net or a tile's pin |
 
 Every cell has its layout in build/tiles/NAME.mag and NAME.gds and its netlist in build/tiles/NAME.spice. The DO-OTA layout script instantiates tiles and routes between them with `tiles::compose`, and draws nothing else. A composed cell's netlist holds its tiles' subcircuits and one instance of each, with every routed port on its route's net.
 
@@ -147,10 +147,10 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 
 | Bench | Circuit | Figures (name = number) |
 |---|---|---|
-| gm | outputs held at vref by 0 V sources; a second copy, fed from its own supply and bias sources, with 0.5 pF on each output, returned to vref through 1 MH | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
-| rout | two copies, inputs at vref; each has 1 V ac at 10 Hz on one output with the other held at vref | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two; a conductance of zero or below reads as zero or a negative resistance, so the row fails. Rows of the project's own, rout_p_grid and rout_n_grid, hold every supply and temperature of the grid at each corner's process |
+| gm | one block, each output into 0.5 pF with a 1 MH return to vref and a switch resistor to vref; a sweep with the switches closed (outputs held at vref), then one with them open | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
+| rout | one block, inputs at vref, outputs held at vref; 1 V ac at 10 Hz on one output's source in a first run and on the other's in a second | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two; a conductance of zero or below reads as zero or a negative resistance, so the row fails. Rows of the project's own, rout_p_grid and rout_n_grid, hold every supply and temperature of the grid at each corner's process |
 | dc | one copy, outputs held at vref; the input ramped from -0.6 V to 0.6 V at 2 mV/us in three drives, one after another in one transient: balanced, inp alone with inn at vref, inn alone with inp at vref. Ramps replace dc sweeps because under the kit's hsa mode ngspice restarts every dc point of the block from gmin stepping. | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, balanced drive; range_p_single_mvpp, range_n_single_mvpp: the same, the worse of the two single drives, held to 300 mVpp by rows of the project's own; idd_ua at 0 V |
-| thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three blocks: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 200 ns step), the worst drive |
+| thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three transients of one block: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 1 us step), the worst drive |
 | pair (tiles) | each sweep pair at its design current, both drains held at one voltage | offset_uv, the magnitude of the input that equalises the drain currents |
 | mirror (tiles) | each sweep mirror at its design current, output at 0.9 V (NMOS) or VDD - 0.9 V (PMOS), cascode gates and amplifier bias from ideal bench sources | error_pct = abs(100 (Iout / (ratio Iin) - 1)), raised by 100 for an rgc cell whose output resistance is not positive; the output resistance of each rgc cell, with its sign, is printed outside the table |
 | mismatch | one copy, outputs held at vref; ac at 1 kHz, then a balanced input ramp from -100 mV to +100 mV at 2 mV/us; one mismatch sample a run, 30 at tt | offset_mv (the input at which each output's current crosses zero, the worse of the two with its sign), gm_ratio_pct (100 (Gm_p / Gm_n - 1)) |
@@ -183,7 +183,7 @@ The centroid check compares the centroids of the devices of an array exactly, on
 
 ## Layout
 
-layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles and routes between their ports with `tiles::compose`, and draws no device of its own. The block's power straps and its port labels at the cell's edge are still to come (below). Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
+layout/dota_nv.tcl builds the block in Magic from sizing/dota_nv.sizes and the tile library alone. It places tiles, straps and routes between their ports with `tiles::compose`, and draws no device of its own. Every device of the schematic comes from a tile whose parameters are read from the sizes file, so a change of sizes moves schematic and layout together. This section was reviewed on its own (design review, findings F1 to F5).
 
 ### Cells
 
@@ -209,9 +209,42 @@ The block's four cells are built today by `make layout` and signed off in signof
 
 ### The block as drawn
 
-`make layout` also composes dota_nv from the four cells. The input cell sits on the axis with the bias cell above it, each NMOS mirror beside it in a channel of 10.8 um, and the two pull-ups, 144 um wide each, in two rows above all: xp2 flipped, so that its input stands over xn1's 1:1 copy, and xp1 above it, with its input over xn2's. The nets run on metal4 across the cells and drop on metal3 beside the mirrors and in the channels. In a signoff run of drc and lvs alone on 2026-12-25, with a configuration outside signoff/ that lists dota_nv's layout, the block is clean in both decks and matches the schematic (312 devices, 7 ports), and its bounding box is 35,260 um2, over the 0.02 mm2 of the area row (stretch). outp's route is 31 um longer than outn's, the pitch of the pull-up rows, and so is copy2's than copy1's, so neither pair is yet of equal length as the floorplan asks (design review, G2). vdd and vss are routes, not the metal4 and metal5 straps, because tiles::compose routes on metal1 to metal4 only (G5). The kit's full deck holds diffusion to 15 um from a tap, which the generators keep, but the tech file applies 15 um only inside the chip-level marker areaid.lowTapDensity and 6 um elsewhere, and a block this size carries no such marker in its own GDS (G1). The pull-up's cascode row lies about 8 um from its taps.
+`make layout` composes dota_nv from the four cells on the floorplan above. The input cell sits on the axis with the bias cell 0.3 um above it, and each NMOS mirror sits 3 um beside the input cell. The pull-ups stand side by side above the mirrors and abut the bias cell. xp2 is placed as drawn on the left and xp1 is its mirror image on the right, so the inputs, cascode gates and sources of both face the axis. The bounding box is 356.96 um by 96.64 um, or 34,497 um2. That is under the 35,270 um2 of the earlier floorplan, with the pull-ups in two rows, but 1.7 times the area row's 20,000 um2 (stretch). The two pull-ups, 143.74 um wide each, set the width, so no symmetric floorplan of these cells meets the row.
 
-signoff/dota.toml does not list the block's layout yet. With it listed, one gm run at tt on the RC-extracted block (14,089 resistors, 3.5 pF of wiring) took 66 s on one core against 2.6 s on the schematic, and read 151.8 uA/V and 14.84 MHz at tt, 27 C, and 13.07 MHz at tt, 125 C, 1.62 V (`signoff sim signoff/dota.toml gm --corner tt` on 2026-12-25, with the layout listed for that run). At that rate the table's benches take far more than CI's 45 minutes on two cores, so the benches' levers come before the layout is signed off. The same deck run by hand in ngspice spent 39 s in its operating point, which needs dynamic gmin stepping on the extracted block, and with `.option klu` added the operating point took 1.9 s and the whole run 22 s, with the same Gm and bandwidth to the post script's four digits. A second KLU run with rusage, 31.6 s long on the loaded machine, reported 27.5 s of subcircuit and parameter expansion, so the expansion of the extracted netlist, not the solver, takes most of a run.
+copy1 and copy2 each rise on metal3 from the mirror's out2 rail and run on metal4 along the foot of the pull-up on the same side to its input trunk. outp and outn each leave their mirror upwards, cross the axis on metal4 between the input cell and the bias cell, 4 um apart, and rise to the output rail of the pull-up on the other side and on to a pin on the top edge. The router's Z route draws these crossings. Its length does not depend on where the line crosses, so the two mirror images are of equal length. The lengths below are the sums of the wires of each net's routes, printed by `make layout`. The earlier column is the same sum on the layout script of 3a0cffc.
+
+| Net | Route length (um) | Earlier floorplan (um) |
+|---|---|---|
+| outp, outn | 252.78 each | 235.61 and 204.59 |
+| copy1, copy2 | 60.48 each | 127.39 and 158.41 |
+| side1, side2 | 62.40 each | 76.50 and 74.14 |
+
+The supplies run on straps. Each mirror's source port joins its strap at one point, so no other branch's current flows through a mirror's own source rail. The block draws under 80 uA, so every strap is far wider than its current needs.
+
+| Strap | Metal | Width (um) | Joins |
+|---|---|---|---|
+| vdd strap | metal4 | 2.7 | runs across the block through the bias cell's vdd track; the pull-ups' sources and the RGC amplifiers' supply (va) of both NMOS mirrors drop to it on metal3, each at one point |
+| vdd spine | metal5 | 3.0 | joins the vdd strap to the input cell's vdd track, with a via4 at each end |
+| vss rail | metal5 | 3.6 | runs across the foot of the block; each NMOS mirror's source drops to it on metal3 at one point, and the input cell's sink source joins it through a via stack |
+| vss spine | metal5 | 3.0 | joins the vss rail to the bias cell's vss track |
+
+The metal4 strap and the track it overlaps stay under 3 um across, so that the wide-metal spacing rule (met4.5a) does not apply to the track's end pads. The ports are labelled on metal at the bounding box in the schematic's order, counterclockwise from the top of the left edge. x is measured from the axis, and the box spans y = -2.57 um to 94.07 um.
+
+| Port | Edge | Position (um) | Metal |
+|---|---|---|---|
+| vdd | left | y = 85.12 | metal4, the vdd strap's end |
+| vss | left | y = 4.70 | metal5, the vss rail's end |
+| inp | bottom | x = -19.13 | metal3 stub |
+| inn | bottom | x = 19.13 | metal3 stub |
+| outp | top | x = 108.91 | metal3 stub |
+| outn | top | x = -108.91 | metal3 stub |
+| ibias | top | x = -118.91 | metal3 stub |
+
+signoff/dota.toml lists the block's layout with parasitics = "rc". In `signoff run signoff/dota.toml` on 2026-12-25 the block is clean in Magic's full rules and in the KLayout deck, matches the schematic (312 devices, 7 ports) and extracts, and every binding row of the table is met on the extracted netlist at every corner (the DO-OTA guide, "The table after extraction"). `make check` passes on the same build. `make budgets` gives copy1 and copy2 107 fF each, side1 and side2 65 fF, the follower outputs 100 fF and X_out 53.6 fF, so the budgets are still missed by two to three times, but the bandwidth they were set to protect holds: 13.06 MHz at worst over the corners and 12.94 MHz over the grid, against 12.5 MHz. `signoff extract signoff/dota.toml dota_nv` gives outp 121.3 fF and outn 120.5 fF of wiring, with 3.0 fF between them.
+
+The kit's full deck holds diffusion to 15 um from a tap, which the generators keep, but the tech file applies 15 um only inside the chip-level marker areaid.lowTapDensity and 6 um elsewhere, and a block this size carries no such marker in its own GDS (G1). The pull-up's cascode row lies about 8 um from its taps.
+
+The extracted block (about 14,000 resistors) first took 66 s for one gm run at tt against 2.6 s on the schematic. Five levers bring the table's runs on it inside CI, each measured against the bench before it. Every bench holds one block, not two or three, because ngspice's work grows faster than the netlist. KLU (`.option klu`) solves the extracted matrix about three times faster than ngspice's own solver with the same figures. The thd bench steps at 1 us instead of 200 ns (0.06 dB at most on the schematic's worst THD), and the mismatch bench at 0.5 us instead of 0.1 us (the same figures to four digits). Every nv testbench starts its operating points from .nodeset guesses, because without them ngspice spends about 1,000 iterations of gmin stepping, 8 s, on each operating point of the extracted block, and with them about 25. The project's own rout grid rows run each process once. The measured run times are in the CI paragraph below. The gate-open fault build reads rout_p 24.6 MOhm at tt and 22.8 MOhm to 26.8 MOhm over the corners, inside the 17 MOhm to 32 MOhm that G3 predicted.
 
 ### Budgets after extraction
 
@@ -228,7 +261,7 @@ signoff/dota.toml does not list the block's layout yet. With it listed, one gm r
 
 The schematic's column is from the schematic with the even counts (`signoff run signoff/dota.toml` and `make op` on 2026-12-25). With 40 fF added on copy1, copy2, side1 and side2 of the schematic, the gm bench gave 14.0 MHz at ff_hot, and with 100 fF on each 12.2 MHz (review runs on the netlist of 5f87d93, before the even counts). The wiring budget is therefore tight, and the extracted capacitance of each budgeted net is summed and tabled from the extracted netlist.
 
-signoff extracts the block with parasitics = "rc" and runs every bench of the table on that netlist. That is the largest cost of CI. On the schematic one run takes, on one core: thd 39 s (6 runs), dc 5.5 s (6), mismatch 3.5 s (30), gm 2.6 s (60), rout 1.75 s (60), about 630 s in all, or the 318 s of the spec stage on two cores. An RC-extracted tile netlist (mirror_n_rgc51: 60 devices, 2,070 resistors, 420 capacitors) ran its op and ac deck 4.5 times slower than its schematic, and KLU (`.option klu`) was slower still for that deck. The block itself ran its gm deck 25 times slower than the schematic, and 8.5 times with KLU (below). At 8.5 times for every bench the spec stage takes about 45 minutes on two cores, and a fixed expansion cost of 10 s to 20 s a run over the 162 runs adds 27 to 54 CPU-minutes that neither KLU nor the thd bench's step removes (design review, G4). The levers are KLU, the thd bench's settling and step and the number of runs (grid points and samples), each measured before and after, with no figure allowed to move by more than its convergence check. The loop table, the rest-current table and the swing table of the DO-OTA guide are run again on the extracted netlist, outside CI.
+signoff extracts the block with parasitics = "rc" and runs every bench of the table on that netlist. That is the largest cost of CI. On the schematic one run took, on one core: thd 39 s (6 runs), dc 5.5 s (6), mismatch 3.5 s (30), gm 2.6 s (60), rout 1.75 s (60), about 630 s in all. On the extracted block, with the levers above, a run takes about 100 s (thd), 40 s (dc), 6 s (gm) and 2 s (rout) on a machine with four runs at a time, and the whole spec stage took 409 s there (`signoff run signoff/dota.toml -j 4` on 2026-12-25), against 1,252 s before the operating-point guesses. Without the levers a gm run took 66 s, which would have put the stage far past CI's 45 minutes on two cores (design review, G4). The operating-point, rest-current, offset and swing tables of the DO-OTA guide are run again on the extracted netlist outside CI (`make op-extracted`). The RGC loop table is run on the extracted NMOS mirror (`make loops-extracted`), not on the whole extracted block.
 
 ### Faults in the layout
 
