@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block. F1 to F5 come from the review of the plan's Layout section, which worked by reading and hand calculation, with two single-device operating points and a pole model. F1 was then run on the block's schematic with the wiring added as capacitors, and F2 on the mirror generator through signoff's drc. G1 to G5 come from the review of the plan changed for the block as drawn (even counts, the compose generator, the four cells and the composed block), which read the kit's Magic tech file, wrote two test cells' GDS and simulated a regulated half of its own sizing at ten points.
+The plan was reviewed before design work by reviewers who had only the request and the plan. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. The state says whether that test or run exists yet. Findings R1 to R9 come from the first review. S1 to S4 come from a second review, which read the plan and the specification without simulating. C1 to C8 come from the review of the changed plan (mirror and array ports, single-ended drive, mirror bench), which ran short ngspice simulations of the cases with sizes of its own choosing. D1 to D7 come from the review of the plan with the mirror's second output and the rings around a device, which also simulated its cases on schematics of its own sizing, without layout. E1 to E8 come from the review of the plan changed for the output resistance (the pull-up's cascodes), the compensation of the 1:1 copy's loop and the rout, thd and mismatch benches, which simulated a pull-up mirror, single devices and mirrors of its own sizing, not the block. F1 to F5 come from the review of the plan's Layout section, which worked by reading and hand calculation, with two single-device operating points and a pole model. F1 was then run on the block's schematic with the wiring added as capacitors, and F2 on the mirror generator through signoff's drc. G1 to G5 come from the review of the plan changed for the block as drawn (even counts, the compose generator, the four cells and the composed block), which read the kit's Magic tech file, wrote two test cells' GDS and simulated a regulated half of its own sizing at ten points. H1 to H4 come from the review of the plan changed for the signed-off block (the floorplan with the pull-ups side by side, the metal4 and metal5 straps, the one-block benches with ngspice's alter, the operating-point guesses and the CI estimate), which ran toy ngspice decks of its own and read the kit's Magic tech file.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - ``rshunt=1e12`` in the block's ngspice options. If the fault still meets 100 MOhm at every corner, its Rout part is a listed miss and LVS catches it.
      - Fault run logs without a singular matrix; a schematic twin with the amplifier input tied low through 1 TOhm.
-     - option set in signoff/dota.toml; fault planned with the block's layout
+     - run: the rgc_gate_open_rout and rgc_gate_open_lvs [[fault]] entries of signoff/dota.toml cut the gate in xn1's layout alone; with rshunt the runs complete, rout_p reads 22.8 MOhm to 26.8 MOhm at the six corners and lvs fails (``signoff run signoff/dota.toml`` and the patch checked by hand on 2026-12-25)
    * - R5
      - CI on a 2-core machine. A run that is mostly parallel ngspice work takes about three times as long on 2 cores.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - The input headroom table is to be redone with one-input swing as the sizing case (follower size and current, NV tail device, vref). The range and THD rows are not eased; if no window exists the rows stay unmet on the pending list with the best figure.
      - The sizing study's headroom attempts (vref scan at the six corners with one input at +-150 mV); dc and thd benches with one-input drive at six corners.
-     - open: after six attempts the sink keeps 74 mV at fs and the tail 96 mV at sf, -40 C, 6 mV short of the 80 mV and 100 mV budgets, while the range holds (352 mVpp). On the schematic (``make op``) the range holds in both drives (381 mVpp at worst), but the tail keeps 17 mV over its Vsdsat at sf and the sink 28 mV at fs, -40 C, with one input moved by 150 mV; the extracted dc bench is planned
+     - open: after six attempts the sink keeps 74 mV at fs and the tail 96 mV at sf, -40 C, 6 mV short of the 80 mV and 100 mV budgets, while the range holds (352 mVpp). On the schematic (``make op``) the range holds in both drives (381 mVpp at worst), but the tail keeps 17 mV over its Vsdsat at sf and the sink 28 mV at fs, -40 C, with one input moved by 150 mV. On the extracted block (``make op-extracted`` on 2026-12-25) the tail keeps 16 mV at sf, -40 C and the sink 28 mV at fs, -40 C, so extraction leaves them where they were, and the extracted dc bench holds the range at every corner (375.8 mVpp single at fs_cold at worst) and at the crossings (``make crossings``)
    * - C2
      - PMOS rgc mirror with an NMOS input pair of 2 um by 2 um and an 8 um cascode. The amplifier's output floor (0.67 V) sits above the cascode gate it must reach (0.45 V), and the copy is 42% low.
      - serious
@@ -198,7 +198,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - moderate
      - Rows of the project's own for Rout at both swing ends, printed beside the row at vref, and the usable output range in the datasheet.
      - The swing-end table of the DO-OTA guide: 75 MOhm to 77 MOhm at vref + 0.24 V, 125 C on the schematic (`make op` on 2026-12-25). No row holds it yet.
-     - open: the table is written, the rows are not
+     - open: the table is written, the rows are not; on the extracted block it reads 72 MOhm to 74 MOhm at vref + 0.24 V, 1.62 V, 125 C, 1 MOhm to 3 MOhm under the schematic (``make op-extracted`` on 2026-12-25)
    * - E4
      - The thd bench's 100 kOhm return turns the block's rest current into a DC shift of the output, which could clip the swing and pass for distortion.
      - moderate
@@ -234,7 +234,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - serious
      - Each pull-up sits above the mirror whose 1:1 copy feeds it, so the copy nets stay short and the outputs cross instead. Budgets: 40 fF on each copy net (coupling counted twice), 25 fF on each side net, 50 fF on each follower output.
      - The gm bench on the schematic at six corners with the budgets added as capacitors; after extraction, a table of each budgeted net's summed capacitance against its budget, with tests of the summing.
-     - run on the schematic: with the budgets the bandwidth is 12.86 MHz at worst (ff_hot), 0.36 MHz above 12.5 MHz (``make f1`` on 2026-12-25); the extracted dota_nrgc's X_out carries 52.8 fF, over the loop table's 50 fF, and every loop keeps 72.2 degrees or more (``make loops-extracted``); on the drawn block, which signoff/dota.toml does not list yet, ``make budgets`` finds copy1 and copy2 near 112 fF, side1 and side2 near 65 fF and the follower outputs near 99 fF, two to three times their budgets, with every pair within 2.2%, and the gm bench on that extraction reads 14.84 MHz at tt; the block's sign-off waits for these to be reconciled
+     - run: on the schematic with the budgets the bandwidth is 12.86 MHz at worst (ff_hot), 0.36 MHz above 12.5 MHz (``make f1``); the extracted dota_nrgc's X_out carries 52.8 fF and every loop keeps 72.2 degrees or more (``make loops-extracted``). On the signed-off block ``make budgets`` finds copy1 and copy2 at 107 fF, side1 and side2 at 65 fF and the follower outputs at 100 fF, two to three times their budgets, with every pair within 0.5% and every sum within 2% of Magic's lumped figure, while the extracted gm bench reads 13.06 MHz at worst over the corners (ss_hot) and 12.94 MHz over the grid, above 12.5 MHz (``signoff run signoff/dota.toml`` on 2026-12-25). The budgets stay missed; the bandwidth they protect is met
    * - F2
      - DRC of dota_pcas in the kit's full deck. Single-finger cascodes of W 32 um in one row put the centre finger 15.25 um or more from the ring's n-taps, past the 15 um reach of latch-up rule LU.3 (28 errors in signoff's drc).
      - serious
@@ -252,31 +252,31 @@ The plan was reviewed before design work by reviewers who had only the request a
      - minor
      - Both texts corrected. The fault is still caught by the rout rows and LVS.
      - The fault build's report.json holds rout_p below 1 MOhm at every corner; the [[fault]] entries for spec:rout_p and lvs.
-     - open: waits for the block's layout
+     - run: the fault build's rout_p is 22.8 MOhm to 26.8 MOhm at the six corners, not under 1 MOhm, so this finding's mechanism was wrong and G3's holds; both entries are caught (``signoff run signoff/dota.toml`` on 2026-12-25)
    * - F5
      - LVS of dota_bias alone. The bias branches are drawn in the top schematic, so there is no subcircuit to compare the bias cell with.
      - minor
      - The schematic gets a dota_bias subcircuit, written from the sizes file like the others.
      - LVS of each of the five cells on its own.
-     - run for four: dota_bias, with ports vdd vss ibias pb vcn vcp, and dota_nv_input, dota_nrgc and dota_pcas pass drc, lvs against their subcircuits of the schematic's netlist and pex (``signoff run signoff/dota.toml`` on 2026-12-25); dota_nv waits for the block's layout
+     - run: dota_bias, with ports vdd vss ibias pb vcn vcp, dota_nv_input, dota_nrgc, dota_pcas and the block dota_nv pass drc, lvs against their subcircuits of the schematic's netlist and pex (``signoff run signoff/dota.toml`` on 2026-12-25)
    * - G1
      - Latch-up at chip level. The kit's tech file applies the 15 um tap reach only inside areaid.lowTapDensity, the chip-level marker, and 6 um elsewhere. Magic writes that marker only as the top cell's box shrunk by 250 um, so the block's GDS carries none, and the pull-up's cascode row lies about 8 um from its taps.
      - moderate
      - A reach parameter in the generators, 6 um for the block's tiles (a tap strap between the pull-up's rows, or more fingers), or a hand-over note that the macro must sit inside the marker.
      - An own layout rule of the block's largest diffusion-to-tap distance against 6 um, with a case at 6.1 um that must fail.
-     - open
+     - open: the plan's hand-over views state that the macro must sit at least 250 um inside the die edge, where the marker covers it; no own rule measures the block's largest diffusion-to-tap distance, and the generators keep the 15 um reach
    * - G2
      - copy2 is 31 um longer than copy1 in the drawn block, as outp is than outn, because the pull-ups stand in two rows: 2.35 fF to 5.1 fF more, against the 2.0 fF that 5% of 40 fF allows.
      - minor
      - The same extra run for copy1 and outn, or the floorplan's pull-ups side by side.
      - ``make budgets`` (pairs within 2.2% on the drawn block, 2026-12-25); the gm bench on the extracted block at ff_hot, bw_p against bw_n.
-     - run in part: the sums match within 2.2% and the gm bench at tt reads 14.84 MHz (outp) and 14.97 MHz (outn); the six corners wait for the block's sign-off
+     - run: the pull-ups now stand side by side, and outp and outn (252.78 um) and copy1 and copy2 (60.48 um) are routes of equal length; ``make budgets`` finds every pair within 0.5%, and the extracted gm bench gives bw_p and bw_n within 0.7% of each other at every corner (13.06 MHz and 13.11 MHz at ss_hot; ``signoff run signoff/dota.toml`` on 2026-12-25)
    * - G3
      - The gate-open fault's mechanism. With the cut gate at 0 V the amplifier's output stops at its tail node (1.02 V to 1.44 V), the bottom devices stay saturated, and the NMOS half reads 17 MOhm to 32 MOhm, not 0.4 MOhm. The rows still fail, by about three times.
      - minor
      - The plan gives both predictions, and the fault build's report the block's own.
      - The fault's rout run at six corners, printing rout_p and the cascode gate's voltage.
-     - open: waits for the block's sign-off
+     - run in part: the fault's rout runs at six corners give rout_p 22.8 MOhm to 26.8 MOhm, and 24.6 MOhm at tt, inside this finding's range; the cascode gate's voltage was not printed
    * - G4
      - CI time. At the measured 25 times (8.5 times with KLU) the spec stage on the extracted block takes 45 to 134 minutes on two cores, not 26, and the plan named 45 and 50 minutes as the budget.
      - minor
@@ -288,4 +288,28 @@ The plan was reviewed before design work by reviewers who had only the request a
      - minor
      - A metal4 and metal5 strap in tiles::compose with a sweep cell, or no metal5 in the floorplan and each mirror's source joined to its supply route at one point.
      - A compose sweep cell with a metal5 strap through drc and lvs.
-     - open
+     - run in part: tiles::compose draws metal5, via4, Z routes and straps, and tests/route-magic.test holds a metal5 route, one 10 nm too narrow, the via4 stack and straps; the block's metal5 vss rail and spines and its metal4 vdd strap pass drc and lvs in ``signoff run signoff/dota.toml`` (2026-12-25); no compose sweep cell with a metal5 strap was added to signoff/tiles.toml
+   * - H1
+     - X_out's loop on the block. ``make budgets`` gives X_out 53.6 fF on the extracted block, 7% over the loop table's 50 fF allowance, and ``make loops-extracted`` runs the extracted NMOS mirror cell alone, so the block's wiring over the mirrors (the metal5 vss rail, the metal3 and metal4 routes) is not in any loop run.
+     - minor
+     - Run the loop table at X_out on the extracted block, or add the block's X_out capacitance beyond the cell's to the cell's run.
+     - The loop table on the extracted dota_nv.
+     - open: the cell's extracted loops keep 72.2 degrees or more with 52.8 fF (``make loops-extracted``), and the block's gm bench meets its bandwidth rows, but no loop run holds the block's 53.6 fF
+   * - H2
+     - The plan gave three predictions for the gate-open fault that disagree: a plain cascode of 100 MOhm to 350 MOhm, 0.4 MOhm, and the measured 22.8 MOhm to 26.8 MOhm.
+     - minor
+     - Keep the measured figure and its mechanism in the plan.
+     - The plan's Faults sections against the fault build's rout run.
+     - fixed: the plan's Faults and Faults in the layout sections give the measured figure, with the amplifier's output held at its tail node (G3); the patch cuts xn1's copy of the cell alone, so rout_n is not affected
+   * - H3
+     - A .nodeset on a net that does not exist is dropped, with at most a warning. In a fault build whose nets no longer match the schematic's, or on a renamed piece of a net, every guess can be lost unseen, and each operating point goes back to about 1,000 iterations of gmin stepping. The block has one DC state (an external bias current and negative RGC loops), so only time is lost.
+     - minor
+     - Print the operating point's iteration count in each deck and bound it, or time the fault builds once.
+     - .ci/run's fault stage time.
+     - open: the gate-open fault's build renames the block's nets, so its runs do without the guesses; no deck bounds the iteration count
+   * - H4
+     - The plan wrote "1 MH" for the gm bench's return inductor. In SPICE 1MH reads as 1 mH, which resonates with 0.5 pF at 7.1 MHz and spoils the bandwidth.
+     - minor
+     - Write the value as SPICE reads it.
+     - The netlisted gm bench.
+     - fixed: the bench writes 1Meg (1e6 H), and the plan says so

@@ -22,7 +22,7 @@ set netlist [chord::text $root/build/xschem/tb_gm_nv.spice "f1.test: run make ne
 set tt {process tt vdd 1.8 temp 27}
 
 # Capacitors on the nets
-test f1-landed {each budget lands on its own net to ground in both blocks of the written deck} -body {
+test f1-landed {each budget lands on its own net to ground in the written deck's block} -body {
     set path [spit $run/budgets.sp [f1::deck "f1 test" [f1::add $netlist $f1::top $f1::budgets] $tt ""]]
     set landed {}
     foreach capacitor [f1::landed [chord::text $path "no deck"]] {
@@ -32,10 +32,10 @@ test f1-landed {each budget lands on its own net to ground in both blocks of the
         }
     }
     lsort $landed
-} -result {{x1.copy1 0 40} {x1.copy2 0 40} {x1.side1 0 25} {x1.side2 0 25} {x1.xcell.fn 0 50} {x1.xcell.fp 0 50} {x2.copy1 0 40} {x2.copy2 0 40} {x2.side1 0 25} {x2.side2 0 25} {x2.xcell.fn 0 50} {x2.xcell.fp 0 50}}
-test f1-check {the written deck passes the check on both blocks} -body {
+} -result {{x1.copy1 0 40} {x1.copy2 0 40} {x1.side1 0 25} {x1.side2 0 25} {x1.xcell.fn 0 50} {x1.xcell.fp 0 50}}
+test f1-check {the written deck passes the check on its block} -body {
     f1::check [f1::add $netlist $f1::top $f1::budgets] $f1::top $f1::budgets
-} -result {x1 x2}
+} -result {x1}
 test f1-missing-net {a netlist whose block has no net copy1 fails} -body {
     f1::add [string map {" copy1 " " copy9 "} $netlist] $f1::top $f1::budgets
 } -returnCodes error -match glob -result {*subcircuit dota_nv has no net copy1*}

@@ -184,8 +184,10 @@ Every .sch and .sym file there is generated. Edit the sizes file or the generato
 | `make loops-extracted` | runs the RGC loop gains with the extracted dota_nrgc of `make layout` in both mirrors at the six corners, beside the schematic's, and tables X_out's and X_out2's extracted capacitance in doc/dota.md |
 | `make budgets` | extracts the block of `make layout` and tables the wiring capacitance of each net that the plan budgets in doc/dota.md |
 | `make crossings` | runs the dc and thd benches once, outside CI, on the extracted block at the crossings of the supply and temperature ranges, `STUDY_JOBS` at a time, and writes their table in doc/dota.md, with `CONFIG` naming a configuration that lists the block's layout |
+| `make op-extracted` | runs the operating points, rest currents, offset and the output resistance at the swing's ends again on the RC-extracted block, `STUDY_JOBS` at a time, and writes their tables in doc/dota.md beside the schematic's |
+| `make extracted` | tables every row at the six corners, the schematic beside the extracted block of the last `signoff run signoff/dota.toml`, in doc/dota.md; it runs the schematic's benches itself |
 
-`make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them, nor `make budgets`, is part of CI. See doc/dota.md for its results.
+`make op` runs 95 ngspice runs, `make thd` 18, `make f1` 12 and `make loops-extracted` 18, and none of them, nor `make budgets`, `make crossings`, `make op-extracted` or `make extracted`, is part of CI. See doc/dota.md for its results.
 
 ## Benches
 

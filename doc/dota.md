@@ -27,10 +27,10 @@ dota_conv keeps the followers, the mirrors, the output stages, the bias and the 
 | Bench | Circuit | Figures |
 |---|---|---|
 | dc (xschem/tb_dc_nv.sch) | one block, outputs held at vref by 0 V sources; one transient ramps the differential input from -0.6 V to 0.6 V at 2 mV/us in each drive in turn (balanced, inp alone, inn alone), after a 20 us hold at the ramp's start | range_p_mvpp, range_n_mvpp (balanced), range_p_single_mvpp, range_n_single_mvpp (the worse single drive), idd_ua at rest |
-| gm (xschem/tb_gm_nv.sch) | one block, each output into 0.5 pF with 1 MH back to vref and a switch resistor to vref; an ac sweep from 100 Hz to 1 GHz with the switches at 1 mOhm (outputs held at vref), then the same sweep with them at 1e15 ohm | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
+| gm (xschem/tb_gm_nv.sch) | one block, each output into 0.5 pF with 1e6 H (1Meg) back to vref and a switch resistor to vref; an ac sweep from 100 Hz to 1 GHz with the switches at 1 mOhm (outputs held at vref), then the same sweep with them at 1e15 ohm | gm_p_us, gm_n_us at 1 kHz, bw_p_mhz, bw_n_mhz where the load capacitor's current falls 3 dB below its 100 kHz value |
 | rout (xschem/tb_rout_nv.sch) | one block, inputs at vref, both outputs held at vref by sources; an ac run at 10 Hz with 1 V ac on outp's source, then one with it on outn's | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two |
 
-Each bench holds one block, so that the extracted block's netlist is expanded and solved once a run. The gm, rout and thd benches held two or three blocks before the layout was listed, one a measurement. On the schematic the one-block benches gave the same gm and rout figures to the post scripts' digits at every corner and grid point, and the same THD within 0.01 dB (`signoff run signoff/dota.toml` of both forms on 2026-12-25). Every nv testbench starts its operating points from .nodeset guesses, the schematic's operating point at tt interpolated to -20 C, because without them ngspice finds each operating point of the extracted block by about 1,000 iterations of gmin stepping (8 s) and with them in about 25. On the schematic the guesses moved Gm by 0.3% at most and Rout by 0.1% at most over the grid, both within ngspice's default tolerance, and on the extracted gm runs checked at nine points by 0.2% at most.
+Each bench holds one block, so that the extracted block's netlist is expanded and solved once a run. The gm, rout and thd benches held two or three blocks before the layout was listed, one a measurement. On the schematic the one-block benches gave the same gm and rout figures to the post scripts' digits at every corner and grid point, and the same THD within 0.01 dB (`signoff run signoff/dota.toml` of both forms on 2026-12-25). Every nv testbench starts its operating points from .nodeset guesses, the schematic's operating point at tt interpolated to -20 C, because without them ngspice finds each operating point of the extracted block by about 1,000 iterations of gmin stepping (8 s) and with them in about 25. The schematic lacks the guessed nets inside the cells, so ngspice warns about those guesses and uses the rest. On the schematic the guesses moved Gm and the bandwidth by 0.11% at most and Rout by 0.8% at most over the grid (315.1 MOhm against 312.6 MOhm at ss, 125 C, 1.98 V), all within ngspice's default tolerance on the operating point, and on the extracted gm runs checked at nine points Gm by 0.2% at most (`signoff sim` with and without them on 2026-12-25).
 
 The dc bench uses ramps because signoff runs ngspice in the kit's hsa mode, under which every point of a dc sweep of this block restarts from gmin stepping. One ramped transient at a corner takes about 10 s, where three dc sweeps in that mode would take about 100 minutes (3.5 s a point, measured on 50 points at tt). At tt the ramped output currents stay within 5.3 nA of the dc sweep of `make op` (0.012% of the 46 uA full scale), and both give 541 mVpp balanced and 517 mVpp single. The post scripts benches/dc_post.tcl and benches/gm_post.tcl compute the figures with the chord-range finder of the sizing code. gm_n_us is the Gm of outn with the sign of its definition (outn's current falls as the input rises), so an output of the wrong sign reads negative and fails its row. The single-drive figures are held to 300 mVpp by two rows of the project's own, range_p_single and range_n_single. benches/rout_post.tcl turns each output's conductance into MOhm, and a conductance of zero or below reads as zero or a negative resistance, so the row fails rather than reading its magnitude. Two more rows of the project's own, rout_p_grid and rout_n_grid, hold 100 MOhm at every supply (1.62 V, 1.8 V, 1.98 V) and temperature (-40 C, 27 C, 125 C) at each corner's process, which covers the specification's crossings for this bench.
 
@@ -545,11 +545,11 @@ The samples come from the schematic with the even unit counts of the tails and s
 
 ## Wiring budgets on the schematic
 
-The plan's budgets after extraction (design review, finding F1) allow 40 fF of wiring on each of copy1 and copy2, the 1:1 copies that feed the PMOS pull-ups, 25 fF on each of side1 and side2, the NV cell's outputs into the NMOS mirrors, and 50 fF on each follower output, xcell.fp and xcell.fn. `make f1` runs study/f1.tcl, which adds each budget as a capacitor to ground inside dota_nv and dota_nv_input in a copy of the gm testbench's netlist, build/xschem/tb_gm_nv.spice, so both blocks of the bench carry them. The committed schematic and the block keep no ideal element. Each of the six corners runs once as netlisted and once with the budgets, under the head that signoff writes (the kit's model section, the options of signoff/dota.toml, temperature and supply), one ngspice thread a run and STUDY_JOBS runs at a time.
+The plan's budgets after extraction (design review, finding F1) allow 40 fF of wiring on each of copy1 and copy2, the 1:1 copies that feed the PMOS pull-ups, 25 fF on each of side1 and side2, the NV cell's outputs into the NMOS mirrors, and 50 fF on each follower output, xcell.fp and xcell.fn. `make f1` runs study/f1.tcl, which adds each budget as a capacitor to ground inside dota_nv and dota_nv_input in a copy of the gm testbench's netlist, build/xschem/tb_gm_nv.spice, so every block of the bench carries them. The table below was made when the bench held two blocks, one for Gm and one for the bandwidth; it now holds one (Benches above). The committed schematic and the block keep no ideal element. Each of the six corners runs once as netlisted and once with the budgets, under the head that signoff writes (the kit's model section, the options of signoff/dota.toml, temperature and supply), one ngspice thread a run and STUDY_JOBS runs at a time.
 
-Before anything runs, the script flattens the written deck as ngspice names its nets and stops unless each budget lands on its own net to ground in both blocks. A budget on a net that the netlist lacks stops it too. tests/f1.test covers both checks and runs the deck without budgets at tt, which must give the compare table's 17.2 MHz within 0.1 MHz.
+Before anything runs, the script flattens the written deck as ngspice names its nets and stops unless each budget lands on its own net to ground in every block of the deck. A budget on a net that the netlist lacks stops it too. tests/f1.test covers both checks and runs the deck without budgets at tt, which must give the compare table's 17.2 MHz within 0.1 MHz.
 
-In the run below, the deck without budgets gives the compare table's Gm and bandwidth at every corner. With the budgets, Gm at 1 kHz does not move and the bandwidth falls by 2.6 MHz to 2.7 MHz, or 15% to 17%. The lowest is 12.86 MHz at ff_hot, 0.36 MHz above the plan's 12.5 MHz. The budgets therefore hold on the schematic, but with under 3% to spare, so a net that extracts over its budget at ff_hot or ss_hot can take the block under 12.5 MHz. The table of extracted capacitance against these budgets waits for the layout.
+In the run below, the deck without budgets gives the compare table's Gm and bandwidth at every corner. With the budgets, Gm at 1 kHz does not move and the bandwidth falls by 2.6 MHz to 2.7 MHz, or 15% to 17%. The lowest is 12.86 MHz at ff_hot, 0.36 MHz above the plan's 12.5 MHz. The budgets therefore hold on the schematic, but with under 3% to spare, so a net that extracts over its budget at ff_hot or ss_hot can take the block under 12.5 MHz. The extracted capacitance of these nets is tabled under "Wiring budgets of the drawn block" below.
 
 <!-- begin f1 -->
 Made by `make f1` on 2026-12-25 from build/xschem/tb_gm_nv.spice at the corners of signoff/dota.limits.toml, each corner run as netlisted and with the budgets.
@@ -571,7 +571,107 @@ With the budgets the bandwidth stays above 12.5 MHz at every corner.
 signoff/dota.toml lists the block's layout (`make layout`) with parasitics = "rc", so `signoff run` extracts it and runs every row of the table on the extracted netlist. The table below sets each row's worst value at each corner on the schematic beside the extracted block. `make extracted` writes it after a `signoff run signoff/dota.toml`, and runs the schematic's column itself.
 
 <!-- begin extracted -->
+The extracted column is the RC-extracted block in `signoff run signoff/dota.toml` of 2026-12-25, and the schematic column is `signoff sim signoff/dota.toml BENCH --schematic` for each bench, both written by `make extracted`. Each cell is the worst value at that corner over its grid of supplies and temperatures, or the statistic of its samples. The block's bounding box is 34497 um2 in that run.
+
+| Row | Corner | Limit | Schematic | Extracted | Change (%) | Extracted margin |
+|---|---|---|---|---|---|---|
+| gm_p | tt | at least 135, at most 165 uS | 149.9 | 149.5 | -0.3 | 14.5 |
+| gm_n | tt | at least 135, at most 165 uS | 149.9 | 149.5 | -0.3 | 14.5 |
+| rout_p | tt | at least 100 MOhm | 247.2 | 243.8 | -1.4 | 143.8 |
+| rout_p | ss_cold | at least 100 MOhm | 215.1 | 209.6 | -2.6 | 109.6 |
+| rout_p | sf_cold | at least 100 MOhm | 200.9 | 199.1 | -0.9 | 99.1 |
+| rout_p | fs_cold | at least 100 MOhm | 181 | 180.8 | -0.1 | 80.8 |
+| rout_p | ff_hot | at least 100 MOhm | 178.8 | 178.9 | +0.1 | 78.9 |
+| rout_p | ss_hot | at least 100 MOhm | 315.1 | 311 | -1.3 | 211 |
+| rout_n | tt | at least 100 MOhm | 247.2 | 243.9 | -1.3 | 143.9 |
+| rout_n | ss_cold | at least 100 MOhm | 215.1 | 209.7 | -2.5 | 109.7 |
+| rout_n | sf_cold | at least 100 MOhm | 200.9 | 199.2 | -0.8 | 99.2 |
+| rout_n | fs_cold | at least 100 MOhm | 181 | 180.8 | -0.1 | 80.8 |
+| rout_n | ff_hot | at least 100 MOhm | 178.8 | 178.9 | +0.1 | 78.9 |
+| rout_n | ss_hot | at least 100 MOhm | 315.1 | 311 | -1.3 | 211 |
+| range_p | tt | at least 300 mVpp | 541.5 | 538 | -0.6 | 238 |
+| range_p | ss_cold | at least 300 mVpp | 427.4 | 423.2 | -1.0 | 123.2 |
+| range_p | sf_cold | at least 300 mVpp | 420.8 | 417.1 | -0.9 | 117.1 |
+| range_p | fs_cold | at least 300 mVpp | 424.6 | 419.8 | -1.1 | 119.8 |
+| range_p | ff_hot | at least 300 mVpp | 676.9 | 673.6 | -0.5 | 373.6 |
+| range_p | ss_hot | at least 300 mVpp | 687.9 | 685.7 | -0.3 | 385.7 |
+| range_n | tt | at least 300 mVpp | 541.5 | 537.7 | -0.7 | 237.7 |
+| range_n | ss_cold | at least 300 mVpp | 427.4 | 422.9 | -1.1 | 122.9 |
+| range_n | sf_cold | at least 300 mVpp | 420.9 | 416.8 | -1.0 | 116.8 |
+| range_n | fs_cold | at least 300 mVpp | 424.5 | 419.3 | -1.2 | 119.3 |
+| range_n | ff_hot | at least 300 mVpp | 676.9 | 673.3 | -0.5 | 373.3 |
+| range_n | ss_hot | at least 300 mVpp | 687.8 | 685.5 | -0.3 | 385.5 |
+| thd_p | tt | at most -40 dB | -57.59 | -57.38 | +0.4 | 17.38 |
+| thd_p | ss_cold | at most -40 dB | -61.11 | -60.1 | +1.7 | 20.1 |
+| thd_p | sf_cold | at most -40 dB | -59.35 | -58.57 | +1.3 | 18.57 |
+| thd_p | fs_cold | at most -40 dB | -59.15 | -57.81 | +2.3 | 17.81 |
+| thd_p | ff_hot | at most -40 dB | -56.96 | -56.84 | +0.2 | 16.84 |
+| thd_p | ss_hot | at most -40 dB | -59.83 | -59.71 | +0.2 | 19.71 |
+| thd_n | tt | at most -40 dB | -57.59 | -57.38 | +0.4 | 17.38 |
+| thd_n | ss_cold | at most -40 dB | -61.12 | -60.12 | +1.6 | 20.12 |
+| thd_n | sf_cold | at most -40 dB | -59.36 | -58.59 | +1.3 | 18.59 |
+| thd_n | fs_cold | at most -40 dB | -59.16 | -57.83 | +2.2 | 17.83 |
+| thd_n | ff_hot | at most -40 dB | -56.96 | -56.85 | +0.2 | 16.85 |
+| thd_n | ss_hot | at most -40 dB | -59.83 | -59.72 | +0.2 | 19.72 |
+| idd | tt | at most 80 uA | 70.31 | 70.06 | -0.3 | 9.935 |
+| idd | ss_cold | at most 80 uA | 66.12 | 65.82 | -0.5 | 14.18 |
+| idd | sf_cold | at most 80 uA | 65.85 | 65.56 | -0.4 | 14.44 |
+| idd | fs_cold | at most 80 uA | 66.76 | 66.44 | -0.5 | 13.56 |
+| idd | ff_hot | at most 80 uA | 70.75 | 70.55 | -0.3 | 9.452 |
+| idd | ss_hot | at most 80 uA | 73.12 | 72.92 | -0.3 | 7.082 |
+| bw_p | tt | at least 10 MHz | 17.2 | 14.98 | -12.9 | 4.98 |
+| bw_p | ss_cold | at least 10 MHz | 18.19 | 15.93 | -12.4 | 5.93 |
+| bw_p | sf_cold | at least 10 MHz | 18.31 | 16.43 | -10.3 | 6.43 |
+| bw_p | fs_cold | at least 10 MHz | 18.04 | 15.78 | -12.5 | 5.78 |
+| bw_p | ff_hot | at least 10 MHz | 15.56 | 13.47 | -13.4 | 3.47 |
+| bw_p | ss_hot | at least 10 MHz | 15.65 | 13.07 | -16.5 | 3.07 |
+| bw_n | tt | at least 10 MHz | 17.2 | 15.06 | -12.4 | 5.06 |
+| bw_n | ss_cold | at least 10 MHz | 18.19 | 16.02 | -11.9 | 6.02 |
+| bw_n | sf_cold | at least 10 MHz | 18.31 | 16.53 | -9.7 | 6.53 |
+| bw_n | fs_cold | at least 10 MHz | 18.04 | 15.89 | -11.9 | 5.89 |
+| bw_n | ff_hot | at least 10 MHz | 15.56 | 13.55 | -12.9 | 3.55 |
+| bw_n | ss_hot | at least 10 MHz | 15.65 | 13.12 | -16.2 | 3.12 |
+| gm_spread_p | tt | at least 97.5, at most 202.5 uS | 186.1 | 185 | -0.6 | 17.5 |
+| gm_spread_p | ss_cold | at least 97.5, at most 202.5 uS | 183.3 | 182.2 | -0.6 | 20.3 |
+| gm_spread_p | sf_cold | at least 97.5, at most 202.5 uS | 185.6 | 184.5 | -0.6 | 18 |
+| gm_spread_p | fs_cold | at least 97.5, at most 202.5 uS | 186.4 | 185.4 | -0.5 | 17.1 |
+| gm_spread_p | ff_hot | at least 97.5, at most 202.5 uS | 188.6 | 187.6 | -0.5 | 14.9 |
+| gm_spread_p | ss_hot | at least 97.5, at most 202.5 uS | 183.3 | 182.2 | -0.6 | 20.3 |
+| gm_spread_n | tt | at least 97.5, at most 202.5 uS | 186.1 | 185 | -0.6 | 17.5 |
+| gm_spread_n | ss_cold | at least 97.5, at most 202.5 uS | 183.3 | 182.2 | -0.6 | 20.3 |
+| gm_spread_n | sf_cold | at least 97.5, at most 202.5 uS | 185.6 | 184.5 | -0.6 | 18 |
+| gm_spread_n | fs_cold | at least 97.5, at most 202.5 uS | 186.4 | 185.4 | -0.5 | 17.1 |
+| gm_spread_n | ff_hot | at least 97.5, at most 202.5 uS | 188.6 | 187.6 | -0.5 | 14.9 |
+| gm_spread_n | ss_hot | at least 97.5, at most 202.5 uS | 183.3 | 182.2 | -0.6 | 20.3 |
+| offset_sigma | tt | at most 3 mV | 12.6 | 15.07 | +19.6 | -12.07 (missed, stretch) |
+| gm_ratio_sigma | tt | at most 1 % | 2.552 | 2.145 | -15.9 | -1.145 (missed, stretch) |
+| range_p_single | tt | at least 300 mVpp | 516.7 | 513.8 | -0.6 | 213.8 |
+| range_p_single | ss_cold | at least 300 mVpp | 393.6 | 390.5 | -0.8 | 90.5 |
+| range_p_single | sf_cold | at least 300 mVpp | 389.5 | 387.4 | -0.5 | 87.4 |
+| range_p_single | fs_cold | at least 300 mVpp | 379.3 | 376 | -0.9 | 76 |
+| range_p_single | ff_hot | at least 300 mVpp | 660.3 | 657.3 | -0.5 | 357.3 |
+| range_p_single | ss_hot | at least 300 mVpp | 639.8 | 638.1 | -0.3 | 338.1 |
+| range_n_single | tt | at least 300 mVpp | 516.7 | 513.7 | -0.6 | 213.7 |
+| range_n_single | ss_cold | at least 300 mVpp | 393.7 | 390.4 | -0.8 | 90.4 |
+| range_n_single | sf_cold | at least 300 mVpp | 389.6 | 387.2 | -0.6 | 87.2 |
+| range_n_single | fs_cold | at least 300 mVpp | 379.3 | 375.8 | -0.9 | 75.8 |
+| range_n_single | ff_hot | at least 300 mVpp | 660.4 | 657.3 | -0.5 | 357.3 |
+| range_n_single | ss_hot | at least 300 mVpp | 639.7 | 638.1 | -0.3 | 338.1 |
+| rout_p_grid | tt | at least 100 MOhm | 191.6 | 190.4 | -0.6 | 90.4 |
+| rout_p_grid | ss_cold | at least 100 MOhm | 211.3 | 207.4 | -1.8 | 107.4 |
+| rout_p_grid | sf_cold | at least 100 MOhm | 200.4 | 198.9 | -0.7 | 98.9 |
+| rout_p_grid | fs_cold | at least 100 MOhm | 181 | 180.8 | -0.1 | 80.8 |
+| rout_p_grid | ff_hot | at least 100 MOhm | 167.9 | 170.1 | +1.3 | 70.1 |
+| rout_n_grid | tt | at least 100 MOhm | 191.6 | 190.5 | -0.6 | 90.5 |
+| rout_n_grid | ss_cold | at least 100 MOhm | 211.3 | 207.4 | -1.8 | 107.4 |
+| rout_n_grid | sf_cold | at least 100 MOhm | 200.4 | 199 | -0.7 | 99 |
+| rout_n_grid | fs_cold | at least 100 MOhm | 181 | 180.8 | -0.1 | 80.8 |
+| rout_n_grid | ff_hot | at least 100 MOhm | 167.9 | 170.1 | +1.3 | 70.1 |
 <!-- end extracted -->
+
+Every binding row holds on the extracted block at every corner. The bandwidth loses the most, 10% to 17%, to 13.07 MHz at ss_hot, because the wiring adds to the pull-up input's and the NMOS mirror input's node capacitance. Rout falls by 2.6% at most, the ranges by 1.2% at most and THD rises by 2.3% of its dB figure at most (1.3 dB at fs_cold), all far inside their rows. The two stretch rows of mismatch stay missed, and their 30 samples are a different draw on the extracted netlist, whose devices are numbered differently, so their change is not a layout effect. The area row (stretch) is missed at 34,497 um2 against 20,000 um2.
+
+The layout was mended once for the table. The first drawn block put the pull-ups in two rows, 35,270 um2, with outp's and copy2's routes 31 um longer than outn's and copy1's. The pull-ups now stand side by side above the mirrors on the plan's floorplan, every pair of routes is of equal length, and the box is 34,497 um2. The two pull-ups, 143.74 um wide each, set the block's width, so no symmetric floorplan of these cells meets the area row. A narrower pull-up tile, with its output cascode units in more rows, would be the next attempt, and it was not drawn.
 
 ## Wiring budgets of the drawn block
 

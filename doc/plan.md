@@ -147,7 +147,7 @@ Every bench biases inputs at vref and feeds the block from {vdd}. The bias curre
 
 | Bench | Circuit | Figures (name = number) |
 |---|---|---|
-| gm | one block, each output into 0.5 pF with a 1 MH return to vref and a switch resistor to vref; a sweep with the switches closed (outputs held at vref), then one with them open | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
+| gm | one block, each output into 0.5 pF with a 1e6 H return to vref (1Meg in the deck) and a switch resistor to vref; a sweep with the switches closed (outputs held at vref), then one with them open | gm_p_us, gm_n_us (1 kHz, short circuit), bw_p_mhz, bw_n_mhz (-3 dB of the load-capacitor current below its 100 kHz value) |
 | rout | one block, inputs at vref, outputs held at vref; 1 V ac at 10 Hz on one output's source in a first run and on the other's in a second | rout_p_mohm, rout_n_mohm, and rout_mohm, the worse of the two; a conductance of zero or below reads as zero or a negative resistance, so the row fails. Rows of the project's own, rout_p_grid and rout_n_grid, hold every supply and temperature of the grid at each corner's process |
 | dc | one copy, outputs held at vref; the input ramped from -0.6 V to 0.6 V at 2 mV/us in three drives, one after another in one transient: balanced, inp alone with inn at vref, inn alone with inp at vref. Ramps replace dc sweeps because under the kit's hsa mode ngspice restarts every dc point of the block from gmin stepping. | range_p_mvpp, range_n_mvpp: twice the smaller of the two distances from 0 V to the first point where the chord Gm leaves +-5% of the small-signal Gm, balanced drive; range_p_single_mvpp, range_n_single_mvpp: the same, the worse of the two single drives, held to 300 mVpp by rows of the project's own; idd_ua at 0 V |
 | thd | the integrator test circuit, 1 nF on each output with a 100 kOhm return to vref, 200 mVpp at 10 kHz, in three transients of one block: balanced, inp alone and inn alone | thd_p_db, thd_n_db (harmonics 2 to 9 over 5 periods after 10 periods of settling, 1 us step), the worst drive |
@@ -172,12 +172,12 @@ signoff/pending is the one list of unmet figures. Rows for the command's own ite
 | Fault | How it is planted | Must fail |
 |---|---|---|
 | NV ratio 1 | patch to the sizes file (wide devices set to the narrow width); the build remakes schematic netlist and layout | spec:range_p and spec:range_n |
-| RGC gate opened | patch to the mirror generator that cuts the net between X_out of the ratio-B output and its amplifier's input gate; out2's amplifier stays intact | spec:rout_p, and lvs as a second entry |
+| RGC gate opened | patch to the layout script that draws a copy of the NMOS mirror cell for xn1 (outp's pull-down) with the via from X_out to its amplifier's input gate erased; xn2 and out2's amplifier stay intact | spec:rout_p, and lvs as a second entry |
 | guard ring removed | patch that drops one ring in the layout | own rule `make check-rings` |
 | centroid unit moved | patch that moves one unit of an array | own rule `make check-centroid` |
 | mirror output unit moved | patch to the mirror generator that moves one unit of a second output | own rule `make check-centroid` |
 
-ngspice puts no gmin on a MOS gate, so a floating gate makes the matrix singular and voids the run, which is no catch. The block's configuration therefore sets `rshunt=1e12` in its ngspice options, which ties the cut gate to ground and moves a 1 GOhm output by 0.1%. The cut amplifier then drives the cascode gate to its output ceiling, and the output is a plain cascode, about 100 MOhm to 350 MOhm depending on L and temperature. Whether that fails the 100 MOhm row depends on the clean design, which is sized for its own figures only. If the fault state still meets the row at every corner, the Rout part of the fault is a listed miss, and LVS must still catch it.
+ngspice puts no gmin on a MOS gate, so a floating gate makes the matrix singular and voids the run, which is no catch. The block's configuration therefore sets `rshunt=1e12` in its ngspice options, which ties the cut gate to ground and moves a 1 GOhm output by 0.1%. With the gate at 0 V the amplifier's output stops at its tail node, the bottom devices stay saturated, and outp's output resistance falls to 22.8 MOhm to 26.8 MOhm at the six corners (the fault build's rout run on 2026-12-25), about a tenth of the clean block's and under the 100 MOhm row. The cut gate is a net of its own, which LVS catches.
 
 The centroid check compares the centroids of the devices of an array exactly, on Magic's grid. It works because every device of a centroid array has an even unit count. It must fail when one unit of any device moves by one pitch, and when two units are swapped.
 
@@ -265,11 +265,13 @@ signoff extracts the block with parasitics = "rc" and runs every bench of the ta
 
 ### Faults in the layout
 
-The RGC gate fault is a patch to a copy of the mirror generator that cuts the net from X_out to the gate of the RGC amplifier's input device in the block's outp mirror. With the cut gate on rshunt to ground, that device is fully on, the amplifier's load mirror sinks almost nothing, and the amplifier's output rises to about vdd. The output cascode's bottom devices then run in triode, and rout_p falls to about 0.4 MOhm, which fails the rout rows. A later review simulated a half of its own sizing and found the amplifier's output held at its tail node (1.02 V to 1.44 V), with the bottom devices saturated and the NMOS half at 17 MOhm to 32 MOhm (design review, G3), which fails the rows as well. The fault build's report will give the block's own figure. The cut gate is a net of its own, which fails LVS. If both mirrors are one cell, the patch cuts both outputs, which is also a fault of the block.
+The RGC gate fault (tests/faults/rgc_gate_open.patch) makes the layout script draw a second copy of dota_nrgc, erase in it the via1 that joins the first amplifier's X_out gate row to the X_out trunk, and place that copy as xn1, so only outp's mirror is cut and the schematic is untouched. The plan first predicted that the amplifier's output would rise to about vdd and put the bottom devices in triode (about 0.4 MOhm). A later review found the output held at its tail node instead, with the NMOS half at 17 MOhm to 32 MOhm (design review, G3), and the fault build reads rout_p 22.8 MOhm to 26.8 MOhm at the six corners and 24.6 MOhm at tt, with rout_n unchanged (243.9 MOhm at tt). Both the rout_p row and LVS catch it.
 
 ## Hand-over views
 
 The symbol is drawn in xschem. The LEF is written by Magic from the layout, committed under lef/, and held equal to the rebuilt one by signoff's rebuilt check. The Verilog-A model in model/dota_nv.va is written by model/make_model.tcl from the signed-off figures (Gm, output resistance, output current at clipping), compiled with OpenVAF, and compared with the transistor-level block at one point per figure.
+
+The block keeps every diffusion within the kit's 15 um latch-up reach of a tap, and the pull-up's cascode rows lie about 8 um from theirs. Magic's tech file applies the 15 um reach only inside areaid.lowTapDensity, which it writes as the chip's box shrunk by 250 um, and 6 um elsewhere. The hand-over therefore states that the macro must be placed at least 250 um inside the die edge (design review, G1). No rule of the project measures the block's largest diffusion-to-tap distance yet.
 
 ## Next release
 
