@@ -282,7 +282,7 @@ The plan was reviewed before design work by reviewers who had only the request a
      - minor
      - One budget, 45 minutes, and the estimate from measured per-bench times. Only fewer runs remove the fixed expansion cost of each run.
      - Each bench timed once on the extracted block with KLU; .ci/run's stage times.
-     - open
+     - run: one block a bench, KLU, a 1 us thd step, a 0.5 us mismatch step and .nodeset guesses bring a gm run on the extracted block from 66 s to about 6 s; on a clean clone of 650c107 pinned to two cores the spec stage took 792 s and the whole of .ci/run 1,560 s, inside 45 minutes (2026-12-25)
    * - G5
      - The metal5 supply straps cannot be drawn from the library, which routes on metal1 to metal4 only.
      - minor

@@ -213,7 +213,7 @@ tb_dc_conv.sch, tb_gm_conv.sch, tb_rout_conv.sch, tb_thd_conv.sch and tb_mismatc
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone of main at 923f8b9 pinned to two cores (`taskset -c 0,1`) with an empty HOME took 804 s: 387 s of tests (633 cases), 9 s of build, 320 s for signoff/dota.toml (drc, lvs and pex of the four cells, the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, 30 mismatch samples at tt, and the two fault runs, all on the schematic) and 88 s for signoff/tiles.toml (61 cells and four fault runs).
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-25, a clean clone of main at 650c107 pinned to two cores (`taskset -c 2,3`) with an empty HOME took 1,560 s, or 26 minutes: 346 s of tests (709 cases), 18 s of build, 1,064 s for signoff/dota.toml and 132 s for signoff/tiles.toml (61 cells and four fault runs). signoff/dota.toml spends 36 s on drc, lvs and pex of the block and its four cells, 792 s on the table's benches on the RC-extracted block (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, and 30 mismatch samples at tt) and 271 s on its four fault runs, each of which rebuilds and extracts the layout.
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
