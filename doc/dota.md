@@ -274,16 +274,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 ## Benches
 
 <!-- begin compare -->
-Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv for the reference).
+Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv -D layout= for the reference).
 
 | corner | Gm nv (uA/V) | Gm conv | range nv (mVpp) | range conv | single nv (mVpp) | single conv | idd nv (uA) | idd conv | bandwidth nv (MHz) | bandwidth conv | Rout nv (MOhm) | Rout conv | THD nv (dB) | THD conv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 149.9 | 150.0 | 541.5 | 351.9 | 516.7 | 343.2 | 70.3 | 69.8 | 17.2 | 17.4 | 245.7 | 249.6 | -57.5 | -57.0 |
-| ss_cold | 173.5 | 153.3 | 427.4 | 343.1 | 393.6 | 111.1 | 66.1 | 59.9 | 18.2 | 17.2 | 213.9 | 261.6 | -61.1 | -35.5 |
-| sf_cold | 175.5 | 129.7 | 420.8 | 374.9 | 389.5 | 55.8 | 65.9 | 44.7 | 18.3 | 13.9 | 199.9 | 422.6 | -59.3 | -27.4 |
-| fs_cold | 176.7 | 164.8 | 424.6 | 306.2 | 379.3 | 238.8 | 66.8 | 65.5 | 18.0 | 18.2 | 180.1 | 188.0 | -59.1 | -49.9 |
-| ff_hot | 124.0 | 130.4 | 676.9 | 400.9 | 660.3 | 207.6 | 70.8 | 68.1 | 15.6 | 15.4 | 178.0 | 192.1 | -56.9 | -44.1 |
-| ss_hot | 124.9 | 129.7 | 687.9 | 419.0 | 639.8 | 404.0 | 73.1 | 72.8 | 15.7 | 15.9 | 312.6 | 315.4 | -59.8 | -59.9 |
+| tt | 149.9 | 150.0 | 541.5 | 351.9 | 516.7 | 343.2 | 70.3 | 69.8 | 17.2 | 17.4 | 247.2 | 251.2 | -57.6 | -57.1 |
+| ss_cold | 173.5 | 153.3 | 427.4 | 343.1 | 393.6 | 111.1 | 66.1 | 59.9 | 18.2 | 17.2 | 215.1 | 263.3 | -61.1 | -35.5 |
+| sf_cold | 175.5 | 129.7 | 420.8 | 374.9 | 389.5 | 55.8 | 65.9 | 44.7 | 18.3 | 13.9 | 200.9 | 427.1 | -59.4 | -27.4 |
+| fs_cold | 176.7 | 164.8 | 424.6 | 306.2 | 379.3 | 238.8 | 66.8 | 65.5 | 18.0 | 18.2 | 181.0 | 188.9 | -59.1 | -49.9 |
+| ff_hot | 124.0 | 130.4 | 676.9 | 400.9 | 660.3 | 207.6 | 70.8 | 68.1 | 15.6 | 15.4 | 178.8 | 193.0 | -57.0 | -44.1 |
+| ss_hot | 124.9 | 129.7 | 687.9 | 419.0 | 639.8 | 404.0 | 73.1 | 72.8 | 15.7 | 15.9 | 315.1 | 317.9 | -59.8 | -59.9 |
 <!-- end compare -->
 
 ## Output resistance
@@ -419,16 +419,16 @@ The thd bench (xschem/tb_thd_nv.sch) is the paper's integrator test circuit: 1 n
 tests/dota-hand.test compares the post script's THD with ngspice's fourier over the last period of the same waveform at tt, inp alone: -57.66 dB and -57.66 dB on outp. The worst figure over the six corners is -56.9 dB at ff, 125 C, 16.9 dB inside the specification's -40 dB (`signoff run signoff/dota.toml` on 2026-12-25). The table below gives every drive of both blocks from `make compare`.
 
 <!-- begin thd_drives -->
-Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv for the reference).
+Made by `make compare` on 2026-12-25, which runs `signoff sim signoff/dota.toml` with --schematic for each of the benches dc, gm, rout, thd on both blocks (-D block=conv -D layout= for the reference).
 
 | corner | outp balanced nv (dB) | conv | outp inp alone nv | conv | outp inn alone nv | conv | outn balanced nv | conv | outn inp alone nv | conv | outn inn alone nv | conv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -57.5 | -57.4 | -57.7 | -57.0 | -57.6 | -57.0 | -57.5 | -57.4 | -57.6 | -57.0 | -57.7 | -57.0 |
-| ss_cold | -61.1 | -57.2 | -61.5 | -35.5 | -61.2 | -35.5 | -61.1 | -57.2 | -61.2 | -35.5 | -61.5 | -35.5 |
-| sf_cold | -60.3 | -58.5 | -59.4 | -27.4 | -59.3 | -27.4 | -60.3 | -58.5 | -59.3 | -27.4 | -59.4 | -27.4 |
-| fs_cold | -59.5 | -55.0 | -60.1 | -49.9 | -59.1 | -50.3 | -59.5 | -55.0 | -59.1 | -50.3 | -60.1 | -49.9 |
-| ff_hot | -56.9 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 | -56.9 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 |
-| ss_hot | -59.8 | -60.5 | -59.8 | -59.9 | -59.8 | -60.0 | -59.8 | -60.5 | -59.8 | -60.0 | -59.8 | -59.9 |
+| tt | -57.6 | -57.5 | -57.7 | -57.1 | -57.7 | -57.1 | -57.6 | -57.5 | -57.7 | -57.1 | -57.7 | -57.1 |
+| ss_cold | -61.1 | -57.3 | -61.5 | -35.5 | -61.3 | -35.6 | -61.1 | -57.3 | -61.3 | -35.6 | -61.5 | -35.5 |
+| sf_cold | -60.3 | -58.6 | -59.4 | -27.4 | -59.4 | -27.4 | -60.3 | -58.6 | -59.4 | -27.4 | -59.4 | -27.4 |
+| fs_cold | -59.5 | -55.0 | -60.1 | -49.9 | -59.1 | -50.3 | -59.5 | -55.0 | -59.2 | -50.3 | -60.1 | -49.9 |
+| ff_hot | -57.0 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 | -57.0 | -59.8 | -57.0 | -44.1 | -57.0 | -44.1 |
+| ss_hot | -59.9 | -60.5 | -59.8 | -59.9 | -59.9 | -60.0 | -59.9 | -60.5 | -59.9 | -60.0 | -59.8 | -59.9 |
 <!-- end thd_drives -->
 
 THD against input amplitude, with inp alone at tt, 27 C, in the same integrator, comes from `make thd`. Both blocks stay under -56 dB up to 0.2 Vpp. The NV block holds -56.5 dB to -58.9 dB from 0.2 Vpp to 0.4 Vpp, where the reference has risen to -44.2 dB, and both cross -40 dB between 0.5 Vpp and 0.6 Vpp. There the output swing (0.6 V peak and more into 1 nF at 10 kHz) leaves the output window, so the output stage rather than the input cell sets the figure.
