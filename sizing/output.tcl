@@ -44,13 +44,10 @@ proc output::halves {netlist top} {
     return [join $lines \n]
 }
 
-# Output resistance deck: for each output a block of its own, inputs at
-# vref, 1 V ac at 10 Hz on that output at vref + level and the other output
-# at vref; the conductance of the output and of each half, printed as
-#   rout OUTPUT LEVEL total G pd G pu G
-proc output::deck {netlist top sizes corner levels} {
-    set lines [list [bench::head "DO-OTA output resistance" $corner] [output::halves $netlist $top]]
-    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]"
+# Blocks of the output resistance deck, one for each level and output:
+# the lines and the list of {copy output level}
+proc output::copies {sizes top levels} {
+    set lines {}
     set copies {}
     foreach level $levels {
         foreach output {outp outn} {
@@ -62,6 +59,18 @@ proc output::deck {netlist top sizes corner levels} {
                 "Vt$copy $output$copy cm dc $level ac 1" "Vh$copy $other$copy cm 0"
         }
     }
+    return [list $lines $copies]
+}
+
+# Output resistance deck: for each output a block of its own, inputs at
+# vref, 1 V ac at 10 Hz on that output at vref + level and the other output
+# at vref; the conductance of the output and of each half, printed as
+#   rout OUTPUT LEVEL total G pd G pu G
+proc output::deck {netlist top sizes corner levels} {
+    set lines [list [bench::head "DO-OTA output resistance" $corner] [output::halves $netlist $top]]
+    lappend lines "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]"
+    lassign [output::copies $sizes $top $levels] blocks copies
+    lappend lines {*}$blocks
     lappend lines ".control" "ac lin 1 10 10"
     foreach item $copies {
         lassign $item copy output level

@@ -91,24 +91,14 @@ set margin_rows {}
 set offset_rows {}
 set window_rows {}
 set current_rows {}
-set groups {}
-foreach group [dict keys $op::groups] {
-    if {$group ni $op::capacitors} {
-        lappend groups $group
-    }
-}
+set groups [op::margin_groups]
 set rests {}
 set supplies {}
 set marked {}
 dict for {corner values} $all {
     set parsed [op::parse [spice::path op_$corner deck.out] $devices]
     set rest [op::rest [spice::path op_$corner deck.out]]
-    set row [list $corner]
-    foreach output {outp outn} {
-        lappend row [format %.2f [expr {[dict get $rest $output current] * 1e9}]] \
-            [format %.1f [expr {[dict get $rest $output gm] * 1e6}]] [format %.1f [expr {[dict get $rest $output offset] * 1e6}]]
-    }
-    lappend offset_rows $row
+    lappend offset_rows [op::offset_row $corner $rest]
     dict set rests $corner [dict get $parsed 0 copies balanced]
     set margins [op::margins $parsed $devices]
     set row [list $corner]
@@ -116,34 +106,14 @@ dict for {corner values} $all {
         set margin [dict get $margins $group margin]
         lappend row [op::mark $margin]
         if {$margin < $op::floor} {
-            lassign [split [dict get $margins $group where] /] point copy
-            set input [lindex $points $point]
-            if {$input == 0} {
-                set drive "at rest"
-            } elseif {$copy eq "balanced"} {
-                set drive [format "balanced, %+.0f mV differential" [expr {$input * 1000}]]
-            } else {
-                set gain [lindex [dict get $bench::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
-                set drive [format "%s alone, moved by %+.0f mV" $copy [expr {$gain * $input * 1000}]]
-            }
+            set drive [op::drive $points [dict get $margins $group where]]
             lappend marked [list $group $corner [dict get $margins $group device] $drive [op::mark $margin]]
         }
     }
     lappend margin_rows $row
 
-    set window [op::window_over $parsed]
-    set nodes [dict get $parsed 0 copies balanced nodes]
-    lappend window_rows [list $corner [format %.3f [dict get $nodes xn1.xin]] [format %.3f [dict get $nodes xn1.xout]] \
-        [format %.3f [dict get $nodes xn1.g]] [op::mark [dict get $window room]] [format %.3f [dict get $window low]] \
-        [format %.3f [dict get $window high]] [expr {[op::window_holds $window [dict get $sizes vref]] ? "holds" : "**short**"}]]
-
-    set branches [op::branches [dict get $parsed 0 copies balanced] $devices [dict get $sizes ibias]]
-    set supply [expr {[dict get $parsed 0 supply] / 3.0}]
-    set row [list $corner]
-    foreach name {reference bias followers tails amplifiers copies outputs total} {
-        lappend row [report::micro [dict get $branches $name]]
-    }
-    lappend row [report::micro $supply] [format %.0f%% [expr {100.0 * $supply / $budget}]]
+    lappend window_rows [op::window_row $corner $parsed [dict get $sizes vref]]
+    lassign [op::current_row $corner $parsed $devices [dict get $sizes ibias] $budget] row supply
     lappend current_rows $row
     lappend supplies [list $corner $supply]
 }

@@ -131,6 +131,16 @@ proc op::copies {title netlist top sizes corner} {
     return $lines
 }
 
+# Control lines of the rest point: each output's current with the input
+# at 0 V and its Gm at 1 kHz in the balanced drive
+proc op::rest_lines {} {
+    return [list "alter Vd dc = 0" "op" \
+        "let rest_p = i(Vop_balanced)" "let rest_n = i(Von_balanced)" \
+        "echo rest output outp \$&rest_p" "echo rest output outn \$&rest_n" \
+        "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop_balanced))" "let gm_n = real(i(Von_balanced))" \
+        "echo rest gm outp \$&gm_p" "echo rest gm outn \$&gm_n"]
+}
+
 # Operating-point deck: the netlist, one block a drive, an op at each point
 # of the differential input; prints lines
 #   point K copy C device BASE id I vds V vdsat V vgs V
@@ -161,12 +171,7 @@ proc op::deck {netlist top devices sizes corner points} {
         lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
         incr index
     }
-    lappend lines "alter Vd dc = 0" "op" \
-        "let rest_p = i(Vop_balanced)" "let rest_n = i(Von_balanced)" \
-        "echo rest output outp \$&rest_p" "echo rest output outn \$&rest_n" \
-        "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop_balanced))" "let gm_n = real(i(Von_balanced))" \
-        "echo rest gm outp \$&gm_p" "echo rest gm outn \$&gm_n"
-    lappend lines ".endc" ".end"
+    lappend lines {*}[op::rest_lines] ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -460,17 +465,64 @@ proc op::startup_error {currents rest} {
     return [list $worst $which]
 }
 
-# Lines of a netlist with continuation lines joined
-proc op::joined {text} {
+# Groups that have a saturation margin
+proc op::margin_groups {} {
+    variable groups
+    variable capacitors
     set result {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $result]} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
+    foreach group [dict keys $groups] {
+        if {$group ni $capacitors} {
+            lappend result $group
         }
     }
     return $result
+}
+
+# Offset table row: each output's current at rest (nA), its Gm (uA/V) and
+# its input-referred offset (uV)
+proc op::offset_row {corner rest} {
+    set row [list $corner]
+    foreach output {outp outn} {
+        lappend row [format %.2f [expr {[dict get $rest $output current] * 1e9}]] \
+            [format %.1f [expr {[dict get $rest $output gm] * 1e6}]] [format %.1f [expr {[dict get $rest $output offset] * 1e6}]]
+    }
+    return $row
+}
+
+# Drive of a margin's place "point/copy", in words
+proc op::drive {points where} {
+    lassign [split $where /] point copy
+    set input [lindex $points $point]
+    if {$input == 0} {
+        return "at rest"
+    }
+    if {$copy eq "balanced"} {
+        return [format "balanced, %+.0f mV differential" [expr {$input * 1000}]]
+    }
+    set gain [lindex [dict get $bench::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
+    return [format "%s alone, moved by %+.0f mV" $copy [expr {$gain * $input * 1000}]]
+}
+
+# Window table row of the balanced drive at rest
+proc op::window_row {corner parsed vref} {
+    set window [op::window_over $parsed]
+    set nodes [dict get $parsed 0 copies balanced nodes]
+    return [list $corner [format %.3f [dict get $nodes xn1.xin]] [format %.3f [dict get $nodes xn1.xout]] \
+        [format %.3f [dict get $nodes xn1.g]] [op::mark [dict get $window room]] [format %.3f [dict get $window low]] \
+        [format %.3f [dict get $window high]] [expr {[op::window_holds $window $vref] ? "holds" : "**short**"}]]
+}
+
+# Current table row and the supply current of one block (A), from the
+# balanced drive at rest; the deck's supply feeds three blocks
+proc op::current_row {corner parsed devices ibias budget} {
+    set branches [op::branches [dict get $parsed 0 copies balanced] $devices $ibias]
+    set supply [expr {[dict get $parsed 0 supply] / 3.0}]
+    set row [list $corner]
+    foreach name {reference bias followers tails amplifiers copies outputs total} {
+        lappend row [report::micro [dict get $branches $name]]
+    }
+    lappend row [report::micro $supply] [format %.0f%% [expr {100.0 * $supply / $budget}]]
+    return [list $row $supply]
 }
 
 # Value of a parameter NAME=VALUE among an element's fields, a plain number
@@ -493,7 +545,7 @@ proc op::parameter {fields name line} {
 proc op::terminals {text top} {
     set subcircuits {}
     set name ""
-    foreach line [op::joined $text] {
+    foreach line [loop::joined [split $text \n]] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[regexp {^\.subckt$} [lindex $fields 0]]} {
             set name [lindex $fields 1]
@@ -586,7 +638,7 @@ proc op::drawn {text top} {
     set found 0
     set devices {}
     set nodes {}
-    foreach line [op::joined $text] {
+    foreach line [loop::joined [split $text \n]] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {![llength $fields] || [string index $line 0] eq "*"} {
             continue
@@ -747,12 +799,7 @@ proc op::extracted_deck {netlist top drawn assigned sizes corner points} {
         lappend lines "let supply = -i(Vdd)" "echo point $index supply \$&supply"
         incr index
     }
-    lappend lines "alter Vd dc = 0" "op" \
-        "let rest_p = i(Vop_balanced)" "let rest_n = i(Von_balanced)" \
-        "echo rest output outp \$&rest_p" "echo rest output outn \$&rest_n" \
-        "ac lin 1 1e3 1e3" "let gm_p = real(i(Vop_balanced))" "let gm_n = real(i(Von_balanced))" \
-        "echo rest gm outp \$&gm_p" "echo rest gm outn \$&gm_n"
-    lappend lines ".endc" ".end"
+    lappend lines {*}[op::rest_lines] ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -802,7 +849,7 @@ proc op::extracted_rout_deck {netlist top drawn assigned sizes corner levels} {
     set sensed {}
     set lines {}
     set inside 0
-    foreach line [op::joined $netlist] {
+    foreach line [loop::joined [split $netlist \n]] {
         set fields [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $fields 0]]
         if {[regexp -nocase "^\\.subckt $top " $line]} {
@@ -839,17 +886,8 @@ proc op::extracted_rout_deck {netlist top drawn assigned sizes corner levels} {
     }
     set deck [list [bench::head "DO-OTA output resistance, extracted" $corner] ".option klu" [join $lines \n]]
     lappend deck "Vdd vdd 0 {vdd}" "Vcm cm 0 [dict get $sizes vref]"
-    set copies {}
-    foreach level $levels {
-        foreach output {outp outn} {
-            set copy [llength $copies]
-            lappend copies [list $copy $output $level]
-            set other [expr {$output eq "outp" ? "outn" : "outp"}]
-            lappend deck "Iref$copy vdd ibias$copy [dict get $sizes ibias]" \
-                "X$copy vdd 0 cm cm outp$copy outn$copy ibias$copy $top" \
-                "Vt$copy $output$copy cm dc $level ac 1" "Vh$copy $other$copy cm 0"
-        }
-    }
+    lassign [output::copies $sizes $top $levels] blocks copies
+    lappend deck {*}$blocks
     lappend deck ".control" "ac lin 1 10 10"
     foreach item $copies {
         lassign $item copy output level

@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
-foreach part {spice chord cell benches sizes output report} {
+foreach part {spice chord cell benches sizes output loop report} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $here op.tcl]
@@ -79,12 +79,7 @@ spice::run $decks
 puts "op-extracted: runs done in [expr {[clock seconds] - $start}] s"
 
 # Margins, currents and offset
-set groups {}
-foreach group [dict keys $op::groups] {
-    if {$group ni $op::capacitors} {
-        lappend groups $group
-    }
-}
+set groups [op::margin_groups]
 set margin_rows {}
 set marked {}
 set current_rows {}
@@ -94,12 +89,7 @@ dict for {corner values} $bench::corners {
     set output [spice::path op_$corner deck.out]
     set parsed [op::collapse [op::parse $output $probed] $assigned]
     set rest [op::rest $output]
-    set row [list $corner]
-    foreach name {outp outn} {
-        lappend row [format %.2f [expr {[dict get $rest $name current] * 1e9}]] \
-            [format %.1f [expr {[dict get $rest $name gm] * 1e6}]] [format %.1f [expr {[dict get $rest $name offset] * 1e6}]]
-    }
-    lappend offset_rows $row
+    lappend offset_rows [op::offset_row $corner $rest]
 
     set margins [op::margins $parsed $devices]
     set row [list $corner]
@@ -108,35 +98,16 @@ dict for {corner values} $bench::corners {
         lappend row [op::mark $margin]
         if {$margin < $op::floor} {
             set base [dict get $margins $group device]
+            set drive [op::drive $points [dict get $margins $group where]]
             lassign [split [dict get $margins $group where] /] point copy
-            set input [lindex $points $point]
-            if {$input == 0} {
-                set drive "at rest"
-            } elseif {$copy eq "balanced"} {
-                set drive [format "balanced, %+.0f mV differential" [expr {$input * 1000}]]
-            } else {
-                set gain [lindex [dict get $bench::drives $copy] [expr {$copy eq "inp" ? 0 : 1}]]
-                set drive [format "%s alone, moved by %+.0f mV" $copy [expr {$gain * $input * 1000}]]
-            }
             set name [dict get $parsed $point copies $copy devices $base drawn]
             lappend marked [list $group $corner $base [string toupper $name 0 0] $drive [op::mark $margin]]
         }
     }
     lappend margin_rows $row
 
-    set window [op::window_over $parsed]
-    set nodes [dict get $parsed 0 copies balanced nodes]
-    lappend window_rows [list $corner [format %.3f [dict get $nodes xn1.xin]] [format %.3f [dict get $nodes xn1.xout]] \
-        [format %.3f [dict get $nodes xn1.g]] [op::mark [dict get $window room]] [format %.3f [dict get $window low]] \
-        [format %.3f [dict get $window high]] [expr {[op::window_holds $window [dict get $sizes vref]] ? "holds" : "**short**"}]]
-
-    set branches [op::branches [dict get $parsed 0 copies balanced] $devices [dict get $sizes ibias]]
-    set supply [expr {[dict get $parsed 0 supply] / 3.0}]
-    set row [list $corner]
-    foreach name {reference bias followers tails amplifiers copies outputs total} {
-        lappend row [report::micro [dict get $branches $name]]
-    }
-    lappend row [report::micro $supply] [format %.0f%% [expr {100.0 * $supply / $budget}]]
+    lappend window_rows [op::window_row $corner $parsed [dict get $sizes vref]]
+    lassign [op::current_row $corner $parsed $devices [dict get $sizes ibias] $budget] row supply
     lappend current_rows $row
     puts [format "op-extracted: %s read, outp %.2f nA at rest, %.2f uA from the supply" $corner \
         [expr {[dict get $rest outp current] * 1e9}] [expr {$supply * 1e6}]]

@@ -4,7 +4,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {spice chord cell benches sizes output} {
+foreach part {spice chord cell benches sizes output loop} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root study op.tcl]

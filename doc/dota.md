@@ -92,7 +92,7 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 On the extracted block (below) every margin stays within 6 mV of the schematic's at the same corner, except three groups. The copy cascodes gain 38 mV to 67 mV and the pull-up inputs up to 20 mV, while the pull-up bottoms lose up to 14 mV (ss, 125 C). The limits of finding C1 do not move. The tail keeps 16 mV at sf, -40 C, as on the schematic, and the sink 28 mV at fs, -40 C against 29 mV, both with one input moved by 150 mV, so C1 stays open on the extracted block. The second table names the drawn device with the least margin.
 
 <!-- begin margins_extracted -->
-Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract signoff/dota.toml dota_nv`.
 
 | corner | followers | sinks | nv_pair | tails | mirror_in | amplifiers | out_bottom | out_cascode | copy_bottom | copy_cascode | pullup_in | pullup_bottom | pullup_cascode | bias |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 On the extracted block X_in, X_out and the RGC gate sit within 1 mV of the schematic's, the highest output is 4 mV to 5 mV lower, and the window holds vref +- 0.24 V at every corner:
 
 <!-- begin windows_extracted -->
-Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract signoff/dota.toml dota_nv`.
 
 | corner | X_in (V) | X_out (V) | RGC gate (V) | RGC room (mV) | lowest output (V) | highest output (V) | vref +- 0.24 V |
 |---|---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 On the extracted block the block draws 65.6 uA to 72.9 uA, 0.2 uA to 0.3 uA less than the schematic at each corner:
 
 <!-- begin currents_extracted -->
-Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract signoff/dota.toml dota_nv`.
 
 | corner | reference | bias | followers | tails | RGC amplifiers | copies | outputs | sum (uA) | supply (uA) | of 80 uA |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -238,16 +238,16 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 On the extracted block both outputs leave more current at rest than on the schematic, -51.5 nA at tt against -15.3 nA and up to -107.6 nA at fs, -40 C. The input-referred offset is 345 uV at tt, within the 0.5 mV that the plan allows after extraction, and at most 612 uV (fs, -40 C). Both outputs keep equal Gm at every corner. Where the extra current comes from was not traced.
 
 <!-- begin offset_extracted -->
-Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract signoff/dota.toml dota_nv`.
 
 | corner | outp at rest (nA) | outp Gm (uA/V) | outp input-referred (uV) | outn at rest (nA) | outn Gm (uA/V) | outn input-referred (uV) |
 |---|---|---|---|---|---|---|
-| tt | -51.49 | 149.4 | 344.8 | -49.98 | -149.4 | -334.6 |
-| ss_cold | -74.33 | 172.7 | 430.5 | -72.63 | -172.7 | -420.6 |
-| sf_cold | -64.17 | 174.6 | 367.5 | -62.40 | -174.6 | -357.4 |
-| fs_cold | -107.62 | 175.7 | 612.4 | -105.89 | -175.7 | -602.5 |
-| ff_hot | -36.08 | 123.6 | 291.9 | -34.79 | -123.6 | -281.5 |
-| ss_hot | -20.55 | 124.6 | 164.9 | -19.27 | -124.6 | -154.7 |
+| tt | -51.49 | 149.4 | 344.7 | -49.98 | -149.4 | -334.7 |
+| ss_cold | -74.32 | 172.7 | 430.4 | -72.63 | -172.7 | -420.7 |
+| sf_cold | -64.16 | 174.6 | 367.4 | -62.40 | -174.6 | -357.4 |
+| fs_cold | -107.61 | 175.7 | 612.4 | -105.89 | -175.7 | -602.6 |
+| ff_hot | -36.08 | 123.6 | 291.9 | -34.80 | -123.6 | -281.5 |
+| ss_hot | -20.54 | 124.6 | 164.9 | -19.27 | -124.6 | -154.7 |
 <!-- end offset_extracted -->
 
 ## Linear range
@@ -376,7 +376,7 @@ Made by `make op` on 2026-12-25 from the netlists of xschem/dota_nv.sch and dota
 On the extracted block (below, at vref and at both ends of the swing) every process reads 72 MOhm to 74 MOhm at vref + 0.24 V, 1.62 V and 125 C, 1 MOhm to 3 MOhm under the schematic, and 172 MOhm to 212 MOhm at vref. Finding E3 therefore stands on the extracted block as on the schematic, with the pull-up setting the figure.
 
 <!-- begin rout_swing_extracted -->
-Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract build/try/top.toml dota_nv`, a configuration outside signoff/ that lists the same layout with the same parasitics as signoff/dota.toml.
+Made by `make op-extracted` on 2026-12-25 from build/extracted/dota_nv.spice, written by `signoff extract signoff/dota.toml dota_nv`.
 
 | process | vdd (V) | temp (C) | tested output at | outp (MOhm) | outp pull-down | outp pull-up | outn (MOhm) | outn pull-down | outn pull-up |
 |---|---|---|---|---|---|---|---|---|---|
