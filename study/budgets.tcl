@@ -59,14 +59,12 @@ foreach row $rows {
 # Compare each net's sum with Magic's lumped figure
 set second [budgets::table $lumped]
 foreach row $rows other $second {
-    lassign $row net femto
-    lassign $other - lumped_femto
-    set apart [expr {100.0 * abs($femto - $lumped_femto) / $lumped_femto}]
-    puts [format "budgets: %s %.1f fF from the RC netlist, %.1f fF from the lumped one" $net $femto $lumped_femto]
-    if {$apart > 2.0} {
-        puts [format "budgets: %s differs from Magic's lumped capacitance by %.1f%%" $net $apart]
-        exit 1
-    }
+    puts [format "budgets: %s %.1f fF from the RC netlist, %.1f fF from the lumped one" [lindex $row 0] [lindex $row 1] [lindex $other 1]]
+}
+set apart [budgets::apart $rows $second 2.0]
+if {[llength $apart]} {
+    puts "budgets: [join $apart {, }] differ from Magic's lumped capacitance by more than 2%"
+    exit 1
 }
 lassign [lindex $rows 2] net femto
 lassign [lindex $second 2] - lumped_femto

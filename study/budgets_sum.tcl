@@ -62,3 +62,25 @@ proc budgets::table {text} {
     }
     return $rows
 }
+
+# Nets whose sum differs from a second table's (Magic's lumped extraction)
+# by more than the given percent of the second; a net missing from the
+# second table fails
+proc budgets::apart {rows second percent} {
+    set lumped {}
+    foreach row $second {
+        dict set lumped [lindex $row 0] [lindex $row 1]
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row net femto
+        if {![dict exists $lumped $net]} {
+            error "budgets: the second extraction has no net $net"
+        }
+        set other [dict get $lumped $net]
+        if {abs($femto - $other) > $percent / 100.0 * $other} {
+            lappend result $net
+        }
+    }
+    return $result
+}

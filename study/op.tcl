@@ -624,12 +624,6 @@ proc op::terminals_walk {subcircuits name path prefix ports variable} {
     }
 }
 
-# Net of an extracted node: Magic names the pieces of an RC net
-# xn1_xout__a_n18404_1664t18 and so on
-proc op::net {node} {
-    return [regsub {__.*$} $node ""]
-}
-
 # Elements of an extracted block's subcircuit: dict with devices, a list of
 # {name type w l nodes}, the nodes in the order drain, gate, source and
 # body, and nodes, every node once in the order met
@@ -702,7 +696,7 @@ proc op::assign {drawn schematic} {
         lassign $device name type w l nodes
         set nets {}
         foreach node $nodes {
-            lappend nets [op::net $node]
+            lappend nets [extracted::net $node]
         }
         lassign $nets drain gate source body
         if {[llength [lsort -unique $nets]] == 1} {
@@ -747,7 +741,7 @@ proc op::piece {nodes net} {
         return $net
     }
     foreach node $nodes {
-        if {[op::net $node] eq $net} {
+        if {[extracted::net $node] eq $net} {
             return $node
         }
     }
@@ -861,7 +855,7 @@ proc op::extracted_rout_deck {netlist top drawn assigned sizes corner levels} {
             set found 0
             foreach position {1 3} {
                 set node [lindex $fields $position]
-                set output [op::net [string tolower $node]]
+                set output [extracted::net [string tolower $node]]
                 if {$output in {outp outn}} {
                     lset fields $position ${node}_$name
                     lappend lines [join $fields " "] "V${half}_$name ${node}_$name $node 0"

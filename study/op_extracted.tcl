@@ -8,6 +8,7 @@ foreach part {spice chord cell benches sizes output loop report} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $here op.tcl]
+source [file join $here loop_extracted_netlist.tcl]
 
 set spice::root build/study/op_extracted
 set spice::jobs [expr {[info exists env(STUDY_JOBS)] ? $env(STUDY_JOBS) : 2}]

@@ -74,4 +74,14 @@ test budgets-garbled-short {a capacitor line with a missing value fails} -body {
     budgets::coupling "C1 copy1 copy2" copy1 copy2
 } -returnCodes error -match glob -result {*garbled capacitor line*}
 
+test budgets-lumped-apart {a sum 2.1% over Magic's lumped figure is apart, one 1.9% over is not} -body {
+    budgets::apart {{side1 102.1} {side2 101.9}} {{side1 100} {side2 100}} 2.0
+} -result side1
+test budgets-lumped-under {a sum 2.1% under the lumped figure is apart too} -body {
+    budgets::apart {{side1 97.9} {side2 98.1}} {{side2 100} {side1 100}} 2.0
+} -result side1
+test budgets-lumped-missing {a net that the lumped extraction lacks fails} -body {
+    budgets::apart {{side1 100} {copy1 40}} {{side1 100}} 2.0
+} -returnCodes error -match glob -result {*has no net copy1*}
+
 cleanupTests

@@ -61,6 +61,9 @@ test extracted-table {a row 0.2 MOhm under its limit on the extracted netlist re
 test extracted-table-met {a row just over its limit is met} -body {
     lindex [versus::table [list $thd] {tt} [figures thd_p tt -57] [figures thd_p tt -40.1]] end
 } -result {| thd_p | tt | at most -40 dB | -57 | -40.1 | +29.6 | 0.1 |}
+test extracted-table-over {a row 0.1 dB past its maximum reads missed} -body {
+    lindex [versus::table [list $thd] {tt} [figures thd_p tt -57] [figures thd_p tt -39.9]] end
+} -result {| thd_p | tt | at most -40 dB | -57 | -39.9 | +30.0 | -0.1 (**missed**) |}
 test extracted-one-side {a corner that only one netlist has fails} -body {
     versus::table [list $rout] {tt ss_cold} [figures rout_p tt 120 rout_p ss_cold 130] [figures rout_p tt 120]
 } -returnCodes error -match glob -result {*rout_p at ss_cold is on one netlist only*}

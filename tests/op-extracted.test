@@ -8,6 +8,7 @@ foreach part {spice chord cell benches sizes output loop} {
     source [file join $root sizing $part.tcl]
 }
 source [file join $root study op.tcl]
+source [file join $root study loop_extracted_netlist.tcl]
 set cases [file join $root tests cases op-extracted]
 set run [file join $root build tests op-extracted]
 file delete -force $run
