@@ -325,11 +325,11 @@ proc schematic::copies {block sizes nets elements} {
     return $records
 }
 
-# Gm testbench: one block, each output into 0.5 pF with 1 MH back to vref
+# Gm testbench: one block, each output into 0.5 pF with 1e6 H back to vref
 # and a switch resistor to vref. The first sweep shorts the outputs through
 # 1 mOhm for Gm, the second opens them for the bandwidth of the capacitors'
-# current. One block a deck, because ngspice's expansion time grows faster
-# than the extracted netlist; ngspice names the first sweep's plot ac1.
+# current. One block a deck, so that the extracted block is solved once a
+# run; ngspice names the first sweep's plot ac1.
 proc schematic::gm_bench {block sizes} {
     set records [schematic::copies $block $sizes {{vdd 0 inp inn outp outn ibias}} [list \
         vsource.sym Vp "dc 0 ac 0.5" inp cm \

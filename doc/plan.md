@@ -244,7 +244,7 @@ signoff/dota.toml lists the block's layout with parasitics = "rc". In `signoff r
 
 The kit's full deck holds diffusion to 15 um from a tap, which the generators keep, but the tech file applies 15 um only inside the chip-level marker areaid.lowTapDensity and 6 um elsewhere, and a block this size carries no such marker in its own GDS (G1). The pull-up's cascode row lies about 8 um from its taps.
 
-The extracted block (about 14,000 resistors) first took 66 s for one gm run at tt against 2.6 s on the schematic. Five levers bring the table's runs on it inside CI, each measured against the bench before it. Every bench holds one block, not two or three, because ngspice's work grows faster than the netlist. KLU (`.option klu`) solves the extracted matrix about three times faster than ngspice's own solver with the same figures. The thd bench steps at 1 us instead of 200 ns (0.06 dB at most on the schematic's worst THD), and the mismatch bench at 0.5 us instead of 0.1 us (the same figures to four digits). Every nv testbench starts its operating points from .nodeset guesses, because without them ngspice spends about 1,000 iterations of gmin stepping, 8 s, on each operating point of the extracted block, and with them about 25. The project's own rout grid rows run each process once. The measured run times are in the CI paragraph below. The gate-open fault build reads rout_p 24.6 MOhm at tt and 22.8 MOhm to 26.8 MOhm over the corners, inside the 17 MOhm to 32 MOhm that G3 predicted.
+The extracted block (about 14,000 resistors) first took 66 s for one gm run at tt against 2.6 s on the schematic. Five levers bring the table's runs on it inside CI, each measured against the bench before it. Every bench holds one block, not two or three, so that the extracted block's matrix is built and solved once a run; in a run outside signoff's ngspice settings, with KLU, one gm deck took 9 s with one extracted block and 42 s with two. KLU (`.option klu`) solves the extracted matrix about three times faster than ngspice's own solver with the same figures. The thd bench steps at 1 us instead of 200 ns (0.06 dB at most on the schematic's worst THD), and the mismatch bench at 0.5 us instead of 0.1 us (the same figures to four digits). Every nv testbench starts its operating points from .nodeset guesses, because without them ngspice spends about 1,000 iterations of gmin stepping, 8 s, on each operating point of the extracted block, and with them about 25. The project's own rout grid rows run each process once. The measured run times are in the CI paragraph below. The gate-open fault build reads rout_p 24.6 MOhm at tt and 22.8 MOhm to 26.8 MOhm over the corners, inside the 17 MOhm to 32 MOhm that G3 predicted.
 
 ### Budgets after extraction
 
