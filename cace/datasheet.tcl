@@ -608,6 +608,7 @@ proc datasheet::document {judged corners comparison about plots {sections {}}} {
         }
     }
     lappend lines [datasheet::table {Row Limit Worst Unit Where Least Greatest Path Status} $rows] ""
+    lappend lines "The bandwidth rows are taken with a balanced input. With one input held at vref, the common-mode half of the drive lowers the bandwidth of the driven input's output at 125 C to about the row's 10 MHz, and under it at ss, 1.62 V, 125 C." ""
 
     # corners
     lappend lines "## Corners" "" "Each row that holds at the corners, at each one."  ""

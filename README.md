@@ -214,7 +214,7 @@ The block's testbenches are written by the same script, netlisted by `make netli
 | Testbench | Figures |
 |---|---|
 | xschem/tb_dc_nv.sch | range_p_mvpp and range_n_mvpp (balanced drive), range_p_single_mvpp and range_n_single_mvpp (the worse of inp alone and inn alone), idd_ua at rest, from benches/dc_post.tcl |
-| xschem/tb_gm_nv.sch | gm_p_us and gm_n_us at 1 kHz, bw_p_mhz and bw_n_mhz into 0.5 pF, from benches/gm_post.tcl |
+| xschem/tb_gm_nv.sch | gm_p_us and gm_n_us at 1 kHz, bw_p_mhz and bw_n_mhz into 0.5 pF (balanced drive), from benches/gm_post.tcl |
 | xschem/tb_thd_nv.sch | thd_p_db and thd_n_db, the worst of three drives (balanced, inp alone, inn alone) in the paper's integrator with 1 nF and 100 kOhm on each output at 200 mVpp and 10 kHz, from benches/thd_post.tcl |
 | xschem/tb_mismatch_nv.sch | offset_mv (the input at which each output's current crosses zero, the worse with its sign) and gm_ratio_pct, one mismatch sample a run, from benches/mismatch_post.tcl; signoff runs 30 samples at tt for the stretch rows offset_sigma and gm_ratio_sigma |
 | xschem/tb_noise_nv.sch | vn_p_10khz_nv to vn_p_10mhz_nv and vn_n_10khz_nv to vn_n_10mhz_nv, the input-referred noise density of each output in nV/sqrt(Hz) at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and vn_p_total_uv and vn_n_total_uv, its integral from 10 kHz to 10 MHz in uV rms, from benches/noise_post.tcl. Each output is held at vref, and its short-circuit noise current is divided by its Gm at the same frequency with the input driven as in the gm bench. No row of the table uses these figures, so `signoff run` does not run this bench, and `make noise` does |

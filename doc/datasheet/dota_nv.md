@@ -29,6 +29,8 @@ Each row of the specification, and each row of the project's own in signoff/dota
 | Output resistance of outp at every supply and temperature | at least 100 | 170.1 | MOhm | ff, 1.62 V, -40 C | 170.1 | 311 | CACE | met |
 | Output resistance of outn at every supply and temperature | at least 100 | 170.1 | MOhm | ff, 1.62 V, -40 C | 170.1 | 311 | CACE | met |
 
+The bandwidth rows are taken with a balanced input. With one input held at vref, the common-mode half of the drive lowers the bandwidth of the driven input's output at 125 C to about the row's 10 MHz, and under it at ss, 1.62 V, 125 C.
+
 ## Corners
 
 Each row that holds at the corners, at each one.
