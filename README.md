@@ -235,7 +235,7 @@ cace/dota_nv.yaml is written from the locked limits and signoff/dota.toml by cac
 
 ## Tests
 
-CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-26, a clean clone of main at 8d80356 pinned to two cores (`taskset -c 0,1`) with an empty HOME took 1,256 s, or 21 minutes, with no other run of the project on the machine: 273 s of tests (973 cases), 26 s of build and layout checks, 877 s for signoff/dota.toml and 80 s for signoff/tiles.toml (62 cells and four fault runs). signoff/dota.toml spends about 45 s on drc, lvs, pex, lef and rebuilt, 654 s on the table's benches on the RC-extracted block (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, and 30 mismatch samples at tt) and 223 s on its four fault runs, each of which rebuilds and extracts the layout. An earlier clean run, of cd16437 on 2026-12-26 while other runs shared the machine's other cores, took 2,246 s. The commit after 8d80356 changes only this paragraph.
+CI runs .ci/run, which installs what is missing, runs `make test`, builds every cell and netlist, runs the layout rules and every `signoff run`, and prints signoff/pending. On 2026-12-26, a clean clone of main at 8d80356 pinned to two cores (`taskset -c 0,1`) with an empty HOME took 1,256 s, or 21 minutes, with no other run of the project on the machine: 273 s of tests (973 cases), 26 s of build and layout checks, 877 s for signoff/dota.toml and 80 s for signoff/tiles.toml (62 cells and four fault runs). As signoff reports its items' times, signoff/dota.toml spends 41 s on drc, lvs and pex (under 1 s on lef, rebuilt and lock), 654 s on the table's benches on the RC-extracted block (the dc, gm, rout and thd benches at six corners, the gm and rout benches over the grid of supplies and temperatures, and 30 mismatch samples at tt) and 223 s on its four fault runs, each of which rebuilds and extracts the layout. An earlier clean run, of cd16437 on 2026-12-26 while other runs shared the machine's other cores, took 2,246 s. The commits after 8d80356 change only this paragraph.
 
 `make test` runs every tests/*.test file, those named *-magic.test inside Magic and the rest in tclsh, and ends on `N passed, N failed`. A test that fails and cannot be mended yet is listed in tests/misses, one name a line with its reason. It is still run and counted, and does not fail the run.
 
